@@ -1,0 +1,89 @@
+"""Batch ngspice: one run folder and one thread per run, results parsed from the log.
+
+ngspice exits 0 after many failures, so a run passes only when every named scalar the
+deck promises was printed as a number (the artifact decides, not the exit code)."""
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+SPICEINIT = """* written by axeron.spice: one thread, hsa binning (W/nf), no model checks
+set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*" + _NUM + r"(?:\s|$)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice_bin() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SpiceError("ngspice is not on PATH")
+    return exe
+
+
+def run_deck(deck_text: str, folder: Path, name: str = "bench", expect=()) -> dict:
+    """Write `deck_text` into `folder` (created, with its .spiceinit), run ngspice in
+    batch and return {name: float} for every `name = number` line of the log.
+    Raises SpiceError if any of `expect` is missing or not finite."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.cir"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    if log.exists():
+        log.unlink()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as f:
+        subprocess.run([ngspice_bin(), "-b", deck.name], cwd=folder, stdout=f,
+                       stderr=subprocess.STDOUT, env=env, check=False)
+    if not log.is_file():
+        raise SpiceError(f"ngspice left no log in {folder}")
+    values = parse_log(log.read_text(errors="replace"))
+    missing = [k for k in expect if k not in values or not math.isfinite(values[k])]
+    if missing:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
+        raise SpiceError(f"ngspice run in {folder} did not print {missing}; log tail:\n{tail}")
+    return values
+
+
+def parse_log(text: str) -> dict:
+    """Named scalars printed by `meas`, `print` and `echo name = value` lines."""
+    out = {}
+    for line in text.splitlines():
+        if "failed" in line.lower():
+            continue
+        m = _MEAS.match(line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def run_many(jobs, workers: int = None, progress=print):
+    """Run [(key, fn, args...)] in parallel, one worker per core; returns {key: result}.
+    Each job writes in its own folder; a finished job's result is kept if another fails."""
+    workers = workers or max(1, os.cpu_count() or 1)
+    results, errors = {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {ex.submit(fn, *args): key for key, fn, *args in jobs}
+        for fut in futs:
+            key = futs[fut]
+            try:
+                results[key] = fut.result()
+                progress(f"  done {key}")
+            except Exception as e:  # collected and re-raised after all finish
+                errors[key] = e
+                progress(f"  FAILED {key}: {str(e).splitlines()[0]}")
+    if errors:
+        raise SpiceError("; ".join(f"{k}: {e}" for k, e in errors.items()))
+    return results
