@@ -17,8 +17,9 @@ Figures (each is a named scalar printed by the deck; Python requires them all):
 - q_vdd: charge drawn from the comparator's VDD source over whole cycles 2..N (the
   window [T, N.T]; cycle 1 starts from the DC point and has no recharge, so it is left
   out). energy = VDD.q_vdd/(N-1).
-- e_clk: energy delivered by the ideal clock source over the same window, per cycle:
-  the clock pin's load, reported apart (it is not drawn from the comparator's VDD).
+- e_clk: VDD times the charge the ideal clock source pushes into the CLK pin over the
+  same window, per cycle: what a CMOS clock driver on the same VDD would draw for the
+  clock pin's load. Reported apart: it is not drawn from the comparator's VDD.
   The input sources deliver (almost) no energy and are bench sources too.
 """
 from dataclasses import dataclass
@@ -96,11 +97,18 @@ def deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, subckt_ports
     lines += [
         # charge drawn from VDD over whole cycles 2..N (i(VDD) is negative when sourcing)
         f"meas tran q_vdd_neg INTEG i(vdd) FROM={T:.4f}n TO={tstop:.4f}n",
-        "let pclk = -v(clk)*i(vclk)",
-        f"meas tran e_clk_tot INTEG pclk FROM={T:.4f}n TO={tstop:.4f}n",
+        # clock pin: charge the clock source pushes INTO the pin (a CMOS driver on the same
+        # VDD draws it from its supply), i.e. the positive part of -i(vclk)
+        "let iclk = -i(vclk)",
+        "let iclk_in = (iclk + abs(iclk))/2",
+        f"meas tran q_clk INTEG iclk_in FROM={T:.4f}n TO={tstop:.4f}n",
         "let q_vdd = -q_vdd_neg",
         f"let energy = {conf.vdd}*q_vdd/{n - 1}",
-        f"let e_clk = e_clk_tot/{n - 1}",
+        f"let e_clk = {conf.vdd}*q_clk/{n - 1}",
+        # waveforms for the independent recomputation (recompute()) and the plots
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wave.txt v(clk) v(outp) v(outn) i(vdd) v(xdut.dip) v(xdut.din)",
         "echo q_vdd = $&q_vdd",
         "echo energy = $&energy",
         "echo e_clk = $&e_clk",
@@ -145,3 +153,70 @@ def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf 
                       "vd1_v": [raw[f"vd1_{k}"] for k in range(1, n + 1)],
                       "vd2_v": [raw[f"vd2_{k}"] for k in range(1, n + 1)]},
     }
+
+
+def load_wave(folder: Path):
+    """Columns of wave.txt (time, clk, outp, outn, ivdd, dip, din) as numpy arrays."""
+    import numpy as np
+    f = Path(folder) / "wave.txt"
+    if not f.is_file():
+        raise FileNotFoundError(f"{f} missing: the bench did not write its waveforms")
+    d = np.loadtxt(f, skiprows=1)
+    keys = ["time", "clk", "outp", "outn", "ivdd", "dip", "din"]
+    return {k: d[:, i] for i, k in enumerate(keys)}
+
+
+def _crossings(t, y, level, rising=True):
+    import numpy as np
+    a, b = y[:-1] - level, y[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+def recompute(folder: Path, conf: BenchConf = BenchConf()) -> dict:
+    """Delay and energy recomputed in numpy from the raw waveforms, apart from the deck's
+    `meas` lines: an independent check of the reported figures (sign, edge, window)."""
+    import numpy as np
+    w = load_wave(folder)
+    t, T = w["time"], 1.0 / conf.freq_hz
+    half = conf.vdd / 2
+    clk_up = _crossings(t, w["clk"], half, True)
+    d_up = _crossings(t, np.abs(w["outp"] - w["outn"]), half, True)
+    delays = []
+    for tc in clk_up:
+        later = d_up[(d_up > tc) & (d_up < tc + T / 2)]
+        delays.append((later[0] - tc) * 1e9 if len(later) else float("nan"))
+    m = (t >= T) & (t <= conf.cycles * T)
+    q = -np.trapezoid(w["ivdd"][m], t[m]) if hasattr(np, "trapezoid") else -np.trapz(w["ivdd"][m], t[m])
+    return {"delay_max_ns": max(delays), "energy_fj": conf.vdd * q / (conf.cycles - 1) * 1e15,
+            "delays_ns": delays}
+
+
+def plot(folder: Path, png: Path, title: str) -> Path:
+    """Waveform PNG of one bench run: CLK, OUTP/OUTN, Di+/Di-, VDD current."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    w = load_wave(folder)
+    t = w["time"] * 1e9
+    fig, ax = plt.subplots(3, 1, figsize=(9, 7), sharex=True)
+    ax[0].plot(t, w["clk"], label="CLK")
+    ax[0].plot(t, w["outp"], label="OUTP")
+    ax[0].plot(t, w["outn"], label="OUTN", ls="--")
+    ax[1].plot(t, w["dip"], label="Di+")
+    ax[1].plot(t, w["din"], label="Di-", ls="--")
+    ax[2].plot(t, -w["ivdd"] * 1e6, label="I(VDD)")
+    ax[0].set_ylabel("V")
+    ax[1].set_ylabel("V")
+    ax[2].set_ylabel("uA")
+    ax[2].set_xlabel("time (ns)")
+    for a in ax:
+        a.legend(loc="upper right", fontsize=8)
+        a.grid(alpha=0.3)
+    ax[0].set_title(title)
+    fig.tight_layout()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=90)
+    plt.close(fig)
+    return png
