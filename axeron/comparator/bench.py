@@ -192,6 +192,19 @@ def recompute(folder: Path, conf: BenchConf = BenchConf()) -> dict:
             "delays_ns": delays}
 
 
+XCHECK_TOL = 0.05  # meas vs numpy recomputation: catches a factor 2, a wrong edge or window
+
+
+def xcheck(reported: dict, recomputed: dict, tol: float = XCHECK_TOL):
+    """Disagreements (list of text) between the deck's figures and the recomputation."""
+    bad = []
+    for k in ("delay_max_ns", "energy_fj"):
+        a, b = reported[k], recomputed[k]
+        if not (abs(a - b) <= tol * abs(b)):
+            bad.append(f"{k}: meas {a:.4g} vs waveform {b:.4g}")
+    return bad
+
+
 def plot(folder: Path, png: Path, title: str) -> Path:
     """Waveform PNG of one bench run: CLK, OUTP/OUTN, Di+/Di-, VDD current."""
     import matplotlib

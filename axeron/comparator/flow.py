@@ -64,15 +64,12 @@ def _sim_view(build: Path, view: str, netlist: Path, corners, conf: bench.BenchC
     return run_many(jobs)
 
 
-XCHECK_TOL = 0.05  # meas vs numpy recomputation: catches a factor 2, a wrong edge or window
-
-
 def _sim_one(netlist, c, folder, conf):
     r = bench.run(netlist, CELL, c, folder, conf)
     x = bench.recompute(folder, conf)
-    for k in ("delay_max_ns", "energy_fj"):
-        if abs(x[k] - r[k]) > XCHECK_TOL * abs(x[k]):
-            raise RuntimeError(f"{folder}: {k} from meas {r[k]:.4g} disagrees with the waveform's {x[k]:.4g}")
+    bad = bench.xcheck(r, x)
+    if bad:
+        raise RuntimeError(f"{folder}: figures disagree with the waveforms: {'; '.join(bad)}")
     r.update(corner=c.name, netlist=str(netlist.name), cycles=conf.cycles, vin_mv=conf.vin_mv,
              xcheck={k: float(x[k]) for k in ("delay_max_ns", "energy_fj")})
     bench.plot(folder, folder / "wave.png", f"{CELL} {netlist.name} {c.name}")
