@@ -143,15 +143,15 @@ def summary(build: Path, corners) -> dict:
     lay = build / "layout" / "result.json"
     if lay.is_file():
         a = json.loads(lay.read_text())["area_um2"]
-        out["area_um2"] = a
-        figs.append({"figure": "area_um2", "corner": "layout", "view": "layout", "value": a, "unit": "um2"})
+        figs.append({"figure": "area_um2", "corner": None, "view": "layout", "value": a, "unit": "um2",
+                     "note": "bounding box of the cell"})
     d = build / "drc" / "result.json"
     if d.is_file():
-        out["drc"] = {"errors": json.loads(d.read_text())["count"]}
+        out["drc"] = {"errors": json.loads(d.read_text())["count"], "deck": "full"}
     lv = build / "lvs" / "result.json"
     if lv.is_file():
         r = json.loads(lv.read_text())
-        out["lvs"] = {"match": r["match"], "reasons": r.get("reasons", [])}
+        out["lvs"] = {k: r[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
     return out
 
 
@@ -159,10 +159,27 @@ def step_check(build: Path, corners, **_):
     from .. import spec as specmod
     s = summary(build, corners)
     _save(build / "summary.json", s)
+    print(side_by_side(s))
     sp = specmod.load(SPEC)
     res = specmod.check(sp, s)
-    print(specmod.format_report(res))
+    print(specmod.report(res))
     return res
+
+
+def side_by_side(s: dict) -> str:
+    """Schematic and extracted figures per corner, with the extracted-minus-schematic change."""
+    vals = {}
+    for f in s["figures"] + s["info"]:
+        if f.get("view") in ("schematic", "extracted"):
+            vals.setdefault((f["figure"], f["corner"], f["unit"]), {})[f["view"]] = f["value"]
+    lines = [f"{'figure':15s} {'corner':8s} {'schematic':>10s} {'extracted':>10s} {'change':>8s}"]
+    for (fig, c, unit), v in sorted(vals.items()):
+        a, b = v.get("schematic"), v.get("extracted")
+        ch = f"{100 * (b - a) / a:+.1f}%" if a and b is not None else "-"
+        fa = f"{a:.3f}" if a is not None else "-"
+        fb = f"{b:.3f}" if b is not None else "-"
+        lines.append(f"{fig:15s} {c:8s} {fa:>10s} {fb:>10s} {ch:>8s}  {unit}")
+    return "\n".join(lines)
 
 
 def main(argv=None):
