@@ -1,0 +1,141 @@
+"""Sign-off of the comparator layout: layout (GDS + .mag + area), Magic full DRC,
+netgen LVS against the netlist the benches simulate, and parasitic extraction.
+
+Each step runs in a folder the caller gives; every result is parsed from a file the
+tools write (Magic, netgen and ngspice exit 0 on failure). Usage:
+
+    python -m axeron.comparator.signoff build/comparator/signoff
+"""
+import json
+import re
+from pathlib import Path
+
+from .. import lvs as lvs_mod
+from .. import magic
+from . import layout as L
+from .generator import CELL, PORTS, CompParams, subckt_ports, write_netlist
+
+
+class SignoffError(RuntimeError):
+    pass
+
+
+def layout(params: CompParams, folder: Path, fault: str = None) -> dict:
+    """Draw the cell in `folder`: writes layout.tcl, <cell>.mag (+ device cells) and
+    <cell>.gds; returns {gds, mag, script, area_um2, bbox} with the bounding box read
+    back from Magic (`select top cell; box values`)."""
+    folder = Path(folder)
+    script, b = L.write_script(params, folder, fault)
+    gds, mag = f"{CELL}.gds", f"{CELL}.mag"
+    magic.run(script.read_text(), folder, "layout", expect=[gds, mag, "bbox.txt"])
+    kv = magic.parse_kv(folder / "bbox.txt")
+    return {"gds": folder / gds, "mag": folder / mag, "script": script, "bbox": [float(v) for v in kv["bbox"]],
+            "area_um2": magic.bbox_area(kv), "notes": b.notes}
+
+
+def drc(folder: Path) -> dict:
+    """Magic full DRC on a flattened copy of the cell in `folder` (from layout()).
+    Writes drc.txt (count and reasons); returns {count, reasons}."""
+    folder = Path(folder)
+    if not (folder / f"{CELL}.mag").is_file():
+        raise SignoffError(f"no {CELL}.mag in {folder}: run layout() first")
+    magic.run(magic.tcl_full_drc(CELL, f"{CELL}_flat", "drc.txt"), folder, "drc", expect=["drc.txt"])
+    return magic.parse_drc(folder / "drc.txt")
+
+
+def extract_lvs_netlist(folder: Path) -> Path:
+    """Hierarchical extraction for LVS: extract all; ext2spice lvs -> <cell>_lvs.spice."""
+    folder = Path(folder)
+    out = f"{CELL}_lvs.spice"
+    script = "\n".join([
+        f"load {CELL}",
+        "select top cell",
+        "extract all",
+        "ext2spice lvs",
+        f"ext2spice -o {out}",
+        "quit -noprompt",
+    ])
+    magic.run(script, folder, "extract_lvs", expect=[out])
+    return folder / out
+
+
+def lvs(folder: Path, schematic_netlist: Path) -> dict:
+    """Extract the layout in `folder` and compare it with `schematic_netlist` (the very
+    file the benches simulate) in netgen. Returns the verdict {match, reasons} plus the
+    report and JSON paths."""
+    folder = Path(folder)
+    schematic_netlist = Path(schematic_netlist)
+    if not schematic_netlist.is_file():
+        raise SignoffError(f"schematic netlist {schematic_netlist} does not exist")
+    lay = extract_lvs_netlist(folder)
+    res = lvs_mod.run_netgen(lay, CELL, schematic_netlist, CELL, folder / "lvs", "lvs")
+    verdict = lvs_mod.verdict_from_files(res["report"], res["json"])
+    verdict.update(report=res["report"], json=res["json"])
+    return verdict
+
+
+def pex(folder: Path) -> Path:
+    """Parasitic (capacitance) extraction of a flattened copy, written as
+    <cell>_pex.spice with a subcircuit named <cell> and the cell's ports. Internal nets
+    keep their labels (dip, din), so a bench reaches them as xdut.dip / xdut.din."""
+    folder = Path(folder)
+    pdir = folder / "pex"
+    pdir.mkdir(parents=True, exist_ok=True)
+    out = f"{CELL}_pex.spice"
+    flat = f"{CELL}_flat"
+    script = "\n".join([
+        # read the signed-off layout from the parent folder, flatten, rename back
+        "addpath ..",
+        f"load {CELL}",
+        "select top cell",
+        "expand",
+        f"flatten {flat}",
+        f"load {flat}",
+        f"cellname delete {CELL}",
+        f"cellname rename {flat} {CELL}",
+        f"load {CELL}",
+        "select top cell",
+        "extract all",
+        "ext2spice lvs",
+        "ext2spice cthresh 0",
+        f"ext2spice -o {out}",
+        "quit -noprompt",
+    ])
+    if not (folder / f"{CELL}.mag").is_file():
+        raise SignoffError(f"no {CELL}.mag in {folder}: run layout() first")
+    log = magic.run(script, pdir, "pex", expect=[out])
+    path = pdir / out
+    ports = subckt_ports(path, CELL)
+    if sorted(ports) != sorted(PORTS):
+        raise SignoffError(f"extracted {path} has ports {ports}, expected {list(PORTS)}; "
+                           f"log tail:\n{magic.log_tail(log)}")
+    return path
+
+
+def main(argv=None):
+    import argparse
+    import time
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("folder", nargs="?", default="build/comparator/signoff")
+    ap.add_argument("--fault", default=None)
+    a = ap.parse_args(argv)
+    folder = Path(a.folder)
+    t0 = time.time()
+    sch = write_netlist(folder / "schematic" / f"{CELL}.spice", CompParams())
+    lay = layout(CompParams(), folder / "layout", a.fault)
+    print(f"layout: {lay['gds']}  bbox {lay['bbox']}  area {lay['area_um2']:.1f} um2")
+    d = drc(folder / "layout")
+    print(f"drc: count {d['count']}")
+    for n, r in d["reasons"]:
+        print(f"   {n:4d}  {r}")
+    v = lvs(folder / "layout", sch)
+    print(f"lvs: match {v['match']}  {v['reasons']}")
+    p = pex(folder / "layout")
+    print(f"pex: {p}")
+    print(f"({time.time() - t0:.1f} s)")
+    ok = d["count"] == 0 and v["match"]
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
