@@ -1,31 +1,45 @@
 """Layout of the comparator cell `axeron_dbcomp`: Python that writes a Magic Tcl script.
 
 Devices come only from the kit's generators (`magic::gencell_makecell
-sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8 / cap_mim_m3_1`); everything else
-(vias, straps, wires, rails, taps, n-well, labels and ports) is painted by the script
-written here. Sizes and connectivity are read from the Hdl21 module that
-generator.comparator(params) builds, so the layout follows CompParams.
+sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8 / cap_mim_m3_1`); everything else (vias,
+gate straps, wires, rails, taps, n-well, labels and ports) is painted by the script
+written here. Sizes (w total, l, nf) and connectivity are read from the Hdl21 module
+that generator.comparator(params) builds, so the layout follows CompParams, and a
+device the floorplan does not place is an error.
 
-Floorplan (bottom to top): channel B | row PRE (pre-amp NMOS, gates up) | channel G |
-row LAT (latch NMOS, gates down) | channel M | row P (PMOS, gates up) | channel T.
-Each row escapes its gates to one side and its sources/drains to the other. A power
-rail on a tap strip (p+ for NMOS rows, n+ in the n-well for the PMOS row) runs along
-the source/drain edge of each row. Terminals drop vertical metal2 stubs into the
-channels, where nets run on horizontal metal1 tracks (constrained left-edge channel
-router, one via1 per stub); nets that span channels cross rows in reserved metal2
-feed-through slots. A metal2 strap at the left edge joins the two VSS rails. The MIM
-Ctail (metal3 bottom plate = VSS, metal4 top plate = vcap) sits over the pre-amp; its
-plates reach the routing through via stacks kept clear of the capm.11 spacing.
+Floorplan, bottom to top (FLOORPLAN):
+  row PRE (pre-amp NMOS)   M3B | MCP M2 | M3A | M1 MCN | MCKN
+  channel A                p+ tap / VSS rail, tracks
+  row LAT (latch NMOS)     MOPN M9 M6 | M8 | M7 M10 MONN
+  channel B                p+ tap / VSS rail, tracks, n+ tap / VDD rail (n-well)
+  row P (PMOS)             MOPP M11 M13 M15 M5 | MCKP | M4 M16 M14 M12 MONP
+Every device leaves all its terminals on one side of its row (the "escape" side):
+metal1 S/D strips get a via1 at that end, the gate contacts are strapped in metal1
+out to a via1 beyond the outer S/D strip. Terminals drop vertical metal2 stubs into
+the channel, where nets run on horizontal metal1 tracks (one via1 per stub). Nets
+that join two channels cross the row between them in metal2 feed-through slots.
 
-Two planted faults for tests: fault="short_di" adds a metal piece joining Di+ (dip) and
-Di- (din); fault="cut_spacing" moves the vcap metal3 landing closer to the MIM than
-capm.11 allows.
+Mirror symmetry: each row is built as its right half and mirrored about x = 0
+(MIRROR_DEV, MIRROR_NET: M1<->M2, din<->dip, INP<->INN, ...), and the channel router
+puts each net and its mirror on the same track with mirrored spans. The Di+/Di- nodes
+(dip/din) therefore see mirror-image wiring, so parasitics do not skew the offset.
+The cross-coupled latch nets (ln/lp) must cross each other: they get separate tracks.
+Unpaired devices (the clock inverter MCKN/MCKP and M3B, all on clkb) sit at the right
+ends of their rows, away from the Di nodes; clkb is the one net routed unmirrored.
+
+The MIM Ctail (bottom plate metal3 = VSS, top plate metal4 = vcap) is centred on the
+axis over channel B and row P, with its metal3 made symmetric. Its top plate reaches
+the vcap track of channel A through a via3/via2/via1 stack kept capm.11 clear of the
+capm; the bottom plate drops to the latch VSS rail through via2/via1 stacks.
+
+Planted faults for tests: fault="short_di" adds a metal1 piece joining the dip and din
+tracks; fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it
+is closer than capm.11 allows.
 
 Coordinates are integers in nm (Magic's sky130 grid is 5 nm); rules are named below.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,26 +47,23 @@ from .. import magic
 from .generator import CELL, PORTS, CompParams, comparator
 
 # ------------------------------------------------------------------ design rules (um)
-# (sky130 names; Magic's contact areas include the cut plus the minimum enclosure)
+# (sky130 rule names; Magic's contact areas include the cut and its minimum enclosure)
 LI_S = 0.17           # li.3   local interconnect spacing
 LICON_W = 0.17        # licon.1 contact size
 LI_LICON_EXT = 0.08   # li.5   li overlap of licon in one direction
 TAP_LICON_ENC = 0.12  # licon.7 tap overlap of licon (one direction; used all round)
 MCON_W = 0.17         # mcon.1
-MCON_M1_EXT = 0.06    # met1.5 met1 overlap of mcon in one direction
-MET1_W = 0.14         # met1.1
 MET1_S = 0.14         # met1.2
-VIA1_W = 0.26         # via.1a + 2*via.4a (Magic via1 area)
+VIA1_W = 0.26         # via.1a + 2*via.4a (Magic via1 area: 0.15 cut + 0.055 each side)
 VIA1_EXT = 0.03       # via.5a - via.4a / met2.5 - met2.4 (one direction, m1 and m2)
+VIA1_S = 0.06         # via.2 - 2*via.4a (Magic via1 area spacing)
 MET2_S = 0.14         # met2.2
 VIA2_W = 0.28         # via2.1a + 2*via2.4
 VIA2_M2_EXT = 0.045   # via2.4a met2 overlap of via2 (one direction)
 VIA2_M3_ENC = 0.025   # met3.4 met3 overlap of via2
-MET3_S = 0.30         # met3.2
-MET3_AREA_SIDE = 0.50  # met3.6 min area 0.24 um2 -> 0.5 x 0.5 landing pad
+MET3_PAD = 0.50       # met3.6 min area 0.24 um2 -> 0.5 x 0.5 landing pad
 VIA3_W = 0.32         # via3.1 + 2*via3.4
-VIA3_M3_EXT = 0.03    # via3.4 met3 overlap of via3 (one direction)
-MET4_WIRE = 0.50      # met4.1 is 0.30; a wide strap to the MIM top plate
+MET4_WIRE = 0.50      # met4.1 is 0.30; a wide leg to the MIM top plate
 CAPM_11 = 1.34        # capm.11 spacing of capm to unrelated metal3
 CAPM_8 = 0.10         # capm.8 spacing of via2 to capm
 DIFF_S = 0.27         # difftap.3 diffusion spacing
@@ -61,15 +72,16 @@ TAP_DIFF_S = 0.27     # difftap.3 tap to diffusion
 TAP_PC_S = 0.235      # licon.9 + psdm.5a poly contact to p-diffusion (> licon.14 0.19)
 NWELL_ENC = 0.18      # difftap.8 / difftap.10 n-well enclosure of p-diff and n-tap
 NDIFF_NWELL_S = 0.34  # difftap.9 n-diff to n-well spacing
-PSD_NWELL_S = 0.13    # difftap.? p-tap to n-well spacing (Magic: spacing *psd allnwell)
+PSD_NWELL_S = 0.13    # difftap.11 p-tap to n-well spacing (Magic: spacing *psd allnwell)
 
+MET1_W = 0.14         # met1.1 / met2.1: plain wire runs between via landings
 # derived routing dimensions
-WIRE = VIA1_W                       # m1 track and m2 stub width: a via fits exactly
-PAD = VIA1_W + 2 * VIA1_EXT         # via1 landing with its one-direction extensions
-TRACK_PITCH = PAD + MET2_S          # 0.46: opposite stubs on adjacent tracks clear met2.2
-STUB_PITCH = WIRE + MET2_S          # 0.40: closer stubs of different nets conflict
+WIRE = VIA1_W                         # metal1 track and metal2 stub width: a via fits exactly
+PAD = VIA1_W + 2 * VIA1_EXT           # via1 with its one-direction extensions (0.32)
+TRACK_PITCH = PAD + MET2_S            # 0.46: stubs from both sides on adjacent tracks clear met2.2
+STUB_PITCH = WIRE + MET2_S            # 0.40: closer stubs of different nets conflict
 RAIL_W = LICON_W + 2 * TAP_LICON_ENC  # 0.41 tap strip and its metal1 rail
-STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT   # 0.37 metal2 under a via2 (both directions)
+STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT   # 0.37 metal2 under a via2, in its extension direction
 
 GRID = 5  # nm
 
@@ -91,6 +103,15 @@ def um(v: int) -> str:
 
 class LayoutError(RuntimeError):
     pass
+
+
+class CycleError(LayoutError):
+    """Cyclic vertical constraints in a channel; `facings` lists (top pin, bottom pin,
+    extra x distance that would clear them) among the nets of the cycle."""
+
+    def __init__(self, msg, facings):
+        super().__init__(msg)
+        self.facings = facings
 
 
 # ------------------------------------------------------------------ device templates
@@ -141,17 +162,17 @@ def devices_of(params: CompParams) -> dict:
     return out
 
 
-def gen_args(dev: Device, gates: str) -> str:
-    """gencell arguments (w is per finger in gencell)."""
+def gen_args(dev: Device, escape: str) -> str:
+    """gencell arguments (w is per finger in gencell); gate contacts on the escape side."""
     if dev.kind == "c":
         return f"w {dev.w:g} l {dev.l:g}"
     wf = dev.w / dev.nf
-    topc, botc = (1, 0) if gates == "up" else (0, 1)
+    topc, botc = (1, 0) if escape == "up" else (0, 1)
     return f"w {wf:g} l {dev.l:g} nf {dev.nf} m 1 guard 0 topc {topc} botc {botc}"
 
 
-def gen_key(dev: Device, gates: str) -> str:
-    return f"{dev.model}|{gen_args(dev, gates)}"
+def gen_key(dev: Device, escape: str) -> str:
+    return f"{dev.model}|{gen_args(dev, escape)}"
 
 
 @dataclass
@@ -168,9 +189,7 @@ class Template:
 
     def extent(self, g):
         rs = self.group(g)
-        if not rs:
-            return None
-        return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+        return _bbox(rs) if rs else None
 
 
 def parse_mag(path: Path) -> Template:
@@ -193,7 +212,16 @@ def _touch(a, b, margin=0):
 
 
 def _bbox(rs):
+    rs = list(rs)
     return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+
+
+def mirror_box(b):
+    return (-b[2], b[1], -b[0], b[3])
+
+
+def shift(b, dx, dy=0):
+    return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
 
 
 def mos_terminals(t: Template):
@@ -205,8 +233,7 @@ def mos_terminals(t: Template):
     for c in cont:
         parts = [r for r in m1 if r[0] < c[2] and c[0] < r[2] and _touch(r, c, nm(0.07))]
         strips.append(_bbox(parts))
-    # merge strips split into several contact tiles
-    merged = []
+    merged = []  # a strip split into several contact tiles is one strip
     for s in sorted(strips):
         if merged and s[0] < merged[-1][2]:
             merged[-1] = _bbox([merged[-1], s])
@@ -216,8 +243,7 @@ def mos_terminals(t: Template):
     ymid = (dy[1] + dy[3]) // 2
     pads = {"top": [], "bottom": []}
     for pc in t.rects.get("polycont", []):
-        parts = [r for r in m1 if _touch(r, pc, 0)]
-        box = _bbox(parts)
+        box = _bbox(r for r in m1 if _touch(r, pc, 0))
         pads["top" if (pc[1] + pc[3]) // 2 > ymid else "bottom"].append(box)
     for k in pads:
         pads[k].sort()
@@ -229,20 +255,47 @@ def mos_terminals(t: Template):
 class RowSpec:
     name: str
     kind: str            # n or p
-    gates: str           # 'up': gate contacts on top, S/D escape down; 'down': mirrored
-    devices: list
-    flip: tuple = ()     # devices whose first S/D strip takes the source instead of the drain
+    escape: str          # 'up' or 'down': the side every terminal of the row leaves from
+    center: str          # device on the symmetry axis (or None)
+    right: list          # right half, from the axis outwards; the left half is its mirror
+    ends: tuple = ((), ())  # unpaired devices at the left and right ends, outwards
+    flip: tuple = ()     # devices whose first (leftmost) S/D strip takes the source
 
 
-FLOORPLAN = [  # bottom to top; symmetric halves around the input pair / latch axis
-    RowSpec("PRE", "n", "up", ["M3B", "MCP", "M2", "M3A", "M1", "MCN"], flip=("M1",)),
-    RowSpec("LAT", "n", "down", ["MCKN", "MOPN", "M9", "M6", "M8", "M7", "M10", "MONN"],
-            flip=("M6", "M9", "MONN")),
-    RowSpec("P", "p", "up", ["MCKP", "MOPP", "M11", "M13", "M15", "M5", "M4", "M16", "M14", "M12", "MONP"],
-            flip=("MOPP", "M11", "M13", "M15", "M5")),
+FLOORPLAN = [  # bottom to top
+    RowSpec("PRE", "n", "up", "M3A", ["M1", "MCN"], ends=(("M3B",), ("MCKN",)), flip=("M1", "MCKN")),
+    RowSpec("LAT", "n", "up", "M8", ["M7", "M10", "MONN"], flip=("M7", "M10", "MONN")),
+    RowSpec("P", "p", "down", None, ["M4", "M16", "M14", "M12", "MONP"], ends=((), ("MCKP",)),
+            flip=("M4", "M16", "M14", "MONP", "MCKP")),
 ]
+ASYM_NETS = set()   # nets routed unmirrored (none: every track is mirror symmetric)
+CROSS_WINDOW = 3.0  # um: doglegs of the latch cross-coupling stay this close to the axis
+END_GAP = 1.0   # um of extra room before an unpaired end device (keeps its stubs off the Di wiring)
+MIRROR_DEV = {"M1": "M2", "MCN": "MCP", "M7": "M6", "M10": "M9", "MONN": "MOPN",
+              "M4": "M5", "M16": "M15", "M14": "M13", "M12": "M11", "MONP": "MOPP"}
+RIGHT_NETS = {"din": "dip", "INP": "INN", "lp": "ln", "xp": "xn", "OUTN": "OUTP"}
+MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
 POWER = {"n": "VSS", "p": "VDD"}
 MIM_NAME = "CT"
+
+
+def mnet(n):
+    return MIRROR_NET.get(n, n)
+
+
+def layout_devices(fp=FLOORPLAN):
+    """{device: (row, orientation)} for every device the floorplan places; orientation
+    'r' (as generated) or 'h' (mirrored about x)."""
+    out = {}
+    for row in fp:
+        if row.center:
+            out[row.center] = (row, "r")
+        for d in row.right:
+            out[d] = (row, "r")
+            out[MIRROR_DEV[d]] = (row, "h")
+        for d in row.ends[0] + row.ends[1]:
+            out[d] = (row, "r")
+    return out
 
 
 # ------------------------------------------------------------------ geometry containers
@@ -257,49 +310,59 @@ class Shape:
 class Pin:
     net: str
     x: int
-    side: str        # 'top' or 'bottom' edge of the channel the stub enters from
-    y0: int          # where the stub starts (device via or feed-through end); None: no stub
-    owner: str = ""
-    half: int = None  # half width of the metal2 at the pin (default: a stub, WIRE/2)
+    side: str        # 'top' or 'bottom': the channel edge the stub enters from
+    y: int = None    # absolute y of the via the stub starts from (None: no stub)
+    half: int = None  # half width of the metal2 at the pin (default WIRE/2)
+    owner: tuple = None  # (row, gap k) that moves this pin outwards when padded
 
 
 @dataclass
 class Placed:
+    """A device instance: template, origin, orientation and its own wiring."""
     dev: Device
     tpl: Template
+    escape: str
+    orient: str = "r"
     x: int = 0
     y: int = 0
-    gates: str = "up"
-    strips: list = field(default_factory=list)   # [(net, box)] placed
-    pads: dict = field(default_factory=dict)     # side -> [box] placed
-    extra: list = field(default_factory=list)    # shapes drawn for this device (vias, straps)
-    gate_x: int = 0                              # x of the gate stub
-    ext: dict = field(default_factory=dict)      # group -> box (placed, incl. extras)
+    extra: list = field(default_factory=list)   # shapes in cell coordinates
+    pins: list = field(default_factory=list)    # (net, x, y) in cell coordinates
+    ext: dict = field(default_factory=dict)     # group -> box, cell coordinates
 
+    def to_abs(self, b):
+        if self.orient == "h":
+            b = mirror_box(b)
+        return shift(b, self.x, self.y)
 
-def shift(b, dx, dy):
-    return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
+    def px(self, x):
+        return (-x if self.orient == "h" else x) + self.x
 
 
 class Builder:
-    """Computes the whole cell: placement, routing, shapes, labels; then writes Tcl."""
+    """Computes the cell: placement, routing, shapes, labels; then writes Tcl."""
 
-    def __init__(self, params: CompParams, templates: dict, fault: str = None):
+    SPACING = {"diff": DIFF_S, "poly": POLY_S, "li": LI_S, "m1": MET1_S, "m2": MET2_S}
+    BRIDGE = {"m1": MET1_S, "m2": MET2_S, "via1": VIA1_S}
+
+    def __init__(self, params: CompParams, templates: dict, fault: str = None, fp=FLOORPLAN):
         if fault not in (None, "short_di", "cut_spacing"):
             raise LayoutError(f"unknown fault '{fault}'")
-        self.params, self.templates, self.fault = params, templates, fault
+        self.params, self.templates, self.fault, self.fp = params, templates, fault, fp
         self.devs = devices_of(params)
-        placed = [d for r in FLOORPLAN for d in r.devices] + [MIM_NAME]
-        missing = sorted(set(self.devs) - set(placed))
-        unknown = sorted(set(placed) - set(self.devs))
+        placed = set(layout_devices(fp)) | {MIM_NAME}
+        missing, unknown = sorted(set(self.devs) - placed), sorted(placed - set(self.devs))
         if missing or unknown:
             raise LayoutError(f"floorplan does not match the schematic: unplaced {missing}, unknown {unknown}")
+        for r, l in MIRROR_DEV.items():
+            want = {t: mnet(n) for t, n in self.devs[r].nets.items()}
+            if want != self.devs[l].nets:
+                raise LayoutError(f"{l} is not the mirror of {r}: {self.devs[l].nets} vs {want}")
         self.shapes: list[Shape] = []
-        self.labels = []   # (net, layer, box, port_index or None)
-        self.placed: dict[str, Placed] = {}
+        self.labels = []   # (net, layer, box, port index or None)
+        self.instances = []  # (gen key, name, x, y, orient)
         self.notes = {}
 
-    # ---------------------------------------------------------- helpers
+    # ---------------------------------------------------------- primitives
     def add(self, layer, box, owner=None, net=None):
         x0, y0, x1, y1 = box
         if x1 <= x0 or y1 <= y0:
@@ -308,440 +371,557 @@ class Builder:
         (owner.extra if owner is not None else self.shapes).append(s)
         return s
 
-    def via1(self, x, y, owner=None, ext="ns", net=None):
-        """via1 centred at (x, y) with its 0.03 um one-direction m1/m2 extensions."""
+    def via1(self, x, y, owner=None, net=None):
+        """via1 centred at (x, y), metal1 and metal2 extended north/south."""
         h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-        v = (x - h, y - h, x + h, y + h)
-        if ext == "ns":
-            self.add("m1", (x - h, y - h - e, x + h, y + h + e), owner, net)
-            self.add("m2", (x - h, y - h - e, x + h, y + h + e), owner, net)
-        else:
-            self.add("m1", (x - h - e, y - h, x + h + e, y + h), owner, net)
-            self.add("m2", (x - h - e, y - h, x + h + e, y + h), owner, net)
-        self.add("via1", v, owner, net)
+        self.add("m1", (x - h, y - h - e, x + h, y + h + e), owner, net)
+        self.add("m2", (x - h, y - h - e, x + h, y + h + e), owner, net)
+        self.add("via1", (x - h, y - h, x + h, y + h), owner, net)
 
     # ---------------------------------------------------------- devices
-    def make_device(self, row: RowSpec, name: str) -> Placed:
+    def make_device(self, row: RowSpec, name: str, sides) -> Placed:
+        """Generated device plus its own wiring, in cell coordinates. `sides`: where the
+        gate via goes ('+' right of the outer S/D strip, '-' left of it)."""
         dev = self.devs[name]
         if dev.kind != row.kind:
             raise LayoutError(f"{name} ({dev.model}) placed in {row.kind}-row {row.name}")
-        tpl = self.templates[gen_key(dev, row.gates)]
+        tpl = self.templates[gen_key(dev, row.escape)]
         strips, pads = mos_terminals(tpl)
         if len(strips) != dev.nf + 1:
             raise LayoutError(f"{name}: {len(strips)} S/D strips for nf={dev.nf} in {tpl.cell}")
-        p = Placed(dev, tpl, gates=row.gates)
+        p = Placed(dev, tpl, row.escape)
         d, s = dev.nets["d"], dev.nets["s"]
         order = (s, d) if name in row.flip else (d, s)
-        p.strips = [(order[i % 2], b) for i, b in enumerate(strips)]
-        p.pads = pads
-        self._device_wiring(p)
+        up = row.escape == "up"
+        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
+        # S/D: via1 at the escape end of every strip
+        for i, b in enumerate(strips):
+            net = order[i % 2]
+            if b[3] - b[1] < nm(PAD):
+                raise LayoutError(f"{name}: S/D strip shorter than a via1 landing")
+            cx = (b[0] + b[2]) // 2
+            cy = b[3] - e - h if up else b[1] + e + h
+            self.via1(cx, cy, p, net)
+            p.pins.append((net, cx, cy))
+        # gate: strap the escape-side contacts out to a via beyond the outer strip; the
+        # far-side contacts (alternating contacts of short multi-finger gates) join it
+        # through a side bar under that via
+        gside, oside = ("top", "bottom") if up else ("bottom", "top")
+        gp, op = pads[gside], pads[oside]
+        if not gp:
+            raise LayoutError(f"{name}: no gate contact on the {gside} side")
+        g = dev.nets["g"]
+        gy0, gy1 = min(b[1] for b in gp), max(b[3] for b in gp)
+        xs = []
+        for side in sides:
+            if side == "+":
+                xs.append(max((b[0] + b[2]) // 2 for b in strips) + nm(STUB_PITCH))
+            else:
+                xs.append(min((b[0] + b[2]) // 2 for b in strips) - nm(STUB_PITCH))
+        x0 = min([b[0] for b in gp] + [x - h for x in xs])
+        x1 = max([b[2] for b in gp] + [x + h for x in xs])
+        self.add("m1", (x0, gy0, x1, gy1), p, g)
+        if op:
+            oy0, oy1 = min(b[1] for b in op), max(b[3] for b in op)
+            ox0 = min([b[0] for b in op] + [x - h for x in xs])
+            ox1 = max([b[2] for b in op] + [x + h for x in xs])
+            self.add("m1", (ox0, oy0, ox1, oy1), p, g)
+            for x in xs:
+                self.add("m1", (x - h, min(oy0, gy0), x + h, max(oy1, gy1)), p, g)
+        for x in xs:
+            if up:
+                cy = gy0 + e + h
+                self.add("m1", (x - h, gy0, x + h, gy0 + nm(PAD)), p, g)
+            else:
+                cy = gy1 - e - h
+                self.add("m1", (x - h, gy1 - nm(PAD), x + h, gy1), p, g)
+            self.via1(x, cy, p, g)
+            p.pins.append((g, x, cy))
+        # extents (cell coordinates) for spacing
+        for grp in LAYER_GROUPS:
+            ex = tpl.extent(grp)
+            if ex:
+                p.ext[grp] = ex
+        for sh in p.extra:
+            grp = {"m1": "m1", "via1": "m1", "m2": "m2"}.get(sh.layer)
+            if grp:
+                p.ext[grp] = _bbox([p.ext[grp], sh.box]) if grp in p.ext else sh.box
         return p
 
-    def _device_wiring(self, p: Placed):
-        """Vias on S/D strips (at the escape end), gate straps and the gate via, in the
-        template's coordinates (moved with the device later)."""
-        up = p.gates == "up"
-        gside, oside = ("top", "bottom") if up else ("bottom", "top")
-        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-        p.sd_vias = []
-        for net, b in p.strips:
-            cx = (b[0] + b[2]) // 2
-            if b[3] - b[1] < nm(PAD):
-                raise LayoutError(f"{p.dev.name}: S/D strip shorter than a via1 landing")
-            cy = b[1] + e + h if up else b[3] - e - h   # escape end (away from the gates)
-            self.via1(cx, cy, p, net=net)
-            p.sd_vias.append((net, cx, cy))
-        gpads = p.pads[gside]
-        opads = p.pads[oside]
-        if not gpads:
-            raise LayoutError(f"{p.dev.name}: no gate contact on the {gside} side")
-        # strap the gate-side pads, and the opposite pads (alternating contacts for
-        # short multi-finger gates) through a side bar beyond the last S/D strip
-        gy0 = min(b[1] for b in gpads)
-        gy1 = max(b[3] for b in gpads)
-        gx0 = min(b[0] for b in gpads)
-        gx1 = max(b[2] for b in gpads)
-        if opads:
-            right = max(b[2] for _, b in p.strips) + (nm(WIRE) - (p.strips[-1][1][2] - p.strips[-1][1][0])) // 2
-            bx0 = right + nm(MET1_S)
-            bx1 = bx0 + nm(WIRE)
-            oy0 = min(b[1] for b in opads)
-            oy1 = max(b[3] for b in opads)
-            ox0 = min(b[0] for b in opads)
-            self.add("m1", (ox0, oy0, bx1, oy1), p)
-            self.add("m1", (gx0, gy0, bx1, gy1), p)
-            self.add("m1", (bx0, min(oy0, gy0), bx1, max(oy1, gy1)), p)
-        elif len(gpads) > 1:
-            self.add("m1", (gx0, gy0, gx1, gy1), p)
-        # gate via: on the pad's inner edge, extending away from the device
-        cx = snap((gx0 + gx1) / 2) if len(gpads) > 1 or opads else (gpads[0][0] + gpads[0][2]) // 2
-        if up:
-            cy = gy0 + e + h
-            self.add("m1", (cx - h, gy0, cx + h, gy0 + nm(PAD)), p)
-        else:
-            cy = gy1 - e - h
-            self.add("m1", (cx - h, gy1 - nm(PAD), cx + h, gy1), p)
-        self.via1(cx, cy, p, net=p.dev.nets["g"])
-        p.gate_via = (p.dev.nets["g"], cx, cy)
-
-    def extents(self, p: Placed):
-        """Per-group extents of a device incl. its extra shapes, in template coords."""
-        ext = {}
-        for g in LAYER_GROUPS:
-            e = p.tpl.extent(g)
-            if e:
-                ext[g] = e
-        for s in p.extra:
-            g = {"m1": "m1", "via1": "m1", "m2": "m2"}.get(s.layer)
-            if g:
-                ext[g] = _bbox([ext[g], s.box]) if g in ext else s.box
-        return ext
+    def abs_ext(self, p: Placed):
+        return {g: p.to_abs(b) for g, b in p.ext.items()}
 
     # ---------------------------------------------------------- rows
-    SPACING = {"diff": DIFF_S, "poly": POLY_S, "li": LI_S, "m1": MET1_S, "m2": MET2_S}
+    def _pack(self, right, ext, x_from_left=True):
+        """x for an item with extents `ext` (relative) right of `right` (group -> edge)."""
+        x = None
+        for g, sp in self.SPACING.items():
+            if g in ext and g in right:
+                need = right[g] + nm(sp) - ext[g][0]
+                x = need if x is None else max(x, need)
+        if x is None:
+            x = max(right.values()) + nm(0.3) - min(e[0] for e in ext.values())
+        return snap(x)
 
     def place_row(self, row: RowSpec, feeds: dict):
-        """x placement of one row; `feeds` = {gap index: [net, ...]} feed-through slots
-        (gap k is left of device k). Returns [(kind, name/net, Placed or x)] in order."""
-        items = []
-        devs = [self.make_device(row, n) for n in row.devices]
-        right = {}   # group -> max right edge so far
-        x_cursor = 0
+        """Place one row symmetrically. feeds: {gap k of the right half: [net, ...]};
+        gap k is left of right-half device k (k = len: after the last one). Returns
+        {devices: {name: Placed}, feeds: [(net, x)], x0, x1}."""
+        out = {}
+        right = {}
+        if row.center:
+            c = self.make_device(row, row.center, "+-")
+            c.x = 0
+            out[row.center] = c
+            for g, b in c.ext.items():
+                if g in self.SPACING:
+                    right[g] = max(b[2], -b[0])   # symmetric envelope of the centre device
+        else:   # the first pair faces its mirror across the axis
+            right = {g: -(nm(sp) // 2) for g, sp in self.SPACING.items()}
         seq = []
-        for k in range(len(devs) + 1):
-            for net in feeds.get(k, []):
-                seq.append(("feed", net))
-            if k < len(devs):
-                seq.append(("dev", devs[k]))
-        for kind, obj in seq:
+        for k, name in enumerate(row.right + [None]):
+            for item in feeds.get(k, []):
+                seq.append(("pad", item[1], k) if isinstance(item, tuple) else ("feed", item, k))
+            if name:
+                seq.append(("dev", name, k))
+        feed_x = []
+        for kind, obj, cur_k in seq:
+            if kind == "pad":   # extra space that moves pins out of a routing conflict
+                for g in right:
+                    right[g] += obj
+                continue
             if kind == "feed":
                 ext = {"m2": (-nm(WIRE) // 2, 0, nm(WIRE) // 2, 0)}
+                if obj in ASYM_NETS:   # an unmirrored net keeps END_GAP from the pairs
+                    for g in right:
+                        right[g] += nm(END_GAP)
             else:
-                ext = self.extents(obj)
-            x = None
-            for g, sp in self.SPACING.items():
-                if g in ext and g in right:
-                    need = right[g] + nm(sp) - ext[g][0]
-                    x = need if x is None else max(x, need)
-            if x is None:
-                x = -min(e[0] for e in ext.values())
-            x = snap(x)
-            for g, e in ext.items():
+                p = self.make_device(row, obj, "+")
+                ext = p.ext
+            x = self._pack(right, ext)
+            for g, b in ext.items():
                 if g in self.SPACING:
-                    right[g] = max(right.get(g, -10**9), e[2] + x)
+                    right[g] = max(right.get(g, -10**9), b[2] + x)
             if kind == "feed":
-                items.append(("feed", obj, x))
+                feed_x.append((obj, x, cur_k))
+                if obj not in ASYM_NETS:
+                    feed_x.append((mnet(obj), -x, cur_k))
             else:
-                obj.x = x
-                obj.ext_rel = ext
-                items.append(("dev", obj.dev.name, obj))
-        width = max(right.values())
-        lefts = []
-        for it in items:
-            if it[0] == "dev":
-                lefts.append(min(e[0] for e in it[2].ext_rel.values()) + it[2].x)
-            else:
-                lefts.append(it[2] - nm(WIRE) // 2)
-        return items, min(lefts), width
+                p.x = x
+                out[obj] = p
+                q = self.make_device(row, obj, "+")   # the mirror partner, drawn mirrored
+                q.dev = self.devs[MIRROR_DEV[obj]]
+                q.pins = [(mnet(n), x_, y_) for n, x_, y_ in q.pins]
+                for sh in q.extra:
+                    sh.net = mnet(sh.net)
+                q.orient, q.x = "h", -x
+                out[q.dev.name] = q
+        # unpaired devices at the ends
+        lend, rend = row.ends
+        if lend or rend:
+            for g in right:
+                right[g] += nm(END_GAP)
+        left = {g: -v for g, v in right.items()}
+        for name in rend:
+            p = self.make_device(row, name, "+")
+            p.x = self._pack(right, p.ext)
+            out[name] = p
+            for g, b in p.ext.items():
+                if g in self.SPACING:
+                    right[g] = max(right[g], b[2] + p.x)
+        for name in lend:
+            p = self.make_device(row, name, "-")
+            # pack to the left: mirror the problem
+            mext = {g: mirror_box(b) for g, b in p.ext.items()}
+            p.x = -self._pack({g: -v for g, v in left.items()}, mext)
+            out[name] = p
+            for g, b in p.ext.items():
+                if g in self.SPACING:
+                    left[g] = min(left[g], b[0] + p.x)
+        xs0 = [self.abs_ext(p)[g][0] for p in out.values() for g in p.ext] + [x - nm(WIRE) // 2 for _, x, _ in feed_x]
+        xs1 = [self.abs_ext(p)[g][2] for p in out.values() for g in p.ext] + [x + nm(WIRE) // 2 for _, x, _ in feed_x]
+        return {"devices": out, "feeds": feed_x, "x0": min(xs0), "x1": max(xs1), "spec": row}
 
     # ---------------------------------------------------------- build
+    MAX_PADS = 40   # fixed count of conflict-breaking shifts before giving up
+
     def build(self):
-        rows = FLOORPLAN
-        nch = len(rows) + 1
-        # pass 1: place rows without feed-throughs to learn pin positions
-        feeds = [dict() for _ in rows]
-        for it in range(3):
-            placement = [self.place_row(r, feeds[i]) for i, r in enumerate(rows)]
-            # centre rows on a common axis
-            widths = [pl[2] - pl[1] for pl in placement]
-            W = max(widths)
-            offsets = [snap((W - w) / 2) - pl[1] for w, pl in zip(widths, placement)]
-            chan_nets = self._channel_nets(rows, placement, offsets)
-            new_feeds = self._choose_feeds(rows, placement, offsets, chan_nets)
-            if new_feeds == feeds:
+        fp = self.fp
+        pads = [dict() for _ in fp]   # row -> {gap k: [("pad", nm), ...]}
+        for attempt in range(self.MAX_PADS + 1):
+            feeds = [dict() for _ in fp]
+            for _ in range(5):
+                merged = [{k: pads[i].get(k, []) + f.get(k, []) for k in set(pads[i]) | set(f)}
+                          for i, f in enumerate(feeds)]
+                rows = [self.place_row(r, merged[i]) for i, r in enumerate(fp)]
+                new = self._choose_feeds(rows)
+                if new == feeds:
+                    break
+                feeds = new
+            else:
+                raise LayoutError(f"feed-through choice did not settle: {feeds}")
+            self.rows, self.feeds = rows, feeds
+            try:
+                self._channels()
                 break
-            feeds = new_feeds
-        self.rows_placed = placement
-        self.row_offsets = offsets
-        self.feeds = feeds
-        self._assemble(rows, placement, offsets)
+            except CycleError as e:
+                self._add_pad(pads, e)
+        else:
+            raise LayoutError(f"no acyclic channel routing after {self.MAX_PADS} shifts")
+        self.notes["pads"] = pads
+        self._stack()
+        self._emit()
 
-    def _row_pins(self, row: RowSpec, items, xoff):
-        """Pins a row offers: [(net, x, side_of_row, y_rel, owner)]; side_of_row is
-        'top' or 'bottom' (which row edge the stub leaves from). y_rel is relative to
-        the row's reference line (filled in _assemble)."""
-        out = []
-        for kind, name, obj in items:
-            if kind != "dev":
-                continue
-            p = obj
-            gside, oside = ("top", "bottom") if row.gates == "up" else ("bottom", "top")
-            for net, cx, cy in p.sd_vias:
-                out.append((net, cx + p.x + xoff, oside, cy, p))
-            net, cx, cy = p.gate_via
-            out.append((net, cx + p.x + xoff, gside, cy, p))
-        return out
+    def _add_pad(self, pads, err):
+        """Break a cyclic vertical constraint: find a facing pair of pins among the
+        cycle's nets and push the outer device of a right half outwards past it."""
+        m = nm
+        cand = []
+        for t, b, need in err.facings:
+            for p in (t, b):
+                if p.owner is not None and p.owner[1] is not None:
+                    cand.append((need, -abs(p.x), p))
+        if not cand:
+            raise LayoutError(f"{err}: no movable pin among the facing pins")
+        need, _, p = min(cand, key=lambda c: (c[0], c[1]))
+        r, k = p.owner
+        self.notes.setdefault("pad_log", []).append(f"{err} -> pad row {r} gap {k}")
+        pads[r].setdefault(k, []).append(("pad", snap(need) + m(0.01)))
 
-    def _channel_nets(self, rows, placement, offsets):
-        """{net: {channel index: [x...]}} from device pins (channel i is below row i)."""
+    def _row_channel(self, r):
+        """Channel index the terminals of row r enter (channel c lies below row c)."""
+        return r + 1 if self.fp[r].escape == "up" else r
+
+    def _net_channels(self, rows):
         nets = {}
-        for i, (row, pl) in enumerate(zip(rows, placement)):
-            for net, x, side, _, _ in self._row_pins(row, pl[0], offsets[i]):
-                ch = i + 1 if side == "top" else i
-                nets.setdefault(net, {}).setdefault(ch, []).append(x)
-        nets.pop("VSS", None)
-        nets.pop("VDD", None)
-        if MIM_NAME in self.devs:  # vcap reaches the MIM from channel 0 (see _mim)
-            nets.setdefault(self.devs[MIM_NAME].nets["p"], {}).setdefault(0, [])
+        for r, rw in enumerate(rows):
+            c = self._row_channel(r)
+            for p in rw["devices"].values():
+                for n, x, y in p.pins:
+                    nets.setdefault(n, {}).setdefault(c, []).append(p.px(x))
+        for pw in ("VSS", "VDD"):
+            nets.pop(pw, None)
+        if MIM_NAME in self.devs:
+            vcap = self.devs[MIM_NAME].nets["p"]
+            if vcap not in nets:
+                raise LayoutError(f"MIM net {vcap} reaches no device")
         return nets
 
-    def _choose_feeds(self, rows, placement, offsets, chan_nets):
-        feeds = [dict() for _ in rows]
-        for net, chs in sorted(chan_nets.items()):
+    def _choose_feeds(self, rows):
+        nets = self._net_channels(rows)
+        feeds = [dict() for _ in self.fp]
+        for net, chs in sorted(nets.items()):
+            if net in MIRROR_NET and net not in RIGHT_NETS:
+                continue  # its mirror decides
             lo, hi = min(chs), max(chs)
             for r in range(lo, hi):
-                # row r lies between channels r and r+1: aim at the pins on both sides
-                xs = chs.get(r, []) + chs.get(r + 1, [])
-                if not xs:
-                    xs = [x for v in chs.values() for x in v]
+                fold = (lambda x: x) if net in ASYM_NETS else abs
+                xs = [fold(x) for c in (r, r + 1) for x in chs.get(c, [])] or [fold(x) for v in chs.values() for x in v]
                 target = sorted(xs)[len(xs) // 2]
-                items = placement[r][0]
-                # gaps: before each device and after the last one
-                devx = [it[2].x + offsets[r] for it in items if it[0] == "dev"]
+                spec = self.fp[r]
+                devs = rows[r]["devices"]
+                cx = [0] + [devs[n].x for n in spec.right]
                 gaps = []
-                for k in range(len(devx) + 1):
-                    if k == 0:
-                        gx = devx[0] - nm(1.0)
-                    elif k == len(devx):
-                        gx = devx[-1] + nm(1.0)
-                    else:
-                        gx = (devx[k - 1] + devx[k]) // 2
+                for k in range(len(spec.right) + 1):
+                    gx = (cx[k] + cx[k + 1]) // 2 if k + 1 < len(cx) else cx[-1] + nm(1.0)
                     gaps.append((abs(gx - target), k))
                 k = min(gaps)[1]
                 feeds[r].setdefault(k, []).append(net)
         return feeds
 
-    # ---------------------------------------------------------- assembly
-    def _assemble(self, rows, placement, offsets):
-        nrow = len(rows)
-        # pins per channel
-        chan_pins = [[] for _ in range(nrow + 1)]
-        row_geo = []
-        for i, (row, pl) in enumerate(zip(rows, placement)):
-            items = pl[0]
-            xoff = offsets[i]
-            pins = self._row_pins(row, items, xoff)
-            # reference: gate-pad inner edge at y=0 for every device of the row
-            for kind, name, obj in items:
-                if kind == "dev":
-                    gp = obj.pads["top" if row.gates == "up" else "bottom"]
-                    obj.yref = -(min(b[1] for b in gp) if row.gates == "up" else max(b[3] for b in gp))
-            row_geo.append((row, items, xoff, pins))
-        # vertical extents of each row relative to its reference line
-        rowext = []
-        for row, items, xoff, pins in row_geo:
-            ext = {}
-            for kind, name, obj in items:
-                if kind != "dev":
-                    continue
-                for g, e in obj.ext_rel.items():
-                    e2 = (e[0], e[1] + obj.yref, e[2], e[3] + obj.yref)
-                    ext[g] = _bbox([ext[g], e2]) if g in ext else e2
-            rowext.append(ext)
-
-        # channel routing (track order) before vertical sizes are known
-        self.channels = []
-        for c in range(nrow + 1):
-            below = row_geo[c - 1] if c > 0 else None
-            above = row_geo[c] if c < nrow else None
-            pins = []
-            if below:
-                row, items, xoff, rp = below
-                pins += [Pin(n, x, "bottom", None, o) for n, x, s, _, o in rp if s == "top"]
-                for kind, net, x in [it for it in items if it[0] == "feed"]:
-                    pins.append(Pin(net, x + xoff, "bottom", None, "feed"))
-            if above:
-                row, items, xoff, rp = above
-                pins += [Pin(n, x, "top", None, o) for n, x, s, _, o in rp if s == "bottom"]
-                for kind, net, x in [it for it in items if it[0] == "feed"]:
-                    pins.append(Pin(net, x + xoff, "top", None, "feed"))
-            rails = []
-            if below and below[0].gates == "down":
-                rails.append(("bottom", POWER[below[0].kind], below[0].kind))
-            if above and above[0].gates == "up":
-                rails.append(("top", POWER[above[0].kind], above[0].kind))
-            self.channels.append({"pins": pins, "rails": rails})
-        self._plan_mim(row_geo)
+    # ---------------------------------------------------------- channels
+    def _channels(self):
+        nrow = len(self.fp)
+        self.channels = [{"pins": [], "rails": []} for _ in range(nrow + 1)]
+        for r, rw in enumerate(self.rows):
+            spec = rw["spec"]
+            c = self._row_channel(r)
+            side = "bottom" if spec.escape == "up" else "top"
+            order = {n: k for k, n in enumerate(spec.right)}
+            for name, p in rw["devices"].items():
+                k = order.get(name)
+                if k is None and name in MIRROR_DEV.values():
+                    k = order.get({v: kk for kk, v in MIRROR_DEV.items()}[name])
+                own = (r, k) if k is not None else None
+                for n, x, y in p.pins:
+                    self.channels[c]["pins"].append(Pin(n, p.px(x), side, owner=own))
+            self.channels[c]["rails"].append((side, POWER[spec.kind], spec.kind))
+            for net, x, k in rw["feeds"]:
+                self.channels[r]["pins"].append(Pin(net, x, "top", owner=(r, k)))
+                self.channels[r + 1]["pins"].append(Pin(net, x, "bottom", owner=(r, k)))
+        # the vcap landing of the MIM: on the axis, in the channel of the vcap track
+        if MIM_NAME in self.devs:
+            vcap = self.devs[MIM_NAME].nets["p"]
+            cs = [c for c, ch in enumerate(self.channels) if any(p.net == vcap for p in ch["pins"])]
+            self.mim_channel = cs[0]
+            for side in ("top", "bottom"):
+                self.channels[cs[0]]["pins"].append(Pin(vcap, 0, side, half=nm(STACK_M2) // 2))
         for c, ch in enumerate(self.channels):
-            ch["tracks"] = route_channel(ch["pins"], {r[1] for r in ch["rails"]}, f"channel {c}")
+            ch["tracks"], ch["parts"], ch["jogs"] = route_channel(ch["pins"], {r[1] for r in ch["rails"]}, f"channel {c}")
 
-        # vertical stacking
-        y = 0
-        self.row_y = []
-        self.chan_geo = []
+    # ---------------------------------------------------------- vertical stacking
+    def _stack(self):
         m = nm
+        nrow = len(self.fp)
+        hr = m(RAIL_W) // 2
+        top = None   # absolute top extents (group -> y) of the row below
+        self.row_y = []
         for c in range(nrow + 1):
             ch = self.channels[c]
-            lo_ext = rowext[c - 1] if c > 0 else None
-            ymin_ch = y  # start of channel region (top of the row below, or 0)
-            cur = y
-            rail_y = {}
+            empty = not ch["pins"] and not ch["tracks"]
+            ch["rail_y"], ch["track_y"] = {}, []
+            if empty:
+                if c < nrow:
+                    if top is not None:
+                        raise LayoutError(f"rows {c - 1} and {c} face each other without a channel")
+                    ext = self._row_ext(c)
+                    self.row_y.append(snap(-min(b[1] for b in ext.values())))
+                    top = {g: b[3] + self.row_y[-1] for g, b in ext.items()}
+                continue
             bottom_rails = [r for r in ch["rails"] if r[0] == "bottom"]
             top_rails = [r for r in ch["rails"] if r[0] == "top"]
-            half_rail = m(RAIL_W) // 2
-            if lo_ext is not None:
-                top_m1, top_m2 = lo_ext["m1"][3] + self.row_y[-1], lo_ext.get("m2", lo_ext["m1"])[3] + self.row_y[-1]
-                top_li, top_diff = lo_ext["li"][3] + self.row_y[-1], lo_ext["diff"][3] + self.row_y[-1]
-                top_pc = lo_ext["pc"][3] + self.row_y[-1] if "pc" in lo_ext else top_diff
+            cur_m1 = top["m1"] if top else -m(MET1_S)
             for side, net, kind in bottom_rails:
-                c_y = max(top_m1 + m(MET1_S), top_li + m(LI_S), top_diff + m(TAP_DIFF_S),
-                          top_pc + m(TAP_PC_S)) + half_rail
-                rail_y[net] = snap(c_y)
-                top_m1 = rail_y[net] + half_rail
-                top_li = top_diff = rail_y[net] + half_rail
-            # first track
-            nt = len(ch["tracks"])
-            if lo_ext is not None:
-                t0 = top_m1 + m(MET1_S) + m(WIRE) // 2
-                if bottom_rails:
-                    t0 = max(t0, rail_y[bottom_rails[0][1]] + m(TRACK_PITCH))
-            else:
-                t0 = m(WIRE) // 2
+                yc = max(cur_m1 + m(MET1_S), top["li"] + m(LI_S), top["diff"] + m(TAP_DIFF_S),
+                         top.get("pc", top["diff"]) + m(TAP_PC_S)) + hr
+                ch["rail_y"][net] = snap(yc)
+                cur_m1 = ch["rail_y"][net] + hr
+            t0 = cur_m1 + m(MET1_S) + m(WIRE) // 2
+            for side, net, kind in bottom_rails:
+                t0 = max(t0, ch["rail_y"][net] + m(TRACK_PITCH))
             t0 = snap(t0)
-            # tracks are listed top first
-            track_y = [t0 + (nt - 1 - k) * m(TRACK_PITCH) for k in range(nt)]
-            top_used = (track_y[0] + m(WIRE) // 2) if nt else t0 - m(WIRE) // 2
+            nt = len(ch["tracks"])
+            ch["track_y"] = [t0 + (nt - 1 - k) * m(TRACK_PITCH) for k in range(nt)]  # top first
+            used = (ch["track_y"][0] + m(WIRE) // 2) if nt else cur_m1
             for side, net, kind in top_rails:
-                c_y = snap(max(top_used + m(MET1_S) + half_rail, (track_y[0] if nt else t0) + m(TRACK_PITCH)))
-                rail_y[net] = c_y
-                top_used = c_y + half_rail
-            ch["track_y"] = track_y
-            ch["rail_y"] = rail_y
-            ch["y0"] = ymin_ch
+                yc = max(used + m(MET1_S) + hr, (ch["track_y"][0] + m(TRACK_PITCH)) if nt else 0)
+                ch["rail_y"][net] = snap(yc)
+                used = ch["rail_y"][net] + hr
+            ch["top"] = used
             if c < nrow:
-                ext = rowext[c]
-                # place row c so its bottom edges clear the channel top
-                need = [top_used + m(MET1_S) - ext["m1"][1]]
-                if "m2" in ext:
-                    need.append(top_used + m(MET1_S) - ext["m2"][1])
+                ext = self._row_ext(c)
+                need = [used + m(MET1_S) - ext["m1"][1]]
                 if top_rails:
-                    need.append(top_used + m(TAP_DIFF_S) - ext["diff"][1])
-                    need.append(top_used + m(LI_S) - ext["li"][1])
+                    need += [used + m(TAP_DIFF_S) - ext["diff"][1], used + m(LI_S) - ext["li"][1]]
                     if "pc" in ext:
-                        need.append(top_used + m(TAP_PC_S) - ext["pc"][1])
-                if rows[c].kind == "p" and top_rails:
-                    pass
-                ry = snap(max(need))
-                self.row_y.append(ry)
-                y = ry
-            ch["y1"] = top_used
-        self.row_geo = row_geo
-        self.rowext = rowext
-        self._emit(rows)
+                        need.append(used + m(TAP_PC_S) - ext["pc"][1])
+                self.row_y.append(snap(max(need)))
+                top = {g: b[3] + self.row_y[-1] for g, b in ext.items()}
 
-    # ---------------------------------------------------------- MIM planning
-    def _plan_mim(self, row_geo):
-        """Reserve the vcap landing in channel 0 as a pin (top+bottom so no stub of another
-        net may pass it), and remember the MIM's position relative to the cell."""
-        if MIM_NAME not in self.devs:
-            return
-        dev = self.devs[MIM_NAME]
-        tpl = self.templates[gen_key(dev, "up")]
-        capm = _bbox(tpl.rects["mimcap"] + tpl.rects.get("mimcapcontact", []))
-        plate = _bbox(tpl.rects["metal3"])
-        self.mim = {"tpl": tpl, "capm": capm, "plate": plate, "net_top": dev.nets["p"], "net_bot": dev.nets["n"]}
-        # cell x extent: the widest row, rows are centred on [0, W]
-        xs = []
-        for row, items, xoff, pins in row_geo:
-            for kind, name, obj in items:
-                if kind == "dev":
-                    xs += [obj.ext_rel[g][2] + obj.x + xoff for g in obj.ext_rel]
-        W = max(xs)
-        # MIM plate right edge at the cell's right edge; landing left of the capm
-        mx = W - plate[2]
-        land_x = snap(mx + capm[0] - nm(CAPM_11) - nm(MET3_AREA_SIDE) // 2 - nm(0.1))
-        if self.fault == "cut_spacing":
-            pass  # the landing stays; its metal3 pad is stretched towards the capm in _emit
-        self.mim.update(x=mx, land_x=land_x)
-        ch0 = self.channels[0]
-        net = dev.nets["p"]
-        ch0["pins"].append(Pin(net, land_x, "top", None, "mim", nm(STACK_M2) // 2))
-        ch0["pins"].append(Pin(net, land_x, "bottom", None, "mim", nm(STACK_M2) // 2))
+    def _row_ext(self, r):
+        """Extents of row r relative to its own y (devices aligned on the gate-strap edge)."""
+        rw = self.rows[r]
+        up = rw["spec"].escape == "up"
+        ext = {}
+        for p in rw["devices"].values():
+            # reference: the inner edge of the escape-side gate contacts at y = 0
+            _, pads = mos_terminals(p.tpl)
+            gp = pads["top" if up else "bottom"]
+            p.yref = -(min(b[1] for b in gp) if up else max(b[3] for b in gp))
+            for g, b in self.abs_ext(p).items():
+                b = (b[0], b[1] + p.yref, b[2], b[3] + p.yref)
+                ext[g] = _bbox([ext[g], b]) if g in ext else b
+        return ext
 
     # ---------------------------------------------------------- emission
-    def _emit(self, rows):
+    def _emit(self):
         m = nm
-        nrow = len(rows)
-        self.instances = []
         xs0, xs1 = [], []
-        # devices
-        for r, (row, items, xoff, pins) in enumerate(self.row_geo):
-            ry = self.row_y[r]
-            for kind, name, obj in items:
-                if kind != "dev":
-                    continue
-                ox, oy = obj.x + xoff, obj.yref + ry
-                self.instances.append((obj.tpl.cell, name, ox, oy))
-                for s in obj.extra:
-                    self.shapes.append(Shape(s.layer, shift(s.box, ox, oy), s.net))
-                for g, e in obj.ext_rel.items():
-                    xs0.append(e[0] + ox)
-                    xs1.append(e[2] + ox)
-                obj.abs = (ox, oy)
-        cell_x0 = min(xs0) - m(0.3)
-        cell_x1 = max(xs1) + m(0.3)
-        # VSS strap at the left edge joining the rails of the n rows
-        strap_x = snap(cell_x0 - m(WIRE) // 2 - m(MET2_S))
-        cell_x0 = strap_x - m(PAD) // 2 - m(0.2)
-        self.cell_x = (cell_x0, cell_x1)
-
-        # channels: tracks, stubs, rails
+        for r, rw in enumerate(self.rows):
+            for name, p in rw["devices"].items():
+                p.y = p.yref + self.row_y[r]
+                self.instances.append((gen_key(p.dev, rw["spec"].escape), name, p.x, p.y, p.orient))
+                for sh in p.extra:
+                    self.shapes.append(Shape(sh.layer, p.to_abs(sh.box), sh.net))
+                for g, b in self.abs_ext(p).items():
+                    xs0.append(b[0])
+                    xs1.append(b[2])
+            xs0.append(rw["x0"])
+            xs1.append(rw["x1"])
+        half = max(-min(xs0), max(xs1))
+        # VSS straps at both edges join the VSS rails (drawn symmetric)
+        strap_x = snap(half + m(MET2_S) + m(WIRE) // 2)
+        half = strap_x + m(PAD) // 2 + m(0.2)
+        self.cell_x = (-half, half)
+        x0, x1 = self.cell_x
+        # tracks
         self.track_of = {}
         for c, ch in enumerate(self.channels):
             for k, tr in enumerate(ch["tracks"]):
                 y = ch["track_y"][k]
-                for net, (a, b) in tr.items():
-                    self.add("m1", (a - m(PAD) // 2, y - m(WIRE) // 2, b + m(PAD) // 2, y + m(WIRE) // 2), net=net)
-                    self.track_of[(c, net)] = (y, a, b)
+                for key, (a, b) in tr.items():
+                    net = key.split("@")[0]
+                    if b > a:   # minimum-width run; the via landings widen it where needed
+                        self.add("m1", (a, y - m(MET1_W) // 2, b, y + m(MET1_W) // 2), net=net)
+                    self.track_of[(c, key)] = (y, a, b)
             for side, net, kind in ch["rails"]:
-                self._rail(ch["rail_y"][net], net, kind, cell_x0, cell_x1)
-        # stubs from device pins
-        for r, (row, items, xoff, pins) in enumerate(self.row_geo):
-            ry = self.row_y[r]
-            for net, x, side, cy, p in pins:
-                yv = cy + p.abs[1]
-                c = r + 1 if side == "top" else r
-                ch = self.channels[c]
-                ty = ch["rail_y"][net] if net in ch["rail_y"] else self.track_of[(c, net)][0]
-                self._stub(x, yv, ty, net=net)
-            # feed-throughs: from the track below to the track above
-            for kind, net, x in [it for it in items if it[0] == "feed"]:
-                ya = self.track_of[(r, net)][0]
-                yb = self.track_of[(r + 1, net)][0]
-                self._stub(x + xoff, ya, yb, via_a=True, net=net)
-        # left VSS strap
-        vss_rails = [ch["rail_y"]["VSS"] for ch in self.channels if "VSS" in ch["rail_y"]]
-        if len(vss_rails) > 1:
-            self._stub(strap_x, min(vss_rails), max(vss_rails), via_a=True, net="VSS")
-        # n-well over the PMOS row and its n-tap rail
-        self._nwell(rows)
-        # MIM
+                self._rail(ch["rail_y"][net], net, kind, x0, x1)
+            for net, x, k1, k2, khi, klo in ch["jogs"]:
+                y1, y2 = self.track_of[(c, k1)][0], self.track_of[(c, k2)][0]
+                self._stub(x, y1, y2, via_a=True, net=net)
+                ylo, yhi = self.track_of[(c, klo)][0], self.track_of[(c, khi)][0]
+                h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
+                self.add("m2", (x - h, min(ylo, yhi) - h - e, x + h, max(ylo, yhi) + h + e), net=net)
+        # stubs from device pins to their tracks or rails
+        for r, rw in enumerate(self.rows):
+            c = self._row_channel(r)
+            ch = self.channels[c]
+            for p in rw["devices"].values():
+                for n, x, y in p.pins:
+                    ty = ch["rail_y"][n] if n in ch["rail_y"] else self.track_y(c, n, p.px(x))
+                    self._stub(p.px(x), y + p.y, ty, net=n)
+            for net, x, _ in rw["feeds"]:
+                self._stub(x, self.track_y(r, net, x), self.track_y(r + 1, net, x), via_a=True, net=net)
+        vss = sorted(ch["rail_y"]["VSS"] for ch in self.channels if "VSS" in ch["rail_y"])
+        if len(vss) > 1:
+            for sx in (-strap_x, strap_x):
+                self._stub(sx, vss[0], vss[-1], via_a=True, net="VSS")
+        self._nwell()
         if MIM_NAME in self.devs:
             self._mim()
-        self._bridge()
-        # labels and ports
-        self._labels()
         if self.fault == "short_di":
             self._short_di()
-        # cell bounding box check
-        self.notes["cell_x"] = (cell_x0, cell_x1)
+        self._bridge()
+        self._labels()
 
-    BRIDGE = {"m1": MET1_S, "m2": MET2_S, "via1": 0.06}  # via.2 - 2*via.4a for Magic's via1
+    def track_y(self, c, net, x):
+        """y of the track (part) of `net` in channel c that serves a pin at x."""
+        for key, lo, hi in self.channels[c]["parts"][net]:
+            if lo <= x < hi or (hi == 10**9 and x >= lo):
+                return self.track_of[(c, key)][0]
+        raise LayoutError(f"no track of {net} at x={x} in channel {c}")
 
+    def _stub(self, x, ya, yb, via_a=False, net=None):
+        """Vertical metal2 at x from a via at ya (drawn here only if via_a) to a via at yb
+        on a track or rail; both ends extend VIA1_EXT past their vias."""
+        h, e, w = nm(VIA1_W) // 2, nm(VIA1_EXT), nm(MET1_W) // 2
+        lo, hi = min(ya, yb), max(ya, yb)
+        self.add("m2", (x - w, lo, x + w, hi), net=net)          # minimum-width run
+        ends = [yb] + ([ya] if via_a else [])
+        for y in ends:   # via landings: metal2 north/south, metal1 east/west (track)
+            self.add("m2", (x - h, y - h - e, x + h, y + h + e), net=net)
+            self.add("m1", (x - h - e, y - h, x + h + e, y + h), net=net)
+            self.add("via1", (x - h, y - h, x + h, y + h), net=net)
+
+    def _rail(self, yc, net, kind, x0, x1):
+        """metal1 rail on a tap strip: tap diffusion, licon strip, li, mcon strip."""
+        m = nm
+        hr, enc = m(RAIL_W) // 2, m(TAP_LICON_ENC)
+        tap, cont = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
+        self.add("m1", (x0, yc - hr, x1, yc + hr), net=net)
+        if kind == "p":  # the n-tap sits inside the n-well, which spans [x0, x1]
+            x0, x1 = x0 + m(NWELL_ENC), x1 - m(NWELL_ENC)
+        self.add(tap, (x0, yc - hr, x1, yc + hr))
+        hl = m(LICON_W) // 2
+        self.add("li", (x0 + enc, yc - hl - m(LI_LICON_EXT), x1 - enc, yc + hl + m(LI_LICON_EXT)))
+        self.add(cont, (x0 + enc, yc - hl, x1 - enc, yc + hl))
+        self.add("mcon", (x0 + enc, yc - m(MCON_W) // 2, x1 - enc, yc + m(MCON_W) // 2))
+
+    def _nwell(self):
+        m = nm
+        x0, x1 = self.cell_x
+        for r, rw in enumerate(self.rows):
+            if rw["spec"].kind != "p":
+                continue
+            boxes = [p.to_abs(p.tpl.extent("nwell")) for p in rw["devices"].values() if p.tpl.extent("nwell")]
+            nb = _bbox(boxes)
+            yc = self.channels[self._row_channel(r)]["rail_y"]["VDD"]
+            hr = m(RAIL_W) // 2
+            box = (x0, min(nb[1], yc - hr - m(NWELL_ENC)), x1, max(nb[3], yc + hr + m(NWELL_ENC)))
+            # nothing of an n-row may come closer than difftap.9 / the p-tap rule
+            for r2, rw2 in enumerate(self.rows):
+                if rw2["spec"].kind == "n":
+                    for p in rw2["devices"].values():
+                        d = p.to_abs(p.ext["diff"])
+                        if d[3] > box[1] - m(NDIFF_NWELL_S) and d[1] < box[3] + m(NDIFF_NWELL_S):
+                            raise LayoutError(f"{p.dev.name} n-diffusion within difftap.9 of the n-well")
+            for ch in self.channels:
+                for net, y in ch["rail_y"].items():
+                    if net == "VSS" and box[1] - m(PSD_NWELL_S) < y + hr and y - hr < box[3] + m(PSD_NWELL_S):
+                        raise LayoutError("p-tap rail within difftap.11 of the n-well")
+            self.add("nwell", box)
+
+    # ---------------------------------------------------------- MIM
+    def _mim(self):
+        m = nm
+        dev = self.devs[MIM_NAME]
+        tpl = self.templates[gen_key(dev, "up")]
+        capm = _bbox(tpl.rects["mimcap"] + tpl.rects.get("mimcapcontact", []))
+        plate = _bbox(tpl.rects["metal3"])
+        top_plate = _bbox(tpl.rects["mimcapcontact"])
+        vcap, vss = dev.nets["p"], dev.nets["n"]
+        ly = self.track_y(self.mim_channel, vcap, 0)
+        hp = m(MET3_PAD) // 2
+        # the capm sits above the landing by capm.11, and clears the via2 stacks on the
+        # latch VSS rail (the first VSS rail above the landing) by capm.8
+        rails = sorted(ch["rail_y"]["VSS"] for ch in self.channels if "VSS" in ch["rail_y"] and ch["rail_y"]["VSS"] > ly)
+        if not rails:
+            raise LayoutError("no VSS rail above the vcap landing for the MIM bottom plate")
+        ry = rails[0]
+        capm_y0 = max(ly + hp + m(CAPM_11), ry + m(STACK_M2) // 2 + m(CAPM_8)) + m(0.05)
+        mx = snap(-(capm[0] + capm[2]) / 2)
+        my = snap(capm_y0 - capm[1])
+        self.instances.append((gen_key(dev, "up"), MIM_NAME, mx, my, "r"))
+        capm_a, plate_a, tp_a = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
+        # symmetric metal3: mirror the plate's contact side onto the other side
+        self.add("m3", (-plate_a[2], plate_a[1], plate_a[0] + m(0.05), plate_a[3]), net=vss)
+        # VSS: via2/via1 stacks at +-x on the rail, metal3 tongues up into the plate
+        sx = self._free_pair_x(ry, (m(0.5), self.cell_x[1] - m(0.5)), vss)
+        px1 = plate_a[2]                      # the metal3 is symmetric: [-px1, px1]
+        h3 = m(VIA2_W) // 2 + m(VIA2_M3_ENC)
+        band = m(MET3_PAD)
+        for x in (-sx, sx):
+            self._stack12(x, ry, vss)
+            self.add("m3", (x - h3, ry - h3, x + h3, plate_a[1] + band), net=vss)
+            if abs(x) + h3 > px1:  # beyond the plate: a metal3 arm back into it
+                a0, a1 = (px1 - band, x + h3) if x > 0 else (x - h3, -px1 + band)
+                self.add("m3", (a0, plate_a[1], a1, plate_a[1] + band), net=vss)
+        # vcap: via1/via2 stack on the vcap track at x = 0, metal3 pad, via3, metal4 leg up
+        # to the top plate along the axis
+        self._stack12(0, ly, vcap)
+        grow = 0
+        if self.fault == "cut_spacing":
+            # planted fault: the landing pad reaches up to 0.4 um inside capm.11 of the capm
+            grow = (capm_a[1] - m(CAPM_11) + m(0.4)) - (ly + hp)
+        self.add("m3", (-hp, ly - hp, hp, ly + hp + grow), net=vcap)
+        hv = m(VIA3_W) // 2
+        self.add("via3", (-hv, ly - hv, hv, ly + hv), net=vcap)
+        hw = m(MET4_WIRE) // 2
+        self.add("m4", (-hw, ly - hw, hw, tp_a[1] + m(0.5)), net=vcap)
+        self.notes["mim_origin_um"] = (mx / 1000, my / 1000)
+        self.notes["capm_um"] = tuple(v / 1000 for v in capm_a)
+
+    def _stack12(self, x, y, net):
+        """via1 + via2 stacked at (x, y): metal2 0.28 wide, extended north/south for via2."""
+        m = nm
+        h1, h2 = m(VIA1_W) // 2, m(VIA2_W) // 2
+        self.add("m1", (x - h1, y - h1 - m(VIA1_EXT), x + h1, y + h1 + m(VIA1_EXT)), net=net)
+        self.add("m2", (x - h2, y - m(STACK_M2) // 2, x + h2, y + m(STACK_M2) // 2), net=net)
+        h3 = h2 + m(VIA2_M3_ENC)
+        self.add("m3", (x - h3, y - h3, x + h3, y + h3), net=net)
+        self.add("via1", (x - h1, y - h1, x + h1, y + h1), net=net)
+        self.add("via2", (x - h2, y - h2, x + h2, y + h2), net=net)
+
+    def _free_pair_x(self, y, span, net):
+        """x in span such that via stacks of `net` at +x and -x on height y clear every
+        metal2 of other nets (the stack's metal2 is VIA2_W wide, STACK_M2 tall)."""
+        m = nm
+        occ = [(s.box[0], s.box[2]) for s in self.shapes
+               if s.layer == "m2" and s.net != net and s.box[1] < y + m(STACK_M2) // 2 + m(MET2_S)
+               and s.box[3] > y - m(STACK_M2) // 2 - m(MET2_S)]
+        clear = m(VIA2_W) // 2 + m(MET2_S)
+        x = span[0]
+        while x <= span[1]:
+            if all(all(xx + clear <= a or xx - clear >= b for a, b in occ) for xx in (x, -x)):
+                return snap(x)
+            x += m(0.005)
+        raise LayoutError(f"no free x pair for via stacks at y={y} in {span}")
+
+    # ---------------------------------------------------------- clean-up, labels, faults
     def _bridge(self):
-        """Fill gaps narrower than the spacing rule between shapes of the same net and
-        layer (stubs of one net meeting the same track from both sides), so the layout
-        has no same-net spacing errors; vias that close merge into one contact area."""
+        """Fill gaps narrower than the spacing rule between shapes of one net on one
+        layer (two stubs of a net meeting its track close together): no same-net
+        spacing errors, and vias that close merge into one contact area."""
         m = nm
         for layer, sp in self.BRIDGE.items():
             shapes = [s for s in self.shapes if s.layer == layer and s.net]
@@ -760,188 +940,71 @@ class Builder:
             for x0, y0, x1, y1, net in add:
                 self.add(layer, (x0, y0, x1, y1), net=net)
 
-    def _stub(self, x, ya, yb, via_a=False, net=None):
-        """Vertical metal2 stub at x from a via at ya (already drawn unless via_a) to a via
-        on the track at yb; both ends extend VIA1_EXT past their vias."""
-        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-        lo, hi = min(ya, yb), max(ya, yb)
-        self.add("m2", (x - h, lo - h - e, x + h, hi + h + e), net=net)
-        self.add("via1", (x - h, yb - h, x + h, yb + h), net=net)
-        if via_a:
-            self.add("via1", (x - h, ya - h, x + h, ya + h), net=net)
-
-    def _rail(self, yc, net, kind, x0, x1):
-        """metal1 rail on a tap strip: tap diffusion, licon strip, li, mcon strip."""
-        m = nm
-        hr = m(RAIL_W) // 2
-        enc = m(TAP_LICON_ENC)
-        tap, cont = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
-        if kind == "p":  # the n-tap sits inside the n-well, which spans [x0, x1]
-            x0, x1 = x0 + m(NWELL_ENC), x1 - m(NWELL_ENC)
-        self.add(tap, (x0, yc - hr, x1, yc + hr))
-        self.add("li", (x0 + enc, yc - m(LICON_W) // 2 - m(LI_LICON_EXT), x1 - enc, yc + m(LICON_W) // 2 + m(LI_LICON_EXT)))
-        self.add("m1", (x0, yc - hr, x1, yc + hr), net=net)
-        self.add(cont, (x0 + enc, yc - m(LICON_W) // 2, x1 - enc, yc + m(LICON_W) // 2))
-        self.add("mcon", (x0 + enc, yc - m(MCON_W) // 2, x1 - enc, yc + m(MCON_W) // 2))
-        self.rail_boxes = getattr(self, "rail_boxes", []) + [(net, (x0, yc - hr, x1, yc + hr))]
-
-    def _nwell(self, rows):
-        m = nm
-        x0, x1 = self.cell_x
-        for r, row in enumerate(rows):
-            if row.kind != "p":
-                continue
-            boxes = []
-            for kind, name, obj in self.row_geo[r][1]:
-                if kind == "dev":
-                    e = obj.tpl.extent("nwell")
-                    if e:
-                        boxes.append(shift(e, *obj.abs))
-            nb = _bbox(boxes)
-            # include the rail tap of the channel on the S/D side
-            c = r if row.gates == "up" else r + 1
-            yc = self.channels[c]["rail_y"]["VDD"]
-            hr = m(RAIL_W) // 2
-            lo = min(nb[1], yc - hr - m(NWELL_ENC))
-            hi = max(nb[3], yc + hr + m(NWELL_ENC))
-            self.add("nwell", (x0, lo, x1, hi))
-
-    def _mim(self):
-        m = nm
-        mi = self.mim
-        tpl, capm, plate = mi["tpl"], mi["capm"], mi["plate"]
-        ch0 = self.channels[0]
-        rail = ch0["rail_y"]["VSS"]
-        # vertical: capm bottom clears a via2 on the channel-0 VSS rail by capm.8
-        my = snap(rail + m(VIA2_W) // 2 + m(CAPM_8) + m(0.05) - capm[1])
-        mx = mi["x"]
-        self.instances.append((tpl.cell, MIM_NAME, mx, my))
-        capm_a = shift(capm, mx, my)
-        plate_a = shift(plate, mx, my)
-        # VSS: metal3 tongue from the bottom plate down to a via2+via1 stack on the rail
-        sx = self._free_x(rail, (plate_a[0] + m(0.5), plate_a[2] - m(0.5)), mi["net_bot"])
-        self._stack12(sx, rail, mi["net_bot"])
-        h3 = m(VIA2_W) // 2 + m(VIA2_M3_ENC)
-        self.add("m3", (sx - h3, rail - h3, sx + h3, plate_a[1] + m(0.01)))
-        # vcap: metal4 from the top plate to a via3/via2/via1 stack on the vcap track
-        net = mi["net_top"]
-        ty, a, b = self.track_of[(0, net)]
-        lx = mi["land_x"]
-        self._stack12(lx, ty, net)
-        hp = m(MET3_AREA_SIDE) // 2
-        grow = 0
-        if self.fault == "cut_spacing":
-            # planted fault: the landing pad reaches towards the capm, 0.4 um inside capm.11
-            grow = capm_a[0] - m(CAPM_11) + m(0.4) - (lx + hp)
-        self.add("m3", (lx - hp, ty - hp, lx + hp + grow, ty + hp))
-        hv = m(VIA3_W) // 2
-        self.add("via3", (lx - hv, ty - hv, lx + hv, ty + hv))
-        hw = m(MET4_WIRE) // 2
-        top_plate = shift(_bbox(tpl.rects["mimcapcontact"]), mx, my)
-        # horizontal at the landing, then up into the top plate's left edge
-        self.add("m4", (lx - hw, ty - hw, top_plate[0] + m(1.0), ty + hw) if False else
-                 (lx - hw, ty - hw, lx + hw, top_plate[1] + m(1.0)))
-        self.add("m4", (lx - hw, top_plate[1] + m(0.5), top_plate[0] + m(1.0), top_plate[1] + m(1.0)))
-        self.notes["mim_at"] = (mx, my)
-
-    def _stack12(self, x, y, net=None):
-        """via1 + via2 stacked at (x, y): metal2 pad covering both enclosures."""
-        m = nm
-        h1, h2 = m(VIA1_W) // 2, m(VIA2_W) // 2
-        hm = m(STACK_M2) // 2
-        self.add("m1", (x - h1 - m(VIA1_EXT), y - h1, x + h1 + m(VIA1_EXT), y + h1), net=net)
-        self.add("m2", (x - hm, y - h2, x + hm, y + h2), net=net)   # via2.4a: 0.045 east/west
-        h3 = h2 + m(VIA2_M3_ENC)
-        self.add("m3", (x - h3, y - h3, x + h3, y + h3), net=net)
-        self.add("via1", (x - h1, y - h1, x + h1, y + h1), net=net)
-        self.add("via2", (x - h2, y - h2, x + h2, y + h2), net=net)
-
-    def _free_x(self, y, span, net):
-        """An x in span where a metal2 pad of `net` at height y clears every metal2 shape
-        of another net crossing y."""
-        m = nm
-        occupied = []
-        for s in self.shapes:
-            if s.layer == "m2" and s.net != net and s.box[1] <= y + m(STACK_M2) and s.box[3] >= y - m(STACK_M2):
-                occupied.append((s.box[0], s.box[2]))
-        clear = m(STACK_M2) // 2 + m(MET2_S)
-        x = span[0]
-        while x <= span[1]:
-            if all(x + clear <= a or x - clear >= b for a, b in occupied):
-                return snap(x)
-            x += m(0.05)
-        raise LayoutError(f"no free x for a via stack at y={y} in {span}")
-
     def _labels(self):
         m = nm
-        # ports: on rails (VDD, VSS) and on tracks (signals)
         where = {}
-        for net, box in getattr(self, "rail_boxes", []):
-            where.setdefault(net, box)
-        for (c, net), (y, a, b) in sorted(self.track_of.items()):
+        for ch in self.channels:
+            for net, y in ch["rail_y"].items():
+                if net not in where:
+                    x0 = self.cell_x[0] + m(0.6)
+                    where[net] = (x0, y - m(WIRE) // 2, x0 + m(WIRE), y + m(WIRE) // 2)
+        for (c, key), (y, a, b) in sorted(self.track_of.items()):
+            net = key.split("@")[0]
             if net not in where:
                 where[net] = (a - m(WIRE) // 2, y - m(WIRE) // 2, a + m(WIRE) // 2, y + m(WIRE) // 2)
         for i, p in enumerate(PORTS, start=1):
             if p not in where:
                 raise LayoutError(f"port {p} has no rail or track to label")
-            b = where[p]
-            if b[2] - b[0] > m(1.0):  # rails: a small label box at the left end
-                b = (b[0] + m(0.5), b[1], b[0] + m(0.5) + m(WIRE), b[3])
-            self.labels.append((p, "m1", b, i))
-        for net in ("dip", "din"):
-            if net in where:
-                self.labels.append((net, "m1", where[net], None))
+            self.labels.append((p, "m1", where[p], i))
+        for net in ("dip", "din"):   # the benches probe xdut.dip / xdut.din
+            if net not in where:
+                raise LayoutError(f"internal net {net} has no track to label")
+        for net in sorted(set(where) - set(PORTS)):   # every internal net keeps its name
+            self.labels.append((net, "m1", where[net], None))
 
     def _short_di(self):
-        """Planted fault: a metal2 bar with via1 at both ends joining the dip and din
-        tracks of the channel where both run, at an x clear of other metal2."""
+        """Planted fault: metal1 joining the dip and din tracks where they share a track
+        with nothing of another net between them."""
         m = nm
-        for c in range(len(self.channels)):
-            if (c, "dip") in self.track_of and (c, "din") in self.track_of:
-                ya, a1, b1 = self.track_of[(c, "dip")]
-                yb, a2, b2 = self.track_of[(c, "din")]
-                lo, hi = max(a1, a2), min(b1, b2)
-                if lo > hi:
-                    continue
-                ymin, ymax = min(ya, yb), max(ya, yb)
-                occupied = [(s.box[0], s.box[2]) for s in self.shapes
-                            if s.layer == "m2" and s.box[1] <= ymax + m(0.3) and s.box[3] >= ymin - m(0.3)]
-                clear = m(PAD) // 2 + m(MET2_S)
-                x = lo
-                while x <= hi:
-                    if all(x + clear <= a or x - clear >= b for a, b in occupied):
-                        self._stub(snap(x), ya, yb, via_a=True)
-                        self.notes["short_di"] = (c, x)
-                        return
-                    x += m(0.05)
-        raise LayoutError("fault short_di: no place to join dip and din")
+        for c, ch in enumerate(self.channels):
+            for k, tr in enumerate(ch["tracks"]):
+                if "dip" in tr and "din" in tr:
+                    (a1, b1), (a2, b2) = sorted([tr["dip"], tr["din"]])
+                    if any(n not in ("dip", "din") and a < a2 and b > b1 for n, (a, b) in tr.items()):
+                        continue
+                    y = ch["track_y"][k]
+                    self.add("m1", (b1, y - m(WIRE) // 2, a2, y + m(WIRE) // 2))
+                    self.notes["short_di"] = f"channel {c} track {k}"
+                    return
+        raise LayoutError("fault short_di: dip and din share no free track")
 
     # ---------------------------------------------------------- Tcl
     def tcl(self, gds: str, bbox_file: str) -> str:
         lines = [
-            f"# {CELL}: written by axeron.comparator.layout (do not edit; regenerate)",
+            f"# {CELL}: written by axeron.comparator.layout (regenerate, do not edit)",
             "drc off",
             "snap internal",
             "proc R {layer x0 y0 x1 y1} {box values ${x0}um ${y0}um ${x1}um ${y1}um; paint $layer}",
         ]
         cells = {}
-        for key in sorted(self.used_keys):
+        for key in sorted({i[0] for i in self.instances}):
             model, args = key.split("|")
-            var = f"c{len(cells)}"
-            cells[key] = var
-            lines.append(f"set {var} [magic::gencell_makecell sky130::{model} {args}]")
-        lines.append(f"load {CELL}")
-        lines.append("box values 0 0 0 0")
-        for cellname, inst, x, y in self.instances:
-            key = self.inst_key[inst]
+            cells[key] = f"c{len(cells)}"
+            lines.append(f"set {cells[key]} [magic::gencell_makecell sky130::{model} {args}]")
+        lines += [f"load {CELL}", "box values 0 0 0 0"]
+        for key, inst, x, y, orient in self.instances:
+            o = " h" if orient == "h" else ""
             lines.append(f"box values {um(x)}um {um(y)}um {um(x)}um {um(y)}um")
-            lines.append(f"getcell ${cells[key]} child 0 0")
+            lines.append(f"getcell ${cells[key]}{o} child 0 0")
             lines.append(f"identify {inst}")
         order = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "mcon", "via1", "via2", "via3"]
         for layer in order:
             for s in self.shapes:
                 if s.layer == layer:
                     lines.append(f"R {layer} " + " ".join(um(v) for v in s.box))
+        unknown = {s.layer for s in self.shapes} - set(order)
+        if unknown:
+            raise LayoutError(f"layers without a paint order: {unknown}")
         lines.append("select top cell")
         for net, layer, b, idx in self.labels:
             lines.append(f"box values {um(b[0])}um {um(b[1])}um {um(b[2])}um {um(b[3])}um")
@@ -949,9 +1012,7 @@ class Builder:
             if idx is not None:
                 cls = {"VDD": "inout", "VSS": "inout", "OUTP": "output", "OUTN": "output"}.get(net, "input")
                 use = {"VDD": "power", "VSS": "ground", "CLK": "clock"}.get(net, "signal")
-                lines.append(f"port {net} make {idx}")
-                lines.append(f"port {net} class {cls}")
-                lines.append(f"port {net} use {use}")
+                lines += [f"port {net} make {idx}", f"port {net} class {cls}", f"port {net} use {use}"]
         lines += [
             "select top cell",
             "writeall force",
@@ -963,68 +1024,210 @@ class Builder:
 
 
 # ------------------------------------------------------------------ channel router
-def route_channel(pins, rail_nets, label=""):
-    """Constrained left-edge track assignment, no doglegs.
+def kmirror(key):
+    """Mirror of a routing key: a net, or a net part 'net@L' / 'net@R'."""
+    if "@" in key:
+        n, side = key.split("@")
+        return f"{mnet(n)}@{ {'L': 'R', 'R': 'L', 'C': 'C'}[side] }"
+    return mnet(key)
 
-    pins: [Pin]; nets on rails (VSS/VDD) are not routed on tracks. Returns tracks
-    listed top first, each {net: (xmin, xmax)}. A stub from the top edge of net A
-    and one from the bottom edge of net B closer than STUB_PITCH force A's track above
-    B's; a cycle is an error naming the nets."""
-    nets = {}
-    for p in pins:
-        if p.net in rail_nets:
-            continue
-        nets.setdefault(p.net, []).append(p)
-    span = {n: (min(p.x for p in ps), max(p.x for p in ps)) for n, ps in nets.items()}
-    above = {n: set() for n in nets}  # above[n]: nets that must be above n
-    tops = [p for p in pins if p.side == "top" and p.net in nets]
-    bots = [p for p in pins if p.side == "bottom" and p.net in nets]
+
+def route_channel(pins, rail_nets, label=""):
+    """Symmetric constrained left-edge track assignment.
+
+    pins: [Pin]; nets on rails (VSS/VDD) are not routed on tracks. Returns
+    (tracks, parts, jogs): tracks listed top first, each {key: (xmin, xmax)}; parts
+    {net: [(key, x_lo, x_hi)]} tells which key serves a pin at x; jogs
+    [(net, x, key_left, key_right)] are metal2 doglegs joining the parts of a net.
+
+    A stub entering from the top edge (A) and one from the bottom edge (B) closer
+    than their metal2 widths plus met2.2 force A's track above B's. Mirror nets
+    (MIRROR_NET) share a track with mirrored spans; self-mirrored nets get spans
+    symmetric about x = 0. A mirror pair whose spans overlap (the cross-coupled latch
+    nets) cannot keep mirror order on one track each, so each net is split at a free
+    column x_j (its mirror at -x_j) into a left and a right part joined by a dogleg.
+    A remaining cycle raises CycleError with the facing pins that make it."""
+    lim_default = nm(WIRE) // 2
+
     def half(p):
-        return p.half if p.half is not None else nm(WIRE) // 2
-    for t in tops:
-        for b in bots:
-            if t.net != b.net and abs(t.x - b.x) < half(t) + half(b) + nm(MET2_S):
-                above[b.net].add(t.net)
+        return p.half if p.half is not None else lim_default
+    routed = [p for p in pins if p.net not in rail_nets]
+    nets = {}
+    for p in routed:
+        nets.setdefault(p.net, []).append(p)
+    for n in nets:
+        if mnet(n) != n and mnet(n) not in nets:
+            raise LayoutError(f"{label}: net {n} has pins but its mirror {mnet(n)} has none")
+    INF = 10**9
+    parts = {n: [(n, -INF, INF)] for n in nets}
+    jogs, order = [], []
+    for n in sorted(nets):
+        mn = mnet(n)
+        if n not in RIGHT_NETS or mn not in nets:
+            continue
+        a, b = min(p.x for p in nets[n]), max(p.x for p in nets[n])
+        c, d = min(p.x for p in nets[mn]), max(p.x for p in nets[mn])
+        if b + nm(PAD + MET1_S) <= c or d + nm(PAD + MET1_S) <= a:
+            continue  # no crossing
+        # crossing pair (n mostly right, mn mostly left, each with pins on the other
+        # side): n = n@L | n@C | n@R split at -xb, xa; mn mirrored at -xa, xb. n@R and
+        # mn@L share the upper track, n@L and mn@R the lower one (both mirror
+        # symmetric); only the short centre parts n@C, mn@C sit on tracks of their own.
+        # dogleg columns: clear of the pair's own stubs, and if possible (within
+        # CROSS_WINDOW of the axis) of every other stub too
+        own = [(p.x, half(p)) for p in nets[n] + nets[mn]]
+        others = [(p.x, half(p)) for p in routed if p.net not in (n, mn)]
+
+        def clear(x, pts):
+            return all(abs(x - q) >= h + nm(WIRE) // 2 + nm(MET2_S) for q, h in pts)
+
+        def columns(pts):
+            xa = (nm(PAD) + nm(MET1_S)) // 2   # n@R and mn@L, ending at +-xa, share a track
+            while not (clear(xa, pts) and clear(-xa, pts)):
+                xa += GRID
+            xb = xa + nm(STUB_PITCH)
+            while not (clear(xb, pts) and clear(-xb, pts)):
+                xb += GRID
+            return xa, xb
+        xa, xb = columns(own + others)
+        if xb > nm(CROSS_WINDOW):
+            xa, xb = columns(own)
+        parts[n] = [(f"{n}@L", -INF, -xb), (f"{n}@C", -xb, xa), (f"{n}@R", xa, INF)]
+        parts[mn] = [(f"{mn}@L", -INF, -xa), (f"{mn}@C", -xa, xb), (f"{mn}@R", xb, INF)]
+        # track order, top to bottom: {n@R, mn@L} > mn@C > n@C > {n@L, mn@R}. Every
+        # dogleg spans the whole group (hi track to lo track, vias only where its net
+        # changes track), so the four columns are mirror images of each other and a
+        # neighbouring stub sees the same metal next to ln as next to lp.
+        hi, lo = [f"{n}@R", f"{mn}@L"], [f"{n}@L", f"{mn}@R"]
+        jogs += [(n, -xb, f"{n}@L", f"{n}@C", hi[0], lo[0]), (n, xa, f"{n}@C", f"{n}@R", hi[0], lo[0]),
+                 (mn, -xa, f"{mn}@L", f"{mn}@C", hi[0], lo[0]), (mn, xb, f"{mn}@C", f"{mn}@R", hi[0], lo[0])]
+        order.append((hi, f"{mn}@C", f"{n}@C", lo))
+
+    def key_of(p):
+        for k, lo, hi in parts[p.net]:
+            if lo <= p.x < hi:
+                return k
+        raise LayoutError(f"{label}: pin {p} outside its net's parts")
+    keyed = {}
+    for p in routed:
+        keyed.setdefault(key_of(p), []).append(p)
+    span = {}
+    for k, ps in keyed.items():
+        a, b = min(p.x for p in ps), max(p.x for p in ps)
+        if kmirror(k) == k and k not in ASYM_NETS:
+            r = max(-a, b)
+            a, b = -r, r
+        span[k] = (a, b)
+    # dogleg columns: both parts reach them, and they act as through-pins for the
+    # vertical constraints (no other stub may cross a dogleg)
+    vpins = []
+    for n, x, k1, k2, khi, klo in jogs:
+        for k in (k1, k2):
+            span[k] = (min(span[k][0], x), max(span[k][1], x)) if k in span else (x, x)
+            for side in ("top", "bottom"):
+                vpins.append((Pin(n, x, side), k))
+        vpins.append((Pin(n, x, "bottom"), khi))   # stubs from the top stop above the group
+        vpins.append((Pin(n, x, "top"), klo))      # stubs from the bottom stop below it
+    above = {k: set() for k in span}
+    for hi, c1, c2, lo in order:
+        for k in (c1, c2):
+            above[k] |= set(hi)
+        above[c2].add(c1)
+        for k in lo:
+            above[k] |= {c1, c2}
+    allp = [(p, key_of(p)) for p in routed] + vpins
+    tops = [(p, k) for p, k in allp if p.side == "top"]
+    bots = [(p, k) for p, k in allp if p.side == "bottom"]
+    facing = {}
+    for t, kt in tops:
+        for b, kb in bots:
+            lim = half(t) + half(b) + nm(MET2_S)
+            if t.net != b.net and abs(t.x - b.x) < lim:
+                above[kb].add(kt)
+                above[kmirror(kb)].add(kmirror(kt))   # keep the constraints symmetric
+                facing.setdefault((kt, kb), []).append((t, b, lim - abs(t.x - b.x)))
     gap = nm(PAD) + nm(MET1_S)
-    tracks = []
-    left = set(nets)
+    tracks, left = [], set(span)
     while left:
-        ready = sorted((n for n in left if not (above[n] & left)), key=lambda n: span[n])
+        ready = sorted((k for k in left if not (above[k] & left)), key=lambda k: (span[k], k))
         if not ready:
-            raise LayoutError(f"{label}: cyclic vertical constraints among {sorted(left)}")
-        tr, last = {}, None
-        for n in ready:
-            a, b = span[n]
-            if last is None or a >= last + gap:
-                # a net must not share a track with one it has to sit above/below
-                tr[n] = (a, b)
-                last = b
+            cyc = _find_cycle(left, above)
+            fac = []
+            for i, k in enumerate(cyc):
+                up = cyc[(i + 1) % len(cyc)]   # up must sit above k
+                fac += facing.get((up, k), []) + facing.get((kmirror(up), kmirror(k)), [])
+            raise CycleError(f"{label}: cyclic vertical constraints {' < '.join(cyc)}", fac)
+        tr = {}
+
+        def fits(a, b):
+            return all(b + gap <= x0 or a >= x1 + gap for x0, x1 in tr.values())
+        for k in ready:
+            if k in tr:
+                continue
+            mk = kmirror(k)
+            if mk != k:
+                (a, b), (c, d) = span[k], span[mk]
+                if b + gap <= c or d + gap <= a:      # the pair fits side by side: together
+                    if mk in ready and mk not in tr and fits(a, b) and fits(c, d):
+                        tr[k], tr[mk] = (a, b), (c, d)
+                    continue
+                # the two parts cross each other: one at a time (mirror on another track)
+            if fits(*span[k]):
+                tr[k] = span[k]
+        if not tr:
+            raise LayoutError(f"{label}: nothing fits a track among {ready}; waiting: "
+                              f"{ {kmirror(k): sorted(above.get(kmirror(k), set()) & left) for k in ready} }; "
+                              f"spans { {k: span[k] for k in ready} } mirrors { {kmirror(k): span.get(kmirror(k)) for k in ready} }")
         tracks.append(tr)
         left -= set(tr)
-    return tracks
+    return tracks, parts, jogs
+
+
+def _find_cycle(nodes, above):
+    """A cycle in the graph k -> m for m in above[k] restricted to `nodes`."""
+    state = {}
+    stack = []
+
+    def dfs(k):
+        state[k] = 1
+        stack.append(k)
+        for m in sorted(above[k] & nodes):
+            if state.get(m) == 1:
+                return stack[stack.index(m):]
+            if m not in state:
+                c = dfs(m)
+                if c:
+                    return c
+        stack.pop()
+        state[k] = 2
+        return None
+    for k in sorted(nodes):
+        if k not in state:
+            c = dfs(k)
+            if c:
+                return c
+    return sorted(nodes)
 
 
 # ------------------------------------------------------------------ driver
-def variants(params: CompParams) -> dict:
+def variants(params: CompParams, fp=FLOORPLAN) -> dict:
     """{gen key: (model, args)} for every generated cell the layout uses."""
     devs = devices_of(params)
+    where = layout_devices(fp)
     out = {}
-    gates_of = {n: r.gates for r in FLOORPLAN for n in r.devices}
     for name, d in devs.items():
-        g = gates_of.get(name, "up")
-        out[gen_key(d, g)] = (d.model, gen_args(d, g))
+        esc = where[name][0].escape if name in where else "up"
+        out[gen_key(d, esc)] = (d.model, gen_args(d, esc))
     return out
 
 
 def probe_script(keys) -> str:
-    """Tcl that generates each device variant and records its cell name."""
+    """Tcl that generates each device variant once and records its cell name."""
     lines = ["drc off", "set _f [open probe.txt w]"]
-    for i, key in enumerate(sorted(keys)):
+    for i, key in enumerate(keys):
         model, args = key.split("|")
-        lines.append(f"set g [magic::gencell_makecell sky130::{model} {args}]")
-        lines.append(f"load $g")
-        lines.append(f"save $g")
-        lines.append(f'puts $_f "{i} $g"')
+        lines += [f"set g [magic::gencell_makecell sky130::{model} {args}]", "load $g", "save $g",
+                  f'puts $_f "{i} $g"']
     lines += ["close $_f", "quit -noprompt"]
     return "\n".join(lines) + "\n"
 
@@ -1039,7 +1242,8 @@ def probe(params: CompParams, folder: Path) -> dict:
         i, g = line.split()
         names[keys[int(i)]] = g
     if len(names) != len(keys):
-        raise LayoutError(f"probe in {pdir} generated {len(names)} of {len(keys)} cells")
+        raise LayoutError(f"probe in {pdir} generated {len(names)} of {len(keys)} cells; "
+                          f"log tail:\n{magic.log_tail(pdir / 'probe.log')}")
     out = {}
     for k, g in names.items():
         f = pdir / f"{g}.mag"
@@ -1052,9 +1256,6 @@ def probe(params: CompParams, folder: Path) -> dict:
 def build(params: CompParams, templates: dict, fault: str = None) -> Builder:
     b = Builder(params, templates, fault)
     b.build()
-    gates_of = {n: r.gates for r in FLOORPLAN for n in r.devices}
-    b.inst_key = {n: gen_key(d, gates_of.get(n, "up")) for n, d in b.devs.items()}
-    b.used_keys = set(b.inst_key.values())
     return b
 
 
@@ -1064,7 +1265,6 @@ def write_script(params: CompParams, folder: Path, fault: str = None, templates:
     folder.mkdir(parents=True, exist_ok=True)
     templates = templates or probe(params, folder)
     b = build(params, templates, fault)
-    text = b.tcl(f"{CELL}.gds", "bbox.txt")
     path = folder / "layout.tcl"
-    path.write_text(text)
+    path.write_text(b.tcl(f"{CELL}.gds", "bbox.txt"))
     return path, b
