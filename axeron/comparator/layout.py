@@ -85,6 +85,19 @@ STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT   # 0.37 metal2 under a via2, in its extensi
 
 GRID = 5  # nm
 
+# placement margins (um): not rules, but the slack this generator keeps on top of them
+EDGE_MARGIN = 0.2     # cell edge beyond the outermost shape (the VSS straps)
+SLACK = 0.05          # extra clearance on computed minimums (capm.11 / capm.8 placements)
+PAD_SLACK = 0.01      # extra shift when a pad breaks a routing conflict
+STRIP_TOUCH = 0.07    # a metal1 tile belongs to a contact strip within this distance
+FEED_REACH = 1.0      # candidate feed-through slot beyond the last device of a half row
+FREE_SPACE = 0.3      # packing gap for an item sharing no layer with what is placed
+PLATE_INSET = 0.5     # via stacks keep this far inside the cell / the MIM top-plate overlap
+SCAN_STEP = 0.005     # search step for free columns
+LABEL_INSET = 0.6     # rail labels: distance from the cell's left edge
+LABEL_HALF = 0.05     # half height of a port label box (inside a 0.14 um wire)
+CUT_BY = 0.4          # fault cut_spacing: how far inside capm.11 the landing pad reaches
+
 
 def nm(x_um: float) -> int:
     v = int(round(x_um * 1000))
@@ -231,7 +244,7 @@ def mos_terminals(t: Template):
     cont = sorted(t.rects.get("ndiffc", []) + t.rects.get("pdiffc", []))
     strips = []
     for c in cont:
-        parts = [r for r in m1 if r[0] < c[2] and c[0] < r[2] and _touch(r, c, nm(0.07))]
+        parts = [r for r in m1 if r[0] < c[2] and c[0] < r[2] and _touch(r, c, nm(STRIP_TOUCH))]
         strips.append(_bbox(parts))
     merged = []  # a strip split into several contact tiles is one strip
     for s in sorted(strips):
@@ -460,7 +473,7 @@ class Builder:
                 need = right[g] + nm(sp) - ext[g][0]
                 x = need if x is None else max(x, need)
         if x is None:
-            x = max(right.values()) + nm(0.3) - min(e[0] for e in ext.values())
+            x = max(right.values()) + nm(FREE_SPACE) - min(e[0] for e in ext.values())
         return snap(x)
 
     def place_row(self, row: RowSpec, feeds: dict):
@@ -586,7 +599,7 @@ class Builder:
         need, _, p = min(cand, key=lambda c: (c[0], c[1]))
         r, k = p.owner
         self.notes.setdefault("pad_log", []).append(f"{err} -> pad row {r} gap {k}")
-        pads[r].setdefault(k, []).append(("pad", snap(need) + m(0.01)))
+        pads[r].setdefault(k, []).append(("pad", snap(need) + m(PAD_SLACK)))
 
     def _row_channel(self, r):
         """Channel index the terminals of row r enter (channel c lies below row c)."""
@@ -623,7 +636,7 @@ class Builder:
                 cx = [0] + [devs[n].x for n in spec.right]
                 gaps = []
                 for k in range(len(spec.right) + 1):
-                    gx = (cx[k] + cx[k + 1]) // 2 if k + 1 < len(cx) else cx[-1] + nm(1.0)
+                    gx = (cx[k] + cx[k + 1]) // 2 if k + 1 < len(cx) else cx[-1] + nm(FEED_REACH)
                     gaps.append((abs(gx - target), k))
                 k = min(gaps)[1]
                 feeds[r].setdefault(k, []).append(net)
@@ -741,7 +754,7 @@ class Builder:
         half = max(-min(xs0), max(xs1))
         # VSS straps at both edges join the VSS rails (drawn symmetric)
         strap_x = snap(half + m(MET2_S) + m(WIRE) // 2)
-        half = strap_x + m(PAD) // 2 + m(0.2)
+        half = strap_x + m(PAD) // 2 + m(EDGE_MARGIN)
         self.cell_x = (-half, half)
         x0, x1 = self.cell_x
         # tracks
@@ -858,15 +871,15 @@ class Builder:
         if not rails:
             raise LayoutError("no VSS rail above the vcap landing for the MIM bottom plate")
         ry = rails[0]
-        capm_y0 = max(ly + hp + m(CAPM_11), ry + m(STACK_M2) // 2 + m(CAPM_8)) + m(0.05)
+        capm_y0 = max(ly + hp + m(CAPM_11), ry + m(STACK_M2) // 2 + m(CAPM_8)) + m(SLACK)
         mx = snap(-(capm[0] + capm[2]) / 2)
         my = snap(capm_y0 - capm[1])
         self.instances.append((gen_key(dev, "up"), MIM_NAME, mx, my, "r"))
         capm_a, plate_a, tp_a = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
         # symmetric metal3: mirror the plate's contact side onto the other side
-        self.add("m3", (-plate_a[2], plate_a[1], plate_a[0] + m(0.05), plate_a[3]), net=vss)
+        self.add("m3", (-plate_a[2], plate_a[1], plate_a[0] + m(SLACK), plate_a[3]), net=vss)
         # VSS: via2/via1 stacks at +-x on the rail, metal3 tongues up into the plate
-        sx = self._free_pair_x(ry, (m(0.5), self.cell_x[1] - m(0.5)), vss)
+        sx = self._free_pair_x(ry, (m(PLATE_INSET), self.cell_x[1] - m(PLATE_INSET)), vss)
         px1 = plate_a[2]                      # the metal3 is symmetric: [-px1, px1]
         h3 = m(VIA2_W) // 2 + m(VIA2_M3_ENC)
         band = m(MET3_PAD)
@@ -882,12 +895,12 @@ class Builder:
         grow = 0
         if self.fault == "cut_spacing":
             # planted fault: the landing pad reaches up to 0.4 um inside capm.11 of the capm
-            grow = (capm_a[1] - m(CAPM_11) + m(0.4)) - (ly + hp)
+            grow = (capm_a[1] - m(CAPM_11) + m(CUT_BY)) - (ly + hp)
         self.add("m3", (-hp, ly - hp, hp, ly + hp + grow), net=vcap)
         hv = m(VIA3_W) // 2
         self.add("via3", (-hv, ly - hv, hv, ly + hv), net=vcap)
         hw = m(MET4_WIRE) // 2
-        self.add("m4", (-hw, ly - hw, hw, tp_a[1] + m(0.5)), net=vcap)
+        self.add("m4", (-hw, ly - hw, hw, tp_a[1] + m(PLATE_INSET)), net=vcap)
         self.notes["mim_origin_um"] = (mx / 1000, my / 1000)
         self.notes["capm_um"] = tuple(v / 1000 for v in capm_a)
 
@@ -914,7 +927,7 @@ class Builder:
         while x <= span[1]:
             if all(all(xx + clear <= a or xx - clear >= b for a, b in occ) for xx in (x, -x)):
                 return snap(x)
-            x += m(0.005)
+            x += m(SCAN_STEP)
         raise LayoutError(f"no free x pair for via stacks at y={y} in {span}")
 
     # ---------------------------------------------------------- clean-up, labels, faults
@@ -933,9 +946,9 @@ class Builder:
                     A, B = a.box, b.box
                     xg = max(A[0], B[0]) - min(A[2], B[2])
                     yg = max(A[1], B[1]) - min(A[3], B[3])
-                    if 0 < xg < m(sp) and yg < -m(0.13):
+                    if 0 < xg < m(sp) and yg < -m(VIA1_W) // 2:
                         add.append((min(A[2], B[2]), max(A[1], B[1]), max(A[0], B[0]), min(A[3], B[3]), a.net))
-                    elif 0 < yg < m(sp) and xg < -m(0.13):
+                    elif 0 < yg < m(sp) and xg < -m(VIA1_W) // 2:
                         add.append((max(A[0], B[0]), min(A[3], B[3]), min(A[2], B[2]), max(A[1], B[1]), a.net))
             for x0, y0, x1, y1, net in add:
                 self.add(layer, (x0, y0, x1, y1), net=net)
@@ -946,12 +959,13 @@ class Builder:
         for ch in self.channels:
             for net, y in ch["rail_y"].items():
                 if net not in where:
-                    x0 = self.cell_x[0] + m(0.6)
+                    x0 = self.cell_x[0] + m(LABEL_INSET)
                     where[net] = (x0, y - m(WIRE) // 2, x0 + m(WIRE), y + m(WIRE) // 2)
         for (c, key), (y, a, b) in sorted(self.track_of.items()):
             net = key.split("@")[0]
-            if net not in where:
-                where[net] = (a - m(WIRE) // 2, y - m(WIRE) // 2, a + m(WIRE) // 2, y + m(WIRE) // 2)
+            if net not in where:   # plain metal1 just east of the first via's cut
+                x0 = a + m(VIA1_W) // 2
+                where[net] = (x0, y - m(LABEL_HALF), x0 + m(VIA1_EXT), y + m(LABEL_HALF))
         for i, p in enumerate(PORTS, start=1):
             if p not in where:
                 raise LayoutError(f"port {p} has no rail or track to label")
