@@ -90,31 +90,52 @@ def step_sim(build: Path, corners, conf, **_):
 def step_layout(build: Path, params: CompParams, **_):
     from . import signoff
     r = signoff.layout(params, build / "layout")
-    _save(build / "layout" / "result.json", r)
-    print(f"  layout: area {r['area_um2']:.1f} um2")
+    _save(build / "layout" / "result.json",
+          {"area_um2": r["area_um2"], "bbox": r["bbox"], "gds": Path(r["gds"]).name})
+    print(f"  layout: {Path(r['gds']).name}, bbox {r['bbox']}, area {r['area_um2']:.1f} um2")
 
 
 def step_drc(build: Path, **_):
     from . import signoff
-    r = signoff.drc(build / "layout", build / "drc")
-    _save(build / "drc" / "result.json", r)
-    print(f"  drc: {r['count']} errors")
+    res = build / "drc" / "result.json"
+    if res.exists():
+        res.unlink()
+    r = signoff.drc(build / "layout")
+    _save(res, {"count": r["count"], "reasons": r["reasons"], "deck": "drc(full)"})
+    print(f"  drc (full deck, flattened): {r['count']} errors")
+    for n, why in r["reasons"]:
+        print(f"    {n:4d}  {why}")
 
 
 def step_lvs(build: Path, **_):
     from . import signoff
-    r = signoff.lvs(build / "layout", build / "lvs", netlist_path(build))
-    _save(build / "lvs" / "result.json", r)
-    print(f"  lvs: {'match' if r['match'] else 'MISMATCH'} {'; '.join(r.get('reasons', []))}")
+    res = build / "lvs" / "result.json"
+    if res.exists():
+        res.unlink()
+    v = signoff.lvs(build / "layout", netlist_path(build))
+    report = Path(v["report"]).read_text(errors="replace")
+    reasons = v["reasons"]
+    out = {"match": v["match"],
+           "unique": "Circuits match uniquely." in report,
+           "property_errors": sum(1 for x in reasons if "propert" in x.lower()),
+           "pins_equal": not any(x.startswith("pins differ") or "pin lists" in x for x in reasons),
+           "reasons": reasons,
+           "schematic": netlist_path(build).name}
+    _save(res, out)
+    print(f"  lvs vs {netlist_path(build).name}: {'match' if v['match'] else 'MISMATCH'}"
+          f"{'' if v['match'] else ': ' + '; '.join(reasons)}")
 
 
 def step_pex(build: Path, corners, conf, **_):
     from . import signoff
-    r = signoff.pex(build / "layout", build / "pex")
-    _save(build / "pex" / "result.json", r)
-    ext = Path(r["netlist"])
-    res = _sim_view(build, "extracted", ext, corners, conf)
-    for k, r in sorted(res.items()):
+    res = build / "pex" / "result.json"
+    if res.exists():
+        res.unlink()
+    ext = Path(signoff.pex(build / "layout"))
+    _save(res, {"netlist": str(ext)})
+    print(f"  extracted: {ext.name} (C to substrate and coupling, cthresh 0)")
+    rs = _sim_view(build, "extracted", ext, corners, conf)
+    for k, r in sorted(rs.items()):
         print(f"  {k:22s} delay {r['delay_max_ns']:.3f} ns  energy {r['energy_fj']:.1f} fJ  wrong {r['wrong_decisions']}")
 
 
