@@ -53,6 +53,7 @@ LICON_W = 0.17        # licon.1 contact size
 LI_LICON_EXT = 0.08   # li.5   li overlap of licon in one direction
 TAP_LICON_ENC = 0.12  # licon.7 tap overlap of licon (one direction; used all round)
 MCON_W = 0.17         # mcon.1
+MCON_M1_EXT = 0.06    # met1.5 metal1 overlap of mcon in one direction
 MET1_S = 0.14         # met1.2
 VIA1_W = 0.26         # via.1a + 2*via.4a (Magic via1 area: 0.15 cut + 0.055 each side)
 VIA1_EXT = 0.03       # via.5a - via.4a / met2.5 - met2.4 (one direction, m1 and m2)
@@ -84,6 +85,7 @@ RAIL_W = LICON_W + 2 * TAP_LICON_ENC  # 0.41 tap strip and its metal1 rail
 STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT   # 0.37 metal2 under a via2, in its extension direction
 
 GRID = 5  # nm
+SD_M1_COVER = 30   # percent of each S/D contact column under metal1 (gencell viasrc/viadrn)
 
 # placement margins (um): not rules, but the slack this generator keeps on top of them
 EDGE_MARGIN = 0.2     # cell edge beyond the outermost shape (the VSS straps)
@@ -181,7 +183,11 @@ def gen_args(dev: Device, escape: str) -> str:
         return f"w {dev.w:g} l {dev.l:g}"
     wf = dev.w / dev.nf
     topc, botc = (1, 0) if escape == "up" else (0, 1)
-    return f"w {wf:g} l {dev.l:g} nf {dev.nf} m 1 guard 0 topc {topc} botc {botc}"
+    # metal1 on the S/D contacts only at the escape end ('-': top, '+': bottom anchored):
+    # less drain-source and drain-substrate wiring capacitance than full-length strips
+    cov = f"{'-' if escape == 'up' else '+'}{SD_M1_COVER}"
+    return (f"w {wf:g} l {dev.l:g} nf {dev.nf} m 1 guard 0 topc {topc} botc {botc} "
+            f"viasrc {cov} viadrn {cov}")
 
 
 def gen_key(dev: Device, escape: str) -> str:
@@ -245,7 +251,9 @@ def mos_terminals(t: Template):
     strips = []
     for c in cont:
         parts = [r for r in m1 if r[0] < c[2] and c[0] < r[2] and _touch(r, c, nm(STRIP_TOUCH))]
-        strips.append(_bbox(parts))
+        x0, _, x1, _ = _bbox(parts)
+        # the column's full reach (metal1 may cover only its escape end)
+        strips.append((x0, c[1] - nm(MCON_M1_EXT), x1, c[3] + nm(MCON_M1_EXT)))
     merged = []  # a strip split into several contact tiles is one strip
     for s in sorted(strips):
         if merged and s[0] < merged[-1][2]:
