@@ -23,6 +23,15 @@ def schematic(folder: Path) -> Path:
     return write_netlist(folder / "schematic" / f"{CELL}.spice", CompParams())
 
 
+def assert_relative_scripts(folder: Path):
+    """The written scripts name no absolute path: only files of their run folder."""
+    scripts = list(folder.rglob("*.tcl"))
+    assert scripts
+    for tcl in scripts:
+        for tok in re.findall(r"\S+", tcl.read_text()):
+            assert not tok.lstrip("\"'{").startswith("/"), f"{tcl}: absolute path {tok}"
+
+
 def test_good_layout_drc_lvs_area(tmp_path):
     lay = signoff.layout(CompParams(), tmp_path / "layout")
     assert lay["gds"].is_file() and lay["mag"].is_file()
@@ -31,10 +40,7 @@ def test_good_layout_drc_lvs_area(tmp_path):
     assert d["count"] == 0, d["reasons"]
     v = signoff.lvs(tmp_path / "layout", schematic(tmp_path))
     assert v["match"], v["reasons"]
-    # the written scripts name no absolute path: only files of the run folder
-    for tcl in (tmp_path / "layout").glob("*.tcl"):
-        for tok in re.findall(r"\S+", tcl.read_text()):
-            assert not tok.lstrip("\"'{").startswith("/"), f"{tcl.name}: absolute path {tok}"
+    assert_relative_scripts(tmp_path)
 
 
 def test_fault_short_di_fails_lvs(tmp_path):
@@ -73,6 +79,7 @@ def test_extracted_netlist_decides_right(tmp_path):
     assert sorted(subckt_ports(pex, CELL)) == sorted(PORTS)
     nodes = set(re.findall(r"\S+", pex.read_text()))
     assert {"dip", "din"} <= nodes
+    assert_relative_scripts(tmp_path / "layout")
     r = bench_run(pex, CELL, corner("tt_27"), tmp_path / "bench")
     assert r["wrong_decisions"] == 0, r["per_cycle"]
     assert 0.3 < r["delay_max_ns"] < 2.0

@@ -8,24 +8,29 @@ that generator.comparator(params) builds, so the layout follows CompParams, and 
 device the floorplan does not place is an error.
 
 Floorplan, bottom to top (FLOORPLAN):
-  row PRE (pre-amp NMOS)   M3B | MCP M2 | M3A | M1 MCN | MCKN
+  row PRE (pre-amp NMOS)   M3B   MCP M2 | M3A | M1 MCN   MCKN
   channel A                p+ tap / VSS rail, tracks
   row LAT (latch NMOS)     MOPN M9 M6 | M8 | M7 M10 MONN
   channel B                p+ tap / VSS rail, tracks, n+ tap / VDD rail (n-well)
-  row P (PMOS)             MOPP M11 M13 M15 M5 | MCKP | M4 M16 M14 M12 MONP
+  row P (PMOS)             MOPP M11 M13 M15 M5 | M4 M16 M14 M12 MONP   MCKP
 Every device leaves all its terminals on one side of its row (the "escape" side):
-metal1 S/D strips get a via1 at that end, the gate contacts are strapped in metal1
-out to a via1 beyond the outer S/D strip. Terminals drop vertical metal2 stubs into
-the channel, where nets run on horizontal metal1 tracks (one via1 per stub). Nets
-that join two channels cross the row between them in metal2 feed-through slots.
+its S/D contact columns get a via1 at that end (metal1 covers only that end), the gate
+contacts are strapped in metal1 out to a via1 beyond the outer S/D strip. Terminals
+drop vertical metal2 stubs into the channel, where nets run on horizontal metal1
+tracks (one via1 per stub). Nets that join two channels cross the row between them in
+metal2 feed-through slots. Two metal2 straps at the cell edges join the VSS rails.
 
 Mirror symmetry: each row is built as its right half and mirrored about x = 0
 (MIRROR_DEV, MIRROR_NET: M1<->M2, din<->dip, INP<->INN, ...), and the channel router
-puts each net and its mirror on the same track with mirrored spans. The Di+/Di- nodes
-(dip/din) therefore see mirror-image wiring, so parasitics do not skew the offset.
-The cross-coupled latch nets (ln/lp) must cross each other: they get separate tracks.
-Unpaired devices (the clock inverter MCKN/MCKP and M3B, all on clkb) sit at the right
-ends of their rows, away from the Di nodes; clkb is the one net routed unmirrored.
+puts each net and its mirror on the same track with mirrored spans; nets that are
+their own mirror (CLK, clkb, vcap, cs, lt) get spans symmetric about the axis. The
+Di+/Di- nodes and the latch nodes therefore see mirror-image wiring, so parasitics do
+not skew the offset (a 0.06 fF CLK-to-ln/lp imbalance alone moves it by ~0.5 mV).
+The cross-coupled latch nets (ln/lp) must cross each other: each is split into left,
+centre and right parts; the outer parts share mirror-symmetric tracks and only the
+short centre parts sit on tracks of their own, joined by four mirrored doglegs of
+equal length. Unpaired devices (M3B, the clock inverter MCKN/MCKP) sit at the row
+ends, END_GAP away from the pairs.
 
 The MIM Ctail (bottom plate metal3 = VSS, top plate metal4 = vcap) is centred on the
 axis over channel B and row P, with its metal3 made symmetric. Its top plate reaches
