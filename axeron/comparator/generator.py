@@ -59,8 +59,10 @@ class CompParams:
     lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.55, l=0.15))
     lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.55, l=0.15))
     lrst = h.Param(dtype=Dev, desc="M13..M16 latch reset PMOS (gate CLK)", default=Dev(w=0.55, l=0.15))
-    invn = h.Param(dtype=Dev, desc="output and clock inverters, NMOS", default=Dev(w=0.42, l=0.15))
-    invp = h.Param(dtype=Dev, desc="output and clock inverters, PMOS", default=Dev(w=0.84, l=0.15))
+    invn = h.Param(dtype=Dev, desc="output and clock inverters, NMOS (L 0.25: leakage)",
+                   default=Dev(w=0.42, l=0.25))
+    invp = h.Param(dtype=Dev, desc="output and clock inverters, PMOS (L 0.25: leakage)",
+                   default=Dev(w=0.55, l=0.25))
 
 
 def _mos(d: Dev) -> MosParams:

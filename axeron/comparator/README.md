@@ -33,6 +33,15 @@ Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
     leaving room for the trim bank (about 2 fJ per fF on Di).
   - Cp is kept near 20 fF for the noise row to come (design-facts.md: 16 fF gave
     0.91 mV rms); the noise bench is a later issue.
+  - Output and clock inverters at L = 0.25 um (PMOS 0.55, NMOS 0.42 um): at ff 125 C
+    the 0.84/0.15 output PMOS leaked 107 nA each while off (DC operating point, CLK
+    low), about 8 fJ per reset half-period for the pair. With L 0.25 the ff 125 C energy
+    fell from 129 to 106 fJ; delay rose by about 0.1 ns (0.66 ns at tt, 0.87 ns at ss 125 C).
+- First layout (channel router, 266 um2): extraction added ~9.7 fF on each latch node,
+  10 fF on clkb and 20 fF on CLK; the extracted energy was 226 fJ at tt and the delay
+  2.06 ns at ss 125 C. Devices alone (extracted netlist with its C removed) gave the
+  schematic's figures, so the gap is wiring: the latch is laid out again as a compact
+  cluster.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
