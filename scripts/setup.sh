@@ -7,6 +7,7 @@ cd "$(dirname "$0")/.."
 need_apt=()
 command -v ngspice >/dev/null || need_apt+=(ngspice)
 command -v netgen >/dev/null || need_apt+=(netgen-lvs)
+command -v klayout >/dev/null || need_apt+=(klayout)
 command -v git >/dev/null || need_apt+=(git)
 command -v make >/dev/null || need_apt+=(make)
 py=""

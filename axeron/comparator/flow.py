@@ -149,8 +149,10 @@ def summary(build: Path, corners) -> dict:
                 continue
             r = json.loads(f.read_text())
             figs += [
-                {"figure": "energy_fj", "corner": c.name, "view": view, "value": r["energy_fj"], "unit": "fJ"},
-                {"figure": "delay_max_ns", "corner": c.name, "view": view, "value": r["delay_max_ns"], "unit": "ns"},
+                {"row": "energy", "figure": "energy_fj", "corner": c.name, "view": view,
+                 "value": r["energy_fj"], "unit": "fJ"},
+                {"row": "delay", "figure": "delay_max_ns", "corner": c.name, "view": view,
+                 "value": r["delay_max_ns"], "unit": "ns"},
             ]
             info += [
                 {"figure": "e_clk_fj", "corner": c.name, "view": view, "value": r["e_clk_fj"], "unit": "fJ",
@@ -164,7 +166,7 @@ def summary(build: Path, corners) -> dict:
     lay = build / "layout" / "result.json"
     if lay.is_file():
         a = json.loads(lay.read_text())["area_um2"]
-        figs.append({"figure": "area_um2", "corner": None, "view": "layout", "value": a, "unit": "um2",
+        figs.append({"row": "area", "figure": "area_um2", "corner": None, "view": "layout", "value": a, "unit": "um2",
                      "note": "bounding box of the cell"})
     d = build / "drc" / "result.json"
     if d.is_file():
