@@ -89,10 +89,17 @@ def step_sim(build: Path, corners, conf, **_):
 
 def step_layout(build: Path, params: CompParams, **_):
     from . import signoff
+    from .. import gds
+    res = build / "layout" / "result.json"
+    if res.exists():
+        res.unlink()
     r = signoff.layout(params, build / "layout")
-    _save(build / "layout" / "result.json",
-          {"area_um2": r["area_um2"], "bbox": r["bbox"], "gds": Path(r["gds"]).name})
-    print(f"  layout: {Path(r['gds']).name}, bbox {r['bbox']}, area {r['area_um2']:.1f} um2")
+    kl = gds.area_um2(gds.bbox_um(r["gds"], CELL, build / "layout" / "klayout"))
+    if not gds.area_agrees(r["area_um2"], kl):
+        raise RuntimeError(f"Magic's area {r['area_um2']:.1f} um2 disagrees with KLayout's {kl:.1f} um2")
+    _save(res, {"area_um2": r["area_um2"], "area_klayout_um2": kl, "bbox": r["bbox"], "gds": Path(r["gds"]).name})
+    print(f"  layout: {Path(r['gds']).name}, bbox {r['bbox']}, area {r['area_um2']:.1f} um2"
+          f" (KLayout reads {kl:.1f} um2 from the GDS)")
 
 
 def step_drc(build: Path, **_):
