@@ -1,45 +1,45 @@
 """Layout of the comparator cell `axeron_dbcomp`: Python that writes a Magic Tcl script.
 
 Devices come only from the kit's generators (`magic::gencell_makecell
-sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8 / cap_mim_m3_1`); everything else (vias,
-gate straps, wires, rails, taps, n-well, labels and ports) is painted by the script
-written here. Sizes (w total, l, nf) and connectivity are read from the Hdl21 module
-that generator.comparator(params) builds, so the layout follows CompParams, and a
-device the floorplan does not place is an error.
+sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8 / cap_mim_m3_1`), drawn with local
+interconnect (li1) on their contacts only (viasrc/viadrn/viagate 0); everything else
+(contacts, vias, wires, taps, n-well, labels, ports) is painted by the script written
+here. Sizes (w total, l, nf) and connectivity are read from the Hdl21 module that
+generator.comparator(params) builds, so the layout follows CompParams; positions are
+packed from the generated cells' own extents and the rules below.
 
-Floorplan, bottom to top (FLOORPLAN):
-  row PRE (pre-amp NMOS)   M3B   MCP M2 | M3A | M1 MCN   MCKN
-  channel A                p+ tap / VSS rail, tracks
-  row LAT (latch NMOS)     MOPN M9 M6 | M8 | M7 M10 MONN
-  channel B                p+ tap / VSS rail, tracks, n+ tap / VDD rail (n-well)
-  row P (PMOS)             MOPP M11 M13 M15 M5 | M4 M16 M14 M12 MONP   MCKP
-Every device leaves all its terminals on one side of its row (the "escape" side):
-its S/D contact columns get a via1 at that end (metal1 covers only that end), the gate
-contacts are strapped in metal1 out to a via1 beyond the outer S/D strip. Terminals
-drop vertical metal2 stubs into the channel, where nets run on horizontal metal1
-tracks (one via1 per stub). Nets that join two channels cross the row between them in
-metal2 feed-through slots. Two metal2 straps at the cell edges join the VSS rails.
+Floorplan (y grows upwards; the cell is mirror-symmetric about x = 0 except for the
+centre column and the clock cluster at the right end; left = Di+ / LN side):
 
-Mirror symmetry: each row is built as its right half and mirrored about x = 0
-(MIRROR_DEV, MIRROR_NET: M1<->M2, din<->dip, INP<->INN, ...), and the channel router
-puts each net and its mirror on the same track with mirrored spans; nets that are
-their own mirror (CLK, clkb, vcap, cs, lt) get spans symmetric about the axis. The
-Di+/Di- nodes and the latch nodes therefore see mirror-image wiring, so parasitics do
-not skew the offset (a 0.06 fF CLK-to-ln/lp imbalance alone moves it by ~0.5 mV).
-The cross-coupled latch nets (ln/lp) must cross each other: each is split into left,
-centre and right parts; the outer parts share mirror-symmetric tracks and only the
-short centre parts sit on tracks of their own, joined by four mirrored doglegs of
-equal length. Unpaired devices (M3B, the clock inverter MCKN/MCKP) sit at the row
-ends, END_GAP away from the pairs.
+  VDD rail (n-tap)         --------------------------------------------------------
+  CLK line (li)            gates of M5 M13 M15 | M16 M14 M4, MCKP          (one li1 line)
+  row C (PMOS, n-well)     M5 MOPP M13 M11 M15  .  M16 M12 M14 MONP M4   MCKP
+  gap B/C                  latch cross-coupling: LN and LP each on ONE metal1 line,
+                           crossing once; gate links M9-M11, MOPN-MOPP (li1)
+  row B (NMOS)                  MOPN M9 M6 [M8] M7 M10 MONN              MCKN
+  region A                 VSS rail (metal1 over p-tap segments); Di risers (li1)
+  row P (pre-amp NMOS)          MCP  M2 | M1  MCN                        M3B
+  cs bar, M3A (centre), vcap via stack, MIM Ctail below
 
-The MIM Ctail (bottom plate metal3 = VSS, top plate metal4 = vcap) is centred on the
-axis over channel B and row P, with its metal3 made symmetric. Its top plate reaches
-the vcap track of channel A through a via3/via2/via1 stack kept capm.11 clear of the
-capm; the bottom plate drops to the latch VSS rail through via2/via1 stacks.
+Latch cluster: each side is an inverter column (M9 under M11, gate link in li1) with
+the drain strips joined by one short metal1 riser; M13 shares the LN strip with M11
+(li1 bridge); the output inverter (MOPN, MOPP) sits next to it; xn joins M6, M9 (li1
+bridge) and M15 (li1 riser). The cross-coupling is two metal1 lines in the B/C gap:
+LN from the MOPN/MOPP gate link to the M10/M12 gate column, LP mirrored, one above the
+other; they cross once, on the axis, and nothing clocked runs between them.
+CLK: one metal2 spine on the axis from the CLK line (row C gates, clock inverter) down
+through the centre (M8, the latch tail, rotated so its two gate contacts sit left and
+right of the axis) to M3A; the clock inverter (MCKN under MCKP, gates joined in li1)
+sits at the right end and drives M3B (the Ctail discharge, row P) through one li1 stub.
+Di: each pair's drains join in a li1 bar on top of the pair that also reaches the MOS
+capacitor (MCP/MCN) gate and rises straight to M6/M7 (li1), and at the row end to the
+precharge PMOS (M5/M4). The MIM (bottom plate metal3 = VSS, top plate metal4 = vcap)
+lies below everything, away from every latch node; vcap reaches it through a
+via1/via2/via3 stack kept capm.11 clear.
 
-Planted faults for tests: fault="short_di" adds a metal1 piece joining the dip and din
-tracks; fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it
-is closer than capm.11 allows.
+Planted faults for tests: fault="short_di" adds li1 joining the dip and din bars;
+fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
+closer than capm.11 allows.
 
 Coordinates are integers in nm (Magic's sky130 grid is 5 nm); rules are named below.
 """
@@ -53,20 +53,24 @@ from .generator import CELL, PORTS, CompParams, comparator
 
 # ------------------------------------------------------------------ design rules (um)
 # (sky130 rule names; Magic's contact areas include the cut and its minimum enclosure)
+LI_W = 0.17           # li.1   local interconnect width
 LI_S = 0.17           # li.3   local interconnect spacing
 LICON_W = 0.17        # licon.1 contact size
 LI_LICON_EXT = 0.08   # li.5   li overlap of licon in one direction
 TAP_LICON_ENC = 0.12  # licon.7 tap overlap of licon (one direction; used all round)
-MCON_W = 0.17         # mcon.1
-MCON_M1_EXT = 0.06    # met1.5 metal1 overlap of mcon in one direction
+MCON_W = 0.17         # ct.1
+MCON_M1_ENC = 0.03    # met1.4  metal1 overlap of mcon
+MCON_M1_EXT = 0.06    # met1.5  metal1 overlap of mcon in one direction
+MET1_W = 0.14         # met1.1
 MET1_S = 0.14         # met1.2
 VIA1_W = 0.26         # via.1a + 2*via.4a (Magic via1 area: 0.15 cut + 0.055 each side)
 VIA1_EXT = 0.03       # via.5a - via.4a / met2.5 - met2.4 (one direction, m1 and m2)
-VIA1_S = 0.06         # via.2 - 2*via.4a (Magic via1 area spacing)
+MET2_W = 0.14         # met2.1
 MET2_S = 0.14         # met2.2
 VIA2_W = 0.28         # via2.1a + 2*via2.4
 VIA2_M2_EXT = 0.045   # via2.4a met2 overlap of via2 (one direction)
 VIA2_M3_ENC = 0.025   # met3.4 met3 overlap of via2
+MET3_S = 0.30         # met3.2
 MET3_PAD = 0.50       # met3.6 min area 0.24 um2 -> 0.5 x 0.5 landing pad
 VIA3_W = 0.32         # via3.1 + 2*via3.4
 MET4_WIRE = 0.50      # met4.1 is 0.30; a wide leg to the MIM top plate
@@ -74,36 +78,41 @@ CAPM_11 = 1.34        # capm.11 spacing of capm to unrelated metal3
 CAPM_8 = 0.10         # capm.8 spacing of via2 to capm
 DIFF_S = 0.27         # difftap.3 diffusion spacing
 POLY_S = 0.21         # poly.2
+POLY_DIFF_S = 0.075   # poly.4 poly to diffusion
 TAP_DIFF_S = 0.27     # difftap.3 tap to diffusion
-TAP_PC_S = 0.235      # licon.9 + psdm.5a poly contact to p-diffusion (> licon.14 0.19)
+TAP_PC_S = 0.235      # licon.9 + psdm.5a poly contact to p-diffusion (the p-tap)
+PC_DIFF_S = 0.19      # licon.14 poly contact to diffusion
+MET1_AREA = 0.083     # met1.6 minimum metal1 area (um2)
 NWELL_ENC = 0.18      # difftap.8 / difftap.10 n-well enclosure of p-diff and n-tap
 NDIFF_NWELL_S = 0.34  # difftap.9 n-diff to n-well spacing
-PSD_NWELL_S = 0.13    # difftap.11 p-tap to n-well spacing (Magic: spacing *psd allnwell)
+PSD_NWELL_S = 0.13    # difftap.11 p-tap to n-well spacing
 
-MET1_W = 0.14         # met1.1 / met2.1: plain wire runs between via landings
-# derived routing dimensions
-WIRE = VIA1_W                         # metal1 track and metal2 stub width: a via fits exactly
-PAD = VIA1_W + 2 * VIA1_EXT           # via1 with its one-direction extensions (0.32)
-TRACK_PITCH = PAD + MET2_S            # 0.46: stubs from both sides on adjacent tracks clear met2.2
-STUB_PITCH = WIRE + MET2_S            # 0.40: closer stubs of different nets conflict
-RAIL_W = LICON_W + 2 * TAP_LICON_ENC  # 0.41 tap strip and its metal1 rail
-STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT   # 0.37 metal2 under a via2, in its extension direction
+# derived dimensions (um)
+PAD = VIA1_W + 2 * VIA1_EXT            # via1 landing in its extension direction (0.32)
+MCON_PAD_W = MCON_W + 2 * MCON_M1_ENC  # metal1 on an mcon, narrow side (0.23)
+MCON_PAD_L = MCON_W + 2 * MCON_M1_EXT  # metal1 on an mcon, long side (0.29)
+RAIL_W = LICON_W + 2 * TAP_LICON_ENC   # tap strip and its metal1 rail (0.41)
+STACK_M2 = VIA2_W + 2 * VIA2_M2_EXT    # metal2 under a via2, in its extension direction
 
 GRID = 5  # nm
-SD_M1_COVER = 30   # percent of each S/D contact column under metal1 (gencell viasrc/viadrn)
 
 # placement margins (um): not rules, but the slack this generator keeps on top of them
-EDGE_MARGIN = 0.2     # cell edge beyond the outermost shape (the VSS straps)
-SLACK = 0.05          # extra clearance on computed minimums (capm.11 / capm.8 placements)
-PAD_SLACK = 0.01      # extra shift when a pad breaks a routing conflict
-STRIP_TOUCH = 0.07    # a metal1 tile belongs to a contact strip within this distance
-FEED_REACH = 1.0      # candidate feed-through slot beyond the last device of a half row
-FREE_SPACE = 0.3      # packing gap for an item sharing no layer with what is placed
-PLATE_INSET = 0.5     # via stacks keep this far inside the cell / the MIM top-plate overlap
-SCAN_STEP = 0.005     # search step for free columns
-LABEL_INSET = 0.6     # rail labels: distance from the cell's left edge
-LABEL_HALF = 0.05     # half height of a port label box (inside a 0.14 um wire)
-CUT_BY = 0.4          # fault cut_spacing: how far inside capm.11 the landing pad reaches
+SLACK = 0.05          # extra clearance on computed minimums
+LINE_PITCH = 0.60     # LN line to LP line (metal1, B/C gap)
+SHIELD_PITCH = 0.50   # VDD shield to the LN line below it and to the LP line above it
+SHIELD_OVERHANG = 9.0   # the shields reach this far beyond the xn/xp risers (capped by the drain risers)
+SHIELD_COVER = 0.05   # the lower shield overlaps M8's lt bar by this on each side
+JOG = 0.40            # li1 jog from a gate column to the mcon of its cross-coupling line
+L2_JOG = 0.55         # li1 jog from the MOPN gate to the mcon of the LN line (clears the OUTP riser)
+GAP_BC_EXTRA = 0.10   # row C gate contacts above the LP line's li1 jog (on top of li.3)
+EDGE_MARGIN = 0.20    # cell edge beyond the outermost shape
+TAP_GAP = 0.30        # a p-tap segment ends this far from an li1 riser crossing region A
+VCAP_DROP = 0.60      # vcap via stack below M3A's lower gate contact
+CLUSTER_GAP = 0.50    # clock cluster's CLK via right of the MIM's metal3 plate
+STRAP_PITCH = 0.60    # the VSS and VDD metal2 straps at the right edge
+LABEL_HALF = 0.05     # half size of a label box
+CUT_BY = 0.40         # fault cut_spacing: how far inside capm.11 the landing pad reaches
+REGION_A_MIN = 0.0    # extra height of region A over its rule minimum
 
 
 def nm(x_um: float) -> int:
@@ -117,6 +126,14 @@ def snap(v: float) -> int:
     return int(round(v / GRID)) * GRID
 
 
+def snap_up(v: float) -> int:
+    return -int((-v) // GRID) * GRID
+
+
+def snap_dn(v: float) -> int:
+    return int(v // GRID) * GRID
+
+
 def um(v: int) -> str:
     return f"{v / 1000:.3f}".rstrip("0").rstrip(".") if v % 1000 else f"{v // 1000}"
 
@@ -125,27 +142,43 @@ class LayoutError(RuntimeError):
     pass
 
 
-class CycleError(LayoutError):
-    """Cyclic vertical constraints in a channel; `facings` lists (top pin, bottom pin,
-    extra x distance that would clear them) among the nets of the cycle."""
-
-    def __init__(self, msg, facings):
-        super().__init__(msg)
-        self.facings = facings
-
-
-# ------------------------------------------------------------------ device templates
+# ------------------------------------------------------------------ devices
 MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_NAME = "CT"
 
-LAYER_GROUPS = {  # Magic .mag types -> extent groups used for spacing
-    "diff": ("ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos"),
-    "poly": ("poly", "polycont", "nmos", "pmos"),
-    "li": ("locali", "ndiffc", "pdiffc", "polycont", "viali"),
-    "m1": ("metal1", "viali"),
-    "nwell": ("nwell",),
-    "pc": ("polycont",),
+MIRROR_DEV = {"M1": "M2", "MCN": "MCP", "M7": "M6", "M10": "M9", "MONN": "MOPN", "M4": "M5",
+              "M16": "M15", "M14": "M13", "M12": "M11", "MONP": "MOPP"}
+RIGHT_NETS = {"din": "dip", "INP": "INN", "lp": "ln", "xp": "xn", "OUTN": "OUTP"}
+MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
+LEFT_DEV = {v: k for k, v in MIRROR_DEV.items()}   # left-half device -> right partner
+CENTRE = ("M8", "M3A")
+CLOCK_CLUSTER = ("MCKN", "MCKP", "M3B")
+
+# gate contact sides of each device as drawn (before rotation): (top, bottom)
+GATE_SIDES = {
+    "M1": (0, 1), "M2": (0, 1),          # pair: INP/INN below, Di above
+    "M3A": (1, 0),                       # two fingers: the kit alternates top/bottom
+    "M3B": (1, 0),                       # clkb from MCKN above
+    "M4": (1, 0), "M5": (1, 0),          # CLK line above row C
+    "M6": (0, 1), "M7": (0, 1),          # Di from the pair below
+    "M8": (1, 1),                        # rotated: contacts left and right of the axis
+    "M9": (1, 0), "M10": (1, 0),         # gate columns in the B/C gap
+    "M11": (0, 1), "M12": (0, 1),
+    "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
+    "MOPN": (1, 0), "MONN": (1, 0), "MOPP": (0, 1), "MONP": (0, 1),
+    "MCKN": (0, 1), "MCKP": (0, 1),     # clock inverter below M3A: CLK li1 line under it
+    "MCP": (1, 0), "MCN": (1, 0),
 }
+ROTATED = {"M8": "90"}
+
+
+def mnet(n):
+    return MIRROR_NET.get(n, n)
+
+
+def mirror_dev(d):
+    return {**MIRROR_DEV, **LEFT_DEV}.get(d, d)
 
 
 @dataclass
@@ -182,38 +215,36 @@ def devices_of(params: CompParams) -> dict:
     return out
 
 
-def gen_args(dev: Device, escape: str) -> str:
-    """gencell arguments (w is per finger in gencell); gate contacts on the escape side."""
+# poly heads of adjacent fingers on one side need poly.2 between them: the kit draws them
+# on one side only when L + (finger pitch - L) - head width >= poly.2, i.e. from this L
+FINGER_PITCH_EXTRA = 0.29   # strip pitch minus L for these generators (contact + 2 x gate spacing)
+HEAD_W = LICON_W + 2 * LI_LICON_EXT   # poly head width (0.33)
+ONE_SIDED_MIN_L = HEAD_W + POLY_S - FINGER_PITCH_EXTRA   # 0.25
+
+
+def gen_args(name: str, dev: Device) -> str:
+    """gencell arguments (w is per finger in gencell): li1 only on the contacts."""
     if dev.kind == "c":
         return f"w {dev.w:g} l {dev.l:g}"
     wf = dev.w / dev.nf
-    topc, botc = (1, 0) if escape == "up" else (0, 1)
-    # metal1 on the S/D contacts only at the escape end ('-': top, '+': bottom anchored):
-    # less drain-source and drain-substrate wiring capacitance than full-length strips
-    cov = f"{'-' if escape == 'up' else '+'}{SD_M1_COVER}"
-    return (f"w {wf:g} l {dev.l:g} nf {dev.nf} m 1 guard 0 topc {topc} botc {botc} "
-            f"viasrc {cov} viadrn {cov}")
+    top, bot = GATE_SIDES[name]
+    extra = ""
+    if dev.nf > 1 and top != bot and dev.l + 1e-9 >= ONE_SIDED_MIN_L:
+        extra = " min_allc 0"   # every gate contact on one side (room for poly.2 between them)
+    return (f"w {wf:g} l {dev.l:g} nf {dev.nf} m 1 guard 0 topc {top} botc {bot} "
+            f"viasrc 0 viadrn 0 viagate 0{extra}")
 
 
-def gen_key(dev: Device, escape: str) -> str:
-    return f"{dev.model}|{gen_args(dev, escape)}"
+def gen_key(name: str, dev: Device) -> str:
+    return f"{dev.model}|{gen_args(name, dev)}"
 
 
+# ------------------------------------------------------------------ templates
 @dataclass
 class Template:
     """Geometry of one generated cell, nm, in the cell's own coordinates."""
     cell: str
     rects: dict          # mag type -> [(x0, y0, x1, y1)]
-
-    def group(self, g):
-        out = []
-        for t in LAYER_GROUPS[g]:
-            out += self.rects.get(t, [])
-        return out
-
-    def extent(self, g):
-        rs = self.group(g)
-        return _bbox(rs) if rs else None
 
 
 def parse_mag(path: Path) -> Template:
@@ -235,9 +266,20 @@ def _touch(a, b, margin=0):
     return a[0] - margin <= b[2] and b[0] - margin <= a[2] and a[1] - margin <= b[3] and b[1] - margin <= a[3]
 
 
+def _overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
 def _bbox(rs):
     rs = list(rs)
     return (min(r[0] for r in rs), min(r[1] for r in rs), max(r[2] for r in rs), max(r[3] for r in rs))
+
+
+def _gap(a, b):
+    """Euclidean gap between two boxes (0 if they touch or overlap)."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def mirror_box(b):
@@ -248,83 +290,114 @@ def shift(b, dx, dy=0):
     return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
 
 
-def mos_terminals(t: Template):
-    """S/D strips (sorted by x) as metal1 boxes, and gate pads (metal1 boxes) split
-    into 'top' and 'bottom' by their side of the channel."""
-    m1 = t.group("m1")
-    cont = sorted(t.rects.get("ndiffc", []) + t.rects.get("pdiffc", []))
-    strips = []
-    for c in cont:
-        parts = [r for r in m1 if r[0] < c[2] and c[0] < r[2] and _touch(r, c, nm(STRIP_TOUCH))]
-        x0, _, x1, _ = _bbox(parts)
-        # the column's full reach (metal1 may cover only its escape end)
-        strips.append((x0, c[1] - nm(MCON_M1_EXT), x1, c[3] + nm(MCON_M1_EXT)))
-    merged = []  # a strip split into several contact tiles is one strip
-    for s in sorted(strips):
-        if merged and s[0] < merged[-1][2]:
-            merged[-1] = _bbox([merged[-1], s])
-        else:
-            merged.append(s)
-    dy = t.extent("diff")
-    ymid = (dy[1] + dy[3]) // 2
-    pads = {"top": [], "bottom": []}
-    for pc in t.rects.get("polycont", []):
-        box = _bbox(r for r in m1 if _touch(r, pc, 0))
-        pads["top" if (pc[1] + pc[3]) // 2 > ymid else "bottom"].append(box)
-    for k in pads:
-        pads[k].sort()
-    return merged, pads
+def cx(b):
+    return (b[0] + b[2]) // 2
 
 
-# ------------------------------------------------------------------ floorplan
+def cy(b):
+    return (b[1] + b[3]) // 2
+
+
 @dataclass
-class RowSpec:
+class Geo:
+    """What the layout needs of a generated MOS cell (local frame, nm)."""
+    diff: tuple
+    poly: tuple
+    li: tuple
+    nwell: tuple
+    strips: list    # li1 boxes of the S/D contact columns, sorted by x
+    heads: list     # li1 boxes of the gate contacts
+    pc: tuple = None   # bounding box of the poly contacts
+
+
+def geo_of(t: Template) -> Geo:
+    r = t.rects
+    li = r.get("locali", [])
+    diff = _bbox(sum((r.get(k, []) for k in ("ndiff", "pdiff", "ndiffc", "pdiffc", "nmos", "pmos")), []))
+    poly = _bbox(sum((r.get(k, []) for k in ("poly", "polycont", "nmos", "pmos")), []))
+    conts = sorted(r.get("ndiffc", []) + r.get("pdiffc", []))
+    strips = []
+    for c in conts:
+        box = _bbox([c] + [x for x in li if x[0] < c[2] and c[0] < x[2] and _touch(x, c)])
+        if strips and box[0] < strips[-1][2]:
+            strips[-1] = _bbox([strips[-1], box])
+        else:
+            strips.append(box)
+    heads = sorted(_bbox([pc] + [x for x in li if _touch(x, pc)]) for pc in r.get("polycont", []))
+    allli = _bbox(strips + heads)
+    nw = _bbox(r["nwell"]) if r.get("nwell") else None
+    pc = _bbox(r["polycont"]) if r.get("polycont") else None
+    return Geo(diff, poly, allli, nw, strips, heads, pc)
+
+
+ORIENT = {"r": (1, 0, 0, 1), "h": (-1, 0, 0, 1), "90": (0, 1, -1, 0), "270": (0, -1, 1, 0)}
+
+
+def tbox(o, b):
+    a, bb, c, d = ORIENT[o]
+    pts = [(a * x + bb * y, c * x + d * y) for x in (b[0], b[2]) for y in (b[1], b[3])]
+    return (min(p[0] for p in pts), min(p[1] for p in pts), max(p[0] for p in pts), max(p[1] for p in pts))
+
+
+@dataclass
+class Inst:
+    """A placed device: template geometry, orientation and origin (nm)."""
     name: str
-    kind: str            # n or p
-    escape: str          # 'up' or 'down': the side every terminal of the row leaves from
-    center: str          # device on the symmetry axis (or None)
-    right: list          # right half, from the axis outwards; the left half is its mirror
-    ends: tuple = ((), ())  # unpaired devices at the left and right ends, outwards
-    flip: tuple = ()     # devices whose first (leftmost) S/D strip takes the source
+    dev: Device
+    key: str
+    geo: Geo
+    orient: str = "r"
+    x: int = 0
+    y: int = 0
+
+    def T(self, b):
+        return shift(tbox(self.orient, b), self.x, self.y)
+
+    @property
+    def diff(self):
+        return self.T(self.geo.diff)
+
+    @property
+    def poly(self):
+        return self.T(self.geo.poly)
+
+    @property
+    def li(self):
+        return self.T(self.geo.li)
+
+    @property
+    def pc(self):
+        return self.T(self.geo.pc)
+
+    @property
+    def strips(self):
+        """S/D li1 boxes in cell coordinates, ordered left to right (bottom to top if rotated)."""
+        bs = [self.T(s) for s in self.geo.strips]
+        return sorted(bs, key=(lambda b: b[0]) if self.orient in ("r", "h") else (lambda b: b[1]))
+
+    def strip(self, i):
+        return self.strips[i]
+
+    def head(self, side):
+        """li1 box of the gate contact on `side` (top, bottom, left, right) in cell coordinates."""
+        hs = [self.T(h) for h in self.geo.heads]
+        key = {"top": lambda b: -b[3], "bottom": lambda b: b[1], "left": lambda b: b[0], "right": lambda b: -b[2]}[side]
+        hs.sort(key=key)
+        return hs[0]
+
+    def heads(self):
+        return [self.T(h) for h in self.geo.heads]
+
+    def sd_nets(self, first):
+        """Nets of the strips in order, alternating from `first` (a net of d or s)."""
+        d, s = self.dev.nets["d"], self.dev.nets["s"]
+        if first not in (d, s):
+            raise LayoutError(f"{self.name}: {first} is neither drain ({d}) nor source ({s})")
+        other = s if first == d else d
+        return [first if i % 2 == 0 else other for i in range(len(self.geo.strips))]
 
 
-FLOORPLAN = [  # bottom to top
-    RowSpec("PRE", "n", "up", "M3A", ["M1", "MCN"], ends=(("M3B",), ("MCKN",)), flip=("M1", "MCKN")),
-    RowSpec("LAT", "n", "up", "M8", ["M7", "M10", "MONN"], flip=("M7", "M10", "MONN")),
-    RowSpec("P", "p", "down", None, ["M4", "M16", "M14", "M12", "MONP"], ends=((), ("MCKP",)),
-            flip=("M4", "M16", "M14", "MONP", "MCKP")),
-]
-ASYM_NETS = set()   # nets routed unmirrored (none: every track is mirror symmetric)
-CROSS_WINDOW = 3.0  # um: doglegs of the latch cross-coupling stay this close to the axis
-END_GAP = 1.0   # um of extra room before an unpaired end device (keeps its stubs off the Di wiring)
-MIRROR_DEV = {"M1": "M2", "MCN": "MCP", "M7": "M6", "M10": "M9", "MONN": "MOPN",
-              "M4": "M5", "M16": "M15", "M14": "M13", "M12": "M11", "MONP": "MOPP"}
-RIGHT_NETS = {"din": "dip", "INP": "INN", "lp": "ln", "xp": "xn", "OUTN": "OUTP"}
-MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
-POWER = {"n": "VSS", "p": "VDD"}
-MIM_NAME = "CT"
-
-
-def mnet(n):
-    return MIRROR_NET.get(n, n)
-
-
-def layout_devices(fp=FLOORPLAN):
-    """{device: (row, orientation)} for every device the floorplan places; orientation
-    'r' (as generated) or 'h' (mirrored about x)."""
-    out = {}
-    for row in fp:
-        if row.center:
-            out[row.center] = (row, "r")
-        for d in row.right:
-            out[d] = (row, "r")
-            out[MIRROR_DEV[d]] = (row, "h")
-        for d in row.ends[0] + row.ends[1]:
-            out[d] = (row, "r")
-    return out
-
-
-# ------------------------------------------------------------------ geometry containers
+# ------------------------------------------------------------------ shapes
 @dataclass
 class Shape:
     layer: str
@@ -332,624 +405,783 @@ class Shape:
     net: str = None
 
 
-@dataclass
-class Pin:
-    net: str
-    x: int
-    side: str        # 'top' or 'bottom': the channel edge the stub enters from
-    y: int = None    # absolute y of the via the stub starts from (None: no stub)
-    half: int = None  # half width of the metal2 at the pin (default WIRE/2)
-    owner: tuple = None  # (row, gap k) that moves this pin outwards when padded
-
-
-@dataclass
-class Placed:
-    """A device instance: template, origin, orientation and its own wiring."""
-    dev: Device
-    tpl: Template
-    escape: str
-    orient: str = "r"
-    x: int = 0
-    y: int = 0
-    extra: list = field(default_factory=list)   # shapes in cell coordinates
-    pins: list = field(default_factory=list)    # (net, x, y) in cell coordinates
-    ext: dict = field(default_factory=dict)     # group -> box, cell coordinates
-
-    def to_abs(self, b):
-        if self.orient == "h":
-            b = mirror_box(b)
-        return shift(b, self.x, self.y)
-
-    def px(self, x):
-        return (-x if self.orient == "h" else x) + self.x
+TCL_LAYERS = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "mcon", "via1", "via2", "via3"]
+SPACING = {"li": LI_S, "m1": MET1_S, "m2": MET2_S, "m3": MET3_S}
+CONNECTS = {"mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}
 
 
 class Builder:
-    """Computes the cell: placement, routing, shapes, labels; then writes Tcl."""
+    """Computes the cell: placement, wiring, taps, well, MIM, labels; then writes Tcl."""
 
-    SPACING = {"diff": DIFF_S, "poly": POLY_S, "li": LI_S, "m1": MET1_S, "m2": MET2_S}
-    BRIDGE = {"m1": MET1_S, "m2": MET2_S, "via1": VIA1_S}
-
-    def __init__(self, params: CompParams, templates: dict, fault: str = None, fp=FLOORPLAN):
+    def __init__(self, params: CompParams, templates: dict, fault: str = None):
         if fault not in (None, "short_di", "cut_spacing"):
             raise LayoutError(f"unknown fault '{fault}'")
-        self.params, self.templates, self.fault, self.fp = params, templates, fault, fp
+        self.params, self.templates, self.fault = params, templates, fault
         self.devs = devices_of(params)
-        placed = set(layout_devices(fp)) | {MIM_NAME}
-        missing, unknown = sorted(set(self.devs) - placed), sorted(placed - set(self.devs))
-        if missing or unknown:
-            raise LayoutError(f"floorplan does not match the schematic: unplaced {missing}, unknown {unknown}")
         for r, l in MIRROR_DEV.items():
             want = {t: mnet(n) for t, n in self.devs[r].nets.items()}
             if want != self.devs[l].nets:
                 raise LayoutError(f"{l} is not the mirror of {r}: {self.devs[l].nets} vs {want}")
+        known = set(MIRROR_DEV) | set(LEFT_DEV) | set(CENTRE) | set(CLOCK_CLUSTER) | {MIM_NAME}
+        if set(self.devs) != known:
+            raise LayoutError(f"floorplan does not match the schematic: unplaced {sorted(set(self.devs) - known)}, "
+                              f"unknown {sorted(known - set(self.devs))}")
         self.shapes: list[Shape] = []
+        self.half: list[Shape] = []      # left-half wiring, mirrored onto the right half at the end
         self.labels = []   # (net, layer, box, port index or None)
-        self.instances = []  # (gen key, name, x, y, orient)
+        self.inst: dict[str, Inst] = {}
+        self.instances = []  # (gen key, name, x, y, orient) for Tcl
+        self.terms = []      # device terminal li1 boxes with their nets (for the self-check)
         self.notes = {}
+        self.net_label = {}
 
     # ---------------------------------------------------------- primitives
-    def add(self, layer, box, owner=None, net=None):
-        x0, y0, x1, y1 = box
+    def add(self, layer, box, net=None, half=False):
+        x0, y0, x1, y1 = (snap(v) for v in box)
         if x1 <= x0 or y1 <= y0:
             raise LayoutError(f"empty {layer} box {box}")
-        s = Shape(layer, (snap(x0), snap(y0), snap(x1), snap(y1)), net)
-        (owner.extra if owner is not None else self.shapes).append(s)
+        s = Shape(layer, (x0, y0, x1, y1), net)
+        (self.half if half else self.shapes).append(s)
         return s
 
-    def via1(self, x, y, owner=None, net=None):
-        """via1 centred at (x, y), metal1 and metal2 extended north/south."""
-        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-        self.add("m1", (x - h, y - h - e, x + h, y + h + e), owner, net)
-        self.add("m2", (x - h, y - h - e, x + h, y + h + e), owner, net)
-        self.add("via1", (x - h, y - h, x + h, y + h), owner, net)
+    def mark(self, net, layer, x, y, half=False):
+        """Remember a spot on `layer` at (x, y) for the label of an internal net."""
+        h = nm(LABEL_HALF)
+        for n, xx in ((net, x),) + (((mnet(net), -x),) if half else ()):
+            self.net_label.setdefault(n, (layer, (xx - h, y - h, xx + h, y + h)))
 
-    # ---------------------------------------------------------- devices
-    def make_device(self, row: RowSpec, name: str, sides) -> Placed:
-        """Generated device plus its own wiring, in cell coordinates. `sides`: where the
-        gate via goes ('+' right of the outer S/D strip, '-' left of it)."""
+    def hline(self, layer, x0, x1, y, w, net, half=False):
+        a, b = min(x0, x1), max(x0, x1)
+        return self.add(layer, (a - w // 2, y - w // 2, b + w // 2, y + w // 2), net, half)
+
+    def vline(self, layer, x, y0, y1, w, net, half=False):
+        a, b = min(y0, y1), max(y0, y1)
+        return self.add(layer, (x - w // 2, a - w // 2, x + w // 2, b + w // 2), net, half)
+
+    def mcon(self, x, y, net, half=False, m1_dir="v", li=True, alone=False):
+        """mcon centred at (x, y) with its metal1 pad (long side along m1_dir) and an li1 pad;
+        `alone`: the pad is all the metal1 there is, so it meets met1.6 by itself."""
+        h = nm(MCON_W) // 2
+        e1, e2 = nm(MCON_M1_ENC), nm(MCON_M1_EXT)
+        if alone:
+            e2 = max(e2, snap_up((MET1_AREA / MCON_PAD_W * 1000 - nm(MCON_W)) / 2))
+        ex, ey = (e1, e2) if m1_dir == "v" else (e2, e1)
+        self.add("m1", (x - h - ex, y - h - ey, x + h + ex, y + h + ey), net, half)
+        if li:
+            self.add("li", (x - h, y - h, x + h, y + h), net, half)
+        self.add("mcon", (x - h, y - h, x + h, y + h), net, half)
+
+    def via1(self, x, y, net, half=False, m1_dir="v", m2_dir="v"):
+        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
+        for layer, d in (("m1", m1_dir), ("m2", m2_dir)):
+            ex, ey = (0, e) if d == "v" else (e, 0)
+            self.add(layer, (x - h - ex, y - h - ey, x + h + ex, y + h + ey), net, half)
+        self.add("via1", (x - h, y - h, x + h, y + h), net, half)
+
+    def via2(self, x, y, net, half=False):
+        h2 = nm(VIA2_W) // 2
+        self.add("m2", (x - h2, y - nm(STACK_M2) // 2, x + h2, y + nm(STACK_M2) // 2), net, half)
+        h3 = nm(MET3_PAD) // 2
+        self.add("m3", (x - h3, y - h3, x + h3, y + h3), net, half)
+        self.add("via2", (x - h2, y - h2, x + h2, y + h2), net, half)
+
+    def via3(self, x, y, net, half=False):
+        h = nm(VIA3_W) // 2
+        self.add("via3", (x - h, y - h, x + h, y + h), net, half)
+
+    # ---------------------------------------------------------- placement
+    def place(self, name, orient="r", **at):
+        """Place device `name`; `at` fixes its diffusion box: cx/left/right and top/bottom/cy (nm)."""
         dev = self.devs[name]
-        if dev.kind != row.kind:
-            raise LayoutError(f"{name} ({dev.model}) placed in {row.kind}-row {row.name}")
-        tpl = self.templates[gen_key(dev, row.escape)]
-        strips, pads = mos_terminals(tpl)
-        if len(strips) != dev.nf + 1:
-            raise LayoutError(f"{name}: {len(strips)} S/D strips for nf={dev.nf} in {tpl.cell}")
-        p = Placed(dev, tpl, row.escape)
-        d, s = dev.nets["d"], dev.nets["s"]
-        order = (s, d) if name in row.flip else (d, s)
-        up = row.escape == "up"
-        h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-        # S/D: via1 at the escape end of every strip
-        for i, b in enumerate(strips):
-            net = order[i % 2]
-            if b[3] - b[1] < nm(PAD):
-                raise LayoutError(f"{name}: S/D strip shorter than a via1 landing")
-            cx = (b[0] + b[2]) // 2
-            cy = b[3] - e - h if up else b[1] + e + h
-            self.via1(cx, cy, p, net)
-            p.pins.append((net, cx, cy))
-        # gate: strap the escape-side contacts out to a via beyond the outer strip; the
-        # far-side contacts (alternating contacts of short multi-finger gates) join it
-        # through a side bar under that via
-        gside, oside = ("top", "bottom") if up else ("bottom", "top")
-        gp, op = pads[gside], pads[oside]
-        if not gp:
-            raise LayoutError(f"{name}: no gate contact on the {gside} side")
-        g = dev.nets["g"]
-        gy0, gy1 = min(b[1] for b in gp), max(b[3] for b in gp)
-        xs = []
-        for side in sides:
-            if side == "+":
-                xs.append(max((b[0] + b[2]) // 2 for b in strips) + nm(STUB_PITCH))
-            else:
-                xs.append(min((b[0] + b[2]) // 2 for b in strips) - nm(STUB_PITCH))
-        x0 = min([b[0] for b in gp] + [x - h for x in xs])
-        x1 = max([b[2] for b in gp] + [x + h for x in xs])
-        self.add("m1", (x0, gy0, x1, gy1), p, g)
-        if op:
-            oy0, oy1 = min(b[1] for b in op), max(b[3] for b in op)
-            ox0 = min([b[0] for b in op] + [x - h for x in xs])
-            ox1 = max([b[2] for b in op] + [x + h for x in xs])
-            self.add("m1", (ox0, oy0, ox1, oy1), p, g)
-            for x in xs:
-                self.add("m1", (x - h, min(oy0, gy0), x + h, max(oy1, gy1)), p, g)
-        for x in xs:
-            if up:
-                cy = gy0 + e + h
-                self.add("m1", (x - h, gy0, x + h, gy0 + nm(PAD)), p, g)
-            else:
-                cy = gy1 - e - h
-                self.add("m1", (x - h, gy1 - nm(PAD), x + h, gy1), p, g)
-            self.via1(x, cy, p, g)
-            p.pins.append((g, x, cy))
-        # extents (cell coordinates) for spacing
-        for grp in LAYER_GROUPS:
-            ex = tpl.extent(grp)
-            if ex:
-                p.ext[grp] = ex
-        for sh in p.extra:
-            grp = {"m1": "m1", "via1": "m1", "m2": "m2"}.get(sh.layer)
-            if grp:
-                p.ext[grp] = _bbox([p.ext[grp], sh.box]) if grp in p.ext else sh.box
-        return p
+        key = gen_key(name, dev)
+        geo = geo_of(self.templates[key])
+        inst = Inst(name, dev, key, geo, orient)
+        d = tbox(orient, geo.diff)
+        if "cx" in at:
+            inst.x = snap(at["cx"] - (d[0] + d[2]) / 2)
+        elif "left" in at:
+            inst.x = snap(at["left"] - d[0])
+        elif "right" in at:
+            inst.x = snap(at["right"] - d[2])
+        if "cy" in at:
+            inst.y = snap(at["cy"] - (d[1] + d[3]) / 2)
+        elif "top" in at:
+            inst.y = snap(at["top"] - d[3])
+        elif "bottom" in at:
+            inst.y = snap(at["bottom"] - d[1])
+        self.inst[name] = inst
+        return inst
 
-    def abs_ext(self, p: Placed):
-        return {g: p.to_abs(b) for g, b in p.ext.items()}
+    def pack_left_of(self, right: Inst, name, orient="r", **vert):
+        """x for device `name` left of `right` with diffusion, poly and li1 spacing (bbox level)."""
+        probe = self.place(name, orient, cx=0, **vert)
+        need = []
+        pairs = [("diff", "diff", DIFF_S), ("poly", "poly", POLY_S), ("li", "li", LI_S),
+                 ("poly", "diff", POLY_DIFF_S), ("diff", "poly", POLY_DIFF_S),
+                 ("pc", "diff", PC_DIFF_S), ("diff", "pc", PC_DIFF_S)]
+        for ga, gb, sp in pairs:
+            a, b = getattr(probe, ga), getattr(right, gb)
+            need.append(b[0] - nm(sp) - a[2])
+        dx = snap_dn(min(need))
+        probe.x += dx
+        return probe
 
-    # ---------------------------------------------------------- rows
-    def _pack(self, right, ext, x_from_left=True):
-        """x for an item with extents `ext` (relative) right of `right` (group -> edge)."""
-        x = None
-        for g, sp in self.SPACING.items():
-            if g in ext and g in right:
-                need = right[g] + nm(sp) - ext[g][0]
-                x = need if x is None else max(x, need)
-        if x is None:
-            x = max(right.values()) + nm(FREE_SPACE) - min(e[0] for e in ext.values())
-        return snap(x)
-
-    def place_row(self, row: RowSpec, feeds: dict):
-        """Place one row symmetrically. feeds: {gap k of the right half: [net, ...]};
-        gap k is left of right-half device k (k = len: after the last one). Returns
-        {devices: {name: Placed}, feeds: [(net, x)], x0, x1}."""
-        out = {}
-        right = {}
-        if row.center:
-            c = self.make_device(row, row.center, "+-")
-            c.x = 0
-            out[row.center] = c
-            for g, b in c.ext.items():
-                if g in self.SPACING:
-                    right[g] = max(b[2], -b[0])   # symmetric envelope of the centre device
-        else:   # the first pair faces its mirror across the axis
-            right = {g: -(nm(sp) // 2) for g, sp in self.SPACING.items()}
-        seq = []
-        for k, name in enumerate(row.right + [None]):
-            for item in feeds.get(k, []):
-                seq.append(("pad", item[1], k) if isinstance(item, tuple) else ("feed", item, k))
-            if name:
-                seq.append(("dev", name, k))
-        feed_x = []
-        for kind, obj, cur_k in seq:
-            if kind == "pad":   # extra space that moves pins out of a routing conflict
-                for g in right:
-                    right[g] += obj
-                continue
-            if kind == "feed":
-                ext = {"m2": (-nm(WIRE) // 2, 0, nm(WIRE) // 2, 0)}
-                if obj in ASYM_NETS:   # an unmirrored net keeps END_GAP from the pairs
-                    for g in right:
-                        right[g] += nm(END_GAP)
-            else:
-                p = self.make_device(row, obj, "+")
-                ext = p.ext
-            x = self._pack(right, ext)
-            for g, b in ext.items():
-                if g in self.SPACING:
-                    right[g] = max(right.get(g, -10**9), b[2] + x)
-            if kind == "feed":
-                feed_x.append((obj, x, cur_k))
-                if obj not in ASYM_NETS:
-                    feed_x.append((mnet(obj), -x, cur_k))
-            else:
-                p.x = x
-                out[obj] = p
-                q = self.make_device(row, obj, "+")   # the mirror partner, drawn mirrored
-                q.dev = self.devs[MIRROR_DEV[obj]]
-                q.pins = [(mnet(n), x_, y_) for n, x_, y_ in q.pins]
-                for sh in q.extra:
-                    sh.net = mnet(sh.net)
-                q.orient, q.x = "h", -x
-                out[q.dev.name] = q
-        # unpaired devices at the ends
-        lend, rend = row.ends
-        if lend or rend:
-            for g in right:
-                right[g] += nm(END_GAP)
-        left = {g: -v for g, v in right.items()}
-        for name in rend:
-            p = self.make_device(row, name, "+")
-            p.x = self._pack(right, p.ext)
-            out[name] = p
-            for g, b in p.ext.items():
-                if g in self.SPACING:
-                    right[g] = max(right[g], b[2] + p.x)
-        for name in lend:
-            p = self.make_device(row, name, "-")
-            # pack to the left: mirror the problem
-            mext = {g: mirror_box(b) for g, b in p.ext.items()}
-            p.x = -self._pack({g: -v for g, v in left.items()}, mext)
-            out[name] = p
-            for g, b in p.ext.items():
-                if g in self.SPACING:
-                    left[g] = min(left[g], b[0] + p.x)
-        xs0 = [self.abs_ext(p)[g][0] for p in out.values() for g in p.ext] + [x - nm(WIRE) // 2 for _, x, _ in feed_x]
-        xs1 = [self.abs_ext(p)[g][2] for p in out.values() for g in p.ext] + [x + nm(WIRE) // 2 for _, x, _ in feed_x]
-        return {"devices": out, "feeds": feed_x, "x0": min(xs0), "x1": max(xs1), "spec": row}
+    def mirror_inst(self, left: Inst):
+        """Place the right partner of a left-half device as its mirror image."""
+        name = LEFT_DEV[left.name]
+        dev = self.devs[name]
+        key = gen_key(name, dev)
+        o = {"r": "h", "h": "r"}[left.orient]
+        inst = Inst(name, dev, key, left.geo, o, -left.x, left.y)
+        self.inst[name] = inst
+        return inst
 
     # ---------------------------------------------------------- build
-    MAX_PADS = 40   # fixed count of conflict-breaking shifts before giving up
-
     def build(self):
-        fp = self.fp
-        pads = [dict() for _ in fp]   # row -> {gap k: [("pad", nm), ...]}
-        for attempt in range(self.MAX_PADS + 1):
-            feeds = [dict() for _ in fp]
-            for _ in range(5):
-                merged = [{k: pads[i].get(k, []) + f.get(k, []) for k in set(pads[i]) | set(f)}
-                          for i, f in enumerate(feeds)]
-                rows = [self.place_row(r, merged[i]) for i, r in enumerate(fp)]
-                new = self._choose_feeds(rows)
-                if new == feeds:
-                    break
-                feeds = new
-            else:
-                raise LayoutError(f"feed-through choice did not settle: {feeds}")
-            self.rows, self.feeds = rows, feeds
-            try:
-                self._channels()
-                break
-            except CycleError as e:
-                self._add_pad(pads, e)
-        else:
-            raise LayoutError(f"no acyclic channel routing after {self.MAX_PADS} shifts")
-        self.notes["pads"] = pads
-        self._stack()
-        self._emit()
-
-    def _add_pad(self, pads, err):
-        """Break a cyclic vertical constraint: find a facing pair of pins among the
-        cycle's nets and push the outer device of a right half outwards past it."""
-        m = nm
-        cand = []
-        for t, b, need in err.facings:
-            for p in (t, b):
-                if p.owner is not None and p.owner[1] is not None:
-                    cand.append((need, -abs(p.x), p))
-        if not cand:
-            raise LayoutError(f"{err}: no movable pin among the facing pins")
-        need, _, p = min(cand, key=lambda c: (c[0], c[1]))
-        r, k = p.owner
-        self.notes.setdefault("pad_log", []).append(f"{err} -> pad row {r} gap {k}")
-        pads[r].setdefault(k, []).append(("pad", snap(need) + m(PAD_SLACK)))
-
-    def _row_channel(self, r):
-        """Channel index the terminals of row r enter (channel c lies below row c)."""
-        return r + 1 if self.fp[r].escape == "up" else r
-
-    def _net_channels(self, rows):
-        nets = {}
-        for r, rw in enumerate(rows):
-            c = self._row_channel(r)
-            for p in rw["devices"].values():
-                for n, x, y in p.pins:
-                    nets.setdefault(n, {}).setdefault(c, []).append(p.px(x))
-        for pw in ("VSS", "VDD"):
-            nets.pop(pw, None)
-        if MIM_NAME in self.devs:
-            vcap = self.devs[MIM_NAME].nets["p"]
-            if vcap not in nets:
-                raise LayoutError(f"MIM net {vcap} reaches no device")
-        return nets
-
-    def _choose_feeds(self, rows):
-        nets = self._net_channels(rows)
-        feeds = [dict() for _ in self.fp]
-        for net, chs in sorted(nets.items()):
-            if net in MIRROR_NET and net not in RIGHT_NETS:
-                continue  # its mirror decides
-            lo, hi = min(chs), max(chs)
-            for r in range(lo, hi):
-                fold = (lambda x: x) if net in ASYM_NETS else abs
-                xs = [fold(x) for c in (r, r + 1) for x in chs.get(c, [])] or [fold(x) for v in chs.values() for x in v]
-                target = sorted(xs)[len(xs) // 2]
-                spec = self.fp[r]
-                devs = rows[r]["devices"]
-                cx = [0] + [devs[n].x for n in spec.right]
-                gaps = []
-                for k in range(len(spec.right) + 1):
-                    gx = (cx[k] + cx[k + 1]) // 2 if k + 1 < len(cx) else cx[-1] + nm(FEED_REACH)
-                    gaps.append((abs(gx - target), k))
-                k = min(gaps)[1]
-                feeds[r].setdefault(k, []).append(net)
-        return feeds
-
-    # ---------------------------------------------------------- channels
-    def _channels(self):
-        nrow = len(self.fp)
-        self.channels = [{"pins": [], "rails": []} for _ in range(nrow + 1)]
-        for r, rw in enumerate(self.rows):
-            spec = rw["spec"]
-            c = self._row_channel(r)
-            side = "bottom" if spec.escape == "up" else "top"
-            order = {n: k for k, n in enumerate(spec.right)}
-            for name, p in rw["devices"].items():
-                k = order.get(name)
-                if k is None and name in MIRROR_DEV.values():
-                    k = order.get({v: kk for kk, v in MIRROR_DEV.items()}[name])
-                own = (r, k) if k is not None else None
-                for n, x, y in p.pins:
-                    self.channels[c]["pins"].append(Pin(n, p.px(x), side, owner=own))
-            self.channels[c]["rails"].append((side, POWER[spec.kind], spec.kind))
-            for net, x, k in rw["feeds"]:
-                self.channels[r]["pins"].append(Pin(net, x, "top", owner=(r, k)))
-                self.channels[r + 1]["pins"].append(Pin(net, x, "bottom", owner=(r, k)))
-        # the vcap landing of the MIM: on the axis, in the channel of the vcap track
-        if MIM_NAME in self.devs:
-            vcap = self.devs[MIM_NAME].nets["p"]
-            cs = [c for c, ch in enumerate(self.channels) if any(p.net == vcap for p in ch["pins"])]
-            self.mim_channel = cs[0]
-            for side in ("top", "bottom"):
-                self.channels[cs[0]]["pins"].append(Pin(vcap, 0, side, half=nm(STACK_M2) // 2))
-        for c, ch in enumerate(self.channels):
-            ch["tracks"], ch["parts"], ch["jogs"] = route_channel(ch["pins"], {r[1] for r in ch["rails"]}, f"channel {c}")
-
-    # ---------------------------------------------------------- vertical stacking
-    def _stack(self):
-        m = nm
-        nrow = len(self.fp)
-        hr = m(RAIL_W) // 2
-        top = None   # absolute top extents (group -> y) of the row below
-        self.row_y = []
-        for c in range(nrow + 1):
-            ch = self.channels[c]
-            empty = not ch["pins"] and not ch["tracks"]
-            ch["rail_y"], ch["track_y"] = {}, []
-            if empty:
-                if c < nrow:
-                    if top is not None:
-                        raise LayoutError(f"rows {c - 1} and {c} face each other without a channel")
-                    ext = self._row_ext(c)
-                    self.row_y.append(snap(-min(b[1] for b in ext.values())))
-                    top = {g: b[3] + self.row_y[-1] for g, b in ext.items()}
-                continue
-            bottom_rails = [r for r in ch["rails"] if r[0] == "bottom"]
-            top_rails = [r for r in ch["rails"] if r[0] == "top"]
-            cur_m1 = top["m1"] if top else -m(MET1_S)
-            for side, net, kind in bottom_rails:
-                yc = max(cur_m1 + m(MET1_S), top["li"] + m(LI_S), top["diff"] + m(TAP_DIFF_S),
-                         top.get("pc", top["diff"]) + m(TAP_PC_S)) + hr
-                ch["rail_y"][net] = snap(yc)
-                cur_m1 = ch["rail_y"][net] + hr
-            t0 = cur_m1 + m(MET1_S) + m(WIRE) // 2
-            for side, net, kind in bottom_rails:
-                t0 = max(t0, ch["rail_y"][net] + m(TRACK_PITCH))
-            t0 = snap(t0)
-            nt = len(ch["tracks"])
-            ch["track_y"] = [t0 + (nt - 1 - k) * m(TRACK_PITCH) for k in range(nt)]  # top first
-            used = (ch["track_y"][0] + m(WIRE) // 2) if nt else cur_m1
-            for side, net, kind in top_rails:
-                yc = max(used + m(MET1_S) + hr, (ch["track_y"][0] + m(TRACK_PITCH)) if nt else 0)
-                ch["rail_y"][net] = snap(yc)
-                used = ch["rail_y"][net] + hr
-            ch["top"] = used
-            if c < nrow:
-                ext = self._row_ext(c)
-                need = [used + m(MET1_S) - ext["m1"][1]]
-                if top_rails:
-                    need += [used + m(TAP_DIFF_S) - ext["diff"][1], used + m(LI_S) - ext["li"][1]]
-                    if "pc" in ext:
-                        need.append(used + m(TAP_PC_S) - ext["pc"][1])
-                self.row_y.append(snap(max(need)))
-                top = {g: b[3] + self.row_y[-1] for g, b in ext.items()}
-
-    def _row_ext(self, r):
-        """Extents of row r relative to its own y (devices aligned on the gate-strap edge)."""
-        rw = self.rows[r]
-        up = rw["spec"].escape == "up"
-        ext = {}
-        for p in rw["devices"].values():
-            # reference: the inner edge of the escape-side gate contacts at y = 0
-            _, pads = mos_terminals(p.tpl)
-            gp = pads["top" if up else "bottom"]
-            p.yref = -(min(b[1] for b in gp) if up else max(b[3] for b in gp))
-            for g, b in self.abs_ext(p).items():
-                b = (b[0], b[1] + p.yref, b[2], b[3] + p.yref)
-                ext[g] = _bbox([ext[g], b]) if g in ext else b
-        return ext
-
-    # ---------------------------------------------------------- emission
-    def _emit(self):
-        m = nm
-        xs0, xs1 = [], []
-        for r, rw in enumerate(self.rows):
-            for name, p in rw["devices"].items():
-                p.y = p.yref + self.row_y[r]
-                self.instances.append((gen_key(p.dev, rw["spec"].escape), name, p.x, p.y, p.orient))
-                for sh in p.extra:
-                    self.shapes.append(Shape(sh.layer, p.to_abs(sh.box), sh.net))
-                for g, b in self.abs_ext(p).items():
-                    xs0.append(b[0])
-                    xs1.append(b[2])
-            xs0.append(rw["x0"])
-            xs1.append(rw["x1"])
-        half = max(-min(xs0), max(xs1))
-        # VSS straps at both edges join the VSS rails (drawn symmetric)
-        strap_x = snap(half + m(MET2_S) + m(WIRE) // 2)
-        half = strap_x + m(PAD) // 2 + m(EDGE_MARGIN)
-        self.cell_x = (-half, half)
-        x0, x1 = self.cell_x
-        # tracks
-        self.track_of = {}
-        for c, ch in enumerate(self.channels):
-            for k, tr in enumerate(ch["tracks"]):
-                y = ch["track_y"][k]
-                for key, (a, b) in tr.items():
-                    net = key.split("@")[0]
-                    if b > a:   # minimum-width run; the via landings widen it where needed
-                        self.add("m1", (a, y - m(MET1_W) // 2, b, y + m(MET1_W) // 2), net=net)
-                    self.track_of[(c, key)] = (y, a, b)
-            for side, net, kind in ch["rails"]:
-                self._rail(ch["rail_y"][net], net, kind, x0, x1)
-            for net, x, k1, k2, khi, klo in ch["jogs"]:
-                y1, y2 = self.track_of[(c, k1)][0], self.track_of[(c, k2)][0]
-                self._stub(x, y1, y2, via_a=True, net=net)
-                ylo, yhi = self.track_of[(c, klo)][0], self.track_of[(c, khi)][0]
-                h, e = nm(VIA1_W) // 2, nm(VIA1_EXT)
-                self.add("m2", (x - h, min(ylo, yhi) - h - e, x + h, max(ylo, yhi) + h + e), net=net)
-        # stubs from device pins to their tracks or rails
-        for r, rw in enumerate(self.rows):
-            c = self._row_channel(r)
-            ch = self.channels[c]
-            for p in rw["devices"].values():
-                for n, x, y in p.pins:
-                    ty = ch["rail_y"][n] if n in ch["rail_y"] else self.track_y(c, n, p.px(x))
-                    self._stub(p.px(x), y + p.y, ty, net=n)
-            for net, x, _ in rw["feeds"]:
-                self._stub(x, self.track_y(r, net, x), self.track_y(r + 1, net, x), via_a=True, net=net)
-        vss = sorted(ch["rail_y"]["VSS"] for ch in self.channels if "VSS" in ch["rail_y"])
-        if len(vss) > 1:
-            for sx in (-strap_x, strap_x):
-                self._stub(sx, vss[0], vss[-1], via_a=True, net="VSS")
+        self._place()
+        self._route_latch()
+        self._route_pre()
+        self._route_clock()
+        self._power()
+        self._finish_half()
         self._nwell()
-        if MIM_NAME in self.devs:
-            self._mim()
         if self.fault == "short_di":
             self._short_di()
-        self._bridge()
+        self._edges()
         self._labels()
+        self._bridge()
+        for name, i in self.inst.items():
+            self.instances.append((i.key, name, i.x, i.y, i.orient))
+        self.problems = self.check()
+        if self.problems["shorts"] or self.problems["opens"]:
+            raise LayoutError(f"layout self-check: {self.problems}")
 
-    def track_y(self, c, net, x):
-        """y of the track (part) of `net` in channel c that serves a pin at x."""
-        for key, lo, hi in self.channels[c]["parts"][net]:
-            if lo <= x < hi or (hi == 10**9 and x >= lo):
-                return self.track_of[(c, key)][0]
-        raise LayoutError(f"no track of {net} at x={x} in channel {c}")
-
-    def _stub(self, x, ya, yb, via_a=False, net=None):
-        """Vertical metal2 at x from a via at ya (drawn here only if via_a) to a via at yb
-        on a track or rail; both ends extend VIA1_EXT past their vias."""
-        h, e, w = nm(VIA1_W) // 2, nm(VIA1_EXT), nm(MET1_W) // 2
-        lo, hi = min(ya, yb), max(ya, yb)
-        self.add("m2", (x - w, lo, x + w, hi), net=net)          # minimum-width run
-        ends = [yb] + ([ya] if via_a else [])
-        for y in ends:   # via landings: metal2 north/south, metal1 east/west (track)
-            self.add("m2", (x - h, y - h - e, x + h, y + h + e), net=net)
-            self.add("m1", (x - h - e, y - h, x + h + e, y + h), net=net)
-            self.add("via1", (x - h, y - h, x + h, y + h), net=net)
-
-    def _rail(self, yc, net, kind, x0, x1):
-        """metal1 rail on a tap strip: tap diffusion, licon strip, li, mcon strip."""
+    def _place(self):
         m = nm
-        hr, enc = m(RAIL_W) // 2, m(TAP_LICON_ENC)
-        tap, cont = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
-        self.add("m1", (x0, yc - hr, x1, yc + hr), net=net)
-        if kind == "p":  # the n-tap sits inside the n-well, which spans [x0, x1]
-            x0, x1 = x0 + m(NWELL_ENC), x1 - m(NWELL_ENC)
-        self.add(tap, (x0, yc - hr, x1, yc + hr))
-        hl = m(LICON_W) // 2
-        self.add("li", (x0 + enc, yc - hl - m(LI_LICON_EXT), x1 - enc, yc + hl + m(LI_LICON_EXT)))
-        self.add(cont, (x0 + enc, yc - hl, x1 - enc, yc + hl))
-        self.add("mcon", (x0 + enc, yc - m(MCON_W) // 2, x1 - enc, yc + m(MCON_W) // 2))
+        I = self.inst
+        # ---- row B (latch NMOS): diffusion tops at y = 0; M8 rotated on the axis
+        m6probe = self.place("M6", top=0, cx=0)
+        m6cy = cy(m6probe.diff)
+        m8 = self.place("M8", ROTATED["M8"], cx=0, cy=m6cy)
+        m6 = self.pack_left_of(m8, "M6", top=0)
+        m9 = self.pack_left_of(m6, "M9", top=0)
+        mopn = self.pack_left_of(m9, "MOPN", top=0)
+        # ---- row C (PMOS): M15 over M6, M11 over M9 (their strips line up)
+        self.y_B = 0
+        y_cb = self._row_c_bottom()
+        wc = m(self.devs["M11"].w / self.devs["M11"].nf)
+        self.y_Cb, self.y_Ct = y_cb, y_cb + wc
+        m15 = self.place("M15", cx=cx(m6.diff), top=self.y_Ct)
+        m11 = self.place("M11", cx=cx(m9.diff), bottom=self.y_Cb)
+        m13 = self.pack_left_of(m11, "M13", top=self.y_Ct)
+        mopp = self.pack_left_of(m13, "MOPP", bottom=self.y_Cb)
+        m5 = self.pack_left_of(mopp, "M5", top=self.y_Ct)
+        for i in (m6, m9, mopn, m15, m11, m13, mopp, m5):
+            self.mirror_inst(i)
+        # ---- row P (pre-amp): pair abutting the axis, MOS caps outside, diffusion tops at y_Pt
+        self.y_Pt = self._row_p_top()
+        m2 = self.place("M2", right=-snap_up(m(DIFF_S) / 2), top=self.y_Pt)
+        mcp = self.pack_left_of(m2, "MCP", top=self.y_Pt)
+        for i in (m2, mcp):
+            self.mirror_inst(i)
+        self.y_Pb = m2.diff[1]
+        # ---- below the pair: cs bar, M3A, vcap stack, MIM
+        hd = m2.head("bottom")
+        self.y_inbar = cy(hd)
+        self.y_cs = snap_dn(hd[1] - m(MCON_PAD_L) / 2 + m(MCON_W) / 2 - m(MET1_S) - m(MET1_W) / 2)
+        # M3A: its upper gate contact carries the CLK via stack, clear of the cs bar
+        m3a = self.place("M3A", cx=0, top=0)
+        top_head = m3a.head("top")
+        dy_head = cy(top_head) - m3a.diff[3]
+        y_via = self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(PAD) // 2
+        m3a = self.place("M3A", cx=0, top=snap_dn(y_via - dy_head))
+        # ---- vcap via stack under M3A, the MIM under it (flipped: its narrow side right)
+        hb = m3a.head("bottom")
+        self.x_vs = 0
+        self.y_vs = snap_dn(hb[1] - m(VCAP_DROP))
+        self._place_mim()
+        # ---- clock cluster right of the MIM, at its middle: M3B, MCKN, then MCKP in an
+        # n-well island; a li1 CLK line under them joins MCKN's and MCKP's gate contacts
+        self.x_loop = m3a.strips[-1][2] + m(LI_S) + m(LI_W) // 2
+        self.y_ck = snap(cy(self.capm))
+        self.x_ck = snap(self.plate[2] + m(CLUSTER_GAP))
+        probe = self.place("MCKN", cx=0, bottom=0)
+        kb = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
+        m3b = self.place("M3B", cx=0, bottom=kb)
+        m3b = self.place("M3B", left=m3b.diff[0] + (self.x_ck + m(PAD) // 2 + m(LI_S) - m3b.li[0]), bottom=kb)
+        mckn = self.place("MCKN", cx=0, bottom=kb)
+        mckn = self.place("MCKN", left=mckn.diff[0] + max(m3b.diff[2] + m(DIFF_S) - mckn.diff[0],
+                                                          m3b.li[2] + m(LI_S) - mckn.li[0]), bottom=kb)
+        probe = self.place("MCKP", cx=0, bottom=0)
+        kbp = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
+        mckp = self.place("MCKP", left=mckn.diff[2] + m(NDIFF_NWELL_S) + m(NWELL_ENC), bottom=kbp)
 
-    def _nwell(self):
+    def _place_mim(self):
+        """MIM Ctail below the vcap stack, capm centred on the axis, capm.11 clear of the
+        stack's metal3 landing; drawn mirrored so that its wide metal3 side is on the left."""
         m = nm
-        x0, x1 = self.cell_x
-        for r, rw in enumerate(self.rows):
-            if rw["spec"].kind != "p":
-                continue
-            boxes = [p.to_abs(p.tpl.extent("nwell")) for p in rw["devices"].values() if p.tpl.extent("nwell")]
-            nb = _bbox(boxes)
-            yc = self.channels[self._row_channel(r)]["rail_y"]["VDD"]
-            hr = m(RAIL_W) // 2
-            box = (x0, min(nb[1], yc - hr - m(NWELL_ENC)), x1, max(nb[3], yc + hr + m(NWELL_ENC)))
-            # nothing of an n-row may come closer than difftap.9 / the p-tap rule
-            for r2, rw2 in enumerate(self.rows):
-                if rw2["spec"].kind == "n":
-                    for p in rw2["devices"].values():
-                        d = p.to_abs(p.ext["diff"])
-                        if d[3] > box[1] - m(NDIFF_NWELL_S) and d[1] < box[3] + m(NDIFF_NWELL_S):
-                            raise LayoutError(f"{p.dev.name} n-diffusion within difftap.9 of the n-well")
-            for ch in self.channels:
-                for net, y in ch["rail_y"].items():
-                    if net == "VSS" and box[1] - m(PSD_NWELL_S) < y + hr and y - hr < box[3] + m(PSD_NWELL_S):
-                        raise LayoutError("p-tap rail within difftap.11 of the n-well")
-            self.add("nwell", box)
+        dev = self.devs[MIM_NAME]
+        key = gen_key(MIM_NAME, dev)
+        t = self.templates[key]
+        o = "h"
+        capm = tbox(o, _bbox(t.rects["mimcap"] + t.rects.get("mimcapcontact", [])))
+        plate = tbox(o, _bbox(t.rects["metal3"]))
+        top_plate = tbox(o, _bbox(t.rects["mimcapcontact"]))
+        capm_top = self.y_vs - m(MET3_PAD) // 2 - m(CAPM_11) - m(SLACK)
+        mx = snap(self.x_vs - (capm[0] + capm[2]) / 2)
+        my = snap(capm_top - capm[3])
+        self.inst[MIM_NAME] = Inst(MIM_NAME, dev, key, None, o, mx, my)
+        self.capm, self.plate, self.top_plate = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
+        self.capm_top = capm_top
+
+    def _row_c_bottom(self):
+        """Row C p-diffusion bottom: the LN/LP lines and their li1 jogs fit between the
+        gate contacts of row B and row C, and the n-well clears row B by difftap.9."""
+        m = nm
+        I = self.inst
+        # the lower shield (metal1, VSS) lies on M8's upper strip (its source), clear of
+        # M8's CLK metal1 bar
+        m8 = I["M8"]
+        y8 = cy(m8.head("left"))
+        s8 = m8.strip(1)
+        self.s0_w = m(MET1_W)
+        self.y_s0 = snap_up(max(cy(s8), y8 + m(MCON_PAD_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2))
+        hb = I["M9"].head("top")
+        # LN line; its li1 jogs clear the row B gate contacts by li.3
+        self.y1 = snap_up(max(self.y_s0 + self.s0_w / 2 + m(SHIELD_PITCH) - m(MET1_W) // 2,
+                              hb[3] + m(LI_S) + m(LI_W) // 2))
+        self.y2 = self.y1 + m(LINE_PITCH)             # LP line
+        self.y_s3 = self.y2 + m(SHIELD_PITCH)         # upper shield
+        # row C gate contacts (bottom side) clear the LP line's li1 jog by li.3
+        probe = self.place("M11", cx=0, bottom=0)
+        hc = probe.head("bottom")
+        y_cb = self.y2 + m(LI_W) // 2 + m(LI_S) + (probe.diff[1] - hc[1]) + m(GAP_BC_EXTRA)
+        y_cb = max(y_cb, self.y_B + m(NDIFF_NWELL_S) + m(NWELL_ENC), self.y_s3 + m(PAD) // 2)
+        del self.inst["M11"]
+        return snap_up(y_cb)
+
+    def _row_p_top(self):
+        """Row P diffusion top: region A holds the VSS tap rail between the pair's Di bar
+        and the lowest shapes of row B."""
+        m = nm
+        I = self.inst
+        low_diff = min(I[n].diff[1] for n in ("M6", "M8", "M9", "MOPN"))
+        low_li = I["M6"].head("bottom")[1]
+        hr = m(RAIL_W) // 2
+        hl = m(LICON_W) // 2 + m(LI_LICON_EXT)
+        self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl) - m(REGION_A_MIN))
+        # the Di bar: li1 at the MOS capacitor's gate contact level, li.3 below the tap's li1
+        probe = self.place("MCP", cx=0, top=0)
+        h = probe.head("top")
+        bar_top = h[3]
+        del self.inst["MCP"]
+        pc_top = probe.pc[3]
+        y_pt = min(self.y_tap - hl - m(LI_S) - bar_top, self.y_tap - hr - m(TAP_DIFF_S),
+                   self.y_tap - hr - m(TAP_PC_S) - pc_top)
+        return snap_dn(y_pt)
+
+    # ---------------------------------------------------------- helpers for wiring
+    def term(self, box, net):
+        self.terms.append(Shape("li", box, net))
+
+    def _strip_mcon(self, inst, i, net, where, half):
+        """mcon on S/D strip i of `inst` near its 'top' or 'bottom' end; returns (x, y)."""
+        s = inst.strip(i)
+        x = cx(s)
+        h = nm(MCON_W) // 2
+        y = s[3] - h if where == "top" else s[1] + h
+        self.mcon(x, y, net, half)
+        return x, y
+
+    # ---------------------------------------------------------- latch
+    def _route_latch(self):
+        m = nm
+        I = self.inst
+        W = m(MET1_W)
+        L = m(LI_W)
+        m6, m9, mopn, m15, m11, m13, mopp, m5 = (I[n] for n in ("M6", "M9", "MOPN", "M15", "M11", "M13", "MOPP", "M5"))
+        m8 = I["M8"]
+        # strip nets (left half), outer strip first: the inner strips face the axis
+        self.sdnets = {}
+        for inst, outer in ((m6, "xn"), (m9, "ln"), (mopn, "OUTP"), (m15, "xn"), (m11, "ln"), (m13, "VDD"),
+                            (mopp, "OUTP"), (m5, "VDD")):
+            nets = inst.sd_nets(outer)
+            self.sdnets[inst.name] = nets
+            for b, n in zip(inst.strips, nets):
+                self.term(b, n)
+                self.term(mirror_box(b), mnet(n))
+            g = inst.dev.nets["g"]
+            for h in inst.heads():
+                self.term(h, g)
+                self.term(mirror_box(h), mnet(g))
+        # xn: M6 outer strip -- li1 bridge -- M9 inner strip; li1 riser to M15's outer strip
+        s6o, s9i = m6.strip(0), m9.strip(1)
+        yb = snap(self.y_B - m(LI_W) // 2 - nm(0.10))
+        self.add("li", (s9i[0], yb - L // 2, s6o[2], yb + L // 2), "xn", True)
+        s15o = m15.strip(0)
+        if abs(cx(s15o) - cx(s6o)) > 0:
+            raise LayoutError("M15 and M6 strips do not line up")
+        self.add("li", (s6o[0], s6o[3] - L, s6o[2], s15o[1] + L), "xn", True)
+        # ln: M9 outer strip -- metal1 riser -- M11 outer strip; M11 outer -- li1 -- M13 inner
+        s9o, s11o, s13i = m9.strip(0), m11.strip(0), m13.strip(1)
+        xa, ya = self._strip_mcon(m9, 0, "ln", "top", True)
+        xb, yb2 = self._strip_mcon(m11, 0, "ln", "bottom", True)
+        self.vline("m1", xa, ya, yb2, W, "ln", True)
+        self.mark("ln", "m1", xa, (ya + yb2) // 2, True)
+        self.mark("xn", "li", cx(s6o), (s6o[3] + s15o[1]) // 2, True)
+        ym = cy(s11o)
+        self.add("li", (s13i[0], ym - L // 2, s11o[2], ym + L // 2), "ln", True)
+        # lp gate column: M9 upper gate contact -- li1 -- M11 lower gate contact
+        h9, h11 = m9.head("top"), m11.head("bottom")
+        gx = cx(h9)
+        self.add("li", (gx - L // 2, h9[1], gx + L // 2, h11[3]), "lp", True)
+        # MOPN/MOPP gate link (ln): up from MOPN, across to MOPP's column, up to its contact
+        hn, hp = mopn.head("top"), mopp.head("bottom")
+        xn_, xp_ = cx(hn), cx(hp)
+        self.add("li", (xn_ - L // 2, hn[1], xn_ + L // 2, self.y1 + L // 2), "ln", True)
+        self.add("li", (min(xp_, xn_) - L // 2, self.y1 - L // 2, max(xp_, xn_) + L // 2, self.y1 + L // 2), "ln", True)
+        self.add("li", (xp_ - L // 2, self.y1 - L // 2, xp_ + L // 2, hp[3]), "ln", True)
+        # LN line (metal1, y1): from the MOPN gate link to the M10/M12 gate column (right)
+        x_l2 = xn_ + m(L2_JOG)
+        self.add("li", (xn_, self.y1 - L // 2, x_l2 + L // 2, self.y1 + L // 2), "ln")
+        self.mcon(x_l2, self.y1, "ln", False, m1_dir="h")
+        x_r = -gx - m(JOG)       # mcon left of the right gate column
+        self.mcon(x_r, self.y1, "ln", False, m1_dir="h")
+        self.add("li", (x_r - L // 2, self.y1 - L // 2, -gx, self.y1 + L // 2), "ln")
+        self.hline("m1", x_l2, x_r, self.y1, W, "ln")
+        # LP line (metal1, y2): the mirror image, one pitch higher
+        self.mcon(-x_l2, self.y2, "lp", False, m1_dir="h")
+        self.mcon(-x_r, self.y2, "lp", False, m1_dir="h")
+        self.add("li", (gx, self.y2 - L // 2, -x_r + L // 2, self.y2 + L // 2), "lp")
+        self.add("li", (-x_l2 - L // 2, self.y2 - L // 2, -xn_, self.y2 + L // 2), "lp")
+        self.hline("m1", -x_l2, -x_r, self.y2, W, "lp")
+        # shields: metal1 below LN (VSS, on M8's source strip, metal2 drops to the VSS rail)
+        # and above LP (VDD, li1 ties to M15/M16's supply strips) along the whole crossing:
+        # LN and LP then see the same neighbours (point symmetry about the crossing)
+        s15i = m15.strip(1)
+        xv = cx(s15i)
+        xs = min(abs(cx(m9.strip(0))) - m(MCON_PAD_W) // 2 - m(MET1_S) - W // 2,
+                 abs(cx(m6.strip(0))) + m(SHIELD_OVERHANG))
+        self.hline("m1", -xs, xs, self.y_s0, self.s0_w, "VSS")
+        self.hline("m1", -xs, xs, self.y_s3, W, "VDD")
+        self.mcon(xv, self.y_s3, "VDD", True, m1_dir="h")
+        self.add("li", (s15i[0], self.y_s3 - L // 2, s15i[2], s15i[1] + L), "VDD", True)
+        self.mcon(0, self.y_s0, "VSS", False, m1_dir="h")
+        self.s0_drop_x = xv
+        # the right side's MONN/MONP gate link must reach y2 instead of y1 (the mirror of the
+        # left link is drawn at y1; extend its MONN riser up to y2)
+        self.add("li", (-xn_ - L // 2, self.y1, -xn_ + L // 2, self.y2 + L // 2), "lp")
+        self.add("li", (xn_ - L // 2, self.y1, xn_ + L // 2, self.y2 + L // 2), "ln")
+        # OUTP: MOPN outer strip -- metal1 -- MOPP outer strip
+        xo1, yo1 = self._strip_mcon(mopn, 0, "OUTP", "top", True)
+        xo2, yo2 = self._strip_mcon(mopp, 0, "OUTP", "bottom", True)
+        yo = self.y2
+        self.vline("m1", xo1, yo1, yo, W, "OUTP", True)
+        self.hline("m1", xo1, xo2, yo, W, "OUTP", True)
+        self.vline("m1", xo2, yo, yo2, W, "OUTP", True)
+        self.outp_box = (min(xo1, xo2) - W // 2, yo - W // 2, max(xo1, xo2) + W // 2, yo + W // 2)
+        # lt (away from the crossing): M6 inner strip -- metal1 along the bottom of row B,
+        # over M8's lower strip -- M7 inner strip. M8's upper strip (VSS) carries the shield.
+        s6i = m6.strip(1)
+        s8lo, s8hi = m8.strip(0), m8.strip(1)   # rotated: strips ordered bottom to top
+        if self.devs["M8"].nets["d"] != "lt" or self.devs["M8"].nets["s"] != "VSS":
+            raise LayoutError("M8 is not lt / VSS")
+        self.term(s8lo, "lt")
+        self.term(s8hi, "VSS")
+        for h in m8.heads():
+            self.term(h, "CLK")
+        self.add("li", (-m(LI_W) // 2, s8hi[1], m(LI_W) // 2, self.y_s0 + L // 2), "VSS")
+        ylt = cy(s8lo)
+        x6, y6 = self._strip_mcon(m6, 1, "lt", "bottom", True)
+        self.vline("m1", x6, y6, ylt, W, "lt", True)
+        self.hline("m1", x6, -x6, ylt, W, "lt")
+        self.mcon(0, ylt, "lt", False, m1_dir="h")
+        self.lt_box = (x6, ylt - W // 2, -x6, ylt + W // 2)
+        self.mark("lt", "m1", 0, ylt)
+
+    # ---------------------------------------------------------- pre-amp
+    def _route_pre(self):
+        m = nm
+        I = self.inst
+        L, W = m(LI_W), m(MET1_W)
+        m2, mcp, m5, m6 = I["M2"], I["MCP"], I["M5"], I["M6"]
+        # strip nets: pair outer strip cs (Di on the inner fingers' strips), cap all VSS
+        n2 = m2.sd_nets("cs")
+        self.sdnets["M2"] = n2
+        for b, n in zip(m2.strips, n2):
+            self.term(b, n)
+            self.term(mirror_box(b), mnet(n))
+        for h in m2.heads():
+            self.term(h, "INN")
+            self.term(mirror_box(h), "INP")
+        for b in mcp.strips:
+            self.term(b, "VSS")
+            self.term(mirror_box(b), "VSS")
+        for h in mcp.heads():
+            self.term(h, "dip")
+            self.term(mirror_box(h), "din")
+        # Di bar (li1) at the MOS capacitor's gate contact level, from the precharge
+        # PMOS column (M5's inner strip) to the pair's innermost Di strip
+        hcap = mcp.head("top")
+        di_strips = [b for b, n in zip(m2.strips, n2) if n == "dip"]
+        s5 = m5.strip(1)
+        x_rise = cx(s5)
+        y0, y1 = hcap[1], hcap[3]
+        x_in = max(b[2] for b in di_strips)
+        self.add("li", (x_rise - L // 2, y0, x_in, y1), "dip", True)
+        self.dibar = (x_rise - L // 2, y0, x_in, y1)
+        for b in di_strips:
+            self.add("li", (b[0], b[3] - L, b[2], y1), "dip", True)
+        # riser to M6's gate contact (li1) and the outer riser to M5's inner strip
+        h6 = m6.head("bottom")
+        self.add("li", (cx(h6) - L // 2, y0, cx(h6) + L // 2, h6[3]), "dip", True)
+        self.add("li", (x_rise - L // 2, y0, x_rise + L // 2, s5[1] + L), "dip", True)
+        # gate bar (li1) joining the pair's gate contacts below it
+        hs = sorted(m2.heads())
+        self.add("li", (hs[0][0], hs[0][1], hs[-1][2], hs[0][3]), "INN", True)
+        # INN pad: an mcon on the gate bar between two cs risers (under a Di strip)
+        xi = cx(di_strips[0])
+        self.mcon(xi, cy(hs[0]), "INN", True, m1_dir="h", alone=True)
+        self.in_pad = (xi - m(MCON_PAD_W) // 2, cy(hs[0]) - m(LABEL_HALF), xi + m(MCON_PAD_W) // 2, cy(hs[0]) + m(LABEL_HALF))
+        # cs: metal1 riser from each cs strip down to the cs bar (metal1 across the axis)
+        cs_x = []
+        for i, n in enumerate(n2):
+            if n == "cs":
+                x, y = self._strip_mcon(m2, i, "cs", "bottom", True)
+                self.vline("m1", x, y, self.y_cs, W, "cs", True)
+                cs_x.append(x)
+        self.hline("m1", min(cs_x), -min(cs_x), self.y_cs, W, "cs")
+        self.mark("cs", "m1", 0, self.y_cs)
+        # MCP's strips: metal1 up to the VSS rail
+        self.vss_up = []
+        for i in range(len(mcp.strips)):
+            x, y = self._strip_mcon(mcp, i, "VSS", "top", True)
+            self.vss_up.append((x, y, True))
+        # M3A (centre): strips cs | vcap | cs; cs risers up to the cs bar
+        m3a = I["M3A"]
+        n3 = m3a.sd_nets("cs")
+        for b, n in zip(m3a.strips, n3):
+            self.term(b, n)
+        for h in m3a.heads():
+            self.term(h, "CLK")
+        for i, n in enumerate(n3):
+            if n == "cs":
+                x, y = self._strip_mcon(m3a, i, "cs", "top", False)
+                self.vline("m1", x, y, self.y_cs, W, "cs")
+        # vcap: centre strip, metal1 down to the via stack
+        iv = n3.index("vcap")
+        xv, yv = self._strip_mcon(m3a, iv, "vcap", "bottom", False)
+        if xv != self.x_vs:
+            raise LayoutError("M3A's vcap strip is off the axis")
+        self.vline("m1", xv, yv, self.y_vs, W, "vcap")
+        self.mark("vcap", "m1", xv, (yv + self.y_vs) // 2)
+
+    # ---------------------------------------------------------- clock
+    def _route_clock(self):
+        m = nm
+        I = self.inst
+        L, W = m(LI_W), m(MET1_W)
+        # CLK line (li1) through the upper gate contacts of row C
+        row_c_top = [I[n] for n in ("M15", "M16", "M13", "M14", "M5", "M4")]
+        hs = [i.head("top") for i in row_c_top]
+        y0, y1 = min(h[1] for h in hs), max(h[3] for h in hs)
+        if y1 - y0 != hs[0][3] - hs[0][1]:
+            raise LayoutError("row C upper gate contacts are not at one height")
+        for i in row_c_top:
+            g = i.dev.nets["g"]
+            if g != "CLK":
+                raise LayoutError(f"{i.name} on the CLK line has gate {g}")
+            for h in i.heads():
+                self.term(h, "CLK")
+        x0 = min(h[0] for h in hs)
+        x1 = max(h[2] for h in hs)
+        self.add("li", (x0, y0, x1, y1), "CLK")
+        self.clk_y = cy(hs[0])
+        self.clk_line = (x0, y0, x1, y1)
+        # spine (metal2) on the axis: CLK line -> M8 -> M3A's upper gate contact
+        m8, m3a = I["M8"], I["M3A"]
+        self.mcon(0, self.clk_y, "CLK", m1_dir="h")
+        self.via1(0, self.clk_y, "CLK")
+        self.clk_pad = (-m(VIA1_W) // 2, self.clk_y - m(LABEL_HALF), m(VIA1_W) // 2, self.clk_y + m(LABEL_HALF))
+        hl, hr = m8.head("left"), m8.head("right")
+        y8 = cy(hl)
+        self.mcon(cx(hl), y8, "CLK", m1_dir="h")
+        self.mcon(cx(hr), y8, "CLK", m1_dir="h")
+        self.hline("m1", cx(hl), cx(hr), y8, W, "CLK")
+        self.via1(0, y8, "CLK", m1_dir="h")
+        ht, hb = m3a.head("top"), m3a.head("bottom")
+        y3 = cy(ht)
+        self.mcon(0, y3, "CLK", m1_dir="h")
+        self.via1(0, y3, "CLK")
+        self.vline("m2", 0, y3, self.clk_y, m(MET2_W), "CLK")
+        # M3A's two gate contacts (the kit puts them on opposite sides): a symmetric li1
+        # ring round the device
+        xl = self.x_loop
+        self.add("li", (-xl - L // 2, ht[1], xl + L // 2, ht[3]), "CLK")
+        self.add("li", (-xl - L // 2, hb[1], xl + L // 2, hb[3]), "CLK")
+        for x in (-xl, xl):
+            self.add("li", (x - L // 2, hb[1], x + L // 2, ht[3]), "CLK")
+        for h in m3a.heads():
+            self.term(h, "CLK")
+        # clock cluster: metal2 from the ring's lower right corner to the cluster's CLK line (li1)
+        mckn, mckp, m3b = I["MCKN"], I["MCKP"], I["M3B"]
+        yk, xk = self.y_ck, self.x_ck
+        yr = cy(hb)
+        self.mcon(xl, yr, "CLK", m1_dir="h")
+        self.via1(xl, yr, "CLK", m2_dir="h")
+        self.hline("m2", xl, xk, yr, m(MET2_W), "CLK")
+        self.vline("m2", xk, yr, yk, m(MET2_W), "CLK")
+        self.via1(xk, yk, "CLK")
+        self.mcon(xk, yk, "CLK", m1_dir="h")
+        hp = mckp.head("bottom")
+        self.add("li", (xk - L // 2, yk - L // 2, hp[2], yk + L // 2), "CLK")
+        for inst in (mckn, mckp):
+            for h in inst.heads():
+                self.term(h, "CLK")
+                if cy(h) != yk:
+                    raise LayoutError(f"{inst.name}'s gate contact is off the cluster CLK line")
+        # strips: M3B vcap | VSS, MCKN clkb | VSS, MCKP clkb | VDD (left to right)
+        for inst, first in ((m3b, "vcap"), (mckn, "clkb"), (mckp, "clkb")):
+            for b, n in zip(inst.strips, inst.sd_nets(first)):
+                self.term(b, n)
+        h3 = m3b.head("top")
+        self.term(h3, "clkb")
+        # clkb: MCKN's left strip rises in li1 to M3B's gate contact level and joins it;
+        # metal1 joins MCKN's and MCKP's left strips above the cluster
+        sn, sp_ = mckn.strip(0), mckp.strip(0)
+        self.add("li", (sn[0], sn[3] - L, sn[2], h3[3]), "clkb")
+        self.add("li", (h3[0], h3[1], sn[2], h3[3]), "clkb")
+        xa, ya = self._strip_mcon(mckn, 0, "clkb", "top", False)
+        xb, yb = self._strip_mcon(mckp, 0, "clkb", "top", False)
+        yc = max(ya, yb)
+        self.vline("m1", xa, ya, yc, W, "clkb")
+        self.vline("m1", xb, yb, yc, W, "clkb")
+        self.hline("m1", xa, xb, yc, W, "clkb")
+        self.mark("clkb", "m1", (xa + xb) // 2, yc)
+        # M3B's vcap strip: metal1 up to the vcap wire at the stack's height
+        xv, yv = self._strip_mcon(m3b, 0, "vcap", "top", False)
+        self.vline("m1", xv, yv, self.y_vs, W, "vcap")
+        self.hline("m1", self.x_vs, xv, self.y_vs, W, "vcap")
+        # supplies of the cluster: metal1 down to the bottom rails (VSS p-tap, VDD n-tap)
+        hr_ = m(RAIL_W) // 2
+        tap_li = m(LICON_W) // 2 + m(LI_LICON_EXT)
+        self.y_vb = snap_dn(min(yk - L // 2 - m(LI_S) - tap_li, yk - m(LICON_W) // 2 - m(TAP_PC_S) - hr_,
+                                yk - m(PAD) // 2 - m(MET1_S) - hr_))
+        self.bottom_vss, self.bottom_vdd = [], []
+        for inst, i, net in ((m3b, 1, "VSS"), (mckn, 1, "VSS"), (mckp, 1, "VDD")):
+            x, y = self._strip_mcon(inst, i, net, "bottom", False)
+            self.vline("m1", x, y, self.y_vb, W, net)
+            (self.bottom_vss if net == "VSS" else self.bottom_vdd).append(x)
+
+    # ---------------------------------------------------------- supplies
+    def _power(self):
+        m = nm
+        I = self.inst
+        W = m(MET1_W)
+        hr = m(RAIL_W) // 2
+        # VDD: metal1 risers from every PMOS supply strip to the rail above the CLK line
+        tap_li_half = m(LICON_W) // 2 + m(LI_LICON_EXT)
+        self.y_vdd = snap_up(max(self.clk_line[3] + m(LI_S) + tap_li_half,
+                                 self.clk_y + m(PAD) // 2 + m(MET1_S) + hr,
+                                 max(i.poly[3] for i in self.inst.values() if i.dev.kind == "p") + m(POLY_DIFF_S) + hr))
+        for name in ("M15", "M11", "M13", "MOPP", "M5"):
+            inst = I[name]
+            for i, n in enumerate(self.sdnets[name]):
+                if n == "VDD":
+                    x, y = self._strip_mcon(inst, i, "VDD", "top", True)
+                    self.vline("m1", x, y, self.y_vdd, W, "VDD", True)
+        # VSS: metal1 rail over p-tap segments in region A
+        for x, y, half in self.vss_up:
+            self.vline("m1", x, y, self.y_tap, W, "VSS", half)
+        L = m(LI_W)
+        # li1 drops onto the tap: MOPN's inner strip, M8's lower strip, MCKN's inner strip
+        mopn = I["MOPN"]
+        si = mopn.strip(1)
+        self.add("li", (si[0], self.y_tap, si[2], si[1] + L), "VSS", True)
+        # the lower shield (M8's source): metal2 drops to the VSS rail, mirrored pair
+        xd = self.s0_drop_x
+        for y in (self.y_s0, self.y_tap):
+            self.via1(xd, y, "VSS", True, m1_dir="h")
+        self.vline("m2", xd, self.y_tap, self.y_s0, m(MET2_W), "VSS", True)
+
+
+    def _finish_half(self):
+        """Mirror the left-half wiring onto the right half (nets mapped by MIRROR_NET)."""
+        for s in self.half:
+            self.shapes.append(s)
+            self.shapes.append(Shape(s.layer, mirror_box(s.box), mnet(s.net) if s.net else None))
+        self.half = []
+
+    def _taps_and_rails(self):
+        pass
 
     # ---------------------------------------------------------- MIM
     def _mim(self):
         m = nm
         dev = self.devs[MIM_NAME]
-        tpl = self.templates[gen_key(dev, "up")]
-        capm = _bbox(tpl.rects["mimcap"] + tpl.rects.get("mimcapcontact", []))
-        plate = _bbox(tpl.rects["metal3"])
-        top_plate = _bbox(tpl.rects["mimcapcontact"])
         vcap, vss = dev.nets["p"], dev.nets["n"]
-        ly = self.track_y(self.mim_channel, vcap, 0)
+        x0, y0 = self.x_vs, self.y_vs
         hp = m(MET3_PAD) // 2
-        # the capm sits above the landing by capm.11, and clears the via2 stacks on the
-        # latch VSS rail (the first VSS rail above the landing) by capm.8
-        rails = sorted(ch["rail_y"]["VSS"] for ch in self.channels if "VSS" in ch["rail_y"] and ch["rail_y"]["VSS"] > ly)
-        if not rails:
-            raise LayoutError("no VSS rail above the vcap landing for the MIM bottom plate")
-        ry = rails[0]
-        capm_y0 = max(ly + hp + m(CAPM_11), ry + m(STACK_M2) // 2 + m(CAPM_8)) + m(SLACK)
-        mx = snap(-(capm[0] + capm[2]) / 2)
-        my = snap(capm_y0 - capm[1])
-        self.instances.append((gen_key(dev, "up"), MIM_NAME, mx, my, "r"))
-        capm_a, plate_a, tp_a = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
-        # symmetric metal3: mirror the plate's contact side onto the other side
-        self.add("m3", (-plate_a[2], plate_a[1], plate_a[0] + m(SLACK), plate_a[3]), net=vss)
-        # VSS: via2/via1 stacks at +-x on the rail, metal3 tongues up into the plate
-        sx = self._free_pair_x(ry, (m(PLATE_INSET), self.cell_x[1] - m(PLATE_INSET)), vss)
-        px1 = plate_a[2]                      # the metal3 is symmetric: [-px1, px1]
-        h3 = m(VIA2_W) // 2 + m(VIA2_M3_ENC)
-        band = m(MET3_PAD)
-        for x in (-sx, sx):
-            self._stack12(x, ry, vss)
-            self.add("m3", (x - h3, ry - h3, x + h3, plate_a[1] + band), net=vss)
-            if abs(x) + h3 > px1:  # beyond the plate: a metal3 arm back into it
-                a0, a1 = (px1 - band, x + h3) if x > 0 else (x - h3, -px1 + band)
-                self.add("m3", (a0, plate_a[1], a1, plate_a[1] + band), net=vss)
-        # vcap: via1/via2 stack on the vcap track at x = 0, metal3 pad, via3, metal4 leg up
-        # to the top plate along the axis
-        self._stack12(0, ly, vcap)
-        grow = 0
+        # the via stack: metal1 (vcap wire) -> via1 -> metal2 -> via2 -> metal3 pad -> via3 -> metal4
+        self.via1(x0, y0, vcap)
+        self.via2(x0, y0, vcap)
         if self.fault == "cut_spacing":
-            # planted fault: the landing pad reaches up to 0.4 um inside capm.11 of the capm
-            grow = (capm_a[1] - m(CAPM_11) + m(CUT_BY)) - (ly + hp)
-        self.add("m3", (-hp, ly - hp, hp, ly + hp + grow), net=vcap)
-        hv = m(VIA3_W) // 2
-        self.add("via3", (-hv, ly - hv, hv, ly + hv), net=vcap)
+            grow = (self.capm_top + m(SLACK) + m(CUT_BY)) - (y0 - hp)
+            self.add("m3", (x0 - hp, y0 - hp - grow, x0 + hp, y0 + hp), vcap)
+            self.notes["cut_spacing"] = f"vcap landing {(m(CAPM_11) - m(CUT_BY)) / 1000} um from the capm"
+        self.via3(x0, y0, vcap)
         hw = m(MET4_WIRE) // 2
-        self.add("m4", (-hw, ly - hw, hw, tp_a[1] + m(PLATE_INSET)), net=vcap)
-        self.notes["mim_origin_um"] = (mx / 1000, my / 1000)
-        self.notes["capm_um"] = tuple(v / 1000 for v in capm_a)
+        self.add("m4", (x0 - hw, self.top_plate[3] - m(MET4_WIRE), x0 + hw, y0 + m(VIA3_W) // 2 + m(0.06)), vcap)
+        # bottom plate (VSS): a metal3 tongue right of the plate to a via2/via1 stack on the
+        # cluster's VSS rail
+        xs = self.vss_rail[0] + m(RAIL_W) // 2
+        ys = self.y_vb
+        h3 = m(MET3_PAD) // 2
+        self.add("m3", (self.plate[2] - m(MET3_PAD), ys - h3, xs + h3, ys + h3), vss)
+        self.via2(xs, ys, vss)
+        self.via1(xs, ys, vss, m1_dir="h")
+        self.notes["mim_origin_um"] = tuple(v / 1000 for v in (self.inst[MIM_NAME].x, self.inst[MIM_NAME].y))
+        self.notes["capm_um"] = tuple(v / 1000 for v in self.capm)
 
-    def _stack12(self, x, y, net):
-        """via1 + via2 stacked at (x, y): metal2 0.28 wide, extended north/south for via2."""
+    # ---------------------------------------------------------- n-well, taps, rails, edges
+    def _nwell(self):
+        pass
+
+    def _edges(self):
         m = nm
-        h1, h2 = m(VIA1_W) // 2, m(VIA2_W) // 2
-        self.add("m1", (x - h1, y - h1 - m(VIA1_EXT), x + h1, y + h1 + m(VIA1_EXT)), net=net)
-        self.add("m2", (x - h2, y - m(STACK_M2) // 2, x + h2, y + m(STACK_M2) // 2), net=net)
-        h3 = h2 + m(VIA2_M3_ENC)
-        self.add("m3", (x - h3, y - h3, x + h3, y + h3), net=net)
-        self.add("via1", (x - h1, y - h1, x + h1, y + h1), net=net)
-        self.add("via2", (x - h2, y - h2, x + h2, y + h2), net=net)
+        hr = m(RAIL_W) // 2
+        boxes = [s.box for s in self.shapes if s.layer not in ("nwell",)]
+        for i in self.inst.values():
+            if i.geo:
+                boxes += [i.diff, i.poly, i.li]
+                if i.geo.nwell:
+                    boxes.append(i.T(i.geo.nwell))
+        boxes.append(self.plate)
+        x0 = min(b[0] for b in boxes) - m(EDGE_MARGIN)
+        x1 = max(b[2] for b in boxes) + m(EDGE_MARGIN)
+        # straps (metal2) at the right edge: VSS from region A down to the cluster's rail
+        # and the MIM plate, VDD from the top rail down to the n-well island's tap
+        xs = x1 + m(PAD) // 2
+        xd = xs + m(STRAP_PITCH)
+        x1 = xd + m(PAD) // 2 + m(EDGE_MARGIN)
+        self.cell_x = (x0, x1)
+        # rails
+        self._rail(self.y_vdd, "VDD", "p", x0, x1)
+        self._rail(self.y_tap, "VSS", "n", x0, xs + m(PAD) // 2, segments=self._tap_segments(x0, xs - m(PAD)))
+        self.via1(xs, self.y_tap, "VSS")
+        self.via1(xd, self.y_vdd, "VDD")
+        # bottom rails under the clock cluster: VSS (p-tap) under M3B/MCKN, VDD (n-tap) in the island
+        I = self.inst
+        mckn, mckp = I["MCKN"], I["MCKP"]
+        isl = mckp.T(mckp.geo.nwell)
+        vss0 = self.plate[2] + m(MET3_PAD) // 2
+        vss1 = max(self.bottom_vss) + m(RAIL_W)
+        vss1 = min(vss1, isl[0] - m(PSD_NWELL_S) - m(SLACK))
+        self._rail(self.y_vb, "VSS", "n", vss0, vss1)
+        self.vss_rail = (vss0, vss1)
+        self._mim()
+        vdd0 = mckp.diff[0]
+        self._rail(self.y_vb, "VDD", "p-island", vdd0, xd + m(PAD) // 2)
+        island = (min(isl[0], vdd0 - m(NWELL_ENC)), self.y_vb - hr - m(NWELL_ENC),
+                  max(isl[2], xd + m(PAD) // 2 + m(NWELL_ENC)), isl[3])
+        self.add("nwell", island)
+        self.via1(xd, self.y_vb, "VDD")
+        self.vline("m2", xd, self.y_vb, self.y_vdd, m(MET2_W), "VDD")
+        # VSS: the bottom rail's right end -- metal2 -- strap; the MIM plate -- metal2 -- strap
+        xr = vss1 - m(PAD) // 2
+        self.via1(xr, self.y_vb, "VSS", m2_dir="h")
+        self.hline("m2", xr, xs, self.y_vb, m(MET2_W), "VSS")
+        self.vline("m2", xs, self.y_vb, self.y_tap, m(MET2_W), "VSS")
+        # n-well: row C and the n-tap
+        pw = [i for i in self.inst.values() if i.geo and i.dev.kind == "p" and i.name != "MCKP"]
+        # one box down to the lowest n-well of the 'short' row C devices; the taller ones
+        # (M4/M5: diffusion top-aligned) keep their own well below it, outside row B
+        tall = max(i.diff[3] - i.diff[1] for i in pw)
+        short = [i for i in pw if i.diff[3] - i.diff[1] < tall] or pw
+        box = (x0, min(i.T(i.geo.nwell)[1] for i in short), x1, self.y_vdd + hr + m(NWELL_ENC))
+        wells = [box, island] + [i.T(i.geo.nwell) for i in pw]
+        for i in self.inst.values():
+            if i.geo and i.dev.kind == "n":
+                for w in wells:
+                    if _gap(i.diff, w) < m(NDIFF_NWELL_S) or _overlap(i.diff, w):
+                        raise LayoutError(f"{i.name} n-diffusion within difftap.9 of the n-well")
+        self.add("nwell", box)
 
-    def _free_pair_x(self, y, span, net):
-        """x in span such that via stacks of `net` at +x and -x on height y clear every
-        metal2 of other nets (the stack's metal2 is VIA2_W wide, STACK_M2 tall)."""
+    def _tap_segments(self, x0, x1):
+        """x spans of the p-tap under the VSS rail: away from every foreign li1 crossing."""
         m = nm
-        occ = [(s.box[0], s.box[2]) for s in self.shapes
-               if s.layer == "m2" and s.net != net and s.box[1] < y + m(STACK_M2) // 2 + m(MET2_S)
-               and s.box[3] > y - m(STACK_M2) // 2 - m(MET2_S)]
-        clear = m(VIA2_W) // 2 + m(MET2_S)
-        x = span[0]
-        while x <= span[1]:
-            if all(all(xx + clear <= a or xx - clear >= b for a, b in occ) for xx in (x, -x)):
-                return snap(x)
-            x += m(SCAN_STEP)
-        raise LayoutError(f"no free x pair for via stacks at y={y} in {span}")
+        y = self.y_tap
+        hl = m(LICON_W) // 2 + m(LI_LICON_EXT)
+        band = (x0, y - hl - m(LI_S), x1, y + hl + m(LI_S))
+        blocked = []
+        for s in self.shapes + self.terms:
+            if s.layer == "li" and s.net != "VSS" and _overlap(s.box, band):
+                blocked.append((s.box[0] - m(LI_S), s.box[2] + m(LI_S)))
+        blocked.sort()
+        segs, cur = [], x0 + m(TAP_LICON_ENC)
+        for a, b in blocked + [(x1 - m(TAP_LICON_ENC), x1)]:
+            if a - cur >= m(LICON_W) + 2 * m(TAP_LICON_ENC):
+                segs.append((cur, a))
+            cur = max(cur, b)
+        return segs
 
-    # ---------------------------------------------------------- clean-up, labels, faults
+    def _rail(self, yc, net, kind, x0, x1, segments=None):
+        """metal1 rail with a tap strip under it (p-tap for kind 'n' rows, n-tap for 'p')."""
+        m = nm
+        hr, enc = m(RAIL_W) // 2, m(TAP_LICON_ENC)
+        tap, cont = ("psd", "psc") if kind == "n" else ("nsd", "nsc")
+        self.add("m1", (x0, yc - hr, x1, yc + hr), net)
+        if kind == "p-island":
+            x1 = x1 - m(PAD)
+        elif kind == "p":
+            x0, x1 = x0 + m(NWELL_ENC), x1 - m(NWELL_ENC)
+        hl = m(LICON_W) // 2
+        for a, b in (segments or [(x0, x1)]):
+            a, b = max(a, x0), min(b, x1)
+            self.add(tap, (a, yc - hr, b, yc + hr))
+            self.add("li", (a + enc, yc - hl - m(LI_LICON_EXT), b - enc, yc + hl + m(LI_LICON_EXT)), net)
+            self.add(cont, (a + enc, yc - hl, b - enc, yc + hl), net)
+            self.add("mcon", (a + enc, yc - m(MCON_W) // 2, b - enc, yc + m(MCON_W) // 2), net)
+
+    # ---------------------------------------------------------- faults, labels
+    def _short_di(self):
+        b = self.dibar
+        self.add("li", (b[2], b[1], -b[2], b[3]), None)
+        self.notes["short_di"] = "li1 between the dip and din bars"
+
+    def _labels(self):
+        m = nm
+        x0 = self.cell_x[0]
+        hr = m(RAIL_W) // 2
+        lab = {
+            "VDD": ("m1", (x0 + m(0.3), self.y_vdd - m(LABEL_HALF), x0 + m(0.5), self.y_vdd + m(LABEL_HALF))),
+            "VSS": ("m1", (x0 + m(0.3), self.y_tap - m(LABEL_HALF), x0 + m(0.5), self.y_tap + m(LABEL_HALF))),
+            "CLK": ("m1", self.clk_pad),
+            "INN": ("m1", self.in_pad),
+            "INP": ("m1", mirror_box(self.in_pad)),
+            "OUTP": ("m1", self.outp_box),
+            "OUTN": ("m1", mirror_box(self.outp_box)),
+        }
+        for i, p in enumerate(PORTS, start=1):
+            layer, b = lab[p]
+            self.labels.append((p, layer, b, i))
+        d = self.dibar
+        yd = cy(d)
+        internal = {
+            "dip": ("li", (d[2] - m(0.2), yd - m(LABEL_HALF), d[2] - m(0.1), yd + m(LABEL_HALF))),
+            "din": ("li", (-d[2] + m(0.1), yd - m(LABEL_HALF), -d[2] + m(0.2), yd + m(LABEL_HALF))),
+        }
+        for net, box in sorted(self.net_label.items()):
+            if net not in internal and net not in PORTS:
+                internal[net] = box
+        for net, (layer, b) in internal.items():
+            self.labels.append((net, layer, b, None))
+
     def _bridge(self):
-        """Fill gaps narrower than the spacing rule between shapes of one net on one
-        layer (two stubs of a net meeting its track close together): no same-net
-        spacing errors, and vias that close merge into one contact area."""
-        m = nm
-        for layer, sp in self.BRIDGE.items():
+        """Fill gaps narrower than the spacing rule between shapes of one net on one layer
+        (Magic's spacing rules do not know nets)."""
+        for layer, sp in SPACING.items():
+            sp = nm(sp)
             shapes = [s for s in self.shapes if s.layer == layer and s.net]
             add = []
             for i, a in enumerate(shapes):
@@ -957,53 +1189,74 @@ class Builder:
                     if a.net != b.net:
                         continue
                     A, B = a.box, b.box
-                    xg = max(A[0], B[0]) - min(A[2], B[2])
+                    xg = max(A[0], B[0]) - min(A[2], B[2])   # > 0: gap in x
                     yg = max(A[1], B[1]) - min(A[3], B[3])
-                    if 0 < xg < m(sp) and yg < -m(VIA1_W) // 2:
+                    if 0 < xg < sp and yg < 0:
                         add.append((min(A[2], B[2]), max(A[1], B[1]), max(A[0], B[0]), min(A[3], B[3]), a.net))
-                    elif 0 < yg < m(sp) and xg < -m(VIA1_W) // 2:
+                    elif 0 < yg < sp and xg < 0:
                         add.append((max(A[0], B[0]), min(A[3], B[3]), min(A[2], B[2]), max(A[1], B[1]), a.net))
+                    elif 0 < xg < sp and 0 < yg < sp:
+                        add.append((min(A[2], B[2]), min(A[3], B[3]), max(A[0], B[0]), max(A[1], B[1]), a.net))
             for x0, y0, x1, y1, net in add:
-                self.add(layer, (x0, y0, x1, y1), net=net)
+                self.add(layer, (x0, y0, x1, y1), net)
 
-    def _labels(self):
-        m = nm
-        where = {}
-        for ch in self.channels:
-            for net, y in ch["rail_y"].items():
-                if net not in where:
-                    x0 = self.cell_x[0] + m(LABEL_INSET)
-                    where[net] = (x0, y - m(WIRE) // 2, x0 + m(WIRE), y + m(WIRE) // 2)
-        for (c, key), (y, a, b) in sorted(self.track_of.items()):
-            net = key.split("@")[0]
-            if net not in where:   # plain metal1 just east of the first via's cut
-                x0 = a + m(VIA1_W) // 2
-                where[net] = (x0, y - m(LABEL_HALF), x0 + m(VIA1_EXT), y + m(LABEL_HALF))
-        for i, p in enumerate(PORTS, start=1):
-            if p not in where:
-                raise LayoutError(f"port {p} has no rail or track to label")
-            self.labels.append((p, "m1", where[p], i))
-        for net in ("dip", "din"):   # the benches probe xdut.dip / xdut.din
-            if net not in where:
-                raise LayoutError(f"internal net {net} has no track to label")
-        for net in sorted(set(where) - set(PORTS)):   # every internal net keeps its name
-            self.labels.append((net, "m1", where[net], None))
+    # ---------------------------------------------------------- self-check
+    def check(self):
+        """Shorts, opens and metal/li1 spacing among the drawn wiring and the device
+        terminals (li1 strips and gate contacts), from this builder's own shapes."""
+        shapes = [s for s in self.shapes + self.terms if s.net and s.layer in ("li", "m1", "m2", "m3", "m4")]
+        cuts = [s for s in self.shapes if s.layer in CONNECTS]
+        n = len(shapes)
+        parent = list(range(n + len(cuts)))
 
-    def _short_di(self):
-        """Planted fault: metal1 joining the dip and din tracks where they share a track
-        with nothing of another net between them."""
-        m = nm
-        for c, ch in enumerate(self.channels):
-            for k, tr in enumerate(ch["tracks"]):
-                if "dip" in tr and "din" in tr:
-                    (a1, b1), (a2, b2) = sorted([tr["dip"], tr["din"]])
-                    if any(n not in ("dip", "din") and a < a2 and b > b1 for n, (a, b) in tr.items()):
-                        continue
-                    y = ch["track_y"][k]
-                    self.add("m1", (b1, y - m(WIRE) // 2, a2, y + m(WIRE) // 2))
-                    self.notes["short_di"] = f"channel {c} track {k}"
-                    return
-        raise LayoutError("fault short_di: dip and din share no free track")
+        def find(a):
+            while parent[a] != a:
+                parent[a] = parent[parent[a]]
+                a = parent[a]
+            return a
+
+        def union(a, b):
+            parent[find(a)] = find(b)
+        by_layer = {}
+        for i, s in enumerate(shapes):
+            by_layer.setdefault(s.layer, []).append(i)
+        shorts, spacing = [], []
+        for layer, idx in by_layer.items():
+            sp = nm(SPACING.get(layer, 0.14))
+            for a_i, a in enumerate(idx):
+                A = shapes[a]
+                for b in idx[a_i + 1:]:
+                    B = shapes[b]
+                    if _touch(A.box, B.box):
+                        union(a, b)
+                        if A.net != B.net:
+                            shorts.append((layer, A.net, B.net, A.box, B.box))
+                    elif A.net != B.net and _gap(A.box, B.box) < sp - 1:
+                        spacing.append((layer, A.net, B.net, round(_gap(A.box, B.box)), A.box, B.box))
+        for k, c in enumerate(cuts):
+            lo, hi = CONNECTS[c.layer]
+            for i, s in enumerate(shapes):
+                if s.layer in (lo, hi) and _overlap(s.box, c.box):
+                    union(n + k, i)
+        # the gate contacts of one device are joined by its gate poly
+        for inst in self.inst.values():
+            if inst.geo is None:
+                continue
+            hs = inst.heads()
+            idx = [i for i, s in enumerate(shapes) if s.layer == "li" and any(_overlap(s.box, h) for h in hs)]
+            for a, b in zip(idx, idx[1:]):
+                union(a, b)
+        comps = {}
+        for i, s in enumerate(shapes):
+            comps.setdefault(s.net, set()).add(find(i))
+        opens = {net: len(c) for net, c in comps.items() if len(c) > 1 and net not in ("VSS", "VDD")}
+        self.components = {net: [[s.layer + str(s.box) for i, s in enumerate(shapes) if s.net == net and find(i) == r]
+                                 for r in c] for net, c in comps.items() if len(c) > 1}
+        # VSS/VDD: taps join through the substrate/well only in extraction; require metal
+        for net in ("VSS", "VDD"):
+            if net in comps and len(comps[net]) > 1:
+                opens[net] = len(comps[net])
+        return {"shorts": shorts, "opens": opens, "spacing": spacing}
 
     # ---------------------------------------------------------- Tcl
     def tcl(self, gds: str, bbox_file: str) -> str:
@@ -1020,16 +1273,15 @@ class Builder:
             lines.append(f"set {cells[key]} [magic::gencell_makecell sky130::{model} {args}]")
         lines += [f"load {CELL}", "box values 0 0 0 0"]
         for key, inst, x, y, orient in self.instances:
-            o = " h" if orient == "h" else ""
+            o = "" if orient == "r" else f" {orient}"
             lines.append(f"box values {um(x)}um {um(y)}um {um(x)}um {um(y)}um")
             lines.append(f"getcell ${cells[key]}{o} child 0 0")
             lines.append(f"identify {inst}")
-        order = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "mcon", "via1", "via2", "via3"]
-        for layer in order:
+        for layer in TCL_LAYERS:
             for s in self.shapes:
                 if s.layer == layer:
                     lines.append(f"R {layer} " + " ".join(um(v) for v in s.box))
-        unknown = {s.layer for s in self.shapes} - set(order)
+        unknown = {s.layer for s in self.shapes} - set(TCL_LAYERS)
         if unknown:
             raise LayoutError(f"layers without a paint order: {unknown}")
         lines.append("select top cell")
@@ -1050,201 +1302,12 @@ class Builder:
         return "\n".join(lines) + "\n"
 
 
-# ------------------------------------------------------------------ channel router
-def kmirror(key):
-    """Mirror of a routing key: a net, or a net part 'net@L' / 'net@R'."""
-    if "@" in key:
-        n, side = key.split("@")
-        return f"{mnet(n)}@{ {'L': 'R', 'R': 'L', 'C': 'C'}[side] }"
-    return mnet(key)
-
-
-def route_channel(pins, rail_nets, label=""):
-    """Symmetric constrained left-edge track assignment.
-
-    pins: [Pin]; nets on rails (VSS/VDD) are not routed on tracks. Returns
-    (tracks, parts, jogs): tracks listed top first, each {key: (xmin, xmax)}; parts
-    {net: [(key, x_lo, x_hi)]} tells which key serves a pin at x; jogs
-    [(net, x, key_left, key_right)] are metal2 doglegs joining the parts of a net.
-
-    A stub entering from the top edge (A) and one from the bottom edge (B) closer
-    than their metal2 widths plus met2.2 force A's track above B's. Mirror nets
-    (MIRROR_NET) share a track with mirrored spans; self-mirrored nets get spans
-    symmetric about x = 0. A mirror pair whose spans overlap (the cross-coupled latch
-    nets) cannot keep mirror order on one track each, so each net is split at a free
-    column x_j (its mirror at -x_j) into a left and a right part joined by a dogleg.
-    A remaining cycle raises CycleError with the facing pins that make it."""
-    lim_default = nm(WIRE) // 2
-
-    def half(p):
-        return p.half if p.half is not None else lim_default
-    routed = [p for p in pins if p.net not in rail_nets]
-    nets = {}
-    for p in routed:
-        nets.setdefault(p.net, []).append(p)
-    for n in nets:
-        if mnet(n) != n and mnet(n) not in nets:
-            raise LayoutError(f"{label}: net {n} has pins but its mirror {mnet(n)} has none")
-    INF = 10**9
-    parts = {n: [(n, -INF, INF)] for n in nets}
-    jogs, order = [], []
-    for n in sorted(nets):
-        mn = mnet(n)
-        if n not in RIGHT_NETS or mn not in nets:
-            continue
-        a, b = min(p.x for p in nets[n]), max(p.x for p in nets[n])
-        c, d = min(p.x for p in nets[mn]), max(p.x for p in nets[mn])
-        if b + nm(PAD + MET1_S) <= c or d + nm(PAD + MET1_S) <= a:
-            continue  # no crossing
-        # crossing pair (n mostly right, mn mostly left, each with pins on the other
-        # side): n = n@L | n@C | n@R split at -xb, xa; mn mirrored at -xa, xb. n@R and
-        # mn@L share the upper track, n@L and mn@R the lower one (both mirror
-        # symmetric); only the short centre parts n@C, mn@C sit on tracks of their own.
-        # dogleg columns: clear of the pair's own stubs, and if possible (within
-        # CROSS_WINDOW of the axis) of every other stub too
-        own = [(p.x, half(p)) for p in nets[n] + nets[mn]]
-        others = [(p.x, half(p)) for p in routed if p.net not in (n, mn)]
-
-        def clear(x, pts):
-            return all(abs(x - q) >= h + nm(WIRE) // 2 + nm(MET2_S) for q, h in pts)
-
-        def columns(pts):
-            xa = (nm(PAD) + nm(MET1_S)) // 2   # n@R and mn@L, ending at +-xa, share a track
-            while not (clear(xa, pts) and clear(-xa, pts)):
-                xa += GRID
-            xb = xa + nm(STUB_PITCH)
-            while not (clear(xb, pts) and clear(-xb, pts)):
-                xb += GRID
-            return xa, xb
-        xa, xb = columns(own + others)
-        if xb > nm(CROSS_WINDOW):
-            xa, xb = columns(own)
-        parts[n] = [(f"{n}@L", -INF, -xb), (f"{n}@C", -xb, xa), (f"{n}@R", xa, INF)]
-        parts[mn] = [(f"{mn}@L", -INF, -xa), (f"{mn}@C", -xa, xb), (f"{mn}@R", xb, INF)]
-        # track order, top to bottom: {n@R, mn@L} > mn@C > n@C > {n@L, mn@R}. Every
-        # dogleg spans the whole group (hi track to lo track, vias only where its net
-        # changes track), so the four columns are mirror images of each other and a
-        # neighbouring stub sees the same metal next to ln as next to lp.
-        hi, lo = [f"{n}@R", f"{mn}@L"], [f"{n}@L", f"{mn}@R"]
-        jogs += [(n, -xb, f"{n}@L", f"{n}@C", hi[0], lo[0]), (n, xa, f"{n}@C", f"{n}@R", hi[0], lo[0]),
-                 (mn, -xa, f"{mn}@L", f"{mn}@C", hi[0], lo[0]), (mn, xb, f"{mn}@C", f"{mn}@R", hi[0], lo[0])]
-        order.append((hi, f"{mn}@C", f"{n}@C", lo))
-
-    def key_of(p):
-        for k, lo, hi in parts[p.net]:
-            if lo <= p.x < hi:
-                return k
-        raise LayoutError(f"{label}: pin {p} outside its net's parts")
-    keyed = {}
-    for p in routed:
-        keyed.setdefault(key_of(p), []).append(p)
-    span = {}
-    for k, ps in keyed.items():
-        a, b = min(p.x for p in ps), max(p.x for p in ps)
-        if kmirror(k) == k and k not in ASYM_NETS:
-            r = max(-a, b)
-            a, b = -r, r
-        span[k] = (a, b)
-    # dogleg columns: both parts reach them, and they act as through-pins for the
-    # vertical constraints (no other stub may cross a dogleg)
-    vpins = []
-    for n, x, k1, k2, khi, klo in jogs:
-        for k in (k1, k2):
-            span[k] = (min(span[k][0], x), max(span[k][1], x)) if k in span else (x, x)
-            for side in ("top", "bottom"):
-                vpins.append((Pin(n, x, side), k))
-        vpins.append((Pin(n, x, "bottom"), khi))   # stubs from the top stop above the group
-        vpins.append((Pin(n, x, "top"), klo))      # stubs from the bottom stop below it
-    above = {k: set() for k in span}
-    for hi, c1, c2, lo in order:
-        for k in (c1, c2):
-            above[k] |= set(hi)
-        above[c2].add(c1)
-        for k in lo:
-            above[k] |= {c1, c2}
-    allp = [(p, key_of(p)) for p in routed] + vpins
-    tops = [(p, k) for p, k in allp if p.side == "top"]
-    bots = [(p, k) for p, k in allp if p.side == "bottom"]
-    facing = {}
-    for t, kt in tops:
-        for b, kb in bots:
-            lim = half(t) + half(b) + nm(MET2_S)
-            if t.net != b.net and abs(t.x - b.x) < lim:
-                above[kb].add(kt)
-                above[kmirror(kb)].add(kmirror(kt))   # keep the constraints symmetric
-                facing.setdefault((kt, kb), []).append((t, b, lim - abs(t.x - b.x)))
-    gap = nm(PAD) + nm(MET1_S)
-    tracks, left = [], set(span)
-    while left:
-        ready = sorted((k for k in left if not (above[k] & left)), key=lambda k: (span[k], k))
-        if not ready:
-            cyc = _find_cycle(left, above)
-            fac = []
-            for i, k in enumerate(cyc):
-                up = cyc[(i + 1) % len(cyc)]   # up must sit above k
-                fac += facing.get((up, k), []) + facing.get((kmirror(up), kmirror(k)), [])
-            raise CycleError(f"{label}: cyclic vertical constraints {' < '.join(cyc)}", fac)
-        tr = {}
-
-        def fits(a, b):
-            return all(b + gap <= x0 or a >= x1 + gap for x0, x1 in tr.values())
-        for k in ready:
-            if k in tr:
-                continue
-            mk = kmirror(k)
-            if mk != k:
-                (a, b), (c, d) = span[k], span[mk]
-                if b + gap <= c or d + gap <= a:      # the pair fits side by side: together
-                    if mk in ready and mk not in tr and fits(a, b) and fits(c, d):
-                        tr[k], tr[mk] = (a, b), (c, d)
-                    continue
-                # the two parts cross each other: one at a time (mirror on another track)
-            if fits(*span[k]):
-                tr[k] = span[k]
-        if not tr:
-            raise LayoutError(f"{label}: nothing fits a track among {ready}; waiting: "
-                              f"{ {kmirror(k): sorted(above.get(kmirror(k), set()) & left) for k in ready} }; "
-                              f"spans { {k: span[k] for k in ready} } mirrors { {kmirror(k): span.get(kmirror(k)) for k in ready} }")
-        tracks.append(tr)
-        left -= set(tr)
-    return tracks, parts, jogs
-
-
-def _find_cycle(nodes, above):
-    """A cycle in the graph k -> m for m in above[k] restricted to `nodes`."""
-    state = {}
-    stack = []
-
-    def dfs(k):
-        state[k] = 1
-        stack.append(k)
-        for m in sorted(above[k] & nodes):
-            if state.get(m) == 1:
-                return stack[stack.index(m):]
-            if m not in state:
-                c = dfs(m)
-                if c:
-                    return c
-        stack.pop()
-        state[k] = 2
-        return None
-    for k in sorted(nodes):
-        if k not in state:
-            c = dfs(k)
-            if c:
-                return c
-    return sorted(nodes)
-
-
 # ------------------------------------------------------------------ driver
-def variants(params: CompParams, fp=FLOORPLAN) -> dict:
+def variants(params: CompParams) -> dict:
     """{gen key: (model, args)} for every generated cell the layout uses."""
-    devs = devices_of(params)
-    where = layout_devices(fp)
     out = {}
-    for name, d in devs.items():
-        esc = where[name][0].escape if name in where else "up"
-        out[gen_key(d, esc)] = (d.model, gen_args(d, esc))
+    for name, d in devices_of(params).items():
+        out[gen_key(name, d)] = (d.model, gen_args(name, d))
     return out
 
 
