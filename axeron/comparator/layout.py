@@ -80,8 +80,11 @@ DIFF_S = 0.27         # difftap.3 diffusion spacing
 POLY_S = 0.21         # poly.2
 POLY_DIFF_S = 0.075   # poly.4 poly to diffusion
 TAP_DIFF_S = 0.27     # difftap.3 tap to diffusion
-TAP_PC_S = 0.235      # licon.9 + psdm.5a poly contact to p-diffusion (the p-tap)
+TAP_PC_S = 0.235      # licon.9 + psdm.5a poly contact to p-diffusion (p-tap, PMOS)
+POLY_TAP_S = 0.055    # poly.5 poly to tap
 PC_DIFF_S = 0.19      # licon.14 poly contact to diffusion
+PC_POLY_ENC = 0.05    # licon.8 poly overlap of a poly licon
+PC_POLY_EXT = 0.08    # licon.8a poly overlap of a poly licon in one direction
 MET1_AREA = 0.083     # met1.6 minimum metal1 area (um2)
 NWELL_ENC = 0.18      # difftap.8 / difftap.10 n-well enclosure of p-diff and n-tap
 NDIFF_NWELL_S = 0.34  # difftap.9 n-diff to n-well spacing
@@ -98,13 +101,11 @@ GRID = 5  # nm
 
 # placement margins (um): not rules, but the slack this generator keeps on top of them
 SLACK = 0.05          # extra clearance on computed minimums
-LINE_PITCH = 0.60     # LN line to LP line (metal1, B/C gap)
-SHIELD_PITCH = 0.50   # VDD shield to the LN line below it and to the LP line above it
-SHIELD_OVERHANG = 9.0   # the shields reach this far beyond the xn/xp risers (capped by the drain risers)
-SHIELD_COVER = 0.05   # the lower shield overlaps M8's lt bar by this on each side
-JOG = 0.40            # li1 jog from a gate column to the mcon of its cross-coupling line
-L2_JOG = 0.55         # li1 jog from the MOPN gate to the mcon of the LN line (clears the OUTP riser)
-GAP_BC_EXTRA = 0.10   # row C gate contacts above the LP line's li1 jog (on top of li.3)
+MID_GAP = 0.67        # diffusion gap between M9 and M10 (and M11, M12) on the axis: their drains
+                      # face each other there (ln-lp coupling)
+M8_DROP = 0.0         # M8 this much lower than the rules allow
+M8_VSS_DROP = 0.90    # M8's source: metal2 drops to the VSS rail at +-this x
+CLK_BRANCH_GAP = 0.40  # outer CLK branches (metal2) beyond the outermost row shapes
 EDGE_MARGIN = 0.20    # cell edge beyond the outermost shape
 TAP_GAP = 0.30        # a p-tap segment ends this far from an li1 riser crossing region A
 VCAP_DROP = 0.60      # vcap via stack below M3A's lower gate contact
@@ -163,8 +164,8 @@ GATE_SIDES = {
     "M4": (1, 0), "M5": (1, 0),          # CLK line above row C
     "M6": (0, 1), "M7": (0, 1),          # Di from the pair below
     "M8": (1, 1),                        # rotated: contacts left and right of the axis
-    "M9": (1, 0), "M10": (1, 0),         # gate columns in the B/C gap
-    "M11": (0, 1), "M12": (0, 1),
+    "M9": (0, 0), "M10": (0, 0),         # inverter columns: gates joined by a poly column
+    "M11": (0, 0), "M12": (0, 0),        # (one poly contact where LP / LN lands)
     "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
     "MOPN": (1, 0), "MONN": (1, 0), "MOPP": (0, 1), "MONP": (0, 1),
     "MCKN": (0, 1), "MCKP": (0, 1),     # clock inverter below M3A: CLK li1 line under it
@@ -367,7 +368,7 @@ class Inst:
 
     @property
     def pc(self):
-        return self.T(self.geo.pc)
+        return self.T(self.geo.pc) if self.geo.pc else None
 
     @property
     def strips(self):
@@ -405,7 +406,8 @@ class Shape:
     net: str = None
 
 
-TCL_LAYERS = ["nwell", "psd", "nsd", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "mcon", "via1", "via2", "via3"]
+TCL_LAYERS = ["nwell", "psd", "nsd", "poly", "li", "m1", "m2", "m3", "m4", "psc", "nsc", "pc", "mcon", "via1",
+              "via2", "via3"]
 SPACING = {"li": LI_S, "m1": MET1_S, "m2": MET2_S, "m3": MET3_S}
 CONNECTS = {"mcon": ("li", "m1"), "via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}
 
@@ -521,6 +523,8 @@ class Builder:
                  ("pc", "diff", PC_DIFF_S), ("diff", "pc", PC_DIFF_S)]
         for ga, gb, sp in pairs:
             a, b = getattr(probe, ga), getattr(right, gb)
+            if a is None or b is None:
+                continue
             need.append(b[0] - nm(sp) - a[2])
         dx = snap_dn(min(need))
         probe.x += dx
@@ -559,25 +563,26 @@ class Builder:
     def _place(self):
         m = nm
         I = self.inst
-        # ---- row B (latch NMOS): diffusion tops at y = 0; M8 rotated on the axis
-        m6probe = self.place("M6", top=0, cx=0)
-        m6cy = cy(m6probe.diff)
-        m8 = self.place("M8", ROTATED["M8"], cx=0, cy=m6cy)
-        m6 = self.pack_left_of(m8, "M6", top=0)
-        m9 = self.pack_left_of(m6, "M9", top=0)
-        mopn = self.pack_left_of(m9, "MOPN", top=0)
-        # ---- row C (PMOS): M15 over M6, M11 over M9 (their strips line up)
+        # ---- row B (latch NMOS), diffusion tops at y = 0: the cross-coupled NMOS M9/M10
+        # at the axis, then M6/M7, then the output inverters' NMOS
         self.y_B = 0
+        m9 = self.place("M9", right=-snap_up(max(m(DIFF_S), m(MID_GAP)) / 2), top=0)
+        m6 = self.pack_left_of(m9, "M6", top=0)
+        mopn = self.pack_left_of(m6, "MOPN", top=0)
+        # ---- row C (PMOS): M11 over M9 (inverter column), M15 over M6, then M13, MOPP, M5
         y_cb = self._row_c_bottom()
         wc = m(self.devs["M11"].w / self.devs["M11"].nf)
         self.y_Cb, self.y_Ct = y_cb, y_cb + wc
-        m15 = self.place("M15", cx=cx(m6.diff), top=self.y_Ct)
         m11 = self.place("M11", cx=cx(m9.diff), bottom=self.y_Cb)
-        m13 = self.pack_left_of(m11, "M13", top=self.y_Ct)
+        m15 = self.place("M15", cx=cx(m6.diff), top=self.y_Ct)
+        m13 = self.pack_left_of(m15, "M13", top=self.y_Ct)
         mopp = self.pack_left_of(m13, "MOPP", bottom=self.y_Cb)
         m5 = self.pack_left_of(mopp, "M5", top=self.y_Ct)
         for i in (m6, m9, mopn, m15, m11, m13, mopp, m5):
             self.mirror_inst(i)
+        # ---- M8 (latch tail) in region A on the axis, rotated: lt strip up, VSS strip down,
+        # its two gate contacts left and right
+        self._place_m8()
         # ---- row P (pre-amp): pair abutting the axis, MOS caps outside, diffusion tops at y_Pt
         self.y_Pt = self._row_p_top()
         m2 = self.place("M2", right=-snap_up(m(DIFF_S) / 2), top=self.y_Pt)
@@ -634,30 +639,52 @@ class Builder:
         self.capm, self.plate, self.top_plate = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
         self.capm_top = capm_top
 
-    def _row_c_bottom(self):
-        """Row C p-diffusion bottom: the LN/LP lines and their li1 jogs fit between the
-        gate contacts of row B and row C, and the n-well clears row B by difftap.9."""
+    def _place_m8(self):
+        """M8 below the centre of row B, clear of it by the rules (bounding boxes)."""
         m = nm
         I = self.inst
-        # the lower shield (metal1, VSS) lies on M8's upper strip (its source), clear of
-        # M8's CLK metal1 bar
-        m8 = I["M8"]
-        y8 = cy(m8.head("left"))
-        s8 = m8.strip(1)
-        self.s0_w = m(MET1_W)
-        self.y_s0 = snap_up(max(cy(s8), y8 + m(MCON_PAD_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2))
-        hb = I["M9"].head("top")
-        # LN line; its li1 jogs clear the row B gate contacts by li.3
-        self.y1 = snap_up(max(self.y_s0 + self.s0_w / 2 + m(SHIELD_PITCH) - m(MET1_W) // 2,
-                              hb[3] + m(LI_S) + m(LI_W) // 2))
-        self.y2 = self.y1 + m(LINE_PITCH)             # LP line
-        self.y_s3 = self.y2 + m(SHIELD_PITCH)         # upper shield
-        # row C gate contacts (bottom side) clear the LP line's li1 jog by li.3
+        o = ROTATED["M8"]
+        probe = self.place("M8", o, cx=0, top=0)
+        above = [I[n] for n in ("M9", "M10", "M6", "M7")]
+        need = []
+        for a in above:
+            for ga, gb, sp in (("diff", "diff", DIFF_S), ("li", "li", LI_S), ("diff", "poly", POLY_DIFF_S),
+                               ("poly", "diff", POLY_DIFF_S), ("poly", "poly", POLY_S), ("diff", "pc", PC_DIFF_S)):
+                A, B = getattr(a, ga), getattr(probe, gb)
+                if A is None or B is None:
+                    continue
+                if A[0] < B[2] + m(sp) and B[0] < A[2] + m(sp):   # overlapping in x (with the rule)
+                    need.append(A[1] - m(sp) - B[3])
+        self.place("M8", o, cx=0, top=snap_dn(min(need) - m(M8_DROP)))
+
+    def _row_c_bottom(self):
+        """Row C p-diffusion bottom. The cross-coupling runs in the B/C gap at the axis: LN
+        (metal1, lower) from LN's metal2 drain riser to the M10/M12 gate column, LP (metal1,
+        upper) the mirror image; their pads clear the drain risers' via stacks (met1.2),
+        and the n-well clears row B (difftap.9)."""
+        m = nm
+        I = self.inst
+        m9 = I["M9"]
+        s_in = m9.strip(1)
+        y_stack = s_in[3] - m(MCON_W) // 2              # the drain riser's via stack on M9
+        gx = cx(m9.poly)
+        # LN's mcon pad on the M10 column clears M10's drain stack (lp) above it, and its
+        # poly contact clears M10's diffusion (licon.14)
+        xin = abs(cx(s_in))
+        self.y_ln = snap_up(max(y_stack + m(PAD) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2,
+                                m9.diff[3] + m(PC_DIFF_S) + m(LICON_W) // 2))
+        # LP's mcon pad (at gx) clears LN's via pad (at the ln riser, x = -xin)
+        if abs(gx) - m(MCON_PAD_L) // 2 < xin + m(PAD) // 2 + m(MET1_S):
+            self.y_lp = snap_up(self.y_ln + m(VIA1_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2)
+        else:
+            self.y_lp = snap_up(self.y_ln + m(MET1_W) + m(MET1_S))
         probe = self.place("M11", cx=0, bottom=0)
-        hc = probe.head("bottom")
-        y_cb = self.y2 + m(LI_W) // 2 + m(LI_S) + (probe.diff[1] - hc[1]) + m(GAP_BC_EXTRA)
-        y_cb = max(y_cb, self.y_B + m(NDIFF_NWELL_S) + m(NWELL_ENC), self.y_s3 + m(PAD) // 2)
+        nw_off = probe.diff[1] - probe.T(probe.geo.nwell)[1]
         del self.inst["M11"]
+        # LP's poly contact on the M9/M11 poly column clears M11's p-diffusion (licon.9)
+        y_cb = max(self.y_B + m(NDIFF_NWELL_S) + nw_off,
+                   self.y_lp + m(LICON_W) // 2 + m(TAP_PC_S),
+                   self.y_lp + m(LICON_W) // 2 + m(PC_POLY_EXT) + m(POLY_DIFF_S))
         return snap_up(y_cb)
 
     def _row_p_top(self):
@@ -667,9 +694,13 @@ class Builder:
         I = self.inst
         low_diff = min(I[n].diff[1] for n in ("M6", "M8", "M9", "MOPN"))
         low_li = I["M6"].head("bottom")[1]
+        m8 = I["M8"]
         hr = m(RAIL_W) // 2
         hl = m(LICON_W) // 2 + m(LI_LICON_EXT)
-        self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl) - m(REGION_A_MIN))
+        ylt = cy(m8.strip(0))                       # the lt bar under M8 (metal1, mcon pads)
+        self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl,
+                                 m8.pc[1] - m(TAP_PC_S) - hr, m8.poly[1] - m(POLY_TAP_S) - hr,
+                                 ylt - m(MCON_PAD_W) // 2 - m(MET1_S) - hr) - m(REGION_A_MIN))
         # the Di bar: li1 at the MOS capacitor's gate contact level, li.3 below the tap's li1
         probe = self.place("MCP", cx=0, top=0)
         h = probe.head("top")
@@ -701,9 +732,9 @@ class Builder:
         L = m(LI_W)
         m6, m9, mopn, m15, m11, m13, mopp, m5 = (I[n] for n in ("M6", "M9", "MOPN", "M15", "M11", "M13", "MOPP", "M5"))
         m8 = I["M8"]
-        # strip nets (left half), outer strip first: the inner strips face the axis
+        # strip nets (left half), outer strip first; the inverter drains face the axis
         self.sdnets = {}
-        for inst, outer in ((m6, "xn"), (m9, "ln"), (mopn, "OUTP"), (m15, "xn"), (m11, "ln"), (m13, "VDD"),
+        for inst, outer in ((m9, "xn"), (m6, "lt"), (mopn, "OUTP"), (m11, "VDD"), (m15, "VDD"), (m13, "VDD"),
                             (mopp, "OUTP"), (m5, "VDD")):
             nets = inst.sd_nets(outer)
             self.sdnets[inst.name] = nets
@@ -714,90 +745,85 @@ class Builder:
             for h in inst.heads():
                 self.term(h, g)
                 self.term(mirror_box(h), mnet(g))
-        # xn: M6 outer strip -- li1 bridge -- M9 inner strip; li1 riser to M15's outer strip
-        s6o, s9i = m6.strip(0), m9.strip(1)
-        yb = snap(self.y_B - m(LI_W) // 2 - nm(0.10))
-        self.add("li", (s9i[0], yb - L // 2, s6o[2], yb + L // 2), "xn", True)
-        s15o = m15.strip(0)
-        if abs(cx(s15o) - cx(s6o)) > 0:
+        # xn: M9 outer strip -- li1 bridge -- M6 inner strip -- li1 riser -- M15 inner strip
+        s9o, s6i, s15i = m9.strip(0), m6.strip(1), m15.strip(1)
+        if cx(s15i) != cx(s6i):
             raise LayoutError("M15 and M6 strips do not line up")
-        self.add("li", (s6o[0], s6o[3] - L, s6o[2], s15o[1] + L), "xn", True)
-        # ln: M9 outer strip -- metal1 riser -- M11 outer strip; M11 outer -- li1 -- M13 inner
-        s9o, s11o, s13i = m9.strip(0), m11.strip(0), m13.strip(1)
-        xa, ya = self._strip_mcon(m9, 0, "ln", "top", True)
-        xb, yb2 = self._strip_mcon(m11, 0, "ln", "bottom", True)
-        self.vline("m1", xa, ya, yb2, W, "ln", True)
-        self.mark("ln", "m1", xa, (ya + yb2) // 2, True)
-        self.mark("xn", "li", cx(s6o), (s6o[3] + s15o[1]) // 2, True)
-        ym = cy(s11o)
-        self.add("li", (s13i[0], ym - L // 2, s11o[2], ym + L // 2), "ln", True)
-        # lp gate column: M9 upper gate contact -- li1 -- M11 lower gate contact
-        h9, h11 = m9.head("top"), m11.head("bottom")
-        gx = cx(h9)
-        self.add("li", (gx - L // 2, h9[1], gx + L // 2, h11[3]), "lp", True)
-        # MOPN/MOPP gate link (ln): up from MOPN, across to MOPP's column, up to its contact
+        yb = snap(min(s9o[3], s6i[3]) - m(LI_W) - nm(0.10))
+        self.add("li", (s6i[0], yb - L // 2, s9o[2], yb + L // 2), "xn", True)
+        self.add("li", (s6i[0], s6i[3] - L, s6i[2], s15i[1] + L), "xn", True)
+        self.mark("xn", "li", cx(s6i), (s6i[3] + s15i[1]) // 2, True)
+        # ln: drains of M9 and M11 (inner strips) on a metal2 riser at the axis side, which
+        # turns outwards at row C's middle to M13's drain (metal2 over M11 and M15)
+        s9i, s11i, s13i = m9.strip(1), m11.strip(1), m13.strip(1)
+        xr = cx(s9i)
+        self.y_row = cy(s11i)
+        _, ya = self._strip_mcon(m9, 1, "ln", "top", True)
+        self.via1(xr, ya, "ln", True)
+        for s_ in (s11i, s13i):
+            self.mcon(cx(s_), self.y_row, "ln", True)
+            self.via1(cx(s_), self.y_row, "ln", True)
+        self.vline("m2", xr, ya, self.y_row, m(MET2_W), "ln", True)
+        self.hline("m2", xr, cx(s13i), self.y_row, m(MET2_W), "ln", True)
+        self.mark("ln", "m2", xr, (ya + self.y_row) // 2, True)
+        # lp gate column: M9's gate poly runs on up to M11's gate (one poly column, no
+        # contact heads); a poly contact where LP lands (M10/M12 mirrored, LN's contact)
+        gx = cx(m9.poly)
+        hw = m(self.devs["M9"].l) // 2
+        self.add("poly", (gx - hw, m9.poly[3] - hw, gx + hw, m11.poly[1] + hw), "lp", True)
+        for net, x, y in (("lp", gx, self.y_lp), ("ln", -gx, self.y_ln)):
+            hc, ep, ee = m(LICON_W) // 2, m(PC_POLY_EXT), m(PC_POLY_ENC)
+            self.add("poly", (x - hc - ep, y - hc - ee, x + hc + ep, y + hc + ee), net)
+            self.add("li", (x - hc - m(LI_LICON_EXT), y - hc, x + hc + m(LI_LICON_EXT), y + hc), net)
+            self.add("pc", (x - hc, y - hc, x + hc, y + hc), net)
+        # the cross-coupling: LN (metal1, lower) from LN's drain riser to the M10/M12 gate
+        # column, LP (metal1, upper) the mirror image; they cross once, on the axis, under
+        # each other's metal2 drain riser
+        for net, x0, y in (("ln", xr, self.y_ln), ("lp", -xr, self.y_lp)):
+            self.via1(x0, y, net, m1_dir="h")
+            self.hline("m1", x0, -x0 * abs(gx) // abs(x0), y, W, net)
+            self.mcon(-x0 * abs(gx) // abs(x0), y, net, m1_dir="h")
+        # ln to the output inverter: M13's drain strip runs down in li1 to MOPN's gate
+        # contact, which joins MOPP's across the gap (li1)
         hn, hp = mopn.head("top"), mopp.head("bottom")
-        xn_, xp_ = cx(hn), cx(hp)
-        self.add("li", (xn_ - L // 2, hn[1], xn_ + L // 2, self.y1 + L // 2), "ln", True)
-        self.add("li", (min(xp_, xn_) - L // 2, self.y1 - L // 2, max(xp_, xn_) + L // 2, self.y1 + L // 2), "ln", True)
-        self.add("li", (xp_ - L // 2, self.y1 - L // 2, xp_ + L // 2, hp[3]), "ln", True)
-        # LN line (metal1, y1): from the MOPN gate link to the M10/M12 gate column (right)
-        x_l2 = xn_ + m(L2_JOG)
-        self.add("li", (xn_, self.y1 - L // 2, x_l2 + L // 2, self.y1 + L // 2), "ln")
-        self.mcon(x_l2, self.y1, "ln", False, m1_dir="h")
-        x_r = -gx - m(JOG)       # mcon left of the right gate column
-        self.mcon(x_r, self.y1, "ln", False, m1_dir="h")
-        self.add("li", (x_r - L // 2, self.y1 - L // 2, -gx, self.y1 + L // 2), "ln")
-        self.hline("m1", x_l2, x_r, self.y1, W, "ln")
-        # LP line (metal1, y2): the mirror image, one pitch higher
-        self.mcon(-x_l2, self.y2, "lp", False, m1_dir="h")
-        self.mcon(-x_r, self.y2, "lp", False, m1_dir="h")
-        self.add("li", (gx, self.y2 - L // 2, -x_r + L // 2, self.y2 + L // 2), "lp")
-        self.add("li", (-x_l2 - L // 2, self.y2 - L // 2, -xn_, self.y2 + L // 2), "lp")
-        self.hline("m1", -x_l2, -x_r, self.y2, W, "lp")
-        # shields: metal1 below LN (VSS, on M8's source strip, metal2 drops to the VSS rail)
-        # and above LP (VDD, li1 ties to M15/M16's supply strips) along the whole crossing:
-        # LN and LP then see the same neighbours (point symmetry about the crossing)
-        s15i = m15.strip(1)
-        xv = cx(s15i)
-        xs = min(abs(cx(m9.strip(0))) - m(MCON_PAD_W) // 2 - m(MET1_S) - W // 2,
-                 abs(cx(m6.strip(0))) + m(SHIELD_OVERHANG))
-        self.hline("m1", -xs, xs, self.y_s0, self.s0_w, "VSS")
-        self.hline("m1", -xs, xs, self.y_s3, W, "VDD")
-        self.mcon(xv, self.y_s3, "VDD", True, m1_dir="h")
-        self.add("li", (s15i[0], self.y_s3 - L // 2, s15i[2], s15i[1] + L), "VDD", True)
-        self.mcon(0, self.y_s0, "VSS", False, m1_dir="h")
-        self.s0_drop_x = xv
-        # the right side's MONN/MONP gate link must reach y2 instead of y1 (the mirror of the
-        # left link is drawn at y1; extend its MONN riser up to y2)
-        self.add("li", (-xn_ - L // 2, self.y1, -xn_ + L // 2, self.y2 + L // 2), "lp")
-        self.add("li", (xn_ - L // 2, self.y1, xn_ + L // 2, self.y2 + L // 2), "ln")
+        self.add("li", (s13i[0], hn[1], s13i[2], s13i[1] + L), "ln", True)
+        self.add("li", (cx(hp) - L // 2, hn[1], s13i[2], hn[3]), "ln", True)
+        self.add("li", (cx(hp) - L // 2, hn[1], cx(hp) + L // 2, hp[3]), "ln", True)
         # OUTP: MOPN outer strip -- metal1 -- MOPP outer strip
         xo1, yo1 = self._strip_mcon(mopn, 0, "OUTP", "top", True)
         xo2, yo2 = self._strip_mcon(mopp, 0, "OUTP", "bottom", True)
-        yo = self.y2
+        yo = (yo1 + yo2) // 2
         self.vline("m1", xo1, yo1, yo, W, "OUTP", True)
         self.hline("m1", xo1, xo2, yo, W, "OUTP", True)
         self.vline("m1", xo2, yo, yo2, W, "OUTP", True)
         self.outp_box = (min(xo1, xo2) - W // 2, yo - W // 2, max(xo1, xo2) + W // 2, yo + W // 2)
-        # lt (away from the crossing): M6 inner strip -- metal1 along the bottom of row B,
-        # over M8's lower strip -- M7 inner strip. M8's upper strip (VSS) carries the shield.
-        s6i = m6.strip(1)
+        # M8: its source (VSS) on the upper strip, under the slot between M9 and M10 (a quiet
+        # net below the crossing); lt on the lower strip, joined to M6/M7's outer strips by
+        # metal1 running under M8
+        s6o = m6.strip(0)
         s8lo, s8hi = m8.strip(0), m8.strip(1)   # rotated: strips ordered bottom to top
         if self.devs["M8"].nets["d"] != "lt" or self.devs["M8"].nets["s"] != "VSS":
             raise LayoutError("M8 is not lt / VSS")
+        self.sd8 = {"lt": s8lo, "VSS": s8hi}
         self.term(s8lo, "lt")
         self.term(s8hi, "VSS")
         for h in m8.heads():
             self.term(h, "CLK")
-        self.add("li", (-m(LI_W) // 2, s8hi[1], m(LI_W) // 2, self.y_s0 + L // 2), "VSS")
         ylt = cy(s8lo)
-        x6, y6 = self._strip_mcon(m6, 1, "lt", "bottom", True)
+        x6, y6 = self._strip_mcon(m6, 0, "lt", "bottom", True)
         self.vline("m1", x6, y6, ylt, W, "lt", True)
         self.hline("m1", x6, -x6, ylt, W, "lt")
         self.mcon(0, ylt, "lt", False, m1_dir="h")
         self.lt_box = (x6, ylt - W // 2, -x6, ylt + W // 2)
         self.mark("lt", "m1", 0, ylt)
+        # the source: metal1 over the upper strip to +-M8_VSS_DROP, metal2 down to the rail
+        yv8 = cy(s8hi)
+        xd = m(M8_VSS_DROP)
+        self.mcon(0, yv8, "VSS", False, m1_dir="h")
+        self.hline("m1", -xd, xd, yv8, W, "VSS")
+        self.via1(-xd, yv8, "VSS", m1_dir="h")
+        self.via1(xd, yv8, "VSS", m1_dir="h")
+        self.m8_vss = (xd, yv8)
 
     # ---------------------------------------------------------- pre-amp
     def _route_pre(self):
@@ -900,9 +926,7 @@ class Builder:
         self.clk_line = (x0, y0, x1, y1)
         # spine (metal2) on the axis: CLK line -> M8 -> M3A's upper gate contact
         m8, m3a = I["M8"], I["M3A"]
-        self.mcon(0, self.clk_y, "CLK", m1_dir="h")
-        self.via1(0, self.clk_y, "CLK")
-        self.clk_pad = (-m(VIA1_W) // 2, self.clk_y - m(LABEL_HALF), m(VIA1_W) // 2, self.clk_y + m(LABEL_HALF))
+        self.clk_pad = None
         hl, hr = m8.head("left"), m8.head("right")
         y8 = cy(hl)
         self.mcon(cx(hl), y8, "CLK", m1_dir="h")
@@ -913,7 +937,24 @@ class Builder:
         y3 = cy(ht)
         self.mcon(0, y3, "CLK", m1_dir="h")
         self.via1(0, y3, "CLK")
-        self.vline("m2", 0, y3, self.clk_y, m(MET2_W), "CLK")
+        self.vline("m2", 0, y3, y8, m(MET2_W), "CLK")
+        # row C's CLK line: two mirrored metal2 branches outside the rows, joined by a metal3
+        # bar over the region A rail and a via2 onto the spine: no clock in the latch gap
+        xo = max(abs(b) for i in self.inst.values() if i.geo for b in (i.li[0], i.li[2], i.diff[0], i.diff[2])
+                 if i.name not in CLOCK_CLUSTER)
+        xo = snap_up(xo + m(CLK_BRANCH_GAP))
+        self.clk_branch_x = xo
+        ya = self.y_tap
+        self.via2(0, ya, "CLK")
+        h3 = m(MET3_PAD) // 2
+        self.add("m3", (-xo - h3, ya - m(MET3_S), xo + h3, ya + m(MET3_S)), "CLK")
+        for x in (-xo, xo):
+            self.via2(x, ya, "CLK")
+            self.vline("m2", x, ya, self.clk_y, m(MET2_W), "CLK")
+            self.via1(x, self.clk_y, "CLK")
+            self.mcon(x, self.clk_y, "CLK", m1_dir="h")
+        self.add("li", (-xo - L // 2, y0, xo + L // 2, y1), "CLK")
+        self.clk_pad = (xo - m(VIA1_W) // 2, self.clk_y - m(LABEL_HALF), xo + m(VIA1_W) // 2, self.clk_y + m(LABEL_HALF))
         # M3A's two gate contacts (the kit puts them on opposite sides): a symmetric li1
         # ring round the device
         xl = self.x_loop
@@ -935,6 +976,7 @@ class Builder:
         self.mcon(xk, yk, "CLK", m1_dir="h")
         hp = mckp.head("bottom")
         self.add("li", (xk - L // 2, yk - L // 2, hp[2], yk + L // 2), "CLK")
+
         for inst in (mckn, mckp):
             for h in inst.heads():
                 self.term(h, "CLK")
@@ -998,11 +1040,10 @@ class Builder:
         mopn = I["MOPN"]
         si = mopn.strip(1)
         self.add("li", (si[0], self.y_tap, si[2], si[1] + L), "VSS", True)
-        # the lower shield (M8's source): metal2 drops to the VSS rail, mirrored pair
-        xd = self.s0_drop_x
-        for y in (self.y_s0, self.y_tap):
-            self.via1(xd, y, "VSS", True, m1_dir="h")
-        self.vline("m2", xd, self.y_tap, self.y_s0, m(MET2_W), "VSS", True)
+        xd, yv8 = self.m8_vss
+        for x in (-xd, xd):
+            self.via1(x, self.y_tap, "VSS")
+            self.vline("m2", x, self.y_tap, yv8, m(MET2_W), "VSS")
 
 
     def _finish_half(self):
