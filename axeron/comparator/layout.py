@@ -101,6 +101,7 @@ GRID = 5  # nm
 
 # placement margins (um): not rules, but the slack this generator keeps on top of them
 SLACK = 0.05          # extra clearance on computed minimums
+LANE_PITCH = 0.0      # LN to LP line pitch beyond the minimum (0: as close as the pads allow)
 MID_GAP = 0.67        # diffusion gap between M9 and M10 (and M11, M12) on the axis: their drains
                       # face each other there (ln-lp coupling)
 M8_DROP = 0.0         # M8 this much lower than the rules allow
@@ -167,7 +168,7 @@ GATE_SIDES = {
     "M9": (0, 0), "M10": (0, 0),         # inverter columns: gates joined by a poly column
     "M11": (0, 0), "M12": (0, 0),        # (one poly contact where LP / LN lands)
     "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
-    "MOPN": (1, 0), "MONN": (1, 0), "MOPP": (0, 1), "MONP": (0, 1),
+    "MOPN": (0, 0), "MONN": (0, 0), "MOPP": (0, 0), "MONP": (0, 0),   # output inverter columns
     "MCKN": (0, 1), "MCKP": (0, 1),     # clock inverter below M3A: CLK li1 line under it
     "MCP": (1, 0), "MCN": (1, 0),
 }
@@ -568,7 +569,6 @@ class Builder:
         self.y_B = 0
         m9 = self.place("M9", right=-snap_up(max(m(DIFF_S), m(MID_GAP)) / 2), top=0)
         m6 = self.pack_left_of(m9, "M6", top=0)
-        mopn = self.pack_left_of(m6, "MOPN", top=0)
         # ---- row C (PMOS): M11 over M9 (inverter column), M15 over M6, then M13, MOPP, M5
         y_cb = self._row_c_bottom()
         wc = m(self.devs["M11"].w / self.devs["M11"].nf)
@@ -577,7 +577,17 @@ class Builder:
         m15 = self.place("M15", cx=cx(m6.diff), top=self.y_Ct)
         m13 = self.pack_left_of(m15, "M13", top=self.y_Ct)
         mopp = self.pack_left_of(m13, "MOPP", bottom=self.y_Cb)
+        # the output inverter's NMOS right under its PMOS (one gate column)
+        mopn = self.place("MOPN", cx=cx(mopp.diff), top=0)
+        if mopn.diff[2] + m(DIFF_S) > m6.diff[0]:
+            raise LayoutError("MOPN under MOPP collides with M6")
         m5 = self.pack_left_of(mopp, "M5", top=self.y_Ct)
+        # M5 (taller, its n-well reaching lower) keeps difftap.9 from MOPN's n-diffusion
+        nw5 = m5.T(m5.geo.nwell)
+        if nw5[1] < mopn.diff[3] + m(NDIFF_NWELL_S):
+            dx = nw5[2] - (mopn.diff[0] - m(NDIFF_NWELL_S))
+            if dx > 0:
+                m5 = self.place("M5", right=m5.diff[2] - snap_up(dx), top=self.y_Ct)
         for i in (m6, m9, mopn, m15, m11, m13, mopp, m5):
             self.mirror_inst(i)
         # ---- M8 (latch tail) in region A on the axis, rotated: lt strip up, VSS strip down,
@@ -675,7 +685,7 @@ class Builder:
                                 m9.diff[3] + m(PC_DIFF_S) + m(LICON_W) // 2))
         # LP's mcon pad (at gx) clears LN's via pad (at the ln riser, x = -xin)
         if abs(gx) - m(MCON_PAD_L) // 2 < xin + m(PAD) // 2 + m(MET1_S):
-            self.y_lp = snap_up(self.y_ln + m(VIA1_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2)
+            self.y_lp = snap_up(self.y_ln + max(m(VIA1_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2, m(LANE_PITCH)))
         else:
             self.y_lp = snap_up(self.y_ln + m(MET1_W) + m(MET1_S))
         probe = self.place("M11", cx=0, bottom=0)
@@ -783,20 +793,25 @@ class Builder:
             self.via1(x0, y, net, m1_dir="h")
             self.hline("m1", x0, -x0 * abs(gx) // abs(x0), y, W, net)
             self.mcon(-x0 * abs(gx) // abs(x0), y, net, m1_dir="h")
-        # ln to the output inverter: M13's drain strip runs down in li1 to MOPN's gate
-        # contact, which joins MOPP's across the gap (li1)
-        hn, hp = mopn.head("top"), mopp.head("bottom")
-        self.add("li", (s13i[0], hn[1], s13i[2], s13i[1] + L), "ln", True)
-        self.add("li", (cx(hp) - L // 2, hn[1], s13i[2], hn[3]), "ln", True)
-        self.add("li", (cx(hp) - L // 2, hn[1], cx(hp) + L // 2, hp[3]), "ln", True)
-        # OUTP: MOPN outer strip -- metal1 -- MOPP outer strip
+        # the output inverter (MOPN under MOPP): gates joined by a poly column; ln reaches its
+        # poly contact from M13's drain strip, down in li1 and across the gap
+        g2 = cx(mopn.poly)
+        hw2 = m(self.devs["MOPN"].l) // 2
+        self.add("poly", (g2 - hw2, mopn.poly[3] - hw2, g2 + hw2, mopp.poly[1] + hw2), "ln", True)
+        ypc = self.y_ln
+        hc, ep, ee = m(LICON_W) // 2, m(PC_POLY_EXT), m(PC_POLY_ENC)
+        self.add("poly", (g2 - hc - ep, ypc - hc - ee, g2 + hc + ep, ypc + hc + ee), "ln", True)
+        self.add("pc", (g2 - hc, ypc - hc, g2 + hc, ypc + hc), "ln", True)
+        self.add("li", (s13i[0], ypc - L // 2, s13i[2], s13i[1] + L), "ln", True)
+        self.add("li", (g2 - hc - m(LI_LICON_EXT), ypc - L // 2, s13i[2], ypc + L // 2), "ln", True)
+        # OUTP: MOPN outer strip -- metal1 straight up -- MOPP outer strip
         xo1, yo1 = self._strip_mcon(mopn, 0, "OUTP", "top", True)
         xo2, yo2 = self._strip_mcon(mopp, 0, "OUTP", "bottom", True)
+        if xo1 != xo2:
+            raise LayoutError("MOPN and MOPP output strips do not line up")
+        self.vline("m1", xo1, yo1, yo2, W, "OUTP", True)
         yo = (yo1 + yo2) // 2
-        self.vline("m1", xo1, yo1, yo, W, "OUTP", True)
-        self.hline("m1", xo1, xo2, yo, W, "OUTP", True)
-        self.vline("m1", xo2, yo, yo2, W, "OUTP", True)
-        self.outp_box = (min(xo1, xo2) - W // 2, yo - W // 2, max(xo1, xo2) + W // 2, yo + W // 2)
+        self.outp_box = (xo1 - W // 2, yo - W // 2, xo1 + W // 2, yo + W // 2)
         # M8: its source (VSS) on the upper strip, under the slot between M9 and M10 (a quiet
         # net below the crossing); lt on the lower strip, joined to M6/M7's outer strips by
         # metal1 running under M8
