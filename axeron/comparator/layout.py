@@ -2,40 +2,56 @@
 
 Devices come only from the kit's generators (`magic::gencell_makecell
 sky130::sky130_fd_pr__nfet_01v8 / pfet_01v8 / cap_mim_m3_1`), drawn with local
-interconnect (li1) on their contacts only (viasrc/viadrn/viagate 0); everything else
-(contacts, vias, wires, taps, n-well, labels, ports) is painted by the script written
-here. Sizes (w total, l, nf) and connectivity are read from the Hdl21 module that
+interconnect (li1) on their contacts only (viasrc/viadrn/viagate 0, and no gate contacts
+at all on the four devices whose gates are joined by poly); everything else (poly
+columns, contacts, vias, wires, taps, n-wells, labels, ports) is painted by the script
+written here. Sizes (w total, l, nf) and connectivity are read from the Hdl21 module that
 generator.comparator(params) builds, so the layout follows CompParams; positions are
 packed from the generated cells' own extents and the rules below.
 
-Floorplan (y grows upwards; the cell is mirror-symmetric about x = 0 except for the
-centre column and the clock cluster at the right end; left = Di+ / LN side):
+Floorplan (y grows upwards; mirror-symmetric about x = 0, left = Di+ / LN side, except the
+centre column and the clock cluster):
 
-  VDD rail (n-tap)         --------------------------------------------------------
-  CLK line (li)            gates of M5 M13 M15 | M16 M14 M4, MCKP          (one li1 line)
-  row C (PMOS, n-well)     M5 MOPP M13 M11 M15  .  M16 M12 M14 MONP M4   MCKP
-  gap B/C                  latch cross-coupling: LN and LP each on ONE metal1 line,
-                           crossing once; gate links M9-M11, MOPN-MOPP (li1)
-  row B (NMOS)                  MOPN M9 M6 [M8] M7 M10 MONN              MCKN
-  region A                 VSS rail (metal1 over p-tap segments); Di risers (li1)
-  row P (pre-amp NMOS)          MCP  M2 | M1  MCN                        M3B
-  cs bar, M3A (centre), vcap via stack, MIM Ctail below
+  VDD rail (n-tap)    -----------------------------------------------------------------
+  CLK line (li1)      gates of M5 M13 M15 | M16 M14 M4; fed by two metal2 branches
+                      outside the rows (mirrored), so no clock crosses the latch
+  row C (PMOS)        M5 MOPP M13 M15 M11 | M12 M16 M14 MONP M4
+  gap B/C             the LN/LP crossing (two ~1 um metal1 lines at the axis), poly
+                      gate columns, the xn/xp and OUTP/OUTN risers
+  row B (NMOS)            MOPN     M6 M9 | M10 M7     MONN
+  region A            M8 (latch tail, rotated) on the axis; VSS rail over p-tap
+                      segments; a metal3 CLK bar over it; Di risers (li1)
+  row P (pre-amp)         MCP M2 | M1 MCN
+                      cs bar, M3A (centre), vcap via stack,
+  bottom              MIM Ctail (drawn mirrored), clock cluster to its right:
+                      M3B MCKN | MCKP (own n-well island), VSS / VDD straps at the edge
 
-Latch cluster: each side is an inverter column (M9 under M11, gate link in li1) with
-the drain strips joined by one short metal1 riser; M13 shares the LN strip with M11
-(li1 bridge); the output inverter (MOPN, MOPP) sits next to it; xn joins M6, M9 (li1
-bridge) and M15 (li1 riser). The cross-coupling is two metal1 lines in the B/C gap:
-LN from the MOPN/MOPP gate link to the M10/M12 gate column, LP mirrored, one above the
-other; they cross once, on the axis, and nothing clocked runs between them.
-CLK: one metal2 spine on the axis from the CLK line (row C gates, clock inverter) down
-through the centre (M8, the latch tail, rotated so its two gate contacts sit left and
-right of the axis) to M3A; the clock inverter (MCKN under MCKP, gates joined in li1)
-sits at the right end and drives M3B (the Ctail discharge, row P) through one li1 stub.
-Di: each pair's drains join in a li1 bar on top of the pair that also reaches the MOS
-capacitor (MCP/MCN) gate and rises straight to M6/M7 (li1), and at the row end to the
-precharge PMOS (M5/M4). The MIM (bottom plate metal3 = VSS, top plate metal4 = vcap)
-lies below everything, away from every latch node; vcap reaches it through a
-via1/via2/via3 stack kept capm.11 clear.
+Latch cluster. The cross-coupled inverters sit on the axis as two columns: M9 under M11
+(gates joined by one poly column, no contact heads), M10 under M12 mirrored. Their drains
+(the inner strips) are joined by a metal2 riser per side; LN runs in metal1 from its
+riser to a single poly contact on the M10/M12 column, LP mirrored, one pad pitch higher:
+the two lines cross once, under each other's riser, within ~1 um of the axis. M6 (xn
+with M9 by a li1 bridge) and M15 (xn, li1 riser) stand outside them; M13's drain joins
+LN by metal2 along row C; the output inverter is a third column (MOPN under MOPP, poly
+gate column, one poly contact fed in li1 from M13's drain strip; OUTP straight up in
+metal1). M8 lies in region A under the centre with its source (VSS) on the strip that
+faces the slot between M9 and M10 and its lt strip below, joined to M6/M7 by metal1
+under it: the LN/LP lines see a quiet net below the slot (lt coupled 12 aF more to LN
+than to LP when M8 was the other way up, worth about 1 mV of offset).
+CLK: a metal2 spine on the axis from M3A to M8's gate contacts only; row C's CLK line is
+fed by two mirrored metal2 branches joined by a metal3 bar over region A.
+Pre-amp: each pair's drains (the inner strips of M1/M2) join in a li1 bar on top that
+also takes the MOS capacitor's gate and rises in li1 to M6/M7's gate and, at the row
+end, to the precharge PMOS (M5/M4); the sources join on a metal1 cs bar below.
+MIM (bottom plate metal3 = VSS, top plate metal4 = vcap) below everything, away from
+every latch node; vcap reaches it through a via1/via2/via3 stack kept capm.11 clear.
+The clock inverter (MCKN, MCKP in its own n-well island) and M3B sit beside the MIM,
+7 um from the pair, with clkb one short li1/metal1 stub.
+
+Mirror symmetry: the left half's devices and wiring are drawn once and mirrored with
+MIRROR_DEV / MIRROR_NET; only the LN/LP crossing, M8, M3A and the bottom cluster are
+drawn whole. The extracted ln/lp (and Di) couplings then agree within a few aF; the
+offset sensitivity is about 0.1 mV per aF of CLK or xp coupling on ln (README).
 
 Planted faults for tests: fault="short_di" adds li1 joining the dip and din bars;
 fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
@@ -69,7 +85,6 @@ MET2_W = 0.14         # met2.1
 MET2_S = 0.14         # met2.2
 VIA2_W = 0.28         # via2.1a + 2*via2.4
 VIA2_M2_EXT = 0.045   # via2.4a met2 overlap of via2 (one direction)
-VIA2_M3_ENC = 0.025   # met3.4 met3 overlap of via2
 MET3_S = 0.30         # met3.2
 MET3_PAD = 0.50       # met3.6 min area 0.24 um2 -> 0.5 x 0.5 landing pad
 VIA3_W = 0.32         # via3.1 + 2*via3.4
@@ -89,6 +104,8 @@ MET1_AREA = 0.083     # met1.6 minimum metal1 area (um2)
 NWELL_ENC = 0.18      # difftap.8 / difftap.10 n-well enclosure of p-diff and n-tap
 NDIFF_NWELL_S = 0.34  # difftap.9 n-diff to n-well spacing
 PSD_NWELL_S = 0.13    # difftap.11 p-tap to n-well spacing
+NSDM_S = 0.38         # nsdm.1 / nsdm.2 implant spacing and width
+SDM_ENC = 0.125       # psd.5a / nsd.5a implant enclosure of diffusion and tap (Magic's GDS)
 
 # derived dimensions (um)
 PAD = VIA1_W + 2 * VIA1_EXT            # via1 landing in its extension direction (0.32)
@@ -101,20 +118,18 @@ GRID = 5  # nm
 
 # placement margins (um): not rules, but the slack this generator keeps on top of them
 SLACK = 0.05          # extra clearance on computed minimums
-LANE_PITCH = 0.0      # LN to LP line pitch beyond the minimum (0: as close as the pads allow)
 MID_GAP = 0.67        # diffusion gap between M9 and M10 (and M11, M12) on the axis: their drains
                       # face each other there (ln-lp coupling)
-M8_DROP = 0.0         # M8 this much lower than the rules allow
+LT_RAIL_GAP = 0.90    # the lt bar under M8 this far from the VSS rail below it (met1.2 is 0.14):
+                      # the two run side by side across the centre
 M8_VSS_DROP = 0.90    # M8's source: metal2 drops to the VSS rail at +-this x
 CLK_BRANCH_GAP = 0.40  # outer CLK branches (metal2) beyond the outermost row shapes
 EDGE_MARGIN = 0.20    # cell edge beyond the outermost shape
-TAP_GAP = 0.30        # a p-tap segment ends this far from an li1 riser crossing region A
 VCAP_DROP = 0.60      # vcap via stack below M3A's lower gate contact
 CLUSTER_GAP = 0.50    # clock cluster's CLK via right of the MIM's metal3 plate
 STRAP_PITCH = 0.60    # the VSS and VDD metal2 straps at the right edge
 LABEL_HALF = 0.05     # half size of a label box
 CUT_BY = 0.40         # fault cut_spacing: how far inside capm.11 the landing pad reaches
-REGION_A_MIN = 0.0    # extra height of region A over its rule minimum
 
 
 def nm(x_um: float) -> int:
@@ -161,7 +176,7 @@ CLOCK_CLUSTER = ("MCKN", "MCKP", "M3B")
 GATE_SIDES = {
     "M1": (0, 1), "M2": (0, 1),          # pair: INP/INN below, Di above
     "M3A": (1, 0),                       # two fingers: the kit alternates top/bottom
-    "M3B": (1, 0),                       # clkb from MCKN above
+    "M3B": (1, 0),                       # clkb from MCKN's strip beside it
     "M4": (1, 0), "M5": (1, 0),          # CLK line above row C
     "M6": (0, 1), "M7": (0, 1),          # Di from the pair below
     "M8": (1, 1),                        # rotated: contacts left and right of the axis
@@ -169,7 +184,7 @@ GATE_SIDES = {
     "M11": (0, 0), "M12": (0, 0),        # (one poly contact where LP / LN lands)
     "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
     "MOPN": (0, 0), "MONN": (0, 0), "MOPP": (0, 0), "MONP": (0, 0),   # output inverter columns
-    "MCKN": (0, 1), "MCKP": (0, 1),     # clock inverter below M3A: CLK li1 line under it
+    "MCKN": (0, 1), "MCKP": (0, 1),      # clock inverter: a CLK li1 line under the cluster
     "MCP": (1, 0), "MCN": (1, 0),
 }
 ROTATED = {"M8": "90"}
@@ -177,10 +192,6 @@ ROTATED = {"M8": "90"}
 
 def mnet(n):
     return MIRROR_NET.get(n, n)
-
-
-def mirror_dev(d):
-    return {**MIRROR_DEV, **LEFT_DEV}.get(d, d)
 
 
 @dataclass
@@ -549,7 +560,6 @@ class Builder:
         self._route_clock()
         self._power()
         self._finish_half()
-        self._nwell()
         if self.fault == "short_di":
             self._short_di()
         self._edges()
@@ -590,7 +600,7 @@ class Builder:
                 m5 = self.place("M5", right=m5.diff[2] - snap_up(dx), top=self.y_Ct)
         for i in (m6, m9, mopn, m15, m11, m13, mopp, m5):
             self.mirror_inst(i)
-        # ---- M8 (latch tail) in region A on the axis, rotated: lt strip up, VSS strip down,
+        # ---- M8 (latch tail) in region A on the axis, rotated: VSS strip up, lt strip down,
         # its two gate contacts left and right
         self._place_m8()
         # ---- row P (pre-amp): pair abutting the axis, MOS caps outside, diffusion tops at y_Pt
@@ -665,7 +675,7 @@ class Builder:
                     continue
                 if A[0] < B[2] + m(sp) and B[0] < A[2] + m(sp):   # overlapping in x (with the rule)
                     need.append(A[1] - m(sp) - B[3])
-        self.place("M8", o, cx=0, top=snap_dn(min(need) - m(M8_DROP)))
+        self.place("M8", o, cx=0, top=snap_dn(min(need)))
 
     def _row_c_bottom(self):
         """Row C p-diffusion bottom. The cross-coupling runs in the B/C gap at the axis: LN
@@ -685,7 +695,7 @@ class Builder:
                                 m9.diff[3] + m(PC_DIFF_S) + m(LICON_W) // 2))
         # LP's mcon pad (at gx) clears LN's via pad (at the ln riser, x = -xin)
         if abs(gx) - m(MCON_PAD_L) // 2 < xin + m(PAD) // 2 + m(MET1_S):
-            self.y_lp = snap_up(self.y_ln + max(m(VIA1_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2, m(LANE_PITCH)))
+            self.y_lp = snap_up(self.y_ln + m(VIA1_W) // 2 + m(MET1_S) + m(MCON_PAD_W) // 2)
         else:
             self.y_lp = snap_up(self.y_ln + m(MET1_W) + m(MET1_S))
         probe = self.place("M11", cx=0, bottom=0)
@@ -698,8 +708,8 @@ class Builder:
         return snap_up(y_cb)
 
     def _row_p_top(self):
-        """Row P diffusion top: region A holds the VSS tap rail between the pair's Di bar
-        and the lowest shapes of row B."""
+        """Row P diffusion top: region A holds M8, the lt bar under it and the VSS tap rail
+        above the pair's Di bar."""
         m = nm
         I = self.inst
         low_diff = min(I[n].diff[1] for n in ("M6", "M8", "M9", "MOPN"))
@@ -710,7 +720,7 @@ class Builder:
         ylt = cy(m8.strip(0))                       # the lt bar under M8 (metal1, mcon pads)
         self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl,
                                  m8.pc[1] - m(TAP_PC_S) - hr, m8.poly[1] - m(POLY_TAP_S) - hr,
-                                 ylt - m(MCON_PAD_W) // 2 - m(MET1_S) - hr) - m(REGION_A_MIN))
+                                 ylt - m(MCON_PAD_W) // 2 - m(LT_RAIL_GAP) - hr))
         # the Di bar: li1 at the MOS capacitor's gate contact level, li.3 below the tap's li1
         probe = self.place("MCP", cx=0, top=0)
         h = probe.head("top")
@@ -1068,9 +1078,6 @@ class Builder:
             self.shapes.append(Shape(s.layer, mirror_box(s.box), mnet(s.net) if s.net else None))
         self.half = []
 
-    def _taps_and_rails(self):
-        pass
-
     # ---------------------------------------------------------- MIM
     def _mim(self):
         m = nm
@@ -1082,8 +1089,9 @@ class Builder:
         self.via1(x0, y0, vcap)
         self.via2(x0, y0, vcap)
         if self.fault == "cut_spacing":
-            grow = (self.capm_top + m(SLACK) + m(CUT_BY)) - (y0 - hp)
-            self.add("m3", (x0 - hp, y0 - hp - grow, x0 + hp, y0 + hp), vcap)
+            # the landing reaches down to CUT_BY inside capm.11 of the capm's top edge
+            bottom = self.capm_top + m(CAPM_11) - m(CUT_BY)
+            self.add("m3", (x0 - hp, bottom, x0 + hp, y0 + hp), vcap)
             self.notes["cut_spacing"] = f"vcap landing {(m(CAPM_11) - m(CUT_BY)) / 1000} um from the capm"
         self.via3(x0, y0, vcap)
         hw = m(MET4_WIRE) // 2
@@ -1094,15 +1102,15 @@ class Builder:
         ys = self.y_vb
         h3 = m(MET3_PAD) // 2
         self.add("m3", (self.plate[2] - m(MET3_PAD), ys - h3, xs + h3, ys + h3), vss)
+        if _gap((xs - m(VIA2_W) // 2, ys - m(VIA2_W) // 2, xs + m(VIA2_W) // 2, ys + m(VIA2_W) // 2),
+                self.capm) < m(CAPM_8):
+            raise LayoutError("the MIM plate's via2 is within capm.8 of the capm")
         self.via2(xs, ys, vss)
         self.via1(xs, ys, vss, m1_dir="h")
         self.notes["mim_origin_um"] = tuple(v / 1000 for v in (self.inst[MIM_NAME].x, self.inst[MIM_NAME].y))
         self.notes["capm_um"] = tuple(v / 1000 for v in self.capm)
 
     # ---------------------------------------------------------- n-well, taps, rails, edges
-    def _nwell(self):
-        pass
-
     def _edges(self):
         m = nm
         hr = m(RAIL_W) // 2
@@ -1136,7 +1144,9 @@ class Builder:
         self._rail(self.y_vb, "VSS", "n", vss0, vss1)
         self.vss_rail = (vss0, vss1)
         self._mim()
-        vdd0 = mckp.diff[0]
+        # the island's n-tap clear of MCKN's n-implant by nsdm.1 in x: nearer, Magic's GDS
+        # closes the diagonal gap between the two into a 0.365 um nsdm neck (nsdm.2)
+        vdd0 = max(mckp.diff[0], mckn.diff[2] + m(2 * SDM_ENC + NSDM_S))
         self._rail(self.y_vb, "VDD", "p-island", vdd0, xd + m(PAD) // 2)
         island = (min(isl[0], vdd0 - m(NWELL_ENC)), self.y_vb - hr - m(NWELL_ENC),
                   max(isl[2], xd + m(PAD) // 2 + m(NWELL_ENC)), isl[3])
