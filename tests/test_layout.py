@@ -70,20 +70,40 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
     assert any("propert" in r for r in v["reasons"]), v["reasons"]
 
 
+# extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to
+NET_C_MAX = {"ln": 3.5, "lp": 3.5, "xn": 2.0, "xp": 2.0, "clkb": 3.0, "CLK": 12.0}
+MIRROR = {"dip": "din", "INP": "INN", "ln": "lp", "xn": "xp", "OUTP": "OUTN"}
+MIRROR.update({b: a for a, b in MIRROR.items()})
+LATCH_SIDE = {"dip", "din", "ln", "lp", "xn", "xp", "OUTP", "OUTN"}
+SUPPLIES = {"VDD", "VSS"}
+COUPLING_ASYM_MAX = 0.010  # fF: ~0.15 mV of offset per aF of CLK-ln imbalance
+
+
 def test_extracted_netlist_decides_right(tmp_path):
     """Parasitic extraction: subcircuit named after the cell with the seven ports, the
-    Di nodes reachable as xdut.dip / xdut.din, and the bench (tt_27, +-1 mV) decides
-    every cycle right with figures of the same order as the schematic's."""
+    Di nodes reachable as xdut.dip / xdut.din, the latch nets within their C budgets and
+    mirror-symmetric, and the bench (tt_27, +-1 mV) decides every cycle right within
+    the layout's energy and delay targets."""
     signoff.layout(CompParams(), tmp_path / "layout")
     pex = signoff.pex(tmp_path / "layout")
     assert sorted(subckt_ports(pex, CELL)) == sorted(PORTS)
     nodes = set(re.findall(r"\S+", pex.read_text()))
     assert {"dip", "din"} <= nodes
     assert_relative_scripts(tmp_path / "layout")
+    caps = signoff.net_caps(pex)
+    over = {n: round(caps.get(n, 0), 2) for n, cmax in NET_C_MAX.items() if caps.get(n, 0) > cmax}
+    assert not over, over
+    for a in LATCH_SIDE:
+        assert abs(caps[a] - caps[MIRROR[a]]) < 0.03 * caps[a], (a, caps[a], caps[MIRROR[a]])
+    pairs = signoff.coupling_caps(pex)
+    for (a, b), c in pairs.items():
+        if {a, b} & LATCH_SIDE and not {a, b} & SUPPLIES:
+            mc = pairs.get(tuple(sorted((MIRROR.get(a, a), MIRROR.get(b, b)))), 0.0)
+            assert abs(c - mc) <= COUPLING_ASYM_MAX, (a, b, c, mc)
     r = bench_run(pex, CELL, corner("tt_27"), tmp_path / "bench")
     assert r["wrong_decisions"] == 0, r["per_cycle"]
-    assert 0.3 < r["delay_max_ns"] < 2.0
-    assert 50 < r["energy_fj"] < 400
+    assert 0.3 < r["delay_max_ns"] < 1.2
+    assert 50 < r["energy_fj"] < 125
 
 
 # ---------------------------------------------------------------- parsers

@@ -112,6 +112,42 @@ def pex(folder: Path) -> Path:
     return path
 
 
+_SI = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6}
+
+
+def coupling_caps(pex_netlist: Path) -> dict:
+    """{(net_a, net_b): C in fF} of the extracted netlist's capacitors (names sorted,
+    parallel capacitors summed; continuation lines joined)."""
+    lines, cur = [], ""
+    for raw in Path(pex_netlist).read_text().splitlines():
+        if raw.startswith("+"):
+            cur += " " + raw[1:]
+        else:
+            lines.append(cur)
+            cur = raw
+    lines.append(cur)
+    pairs = {}
+    for line in lines:
+        t = line.split()
+        if len(t) < 4 or t[0][0] not in "Cc":
+            continue
+        m = re.fullmatch(r"([-+\d.eE]+)([fpan]?)[fF]?", t[3])
+        if not m:
+            raise SignoffError(f"unreadable capacitor value in {pex_netlist}: {line}")
+        key = tuple(sorted(t[1:3]))
+        pairs[key] = pairs.get(key, 0.0) + float(m.group(1)) * _SI[m.group(2)]
+    return pairs
+
+
+def net_caps(pex_netlist: Path) -> dict:
+    """{net: sum in fF of every extracted capacitor touching it}."""
+    tot = {}
+    for (a, b), c in coupling_caps(pex_netlist).items():
+        for n in {a, b}:
+            tot[n] = tot.get(n, 0.0) + c
+    return tot
+
+
 def main(argv=None):
     import argparse
     import time
@@ -132,6 +168,9 @@ def main(argv=None):
     print(f"lvs: match {v['match']}  {v['reasons']}")
     p = pex(folder / "layout")
     print(f"pex: {p}")
+    caps = net_caps(p)
+    print("net C (fF): " + "  ".join(f"{n} {c:.2f}" for n, c in
+                                      sorted(caps.items(), key=lambda kv: -kv[1])))
     print(f"({time.time() - t0:.1f} s)")
     ok = d["count"] == 0 and v["match"]
     return 0 if ok else 1
