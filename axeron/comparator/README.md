@@ -40,8 +40,33 @@ Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
 - First layout (channel router, 266 um2): extraction added ~9.7 fF on each latch node,
   10 fF on clkb and 20 fF on CLK; the extracted energy was 226 fJ at tt and the delay
   2.06 ns at ss 125 C. Devices alone (extracted netlist with its C removed) gave the
-  schematic's figures, so the gap is wiring: the latch is laid out again as a compact
-  cluster.
+  schematic's figures, so the gap is wiring: every net ran on long horizontal tracks
+  across the whole ~20 um row, and no track assignment in that style could close it.
+  The latch is laid out again as a compact cluster (next entry).
+- Second layout (compact latch, 276 um2; Magic full DRC 0, KLayout mr deck with feol,
+  beol and offgrid 0, LVS match; layout.py's docstring has the floorplan). The
+  cross-coupled inverters stand on the axis as two poly-gated columns (M9 under M11,
+  M10 under M12; the output inverter a third column per side, its gate one poly contact
+  fed from M13's drain), so LN and LP are a metal2 riser plus one ~1 um metal1 line each,
+  crossing once at the axis. M8 is rotated on the axis with its source (quiet VSS) facing
+  that crossing; no clock wire enters the latch (row C's CLK line is fed by two mirrored
+  metal2 branches outside the rows); the clock inverter sits beside M3B next to the MIM,
+  so clkb is one short stub; the MIM is at the bottom, away from every latch node.
+  Extracted C per net (fF, old -> new): ln/lp 9.7 -> 2.0, xn/xp 3.5 -> 0.44,
+  clkb 9.8 -> 0.73, CLK 20.4 -> 9.9, cs 7.6 -> 3.2, vcap 8.0 -> 4.7 (about 3.1 of it is
+  the bare MIM's own extraction), dip/din 7.4 -> 2.9, lt 2.9 -> 1.2, OUTP 1.8 -> 0.32.
+  Extracted figures (8 cycles, +-1 mV): energy 110 fJ at tt (schematic 89), 128 fJ at
+  ff 125 C (106); delay 0.88 ns at tt, 1.19 ns at ss 125 C (schematic 0.87; the first
+  cycle is the worst, later ones 1.14 ns); no wrong decision at the five sign-off corners;
+  the staircase offset is within +-0.06 mV like the schematic's. Devices alone give
+  0.85 ns at ss 125 C, so ~0.34 ns is still wiring, mostly LN/LP. Measured sensitivities
+  that drove the drawing: offset about 0.15 mV per aF of CLK-ln or ln-xp imbalance,
+  0.07 mV/aF for lt or xn, 0.1 mV/aF for clkb-Di, 0.01 mV/aF to the supplies; delay at
+  ss 125 C about 0.21 ns per fF of ln-lp coupling, 0.11 ns/fF of ln to ground,
+  0.05 ns/fF on OUTP. Tried and dropped: shielded, twisted and X-shaped LN/LP crossings
+  (more C or a mirror imbalance), a mirrored dummy CLK stub (offset), the precharge PMOS
+  moved to row P (2 ps for +35 um2). The test suite holds the C budgets (ln/lp 3.5,
+  xn/xp 2, clkb 3, CLK 12 fF) and the mirror couplings within 10 aF.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
