@@ -70,9 +70,10 @@ def parse_log(text: str) -> dict:
 
 
 def run_many(jobs, workers: int = None, progress=print):
-    """Run [(key, fn, args...)] in parallel, one worker per core; returns {key: result}.
+    """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS caps it);
+    returns {key: result}.
     Each job writes in its own folder; a finished job's result is kept if another fails."""
-    workers = workers or max(1, os.cpu_count() or 1)
+    workers = workers or int(os.environ.get("AXERON_JOBS", "0")) or max(1, os.cpu_count() or 1)
     results, errors = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(fn, *args): key for key, fn, *args in jobs}

@@ -189,10 +189,13 @@ def step_check(build: Path, corners, **_):
     from .. import spec as specmod
     s = summary(build, corners)
     _save(build / "summary.json", s)
-    print(side_by_side(s))
     sp = specmod.load(SPEC)
     res = specmod.check(sp, s)
-    print(specmod.report(res))
+    text = side_by_side(s) + "\n\n" + specmod.report(res)
+    (build / "report.txt").write_text(text + "\n")
+    print(text)
+    print(f"  summary: {build / 'summary.json'}; report: {build / 'report.txt'};"
+          f" waveforms: {build / 'sim'}/<view>/<corner>/wave.png")
     return res
 
 

@@ -21,7 +21,10 @@ kit. Magic (8.3) has no Debian 13 package: it must be on PATH, as on the chip ma
 `make run` goes netlist, simulations, layout, DRC, LVS, extraction, post-layout
 simulations, table; it prints a line as each step starts and ends and writes
 `build/comparator/summary.json`. Each step has its own target: `make help`.
-`CORNERS=short|signoff|all` picks a corner set of `axeron/corners.yaml`.
+`CORNERS=short|signoff|all` picks a corner set of `axeron/corners.yaml`; `AXERON_JOBS=N`
+caps the parallel ngspice runs (default: one per core). The table is also written to
+`build/comparator/report.txt`, each run's waveforms to
+`build/comparator/sim/<view>/<corner>/wave.png`.
 
 ## Layout of the repository
 
