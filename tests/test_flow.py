@@ -25,3 +25,19 @@ def test_short_flow_figures_go_through_the_check(tmp_path, capsys):
     for row in ("noise", "trim_range", "residual_offset", "area", "drc", "lvs"):
         assert row in res.not_yet_met
     assert "not yet met:" in out
+
+
+def test_unknown_kit_stops_the_flow_with_nokit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "no_such_root"))
+    monkeypatch.setenv("PDK", "sky130A")
+    rc = flow.main(["--build", str(tmp_path / "build"), "netlist"])
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert err.startswith("nokit:") and "sky130A" in err
+    assert not (tmp_path / "build").exists()
+
+
+def test_unknown_corner_set_is_refused(tmp_path, capsys):
+    rc = flow.main(["--build", str(tmp_path / "build"), "--corners", "nosuchset", "netlist"])
+    assert rc == 2
+    assert "nosuchset" in capsys.readouterr().err

@@ -191,7 +191,10 @@ def step_check(build: Path, corners, **_):
     _save(build / "summary.json", s)
     sp = specmod.load(SPEC)
     res = specmod.check(sp, s)
-    text = side_by_side(s) + "\n\n" + specmod.report(res)
+    note = ("energy_fj: VDD x charge drawn from the comparator's VDD over whole cycles 2..N, per cycle;"
+            " CLK, INP and INN are ideal bench sources, so the clock pin's energy is printed apart"
+            " (e_clk_fj)")
+    text = side_by_side(s) + "\n" + note + "\n\n" + specmod.report(res)
     (build / "report.txt").write_text(text + "\n")
     print(text)
     print(f"  summary: {build / 'summary.json'}; report: {build / 'report.txt'};"
