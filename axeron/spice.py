@@ -73,7 +73,8 @@ def run_many(jobs, workers: int = None, progress=print):
     """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS caps it);
     returns {key: result}.
     Each job writes in its own folder; a finished job's result is kept if another fails."""
-    workers = workers or int(os.environ.get("AXERON_JOBS", "0")) or max(1, os.cpu_count() or 1)
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+    workers = workers or int(os.environ.get("AXERON_JOBS", "0")) or max(1, cores)
     results, errors = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(fn, *args): key for key, fn, *args in jobs}
