@@ -69,6 +69,19 @@ def parse_log(text: str) -> dict:
     return out
 
 
+def logical_lines(path: Path):
+    """Lines of a SPICE file with '+' continuation lines joined to the line before."""
+    lines, cur = [], ""
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+"):
+            cur += " " + raw[1:]
+        else:
+            lines.append(cur)
+            cur = raw
+    lines.append(cur)
+    return lines
+
+
 def run_many(jobs, workers: int = None, progress=print):
     """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS caps it);
     returns {key: result}.

@@ -26,6 +26,8 @@ from sky130_hdl21.pdk_data import MosParams, Sky130MimParams
 from sky130_hdl21.primitives.primitives import NMOS_1p8V_STD, PMOS_1p8V_STD
 from sky130_hdl21.primitives.prim_dicts import caps as _caps
 
+from ..spice import logical_lines
+
 MIM = _caps["MIM_M3"]
 CELL = "axeron_dbcomp"  # subcircuit == Magic cell == netgen cell
 
@@ -145,15 +147,7 @@ def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL) ->
 def subckt_ports(netlist: Path, name: str = CELL):
     """Port order of `.subckt name` in a SPICE file (continuation lines joined); the
     bench instantiates the schematic and the extracted netlist through this."""
-    lines, cur = [], ""
-    for raw in Path(netlist).read_text().splitlines():
-        if raw.startswith("+"):
-            cur += " " + raw[1:]
-        else:
-            lines.append(cur)
-            cur = raw
-    lines.append(cur)
-    for ln in lines:
+    for ln in logical_lines(netlist):
         tok = ln.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == name:
             return [t for t in tok[2:] if "=" not in t]

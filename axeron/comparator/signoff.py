@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .. import lvs as lvs_mod
 from .. import magic
+from ..spice import logical_lines
 from . import layout as L
 from .generator import CELL, PORTS, CompParams, subckt_ports, write_netlist
 
@@ -118,16 +119,8 @@ _SI = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6}
 def coupling_caps(pex_netlist: Path) -> dict:
     """{(net_a, net_b): C in fF} of the extracted netlist's capacitors (names sorted,
     parallel capacitors summed; continuation lines joined)."""
-    lines, cur = [], ""
-    for raw in Path(pex_netlist).read_text().splitlines():
-        if raw.startswith("+"):
-            cur += " " + raw[1:]
-        else:
-            lines.append(cur)
-            cur = raw
-    lines.append(cur)
     pairs = {}
-    for line in lines:
+    for line in logical_lines(pex_netlist):
         t = line.split()
         if len(t) < 4 or t[0][0] not in "Cc":
             continue
