@@ -56,9 +56,14 @@ def run_netgen(layout_netlist: Path, layout_cell: str, schematic_netlist: Path, 
 
 
 def lvs_verdict(report_text: str, json_obj) -> dict:
-    """Verdict of one LVS run: {match: bool, reasons: [str]}; match only when every
-    check passes. `json_obj` is the parsed netgen -json output (a list of entries)."""
+    """Verdict of one LVS run: {match, unique, property_errors, pins_equal, reasons};
+    match only when every check passes. `json_obj` is the parsed netgen -json output
+    (a list of entries). property_errors counts the top cell's property mismatches (at
+    least 1 when the report says property errors were found)."""
     reasons = []
+    unique = MATCH in report_text
+    prop_errors = 1 if PROPERTY_ERRORS in report_text else 0
+    pins_equal = False
     if MATCH not in report_text:
         reasons.append("report does not say 'Circuits match uniquely.'")
     if PROPERTY_ERRORS in report_text:
@@ -90,14 +95,17 @@ def lvs_verdict(report_text: str, json_obj) -> dict:
                     reasons.append(f"{key}: {len(top[key])} unmatched")
             if "properties" in top and top["properties"]:
                 reasons.append(f"property mismatches: {len(top['properties'])}")
+                prop_errors = max(prop_errors, len(top["properties"]))
             pins = top.get("pins")
             if not pins or len(pins) != 2:
                 reasons.append("JSON last entry has no pin lists for both circuits")
             else:
                 p1, p2 = [str(p).lower() for p in pins[0]], [str(p).lower() for p in pins[1]]
-                if sorted(p1) != sorted(p2) or any("(no matching pin)" in p for p in p1 + p2):
+                pins_equal = sorted(p1) == sorted(p2) and not any("(no matching pin)" in p for p in p1 + p2)
+                if not pins_equal:
                     reasons.append(f"pins differ: layout {pins[0]} vs schematic {pins[1]}")
-    return {"match": not reasons, "reasons": reasons}
+    return {"match": not reasons, "unique": unique, "property_errors": prop_errors,
+            "pins_equal": pins_equal, "reasons": reasons}
 
 
 def verdict_from_files(report: Path, js: Path) -> dict:
@@ -105,5 +113,6 @@ def verdict_from_files(report: Path, js: Path) -> dict:
     try:
         obj = json.loads(Path(js).read_text())
     except json.JSONDecodeError as e:
-        return {"match": False, "reasons": [f"JSON unreadable: {e}"]}
+        return {"match": False, "unique": False, "property_errors": 0, "pins_equal": False,
+                "reasons": [f"JSON unreadable: {e}"]}
     return lvs_verdict(text, obj)

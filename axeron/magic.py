@@ -141,8 +141,3 @@ def parse_drc(path: Path) -> dict:
     # `drc list count total` counts error tiles; trust the larger of the two figures
     count = max(count, sum(n for n, _ in reasons))
     return {"count": count, "reasons": reasons}
-
-
-def drc_gate(result: dict, limit: int = 0) -> bool:
-    """Pass when the parsed DRC count is at most `limit` (0 for sign-off)."""
-    return int(result["count"]) <= limit

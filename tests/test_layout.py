@@ -9,6 +9,8 @@ from pathlib import Path
 
 from axeron import lvs as lvs_mod
 from axeron import magic
+from axeron import spec as specmod
+from axeron.comparator.flow import SPEC
 from axeron.comparator import layout as L
 from axeron.comparator import signoff
 from axeron.comparator.bench import run as bench_run
@@ -114,12 +116,12 @@ def verdict(name, report=None):
 
 def test_lvs_verdict_clean_passes():
     v = verdict("clean")
-    assert v == {"match": True, "reasons": []}
+    assert v == {"match": True, "unique": True, "property_errors": 0, "pins_equal": True, "reasons": []}
 
 
 def test_lvs_verdict_property_errors_fail():
     v = verdict("property")
-    assert v["match"] is False
+    assert v["match"] is False and v["unique"] is True and v["property_errors"] >= 1
     assert any("Property errors" in r for r in v["reasons"])
     assert any("property mismatches" in r for r in v["reasons"])
 
@@ -133,7 +135,7 @@ def test_lvs_verdict_unequal_device_counts_fail():
 
 def test_lvs_verdict_pin_mismatch_fails():
     v = verdict("pins")
-    assert v["match"] is False
+    assert v["match"] is False and v["pins_equal"] is False
     assert any("pins differ" in r for r in v["reasons"])
 
 
@@ -149,8 +151,13 @@ def test_drc_count_parser_gate(tmp_path):
     zero.write_text("count 0\n")
     r1, r0 = magic.parse_drc(one), magic.parse_drc(zero)
     assert r1["count"] == 1 and r1["reasons"] == [(1, "Metal1 spacing < 0.14um (met1.2)")]
-    assert magic.drc_gate(r1, 0) is False
-    assert r0["count"] == 0 and magic.drc_gate(r0, 0) is True
+    assert r0["count"] == 0
+    # the parsed counts go through the spec's DRC gate (the one the flow uses)
+    sp = specmod.load(SPEC)
+    for r, ok in ((r1, False), (r0, True)):
+        res = specmod.check(sp, {"cell": CELL, "figures": [], "drc": {"errors": r["count"], "deck": "full"}})
+        assert [g.status for g in res.gates if g.gate == "drc"] == (["pass"] if ok else ["FAIL"])
+        assert res.ok is ok
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     try:

@@ -120,17 +120,11 @@ def step_lvs(build: Path, **_):
     if res.exists():
         res.unlink()
     v = signoff.lvs(build / "layout", netlist_path(build))
-    report = Path(v["report"]).read_text(errors="replace")
-    reasons = v["reasons"]
-    out = {"match": v["match"],
-           "unique": "Circuits match uniquely." in report,
-           "property_errors": sum(1 for x in reasons if "propert" in x.lower()),
-           "pins_equal": not any(x.startswith("pins differ") or "pin lists" in x for x in reasons),
-           "reasons": reasons,
-           "schematic": netlist_path(build).name}
+    out = {k: v[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
+    out["schematic"] = netlist_path(build).name
     _save(res, out)
     print(f"  lvs vs {netlist_path(build).name}: {'match' if v['match'] else 'MISMATCH'}"
-          f"{'' if v['match'] else ': ' + '; '.join(reasons)}")
+          f"{'' if v['match'] else ': ' + '; '.join(v['reasons'])}")
 
 
 def step_pex(build: Path, corners, conf, **_):
