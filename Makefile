@@ -3,27 +3,30 @@
 SHELL := /bin/bash
 PY := PYTHONPATH=$(CURDIR) $(CURDIR)/.venv/bin/python
 CORNERS ?= signoff
-FLOW := $(PY) -m axeron.comparator.flow --corners $(CORNERS)
+# generator parameter overrides, e.g. PARAMS="ctail_w=6 pair.w=4"
+PARAMS ?=
+FLOW = $(PY) -m axeron.comparator.flow --corners "$(CORNERS)" $(foreach p,$(PARAMS),--set "$(p)")
 
-.PHONY: help setup run netlist sim layout drc lvs pex pexsim check test clean
+.PHONY: help setup run netlist sim layout drc lvs pex faults check test clean
 
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-8s %s\n", $$1, $$2}'
-	@echo "  variables: CORNERS=signoff|short|all (axeron/corners.yaml)"
+	@echo "  variables: CORNERS=signoff|short|all or c1,c2,.. (axeron/corners.yaml); PARAMS=\"key=value ...\";"
+	@echo "             AXERON_JOBS=N parallel ngspice runs; AXERON_DEBUG=1 tracebacks"
 
 setup: ## apt packages for missing tools, the venv (.venv) with hdl21 and sky130-hdl21
 	@scripts/setup.sh
 
-run: setup ## main job: netlist, sims, layout, DRC, LVS, PEX, post-layout sims, spec table
+run: setup ## main job: every step below in order, then the spec table and the not-yet-met list
 	$(FLOW) all
 
-netlist: setup ## write the comparator subcircuit from the Hdl21 generator
+netlist: setup ## write the comparator subcircuit from the Hdl21 generator (gate: no ideal element)
 	$(FLOW) netlist
 
-sim: setup ## schematic transient bench at every corner of CORNERS
+sim: setup ## schematic benches at every corner of CORNERS + the independent bench (gate: agreement)
 	$(FLOW) sim
 
-layout: setup ## Magic Tcl written by Python: draw the cell, GDS, area
+layout: setup ## Magic Tcl written by Python: draw the cell, GDS, area (KLayout cross-check)
 	$(FLOW) layout
 
 drc: setup ## Magic full DRC on the flattened cell (gate: 0 errors)
@@ -32,10 +35,13 @@ drc: setup ## Magic full DRC on the flattened cell (gate: 0 errors)
 lvs: setup ## Magic extraction + netgen LVS against the simulated netlist (gate: unique match)
 	$(FLOW) lvs
 
-pex: setup ## parasitic extraction and the same bench on the extracted netlist
+pex: setup ## parasitic extraction and the same benches on the extracted netlist
 	$(FLOW) pex
 
-check: setup ## hold build/comparator/summary.json against spec.yaml; print the table and `not yet met`
+faults: setup ## the brief's planted faults through Magic, netgen and ngspice (gate: each caught)
+	$(FLOW) faults
+
+check: setup ## hold the results against spec.yaml and the ledger; print the table and `not yet met`
 	$(FLOW) check
 
 test: setup ## the tests (pytest)

@@ -103,8 +103,13 @@ _GATE_KEYS = {
     "drc": {"errors_max", "deck", "reason"},
     "lvs": {"match", "unique", "property_errors_max", "pins_equal", "reason"},
     "wrong_decisions": {"max", "vin_mv", "reason"},
+    "ideal_elements": {"max", "views", "reason"},
+    "xcheck": {"tol", "reason"},
+    "faults": {"caught", "reason"},
 }
-_SUMMARY_KEYS = {"cell", "figures", "drc", "lvs", "wrong_decisions", "info"}
+# evidence sections the flow writes from parsed artifacts (the ledger's keys live here)
+_EVIDENCE_KEYS = {"netlists", "cells", "benches", "hand", "layout", "faults", "xcheck", "views"}
+_SUMMARY_KEYS = {"cell", "figures", "drc", "lvs", "wrong_decisions", "info", "run"} | _EVIDENCE_KEYS
 _FIG_REQUIRED = ("figure", "corner", "view", "value", "unit")
 _FIG_KEYS = set(_FIG_REQUIRED) | {"row", "samples", "seed", "note"}
 _DRC_KEYS = {"errors", "deck"}
@@ -331,6 +336,17 @@ def _check_gates(gates, err) -> dict:
             err(f"gate 'lvs': {k} must be true or false")
     if gates["lvs"]["match"] is not True:
         err("gate 'lvs': match must be true")
+    v = gates["ideal_elements"]["max"]
+    if not isinstance(v, int) or isinstance(v, bool) or v < 0:
+        err(f"gate 'ideal_elements': max must be an integer >= 0, not {v!r}")
+    views = gates["ideal_elements"]["views"]
+    if not isinstance(views, list) or not views or any(x not in VIEWS for x in views):
+        err(f"gate 'ideal_elements': views must be a list among {list(VIEWS)}")
+    tol = gates["xcheck"]["tol"]
+    if not _finite(tol) or not 0 < tol < 1:
+        err(f"gate 'xcheck': tol must be a relative tolerance between 0 and 1, not {tol!r}")
+    if gates["faults"]["caught"] is not True:
+        err("gate 'faults': caught must be true")
     return gates
 
 
@@ -459,6 +475,14 @@ class Result:
     reasons: dict                     # id -> why it is not yet met
     gate_failures: list               # gate name -> text
     info: list = field(default_factory=list)
+    parts: list = field(default_factory=list)          # ledger entries not built: (id, kind, brief, why)
+    stretch_unmeasured: list = field(default_factory=list)   # (row id, why): printed, gate nothing
+    run: dict = field(default_factory=dict)            # the run's conditions, for the report header
+
+    @property
+    def open_items(self) -> int:
+        """Everything in the one `not yet met` list: binding rows, gates not run, parts."""
+        return len(self.not_yet_met) + len(self.parts)
 
     @property
     def ok(self) -> bool:
@@ -468,15 +492,18 @@ class Result:
     def exit_code(self) -> int:
         if self.gate_failures:
             return 1
-        if self.spec.release >= 1 and self.not_yet_met:
+        if self.spec.release >= 1 and self.open_items:
             return 1
         return 0
 
 
 def _fmt(v) -> str:
+    """Three significant figures (integers of more digits stay whole)."""
     if not _finite(v):
         return str(v)
-    return f"{v:.4g}"
+    if abs(v) >= 1000:
+        return f"{v:.0f}"
+    return f"{v:.3g}"
 
 
 def _limit_text(side, value, unit) -> str:
@@ -545,6 +572,17 @@ def _validate_summary(spec: Spec, summary) -> dict:
             err(f"{tag}: row '{row.id}' is a Monte Carlo figure; samples and seed are required")
         by_row[row.id].append(dict(f, corner=cname))
 
+    for sec in sorted(_EVIDENCE_KEYS):
+        if sec in summary and not isinstance(summary[sec], dict):
+            err(f"{sec} must be a mapping")
+    for name, f in summary.get("faults", {}).items():
+        if not isinstance(f, dict) or not isinstance(f.get("caught"), bool) or not f.get("by"):
+            err(f"faults.{name} must be {{caught: true|false, by: <check>, detail: ...}}")
+    for key, x in summary.get("xcheck", {}).items():
+        if not isinstance(x, dict) or not isinstance(x.get("agree"), bool):
+            err(f"xcheck['{key}'] must be {{agree: true|false, disagreements: [...], ...}}")
+    if "run" in summary and not isinstance(summary["run"], dict):
+        err("run must be a mapping")
     if "drc" in summary:
         d = summary["drc"]
         if not isinstance(d, dict) or set(d) != _DRC_KEYS:
@@ -598,11 +636,20 @@ def _order(spec: Spec):
     return key
 
 
-def check(spec: Spec, summary: dict) -> Result:
-    """Hold a summary's figures and gates against the spec (rules: module docstring)."""
+_DEFAULT = object()
+
+
+def check(spec: Spec, summary: dict, ledger=_DEFAULT) -> Result:
+    """Hold a summary's figures and gates against the spec (rules: module docstring), and
+    the summary's evidence against the ledger of the brief (axeron/ledger.yaml by
+    default; pass a list of ledger entries, or [] for the table alone)."""
+    from . import ledger as ledger_mod
+    ledger_entries = ledger_mod.load() if ledger is _DEFAULT else list(ledger)
     s = _validate_summary(spec, summary)
     mc = spec.conditions["monte_carlo"]
     lines, not_met, reasons = [], [], {}
+    unmeasured = {v: [] for v in VIEWS}       # view -> rows not measured there at the required corners
+    stretch_missing = []
     for row in spec.rows:
         lim = _limit_text(row.side, row.limit, row.unit)
         brf = _limit_text(row.side, row.brief_value, row.unit) if row.brief_value is not None \
@@ -614,6 +661,7 @@ def check(spec: Spec, summary: dict) -> Result:
             if not ev:
                 lines.append(Line(row.id, row.kind, "-", view, "-", lim, brf, "not measured"))
                 why.append(f"not measured in {view}")
+                unmeasured[view].append(row.id)
                 continue
             counted = []
             for f in ev:
@@ -637,19 +685,32 @@ def check(spec: Spec, summary: dict) -> Result:
                     counted.append(f["corner"])
                 elif status == "pass":
                     why.append(f"{f['corner']}/{view} does not count ({note})")
+                shown = _fmt(v)
+                if row.limit is not None and _finite(v) and shown == _fmt(row.limit) and v != row.limit:
+                    shown = f"{v:.5g}"        # three figures would hide which side of the limit it lies
                 lines.append(Line(row.id, row.kind, f["corner"] or "-", view,
-                                  f"{_fmt(v)} {row.unit}", lim, brf, status, note))
+                                  f"{shown} {row.unit}", lim, brf, status, note))
             missing = _coverage(spec, row, counted)
             if missing:
                 lines.append(Line(row.id, row.kind, "(corners)", view, "-", lim, brf,
                                   "not measured", f"{view}: {missing}"))
                 why.append(f"{view}: {missing}")
+                unmeasured[view].append(row.id)
         if row.kind == "binding" and why:
             not_met.append(row.id)
             reasons[row.id] = "; ".join(why)
+        if row.kind == "stretch" and any(row.id in unmeasured[v] for v in row.views):
+            stretch_missing.append((row.id, "; ".join(w for w in why if "FAIL" not in w)))
 
     gates, failures = _check_gates_summary(spec, summary, s["wrong_decisions"], not_met, reasons)
-    return Result(spec, lines, gates, not_met, reasons, failures, s["info"])
+    rows_known = {e.row for e in ledger_entries if e.kind == "row"}
+    if ledger_entries:
+        lack = [r.id for r in spec.rows if r.id not in rows_known]
+        if lack:
+            raise SummaryError(f"the ledger has no row entry for spec row(s) {lack}")
+    parts = [(e.id, e.kind, e.brief, why) for e, why in ledger_mod.unbuilt(ledger_entries, summary, unmeasured)]
+    return Result(spec, lines, gates, not_met, reasons, failures, s["info"], parts=parts,
+                  stretch_unmeasured=stretch_missing, run=summary.get("run", {}))
 
 
 def _coverage(spec: Spec, row: Row, counted) -> str:
@@ -716,6 +777,36 @@ def _check_gates_summary(spec, summary, wd, not_met, reasons):
         lines.append(GateLine("lvs", meas, lvs_lim, "FAIL" if bad else "pass"))
         if bad:
             fail("lvs", "; ".join(bad))
+    # no ideal element (B, E, F, G, H, S, W, sources, behavioural R/C) in a signed-off netlist
+    gi = g["ideal_elements"]
+    nets = summary.get("netlists", {})
+    for view in gi["views"]:
+        d = nets.get(view)
+        if not isinstance(d, dict) or "ideal_elements" not in d:
+            lines.append(GateLine(f"ideal_elements {view}", "-", f"<= {gi['max']}", "not run"))
+            not_met.append(f"ideal_elements_{view}")
+            reasons[f"ideal_elements_{view}"] = f"the {view} netlist was not checked for ideal elements"
+            continue
+        n = d["ideal_elements"]
+        ok = isinstance(n, int) and not isinstance(n, bool) and n <= gi["max"]
+        lines.append(GateLine(f"ideal_elements {view}", str(n), f"<= {gi['max']}", "pass" if ok else "FAIL"))
+        if not ok:
+            fail("ideal_elements", f"{n} ideal element(s) in the {view} netlist: "
+                                   f"{'; '.join(map(str, d.get('offending', [])[:3]))}")
+    # the independent simulation agrees with the main bench
+    for key, x in sorted(summary.get("xcheck", {}).items()):
+        ok = isinstance(x, dict) and x.get("agree") is True
+        lines.append(GateLine(f"xcheck {key}", "agree" if ok else "DISAGREE",
+                              f"within {_fmt(100 * g['xcheck']['tol'])} %", "pass" if ok else "FAIL"))
+        if not ok:
+            fail("xcheck", f"{key}: {'; '.join(map(str, (x or {}).get('disagreements', ['no verdict'])))}")
+    # every planted fault that was run is caught
+    for name, f in sorted(summary.get("faults", {}).items()):
+        ok = isinstance(f, dict) and f.get("caught") is True
+        lines.append(GateLine(f"fault {name}", f"caught by {f.get('by')}" if ok else "NOT CAUGHT",
+                              "caught", "pass" if ok else "FAIL"))
+        if not ok:
+            fail("faults", f"planted fault '{name}' was not caught: {(f or {}).get('detail', '')}")
     lim = f"<= {g['wrong_decisions']['max']} at +-{_fmt(g['wrong_decisions']['vin_mv'])} mV"
     if not wd:
         lines.append(GateLine("wrong_decisions", "-", lim, "not run"))
@@ -742,22 +833,51 @@ def _table(headers, rows) -> list:
 
 
 def verdict(res: Result) -> str:
+    """The closing line: what holds. Never `pass` while the not-yet-met list holds a row."""
+    n_rows = len(res.not_yet_met)
+    n_parts = len(res.parts)
+    what = []
+    if n_rows:
+        what.append(f"{n_rows} binding row{'s' if n_rows != 1 else ''} or gate{'s' if n_rows != 1 else ''}")
+    if n_parts:
+        what.append(f"{n_parts} part{'s' if n_parts != 1 else ''} of the brief")
+    held = (" and ".join(what) + " not yet met") if what else ""
     if res.gate_failures:
-        return "result: FAIL (gate failures)"
-    if res.exit_code:
-        return f"result: FAIL (release {res.spec.release}: the not-yet-met list is not empty)"
-    if res.not_yet_met:
-        return "result: pass (release 0: the not-yet-met list is printed, not fatal)"
-    return "result: pass"
+        gates = sorted({f.split(':')[0] for f in res.gate_failures})
+        return f"result: FAIL (gate failures: {', '.join(gates)})" + (f"; {held}" if held else "")
+    if held:
+        rel = res.spec.release
+        tail = "listed, not fatal" if rel == 0 else "fatal from release 1"
+        return f"result: {held} (release {rel}: {tail})"
+    return "result: pass (every row of the table met, every part of the brief built)"
+
+
+def _header(res: Result) -> list:
+    sp, run = res.spec, res.run or {}
+    c = sp.conditions
+    out = [f"spec {sp.path}: block {sp.block}, cell {sp.cell}, release {sp.release}"]
+    cs = run.get("corner_set")
+    corners = run.get("corners", {})
+    ran = "; ".join(f"{v}: {', '.join(cl)}" for v, cl in corners.items() if cl) or "none"
+    out.append(f"corners run: {cs or '-'} ({ran}); required: typical {c['typical_corner']} "
+               f"and extremes of {'/'.join(sp.extreme_sections)} at "
+               f"{'/'.join(f'{t:g}' for t in sp.extreme_temps)} C")
+    b = run.get("bench")
+    if b:
+        out.append(f"bench: VDD {b['vdd']:g} V, VCM {b['vcm']:g} V, {b['freq_hz'] / 1e6:g} MHz clock with "
+                   f"{b['clk_edge_ps']:g} ps edges, ΔVin ±{b['vin_mv']:g} mV alternating, "
+                   f"{b['cload_ff']:g} fF on each output, {b['cycles']} cycles (cycle 1 from the DC point "
+                   f"is not counted)")
+    else:
+        out.append(f"bench: VDD {c['vdd_v']:g} V, VCM {c['vcm_v']:g} V, {c['clock_mhz']:g} MHz (no bench run)")
+    mc = run.get("monte_carlo")
+    if mc:
+        out.append(f"Monte Carlo: {mc['samples']} samples, seed {mc['seed']} ({mc.get('where', '')})")
+    return out
 
 
 def report(res: Result) -> str:
-    sp = res.spec
-    out = [f"spec {sp.path}: block {sp.block}, cell {sp.cell}, release {sp.release}",
-           f"conditions: VDD {sp.conditions['vdd_v']:g} V, VCM {sp.conditions['vcm_v']:g} V, "
-           f"{sp.conditions['clock_mhz']:g} MHz clock, corner set {sp.conditions['corner_set']}, "
-           f"Monte Carlo {sp.conditions['monte_carlo']['samples']} samples seed "
-           f"{sp.conditions['monte_carlo']['seed']}", ""]
+    out = _header(res) + [""]
     out += _table(["row", "kind", "corner", "view", "measured", "limit", "brief's figure", "status", "note"],
                   [[l.row, l.kind, l.corner, l.view, l.measured, l.limit, l.brief, l.status, l.note]
                    for l in res.lines])
@@ -769,12 +889,16 @@ def report(res: Result) -> str:
                       [[e["figure"], e.get("corner") or "-", e.get("view") or "-",
                         f"{_fmt(e['value'])} {e['unit']}", e.get("note", "")] for e in res.info])
     out.append("")
+    if res.stretch_unmeasured:
+        out.append("stretch rows not measured (printed, gate nothing):")
+        out += [f"  {rid}    ({why})" for rid, why in res.stretch_unmeasured]
     out.append("gate failures: " + ("none" if not res.gate_failures else ""))
     out += [f"  {x}" for x in res.gate_failures]
     out.append(verdict(res))
-    if res.not_yet_met:
+    if res.open_items:
         out.append("not yet met:")
         out += [f"{rid}    ({res.reasons[rid]})" for rid in res.not_yet_met]
+        out += [f"{pid}    [{kind}] \"{brief}\": {why}" for pid, kind, brief, why in res.parts]
     else:
         out.append("not yet met: none")
     return "\n".join(out)

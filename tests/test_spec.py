@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from axeron import corners, kit
+from axeron import corners, kit, ledger
 from axeron import spec as S
 
 REPO = Path(__file__).resolve().parents[1]
@@ -50,9 +50,18 @@ def entry(row, corner, view, value, **kw):
     return e
 
 
-def full_summary(spec, kinds=("binding",)):
+def put(summary, key, value):
+    cur = summary
+    parts = key.split(".")
+    for k in parts[:-1]:
+        cur = cur.setdefault(k, {})
+    cur[parts[-1]] = value
+
+
+def full_summary(spec, kinds=("binding", "stretch")):
     """Every row of the given kinds measured inside its limit in every view at tt_27 and
-    two extremes (one ss, one ff), clean gates: the summary of a finished block."""
+    two extremes (one ss, one ff), clean gates, and the evidence of every part of the
+    ledger: the summary of a finished block."""
     figs = []
     for row in spec.rows:
         if row.kind not in kinds:
@@ -60,11 +69,22 @@ def full_summary(spec, kinds=("binding",)):
         for view in row.views:
             for c in ([None] if row.typical is None else GOOD_CORNERS):
                 figs.append(entry(row, c, view, inside(row)))
-    return {"cell": spec.cell, "figures": figs,
-            "drc": {"errors": 0, "deck": "full"},
-            "lvs": {"match": True, "unique": True, "property_errors": 0, "pins_equal": True,
-                    "reasons": []},
-            "wrong_decisions": {f"{c}/{v}": 0 for c in GOOD_CORNERS for v in ("schematic", "extracted")}}
+    s = {"cell": spec.cell, "figures": figs,
+         "drc": {"errors": 0, "deck": "drc(full)"},
+         "lvs": {"match": True, "unique": True, "property_errors": 0, "pins_equal": True,
+                 "reasons": []},
+         "wrong_decisions": {f"{c}/{v}": 0 for c in GOOD_CORNERS for v in ("schematic", "extracted")},
+         "netlists": {v: {"ports": ["VDD"], "ideal_elements": 0, "offending": []}
+                      for v in ("schematic", "extracted")}}
+    for e in ledger.load():
+        if e.kind != "row" and isinstance(e.evidence, str) and ledger.lookup(s, e.evidence) is ledger._MISSING:
+            if e.evidence == "xcheck":
+                put(s, "xcheck", {"tt_27/schematic": {"agree": True, "disagreements": []}})
+            elif e.evidence.startswith("faults."):
+                put(s, e.evidence.rsplit(".", 1)[0], {"caught": True, "by": "test", "detail": ""})
+            else:
+                put(s, e.evidence, e.expect if e.expect is not ledger._MISSING else {"checked": True})
+    return s
 
 
 def set_value(summary, row_id, value, corner="tt_27", view="schematic"):
@@ -202,15 +222,21 @@ def test_monte_carlo_row_needs_samples_and_seed(spec):
 def test_stretch_rows_never_gate(spec):
     stretch = [r for r in spec.rows if r.kind == "stretch"]
     assert len(stretch) == 4
-    base = full_summary(spec)
-    res = S.check(at_release(spec, 1), base)                      # not measured at all
+    base = full_summary(spec, kinds=("binding",))
+    res = S.check(at_release(spec, 1), base, ledger=[])           # the table alone: not measured at all
     assert res.exit_code == 0 and res.not_yet_met == []
+    assert [rid for rid, _ in res.stretch_unmeasured] == [r.id for r in stretch]
     for r in stretch:
         assert {l.status for l in res.lines if l.row == r.id} == {"not measured"}
+    # the ledger still lists them: "extracted re-simulation of every row" is not built
+    full = S.check(at_release(spec, 1), base)
+    part = [p for p in full.parts if p[0] == "layout.extracted_every_row"]
+    assert part and all(r.id in part[0][3] for r in stretch)
+    assert full.exit_code == 1 and "pass" not in S.verdict(full)
     s = copy.deepcopy(base)
     for r in stretch:
         s["figures"].append(entry(r, "tt_27", "schematic", 1e9))   # wild value, tt only
-    res = S.check(at_release(spec, 1), s)
+    res = S.check(at_release(spec, 1), s, ledger=[])
     assert res.exit_code == 0 and res.not_yet_met == []
     for r in stretch:
         assert [l.status for l in res.lines if l.row == r.id and l.corner == "tt_27"] == ["measured"]
@@ -222,10 +248,11 @@ def test_stretch_row_with_a_limit_misses_without_gating(spec):
     row["max"] = 5.0
     sp = at_release(S.from_dict(raw, "kickback-with-limit"), 1)
     s = full_summary(sp)
-    s["figures"].append(entry(sp.row("kickback"), "tt_27", "schematic", 5.1))
+    s = set_value(s, "kickback", 5.1)
     res = S.check(sp, s)
     assert res.exit_code == 0 and "kickback" not in res.not_yet_met
-    assert [l.status for l in res.lines if l.row == "kickback" and l.corner == "tt_27"] == ["miss (stretch)"]
+    assert [l.status for l in res.lines if l.row == "kickback" and l.corner == "tt_27"
+            and l.view == "schematic"] == ["miss (stretch)"]
     # the same value on a binding row fails: the difference is the kind alone
     row["kind"], row["brief"]["value"] = "binding", 5.0
     sp2 = at_release(S.from_dict(raw, "kickback-binding"), 1)
@@ -240,9 +267,9 @@ def test_stretch_row_with_a_limit_misses_without_gating(spec):
 
 
 @pytest.mark.parametrize("release", [0, 1])
-@pytest.mark.parametrize("drc,ok", [({"errors": 1, "deck": "full"}, False),
-                                    ({"errors": 0, "deck": "full"}, True),
-                                    ({"errors": 0, "deck": "fast"}, False)])
+@pytest.mark.parametrize("drc,ok", [({"errors": 1, "deck": "drc(full)"}, False),
+                                    ({"errors": 0, "deck": "drc(full)"}, True),
+                                    ({"errors": 0, "deck": "drc(fast)"}, False)])
 def test_drc_gate(spec, release, drc, ok):
     s = dict(full_summary(spec), drc=drc)
     res = S.check(at_release(spec, release), s)
@@ -330,7 +357,7 @@ def test_row_key_is_optional_and_info_is_printed_only(spec, tmp_path, capsys):
     assert res.ok and res.not_yet_met == []
     assert run_cli(SPEC, s, tmp_path) == 0
     out = capsys.readouterr().out
-    assert "peer_energy_fj" in out and "1e+06 fJ" in out and "double-tail peer" in out
+    assert "peer_energy_fj" in out and "1000000 fJ" in out and "double-tail peer" in out
 
 
 def test_unit_spellings_are_alike_but_not_converted(spec):
@@ -487,7 +514,7 @@ def test_spec_conditions_are_the_briefs(spec):
     n = int(re.search(r"over a (\d+)-sample fixed-seed Monte Carlo", text).group(1))
     assert spec.conditions["monte_carlo"]["samples"] == n == 40
     assert spec.conditions["monte_carlo"]["seed"] == 1
-    assert spec.gates["drc"]["errors_max"] == 0 and spec.gates["drc"]["deck"] == "full"
+    assert spec.gates["drc"]["errors_max"] == 0 and spec.gates["drc"]["deck"] == "drc(full)"
     assert spec.gates["lvs"]["unique"] and spec.gates["lvs"]["pins_equal"]
     assert spec.gates["lvs"]["property_errors_max"] == 0
     assert spec.gates["wrong_decisions"]["max"] == 0
@@ -541,13 +568,13 @@ def test_unknown_kit_bogus_pdk_root(monkeypatch, tmp_path):
         assert str(e.value).startswith("nokit:") and "sky130A" in str(e.value)
 
 
-def test_unknown_kit_gf180(monkeypatch, tmp_path):
+def test_unknown_kit_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setenv("PDK", "gf180mcuD")
+    monkeypatch.setenv("PDK", "nokit")
     for fn in (kit.kit, kit.spice_lib, kit.magicrc):
         with pytest.raises(kit.NoKit) as e:
             fn()
-        assert str(e.value).startswith("nokit:") and "gf180mcuD" in str(e.value)
+        assert str(e.value).startswith("nokit:") and "nokit" in str(e.value)
 
 
 def test_no_pdk_root(monkeypatch):
@@ -580,7 +607,8 @@ def test_cli_release_0_and_1(spec, tmp_path, capsys):
     s = drop(s, "noise")
     assert run_cli(SPEC, s, tmp_path) == 0          # the committed spec is at release 0
     out = capsys.readouterr().out
-    assert not_yet_met_block(out) == ["noise", "energy"]
+    # dropping a row in the extracted view also leaves "extracted re-simulation of every row" unbuilt
+    assert not_yet_met_block(out) == ["noise", "energy", "layout.extracted_every_row"]
     row = next(l for l in out.splitlines() if l.startswith("energy") and "ff_125" in l and "extracted" in l)
     assert "150.1 fJ" in row and "<= 150 fJ" in row and row.split()[-1] == "FAIL"
     assert "brief's figure" in out
@@ -589,14 +617,14 @@ def test_cli_release_0_and_1(spec, tmp_path, capsys):
     assert text.count("\nrelease: 0") == 1
     rel1.write_text(text.replace("\nrelease: 0", "\nrelease: 1"))
     assert run_cli(rel1, s, tmp_path) == 1
-    assert not_yet_met_block(capsys.readouterr().out) == ["noise", "energy"]
+    assert not_yet_met_block(capsys.readouterr().out) == ["noise", "energy", "layout.extracted_every_row"]
     assert run_cli(rel1, full_summary(spec), tmp_path) == 0
     out = capsys.readouterr().out
     assert out.rstrip().endswith("not yet met: none")
 
 
 def test_cli_gate_failure_exits_1_at_release_0(spec, tmp_path, capsys):
-    s = dict(full_summary(spec), drc={"errors": 1, "deck": "full"})
+    s = dict(full_summary(spec), drc={"errors": 1, "deck": "drc(full)"})
     assert run_cli(SPEC, s, tmp_path) == 1
     out = capsys.readouterr().out
     assert "drc: 1 errors > 0" in out and not_yet_met_block(out) == []

@@ -1,243 +1,573 @@
 """The comparator's main job, one step at a time or all in order:
 
-  netlist -> sim (schematic, every corner) -> layout -> drc -> lvs -> pex
-  (extraction + the same bench on the extracted netlist) -> check (spec table)
+  netlist -> sim (schematic, every corner, plus the independent bench) -> layout -> drc
+  -> lvs -> pex (extraction + the same benches on the extracted netlist) -> faults
+  (the brief's planted faults through the real tools) -> check (spec table + ledger)
 
-Each step prints a line as it starts and ends, writes its result as JSON in its own
-folder under build/comparator/, and reads earlier steps' results from there, so a
-finished step survives a crash of a later one. `check` assembles
-build/comparator/summary.json from those files and holds it against spec.yaml.
+Each step writes into build/comparator/<step>.new/ and replaces build/comparator/<step>/
+only when it has finished (axeron/steps.py): a failed or interrupted step leaves the last
+complete results in place. Each result records the hashes of its inputs; a later step and
+`check` refuse a result whose inputs changed, naming the step to rerun. A lock stops a
+second run in the same build folder. A step whose gate fails (DRC errors, LVS mismatch,
+an ideal element, a disagreeing independent simulation, an uncaught fault) keeps its
+result and exits 1; an ordinary error prints one line and exits 2 (AXERON_DEBUG=1 for
+the traceback).
 
-Usage: python -m axeron.comparator.flow [--corners SET] STEP [STEP ...]
-  STEP: netlist sim layout drc lvs pex check all
+Usage: python -m axeron.comparator.flow [--corners SET|C1,C2,..] [--set KEY=VALUE ...] STEP...
+  STEP: netlist sim layout drc lvs pex faults check all
 """
 import argparse
+import dataclasses
 import json
+import os
+import re
+import shutil
 import sys
 import time
+import traceback
 from pathlib import Path
 
 from .. import kit
-from ..corners import corner_set
+from .. import spec as specmod
+from ..corners import CornerError, corner, corner_set, table as corner_table
 from ..spice import run_many
-from . import bench
-from .generator import CELL, CompParams, write_netlist
+from ..steps import (FlowError, GateFailure, build_lock, load_result, result_or_none, save_json,
+                     sha_files, sha_obj, stale_inputs, step_folder)
+from . import bench, xbench
+from .generator import CELL, PORTS, CompParams, Dev, subckt_ports, write_netlist
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "faults", "check"]
+# make target that remakes each step's result
+TARGET = {s: s for s in STEPS}
+
+
+# ----------------------------------------------------------------------------- inputs
+def params_with(overrides) -> CompParams:
+    """CompParams with 'name=value' or 'dev.field=value' overrides (e.g. ctail_w=6, pair.w=4)."""
+    p = CompParams()
+    for ov in overrides or ():
+        if "=" not in ov:
+            raise FlowError(f"--set '{ov}' is not KEY=VALUE (e.g. ctail_w=6 or pair.w=4)")
+        key, val = ov.split("=", 1)
+        parts = key.strip().split(".")
+        try:
+            num = int(val) if re.fullmatch(r"[-+]?\d+", val.strip()) else float(val)
+        except ValueError:
+            raise FlowError(f"--set {key}: '{val}' is not a number") from None
+        fields = {f.name for f in dataclasses.fields(p)}
+        if parts[0] not in fields:
+            raise FlowError(f"--set {key}: CompParams has no '{parts[0]}' (have {', '.join(sorted(fields))})")
+        if len(parts) == 1:
+            p = dataclasses.replace(p, **{parts[0]: num})
+        elif len(parts) == 2 and isinstance(getattr(p, parts[0]), Dev) and parts[1] in ("w", "l", "nf"):
+            d = dataclasses.replace(getattr(p, parts[0]), **{parts[1]: num})
+            p = dataclasses.replace(p, **{parts[0]: d})
+        else:
+            raise FlowError(f"--set {key}: not a CompParams field or <device>.w|l|nf")
+    return p
+
+
+def source_hashes() -> dict:
+    """Hashes of the code that makes each kind of result."""
+    return {
+        "generator": sha_files([HERE / "generator.py"]),
+        "layout_src": sha_files([HERE / "layout.py", HERE / "signoff.py"]),
+        "bench": sha_files([HERE / "bench.py", HERE / "xbench.py"]),
+    }
+
+
+def current_inputs(ctx) -> dict:
+    cur = dict(source_hashes())
+    cur["params"] = sha_obj(dataclasses.asdict(ctx["params"]))
+    cur["conf"] = sha_obj(dataclasses.asdict(ctx["conf"]))
+    return cur
+
+
+def freshness(build: Path, ctx) -> dict:
+    """{step: [changed inputs]} for every stored result whose inputs changed since it was
+    made (a step with no result is absent). Also fills in the netlist and layout hashes
+    of fresh upstream results, which later steps record as their inputs."""
+    cur = current_inputs(ctx)
+    stale = {}
+    for step, out_key, files in (("netlist", "netlist", lambda d: [d / f"{CELL}.spice"]),
+                                 ("layout", "layout", lambda d: sorted(d.glob("*.mag")))):
+        r = result_or_none(build, step)
+        if r is None:
+            continue
+        ch = stale_inputs(r["inputs"], cur)
+        fs = files(build / step)
+        if not ch and (not fs or not all(f.is_file() for f in fs) or sha_files(fs) != r["outputs"][out_key]):
+            ch = [f"{out_key} files (edited or deleted since the step ran)"]
+        if ch:
+            stale[step] = ch
+        else:
+            cur[out_key] = r["outputs"][out_key]
+    for step in ("sim", "drc", "lvs", "pex", "faults"):
+        r = result_or_none(build, step)
+        if r is not None:
+            ch = stale_inputs(r["inputs"], cur)
+            if ch:
+                stale[step] = ch
+    ctx["_current"] = cur
+    return stale
+
+
+_WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_src": "layout code",
+         "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
+         "layout": "layout"}
+
+
+def stale_line(stale: dict) -> str:
+    steps = [s for s in STEPS if s in stale]
+    why = sorted({_WHAT.get(i.split()[0], i) for s in steps for i in stale[s]})
+    return (f"stale results: {', '.join(steps)} (made before the {', '.join(why)} changed): "
+            f"rerun `make {' '.join(TARGET[s] for s in steps)}`")
+
+
+def require_fresh(build: Path, ctx, needs, for_step: str) -> dict:
+    """Refuse to run `for_step` on an absent or stale upstream result; return current hashes."""
+    stale = freshness(build, ctx)
+    for n in needs:
+        load_result(build, n, TARGET[n])
+        if n in stale:
+            raise FlowError(f"{for_step} needs {n}, whose result is stale ({', '.join(stale[n])} changed): "
+                            f"run `make {TARGET[n]}` first")
+    return ctx["_current"]
 
 
 def netlist_path(build: Path = BUILD) -> Path:
     return build / "netlist" / f"{CELL}.spice"
 
 
-def _save(path: Path, obj) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(obj, indent=1))
-    tmp.replace(path)
+def _rel(p: Path, base: Path) -> str:
+    return str(Path(p).relative_to(base))
 
 
-def _load(path: Path, step: str):
-    if not path.is_file():
-        raise SystemExit(f"flow: {path} is missing: run `make {step}` first")
-    return json.loads(path.read_text())
-
-
-def step_netlist(build: Path, params: CompParams, **_):
-    p = write_netlist(netlist_path(build), params)
-    print(f"  netlist: {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p}")
-
-
-def _sim_view(build: Path, view: str, netlist: Path, corners, conf: bench.BenchConf):
-    """Run the bench at each corner in parallel; one folder and one result file each."""
-    jobs = []
-    for c in corners:
-        folder = build / "sim" / view / c.name
-        result = folder / "result.json"
-        if result.exists():
-            result.unlink()
-        jobs.append((f"{view}/{c.name}", _sim_one, netlist, c, folder, conf))
-    return run_many(jobs)
-
-
-def _sim_one(netlist, c, folder, conf):
-    r = bench.run(netlist, CELL, c, folder, conf)
-    x = bench.recompute(folder, conf)
-    bad = bench.xcheck(r, x)
+# ----------------------------------------------------------------------------- netlist
+def step_netlist(build: Path, params: CompParams, ctx, **_):
+    from .. import netcheck
+    cur = current_inputs(ctx)
+    with step_folder(build, "netlist") as d:
+        p = write_netlist(d / f"{CELL}.spice", params)
+        bad = netcheck.ideal_elements(p)
+        res = {"inputs": {k: cur[k] for k in ("params", "generator")},
+               "outputs": {"netlist": sha_files([p])},
+               "ports": subckt_ports(p, CELL), "params": dataclasses.asdict(params),
+               "ideal_elements": len(bad), "offending": [f"line {n}: {t} ({w})" for n, t, w in bad]}
+        save_json(d / "result.json", res)
+    print(f"  netlist: {_rel(netlist_path(build), build)}; ports {' '.join(res['ports'])};"
+          f" ideal elements {len(bad)}")
     if bad:
-        raise RuntimeError(f"{folder}: figures disagree with the waveforms: {'; '.join(bad)}")
-    r.update(corner=c.name, netlist=str(netlist.name), cycles=conf.cycles, vin_mv=conf.vin_mv,
-             xcheck={k: float(x[k]) for k in ("delay_max_ns", "energy_fj")})
-    bench.plot(folder, folder / "wave.png", f"{CELL} {netlist.name} {c.name}")
-    _save(folder / "result.json", r)
+        raise GateFailure(f"netlist holds {len(bad)} ideal element(s): {res['offending'][0]}")
+
+
+# ----------------------------------------------------------------------------- benches
+def xcheck_corners(corners, spec) -> list:
+    """The independent bench runs at the typical corner and one extreme (the last extreme
+    corner of the run, ff_125 in the short and signoff sets: the costliest in energy)."""
+    typ = spec.conditions["typical_corner"]
+    ext = [c for c in corners if spec.is_extreme(c.name)]
+    out = [c for c in corners if c.name == typ]
+    return out + ext[-1:]
+
+
+def _bench_one(netlist, c, folder, conf, view):
+    r = bench.run(netlist, CELL, c, folder, conf)
+    bench.plot(folder, folder / "wave.png", f"{CELL} {view} {c.name}")
+    r.update(corner=c.name)
+    save_json(folder / "result.json", r)
     return r
 
 
-def step_sim(build: Path, corners, conf, **_):
-    net = netlist_path(build)
-    if not net.is_file():
-        raise SystemExit(f"flow: {net} is missing: run `make netlist` first")
-    res = _sim_view(build, "schematic", net, corners, conf)
-    for k, r in sorted(res.items()):
-        print(f"  {k:22s} delay {r['delay_max_ns']:.3f} ns  energy {r['energy_fj']:.1f} fJ"
-              f"  clock pin {r['e_clk_fj']:.1f} fJ  wrong {r['wrong_decisions']}")
+def _xbench_one(netlist, c, folder, conf):
+    return xbench.run(netlist, CELL, c, folder, conf)
 
 
-def step_layout(build: Path, params: CompParams, **_):
+def sim_view(folder: Path, view: str, netlist: Path, corners, conf, spec) -> dict:
+    """The main bench at each corner and the independent bench at tt and one extreme, in
+    parallel (one folder each); returns {corners: {name: result}, xcheck: {...}}."""
+    jobs = [(f"{view}/{c.name}", _bench_one, netlist, c, folder / c.name, conf, view) for c in corners]
+    xc = xcheck_corners(corners, spec)
+    jobs += [(f"{view}/{c.name}/independent", _xbench_one, netlist, c, folder / "independent" / c.name, conf)
+             for c in xc]
+    res = run_many(jobs)
+    tol = spec.gates["xcheck"]["tol"]
+    main = {c.name: res[f"{view}/{c.name}"] for c in corners}
+    xcheck = {}
+    for c in xc:
+        ind = res[f"{view}/{c.name}/independent"]
+        bad = xbench.compare(main[c.name], ind, tol)
+        xcheck[f"{c.name}/{view}"] = {
+            "agree": not bad, "disagreements": bad, "tol": tol,
+            "main": {k: main[c.name][k] for k in ("energy_fj", "delay_max_ns", "dec_pos_v", "dec_neg_v")},
+            "independent": {k: ind[k] for k in ("energy_fj", "delay_max_ns", "dec_pos_v", "dec_neg_v")}}
+    return {"corners": main, "order": [c.name for c in corners], "xcheck": xcheck}
+
+
+def _print_sims(view, out):
+    for name in out["order"]:
+        r = out["corners"][name]
+        print(f"  {view:9s} {name:7s} delay {r['delay_max_ns']:.3g} ns  energy {r['energy_fj']:.3g} fJ"
+              f" (VDD {r['e_vdd_fj']:.3g} + clock pin {r['e_clk_fj']:.3g})  wrong {r['wrong_decisions']}")
+    for k, x in out["xcheck"].items():
+        m, i = x["main"], x["independent"]
+        print(f"  independent bench {k}: energy {i['energy_fj']:.3g} fJ (main {m['energy_fj']:.3g}),"
+              f" delay {i['delay_max_ns']:.3g} ns (main {m['delay_max_ns']:.3g}):"
+              f" {'agree' if x['agree'] else 'DISAGREE: ' + '; '.join(x['disagreements'])}")
+
+
+def _xcheck_gate(out):
+    bad = [f"{k}: {'; '.join(x['disagreements'])}" for k, x in out["xcheck"].items() if not x["agree"]]
+    if bad:
+        raise GateFailure("independent simulation disagrees: " + " | ".join(bad))
+
+
+def step_sim(build: Path, ctx, **_):
+    cur = require_fresh(build, ctx, ["netlist"], "sim")
+    with step_folder(build, "sim") as d:
+        out = sim_view(d, "schematic", netlist_path(build), ctx["corners"], ctx["conf"], ctx["spec"])
+        out["inputs"] = {k: cur[k] for k in ("netlist", "bench", "conf")}
+        out["corner_set"] = ctx["corner_set"]
+        save_json(d / "result.json", out)
+    _print_sims("schematic", out)
+    _xcheck_gate(out)
+
+
+# ----------------------------------------------------------------------------- layout
+def _copy_mags(src: Path, dst: Path):
+    dst.mkdir(parents=True, exist_ok=True)
+    for f in sorted(Path(src).glob("*.mag")):
+        shutil.copyfile(f, dst / f.name)
+
+
+def step_layout(build: Path, params: CompParams, ctx, **_):
     from . import signoff
     from .. import gds
-    res = build / "layout" / "result.json"
-    if res.exists():
-        res.unlink()
-    r = signoff.layout(params, build / "layout")
-    kl = gds.area_um2(gds.bbox_um(r["gds"], CELL, build / "layout" / "klayout"))
-    if not gds.area_agrees(r["area_um2"], kl):
-        raise RuntimeError(f"Magic's area {r['area_um2']:.1f} um2 disagrees with KLayout's {kl:.1f} um2")
-    _save(res, {"area_um2": r["area_um2"], "area_klayout_um2": kl, "bbox": r["bbox"], "gds": Path(r["gds"]).name})
-    print(f"  layout: {Path(r['gds']).name}, bbox {r['bbox']}, area {r['area_um2']:.1f} um2"
-          f" (KLayout reads {kl:.1f} um2 from the GDS)")
+    cur = current_inputs(ctx)
+    with step_folder(build, "layout") as d:
+        r = signoff.layout(params, d)
+        kl = gds.area_um2(gds.bbox_um(r["gds"], CELL, d / "klayout"))
+        if not gds.area_agrees(r["area_um2"], kl):
+            raise FlowError(f"Magic's area {r['area_um2']:.1f} µm² disagrees with KLayout's {kl:.1f} µm² "
+                            f"read from {r['gds'].name}: inspect {d}")
+        save_json(d / "result.json", {
+            "inputs": {k: cur[k] for k in ("params", "generator", "layout_src")},
+            "outputs": {"layout": sha_files(sorted(d.glob("*.mag")))},
+            "area_um2": r["area_um2"], "area_klayout_um2": kl, "bbox": r["bbox"], "gds": r["gds"].name})
+    print(f"  layout: {r['gds'].name}, bbox {r['bbox']}, area {r['area_um2']:.3g} µm²"
+          f" (KLayout reads {kl:.3g} µm² from the GDS)")
 
 
-def step_drc(build: Path, **_):
+def step_drc(build: Path, ctx, **_):
     from . import signoff
-    res = build / "drc" / "result.json"
-    if res.exists():
-        res.unlink()
-    r = signoff.drc(build / "layout")
-    _save(res, {"count": r["count"], "reasons": r["reasons"], "deck": "drc(full)"})
-    print(f"  drc (full deck, flattened): {r['count']} errors")
+    cur = require_fresh(build, ctx, ["layout"], "drc")
+    with step_folder(build, "drc") as d:
+        _copy_mags(build / "layout", d)
+        r = signoff.drc(d)
+        save_json(d / "result.json", {"inputs": {"layout": cur["layout"]}, "count": r["count"],
+                                      "style": r["style"], "reasons": r["reasons"]})
+    print(f"  drc (style {r['style']}, flattened): {r['count']} errors")
     for n, why in r["reasons"]:
         print(f"    {n:4d}  {why}")
+    deck = ctx["spec"].gates["drc"]["deck"]
+    if r["count"] > ctx["spec"].gates["drc"]["errors_max"] or r["style"] != deck:
+        raise GateFailure(f"DRC: {r['count']} errors with style {r['style']} (gate: 0 errors, {deck}): "
+                          f"see {_rel(build / 'drc' / 'drc.txt', build.parent.parent)}")
 
 
-def step_lvs(build: Path, **_):
+def step_lvs(build: Path, ctx, **_):
     from . import signoff
-    res = build / "lvs" / "result.json"
-    if res.exists():
-        res.unlink()
-    v = signoff.lvs(build / "layout", netlist_path(build))
-    out = {k: v[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
-    out["schematic"] = netlist_path(build).name
-    _save(res, out)
+    cur = require_fresh(build, ctx, ["layout", "netlist"], "lvs")
+    with step_folder(build, "lvs") as d:
+        _copy_mags(build / "layout", d)
+        v = signoff.lvs(d, netlist_path(build))
+        out = {k: v[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
+        out["inputs"] = {"layout": cur["layout"], "netlist": cur["netlist"]}
+        out["schematic"] = netlist_path(build).name
+        save_json(d / "result.json", out)
     print(f"  lvs vs {netlist_path(build).name}: {'match' if v['match'] else 'MISMATCH'}"
           f"{'' if v['match'] else ': ' + '; '.join(v['reasons'])}")
+    if not v["match"]:
+        raise GateFailure(f"LVS mismatch: {'; '.join(v['reasons'])[:300]}: "
+                          f"see {_rel(build / 'lvs' / 'lvs' / 'lvs.report', build.parent.parent)}")
 
 
-def step_pex(build: Path, corners, conf, **_):
+def step_pex(build: Path, ctx, **_):
     from . import signoff
-    res = build / "pex" / "result.json"
-    if res.exists():
-        res.unlink()
-    ext = Path(signoff.pex(build / "layout"))
-    _save(res, {"netlist": str(ext)})
-    print(f"  extracted: {ext.name} (C to substrate and coupling, cthresh 0)")
-    rs = _sim_view(build, "extracted", ext, corners, conf)
-    for k, r in sorted(rs.items()):
-        print(f"  {k:22s} delay {r['delay_max_ns']:.3f} ns  energy {r['energy_fj']:.1f} fJ  wrong {r['wrong_decisions']}")
+    from .. import netcheck
+    cur = require_fresh(build, ctx, ["layout"], "pex")
+    with step_folder(build, "pex") as d:
+        _copy_mags(build / "layout", d / "layout")
+        ext = Path(signoff.pex(d / "layout"))
+        bad = netcheck.ideal_elements(ext)
+        print(f"  extracted: {ext.name} (C to substrate and coupling, cthresh 0); ideal elements {len(bad)}")
+        out = sim_view(d / "sim", "extracted", ext, ctx["corners"], ctx["conf"], ctx["spec"])
+        out.update(inputs={k: cur[k] for k in ("layout", "bench", "conf")}, corner_set=ctx["corner_set"],
+                   netlist=_rel(ext, d), ports=subckt_ports(ext, CELL), ideal_elements=len(bad),
+                   offending=[f"line {n}: {t} ({w})" for n, t, w in bad])
+        save_json(d / "result.json", out)
+    _print_sims("extracted", out)
+    if bad:
+        raise GateFailure(f"extracted netlist holds {len(bad)} ideal element(s): {out['offending'][0]}")
+    _xcheck_gate(out)
 
 
-def summary(build: Path, corners) -> dict:
-    """Collect every step's stored result into the summary the checker reads."""
+# ----------------------------------------------------------------------------- faults
+def _fault_layout_lvs(params, folder, fault, schematic):
+    from . import signoff
+    signoff.layout(params, folder / "layout", fault=fault)
+    v = signoff.lvs(folder / "layout", schematic)
+    return {"caught": not v["match"], "by": "lvs",
+            "detail": "; ".join(v["reasons"])[:300] or "LVS matched"}
+
+
+def _fault_layout_drc(params, folder, fault):
+    from . import signoff
+    signoff.layout(params, folder / "layout", fault=fault)
+    r = signoff.drc(folder / "layout")
+    rules = sorted({re.sub(r".*\((\S+)\)\s*$", r"\1", why) for _, why in r["reasons"]})
+    return {"caught": r["count"] > 0 and any(x.startswith("capm") for x in rules), "by": "drc",
+            "detail": f"{r['count']} errors: {', '.join(rules) or 'none'}"}
+
+
+def _fault_schematic_lvs(params, folder, fault, layout_dir):
+    from . import signoff
+    sch = write_netlist(folder / "schematic" / f"{CELL}.spice", params, fault=fault)
+    _copy_mags(layout_dir, folder / "layout")
+    v = signoff.lvs(folder / "layout", sch)
+    return {"caught": (not v["match"]) and v["property_errors"] > 0, "by": "lvs",
+            "detail": f"{v['property_errors']} property error(s); " + "; ".join(v["reasons"])[:250]}
+
+
+# name -> (what the brief plants, how it is run)
+FAULTS = {
+    "short_di": "Di+ shorted to Di- in layout (li1 across the Di bars): LVS",
+    "open_net": "a net opened in the layout (a cut wire): LVS",
+    "cut_spacing": "a cut MIM spacing (metal3 inside capm.11): DRC",
+    "mis_sized": "a key device mis-sized (M1 at half width in the schematic): LVS property error",
+}
+
+
+def step_faults(build: Path, params: CompParams, ctx, **_):
+    cur = require_fresh(build, ctx, ["netlist", "layout"], "faults")
+    sch = netlist_path(build)
+    with step_folder(build, "faults") as d:
+        jobs = [("short_di", _fault_layout_lvs, params, d / "short_di", "short_di", sch),
+                ("open_net", _fault_layout_lvs, params, d / "open_net", "open_net", sch),
+                ("cut_spacing", _fault_layout_drc, params, d / "cut_spacing", "cut_spacing"),
+                ("mis_sized", _fault_schematic_lvs, params, d / "mis_sized", "half_width_m1",
+                 build / "layout")]
+        res = run_many(jobs)
+        out = {"inputs": {k: cur[k] for k in ("params", "generator", "layout_src", "netlist", "layout")},
+               "faults": {k: dict(res[k], planted=FAULTS[k]) for k in FAULTS}}
+        save_json(d / "result.json", out)
+    for k, f in out["faults"].items():
+        print(f"  fault {k:12s} {'caught by ' + f['by'] if f['caught'] else 'NOT CAUGHT'}: {f['detail'][:110]}")
+    missed = [k for k, f in out["faults"].items() if not f["caught"]]
+    if missed:
+        raise GateFailure(f"planted fault(s) not caught: {', '.join(missed)}")
+
+
+# ----------------------------------------------------------------------------- summary
+def _order_key(order):
+    return lambda name: order.index(name) if name in order else len(order)
+
+
+def summary(build: Path, ctx=None) -> dict:
+    """Collect every step's stored result into the summary the checker reads. Keys of
+    evidence (the ledger's) are written only from parsed results."""
     figs, info, wrong = [], [], {}
-    for view in ("schematic", "extracted"):
-        for c in corners:
-            f = build / "sim" / view / c.name / "result.json"
-            if not f.is_file():
-                continue
-            r = json.loads(f.read_text())
+    out = {"cell": CELL, "figures": figs, "info": info, "wrong_decisions": wrong,
+           "run": {"corners": {}}, "netlists": {}, "xcheck": {}, "faults": {}, "layout": {},
+           "benches": {}}
+    tran = []
+    for view, step in (("schematic", "sim"), ("extracted", "pex")):
+        r = result_or_none(build, step)
+        if r is None:
+            continue
+        out["run"]["corner_set"] = r["corner_set"]
+        out["run"]["corners"][view] = list(r["order"])
+        for name in r["order"]:
+            c = r["corners"][name]
             figs += [
-                {"row": "energy", "figure": "energy_fj", "corner": c.name, "view": view,
-                 "value": r["energy_fj"], "unit": "fJ"},
-                {"row": "delay", "figure": "delay_max_ns", "corner": c.name, "view": view,
-                 "value": r["delay_max_ns"], "unit": "ns"},
+                {"row": "energy", "figure": "energy_fj", "corner": name, "view": view,
+                 "value": c["energy_fj"], "unit": "fJ"},
+                {"row": "delay", "figure": "delay_max_ns", "corner": name, "view": view,
+                 "value": c["delay_max_ns"], "unit": "ns"},
             ]
             info += [
-                {"figure": "e_clk_fj", "corner": c.name, "view": view, "value": r["e_clk_fj"], "unit": "fJ",
-                 "note": "energy from the ideal clock source (clock pin load), not in energy_fj"},
-                {"figure": "vd1_v", "corner": c.name, "view": view, "value": r["vd1_v"], "unit": "V"},
-                {"figure": "vd2_v", "corner": c.name, "view": view, "value": r["vd2_v"], "unit": "V"},
-                {"figure": "delay_mean_ns", "corner": c.name, "view": view, "value": r["delay_mean_ns"], "unit": "ns"},
+                {"figure": "e_vdd_fj", "corner": name, "view": view, "value": c["e_vdd_fj"], "unit": "fJ",
+                 "note": "part of energy_fj: drawn from the comparator's VDD"},
+                {"figure": "e_clk_fj", "corner": name, "view": view, "value": c["e_clk_fj"], "unit": "fJ",
+                 "note": "part of energy_fj: VDD x charge into the CLK pin"},
+                {"figure": "vd1_v", "corner": name, "view": view, "value": c["vd1_v"], "unit": "V"},
+                {"figure": "vd2_v", "corner": name, "view": view, "value": c["vd2_v"], "unit": "V"},
+                {"figure": "delay_mean_ns", "corner": name, "view": view, "value": c["delay_mean_ns"],
+                 "unit": "ns"},
             ]
-            wrong[f"{c.name}/{view}"] = r["wrong_decisions"]
-    out = {"cell": CELL, "figures": figs, "info": info, "wrong_decisions": wrong}
-    lay = build / "layout" / "result.json"
-    if lay.is_file():
-        a = json.loads(lay.read_text())["area_um2"]
-        figs.append({"row": "area", "figure": "area_um2", "corner": None, "view": "layout", "value": a, "unit": "um2",
-                     "note": "bounding box of the cell"})
-    d = build / "drc" / "result.json"
-    if d.is_file():
-        out["drc"] = {"errors": json.loads(d.read_text())["count"], "deck": "full"}
-    lv = build / "lvs" / "result.json"
-    if lv.is_file():
-        r = json.loads(lv.read_text())
-        out["lvs"] = {k: r[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
+            wrong[f"{name}/{view}"] = c["wrong_decisions"]
+            tran.append(f"{name}/{view}")
+        for k, x in r["xcheck"].items():
+            out["xcheck"][k] = x
+            cn = k.split("/")[0]
+            info += [{"figure": "energy_fj_independent", "corner": cn, "view": view,
+                      "value": x["independent"]["energy_fj"], "unit": "fJ", "note": "xbench.py: DC inputs"},
+                     {"figure": "delay_max_ns_independent", "corner": cn, "view": view,
+                      "value": x["independent"]["delay_max_ns"], "unit": "ns", "note": "xbench.py: DC inputs"}]
+        if view == "schematic":
+            out["run"]["bench"] = ctx and dataclasses.asdict(ctx["conf"]) or None
+    if tran:
+        out["benches"]["transient"] = {"corners": tran}
+    nl = result_or_none(build, "netlist")
+    if nl:
+        out["netlists"]["schematic"] = {"ports": nl["ports"], "ideal_elements": nl["ideal_elements"],
+                                        "offending": nl["offending"]}
+    px = result_or_none(build, "pex")
+    if px:
+        out["netlists"]["extracted"] = {"ports": px["ports"], "ideal_elements": px["ideal_elements"],
+                                        "offending": px["offending"]}
+    lay = result_or_none(build, "layout")
+    if lay:
+        figs.append({"row": "area", "figure": "area_um2", "corner": None, "view": "layout",
+                     "value": lay["area_um2"], "unit": "µm²", "note": "bounding box of the cell (Magic)"})
+        out["layout"]["area_um2"] = lay["area_um2"]
+        out["layout"]["area_klayout_um2"] = lay["area_klayout_um2"]
+    d = result_or_none(build, "drc")
+    if d:
+        out["drc"] = {"errors": d["count"], "deck": d["style"]}
+    lv = result_or_none(build, "lvs")
+    if lv:
+        out["lvs"] = {k: lv[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
+    fl = result_or_none(build, "faults")
+    if fl:
+        out["faults"] = {k: {"caught": f["caught"], "by": f["by"], "detail": f["detail"]}
+                         for k, f in fl["faults"].items()}
+    if not out["run"]["corners"]:
+        out["run"] = {"corners": {}}
+    if out["run"].get("bench") is None:
+        out["run"].pop("bench", None)
     return out
 
 
-def step_check(build: Path, corners, **_):
-    from .. import spec as specmod
-    s = summary(build, corners)
-    _save(build / "summary.json", s)
-    sp = specmod.load(SPEC)
-    res = specmod.check(sp, s)
-    note = ("energy_fj: VDD x charge drawn from the comparator's VDD over whole cycles 2..N, per cycle;"
-            " CLK, INP and INN are ideal bench sources, so the clock pin's energy is printed apart"
-            " (e_clk_fj)")
-    text = side_by_side(s) + "\n" + note + "\n\n" + specmod.report(res)
+def step_check(build: Path, ctx, **_):
+    stale = freshness(build, ctx)
+    if stale:
+        raise FlowError(stale_line(stale))
+    s = summary(build, ctx)
+    res = specmod.check(ctx["spec"], s)
+    text = side_by_side(s) + "\n\n" + specmod.report(res)
+    save_json(build / "summary.json", s)
     (build / "report.txt").write_text(text + "\n")
     print(text)
-    print(f"  summary: {build / 'summary.json'}; report: {build / 'report.txt'};"
-          f" waveforms: {build / 'sim'}/<view>/<corner>/wave.png")
-    return res
+    print(f"  summary: {_rel(build / 'summary.json', ROOT) if build.is_relative_to(ROOT) else build / 'summary.json'};"
+          f" report: report.txt; waveforms: sim/<corner>/wave.png, pex/sim/<corner>/wave.png")
+    if res.exit_code:
+        raise GateFailure(specmod.verdict(res))
 
 
 def side_by_side(s: dict) -> str:
-    """Schematic and extracted figures per corner, with the extracted-minus-schematic change."""
-    vals = {}
+    """Schematic and extracted figures per corner (in the run's corner order), with the
+    extracted-minus-schematic change; three significant figures."""
+    order = []
+    for cl in s.get("run", {}).get("corners", {}).values():
+        order += [c for c in cl if c not in order]
+    vals, figs_order = {}, []
     for f in s["figures"] + s["info"]:
         if f.get("view") in ("schematic", "extracted"):
-            vals.setdefault((f["figure"], f["corner"], f["unit"]), {})[f["view"]] = f["value"]
-    lines = [f"{'figure':15s} {'corner':8s} {'schematic':>10s} {'extracted':>10s} {'change':>8s}"]
-    for (fig, c, unit), v in sorted(vals.items()):
+            key = (f["figure"], f["corner"], f["unit"])
+            if key not in vals:
+                figs_order.append(key)
+            vals.setdefault(key, {})[f["view"]] = f["value"]
+    figs = []
+    for k in figs_order:
+        if k[0] not in figs:
+            figs.append(k[0])
+    keys = sorted(figs_order, key=lambda k: (figs.index(k[0]), _order_key(order)(k[1])))
+    fmt = specmod._fmt
+    lines = [f"{'figure':24s} {'corner':8s} {'schematic':>10s} {'extracted':>10s} {'change':>8s}"]
+    for (fig, c, unit) in keys:
+        v = vals[(fig, c, unit)]
         a, b = v.get("schematic"), v.get("extracted")
-        ch = f"{100 * (b - a) / a:+.1f}%" if a and b is not None else "-"
-        fa = f"{a:.3f}" if a is not None else "-"
-        fb = f"{b:.3f}" if b is not None else "-"
-        lines.append(f"{fig:15s} {c:8s} {fa:>10s} {fb:>10s} {ch:>8s}  {unit}")
+        ch = f"{100 * (b - a) / a:+.3g}%" if a and b is not None else "-"
+        lines.append(f"{fig:24s} {c:8s} {fmt(a) if a is not None else '-':>10s} "
+                     f"{fmt(b) if b is not None else '-':>10s} {ch:>8s}  {unit}")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------- main
+def parse_corners(text: str):
+    """A named set of axeron/corners.yaml, or a comma-separated list of corner names."""
+    text = (text or "").strip()
+    sets = sorted(corner_table()["sets"])
+    if text in sets:
+        return text, corner_set(text)
+    if text and re.fullmatch(r"[A-Za-z0-9_.+-]+(,[A-Za-z0-9_.+-]+)*", text):
+        try:
+            cs = [corner(n) for n in text.split(",")]
+        except CornerError as e:
+            raise FlowError(f"CORNERS='{text}': {e} (sets: {', '.join(sets)})") from None
+        return "list", cs
+    raise FlowError(f"CORNERS='{text}' is neither a corner set ({', '.join(sets)}) nor a comma-separated "
+                    f"list of corners (e.g. tt_27,ss_-40)")
+
+
+def check_jobs():
+    v = os.environ.get("AXERON_JOBS", "")
+    if v and not (v.isdigit() and int(v) >= 1):
+        raise FlowError(f"AXERON_JOBS='{v}' must be a positive integer (parallel ngspice runs), or unset")
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("steps", nargs="+", choices=STEPS + ["all"])
-    ap.add_argument("--corners", default="signoff", help="corner set of axeron/corners.yaml")
-    ap.add_argument("--cycles", type=int, default=bench.BenchConf.cycles)
+    ap.add_argument("--corners", default="signoff", help="a corner set of axeron/corners.yaml or c1,c2,...")
+    ap.add_argument("--cycles", type=int, default=None, help="transient cycles (default: spec.yaml)")
+    ap.add_argument("--set", action="append", default=[], metavar="KEY=VALUE",
+                    help="override a generator parameter (ctail_w=6, pair.w=4)")
     ap.add_argument("--build", type=Path, default=BUILD)
     a = ap.parse_args(argv)
+    debug = os.environ.get("AXERON_DEBUG") == "1"
+    current = "start"
     try:
         kit.kit()
-        corners = corner_set(a.corners)
-    except Exception as e:
-        print(str(e), file=sys.stderr)
+        check_jobs()
+        sp = specmod.load(SPEC)           # validated before anything runs
+        cs_name, corners = parse_corners(a.corners)
+        conf = bench.BenchConf.from_spec(sp.conditions, **({"cycles": a.cycles} if a.cycles else {}))
+        params = params_with(a.set)
+        steps = STEPS if "all" in a.steps else [s for s in STEPS if s in a.steps]
+        ctx = dict(build=a.build, params=params, corners=corners, corner_set=cs_name, conf=conf, spec=sp)
+        ctx["ctx"] = ctx
+        fns = {s: globals()[f"step_{s}"] for s in STEPS}
+        with build_lock(a.build):
+            for s in steps:
+                current = s
+                t0 = time.time()
+                print(f"== {s}: start", flush=True)
+                fns[s](**ctx)
+                print(f"== {s}: done ({time.time() - t0:.1f} s)", flush=True)
+        return 0
+    except GateFailure as e:
+        print(f"== {current}: FAILED its gate: {e}", flush=True)
+        print(f"flow: {current}: {e}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print(f"flow: interrupted in step {current}; the last complete results are kept", file=sys.stderr)
+        return 130
+    except Exception as e:  # one line naming the cause; the traceback with AXERON_DEBUG=1
+        if debug:
+            raise
+        msg = str(e).strip().splitlines()[0] if str(e).strip() else type(e).__name__
+        known = (FlowError, kit.NoKit, CornerError, specmod.SpecError, specmod.SummaryError)
+        prefix = "" if isinstance(e, kit.NoKit) else f"flow: {current}: "
+        if not isinstance(e, known):
+            msg = f"{type(e).__name__}: {msg} (AXERON_DEBUG=1 shows the traceback)"
+        print(prefix + msg, file=sys.stderr)
         return 2
-    conf = bench.BenchConf(cycles=a.cycles)
-    steps = STEPS if "all" in a.steps else a.steps
-    ctx = dict(build=a.build, params=CompParams(), corners=corners, conf=conf)
-    fns = {s: globals()[f"step_{s}"] for s in STEPS}
-    res = None
-    for s in steps:
-        t0 = time.time()
-        print(f"== {s}: start", flush=True)
-        res = fns[s](**ctx)
-        print(f"== {s}: done ({time.time() - t0:.1f} s)", flush=True)
-    if "check" in steps and res is not None:
-        return 0 if res.ok else 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -80,8 +80,18 @@ def pmos(d: Dev):
     return PMOS_1p8V_STD(_mos(d))
 
 
-def comparator(p: CompParams = CompParams(), name: str = CELL) -> h.Module:
-    """Build the comparator core module with the stable name `name`."""
+# Planted schematic faults (the brief's): name -> what changes. Used by the flow's faults step.
+FAULTS = {
+    "half_width_m1": "M1 (the INP input device) at half its width: a key device mis-sized",
+}
+
+
+def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None) -> h.Module:
+    """Build the comparator core module with the stable name `name`; `fault` plants one
+    of FAULTS (never in a signed-off netlist)."""
+    if fault is not None and fault not in FAULTS:
+        raise ValueError(f"unknown schematic fault '{fault}' (known: {', '.join(FAULTS)})")
+    m1 = Dev(w=p.pair.w / 2, l=p.pair.l, nf=p.pair.nf) if fault == "half_width_m1" else p.pair
 
     @h.module
     class Core:
@@ -93,7 +103,7 @@ def comparator(p: CompParams = CompParams(), name: str = CELL) -> h.Module:
         ln, lp, xn, xp, lt = h.Signals(5)
 
         # pre-amplifier
-        M1 = nmos(p.pair)(d=din, g=INP, s=cs, b=VSS)
+        M1 = nmos(m1)(d=din, g=INP, s=cs, b=VSS)
         M2 = nmos(p.pair)(d=dip, g=INN, s=cs, b=VSS)
         M3A = nmos(p.tail)(d=cs, g=CLK, s=vcap, b=VSS)
         M3B = nmos(p.tailrst)(d=vcap, g=clkb, s=VSS, b=VSS)
@@ -130,7 +140,7 @@ def comparator(p: CompParams = CompParams(), name: str = CELL) -> h.Module:
 PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN")
 
 
-def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL) -> Path:
+def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL, fault: str = None) -> Path:
     """Write the comparator subcircuit (ngspice/SPICE) to `dest` and return it.
     The file is deleted first and must exist afterwards (artifact guard)."""
     dest = Path(dest)
@@ -138,7 +148,7 @@ def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL) ->
     if dest.exists():
         dest.unlink()
     with open(dest, "w") as f:
-        h.netlist(comparator(p, name), f, fmt="spice")
+        h.netlist(comparator(p, name, fault), f, fmt="spice")
     if subckt_ports(dest, name) != list(PORTS):
         raise RuntimeError(f"netlist {dest}: subcircuit {name} lacks ports {PORTS}")
     return dest

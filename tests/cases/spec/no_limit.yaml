@@ -11,9 +11,12 @@ conditions:
   extreme_corners: {sections: [ss, ff], temperatures: [-40, 125]}
   monte_carlo: {samples: 40, seed: 1}
 gates:
-  drc: {errors_max: 0, deck: full, reason: zero DRC errors}
+  drc: {errors_max: 0, deck: drc(full), reason: zero DRC errors}
   lvs: {match: true, unique: true, property_errors_max: 0, pins_equal: true, reason: layout matches schematic}
   wrong_decisions: {max: 0, vin_mv: 1.0, reason: right sign at 1 mV}
+  ideal_elements: {max: 0, views: [schematic], reason: no ideal element}
+  xcheck: {tol: 0.1, reason: independent simulation agrees}
+  faults: {caught: true, reason: planted faults caught}
 rows:
   - id: energy
     name: Energy per comparison
