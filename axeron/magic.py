@@ -91,9 +91,14 @@ def bbox_area(kv: dict) -> float:
     return (x1 - x0) * (y1 - y0)
 
 
+FULL_DRC_STYLE = "drc(full)"
+
+
 def tcl_full_drc(cell: str, flat: str, fname: str) -> str:
     """Tcl: flatten `cell` into `flat`, run the kit's full DRC deck on it and write
-    'count N' followed by one 'why <n> <reason>' line per distinct rule into fname.
+    'style <name>' (the style Magic reports in use after `drc style drc(full)`, read
+    back with `drc list style`), 'count N' and one 'why <n> <reason>' line per distinct
+    rule into fname.
     (Unflattened cells report false errors from the device cells alone; drc(fast)
     misses tap and latch-up rules: toolchain.md.)"""
     return "\n".join([
@@ -103,13 +108,15 @@ def tcl_full_drc(cell: str, flat: str, fname: str) -> str:
         f"flatten {flat}",
         f"load {flat}",
         "select top cell",
-        "drc style drc(full)",
+        f"drc style {FULL_DRC_STYLE}",
+        "set _style [drc list style]",
         "drc on",
         "drc check",
         "drc catchup",
         "set _count [drc list count total]",
         "set _why [drc listall why]",
         f"set _f [open {fname} w]",
+        'puts $_f "style $_style"',
         "if {[llength $_count] == 0} {set _count 0}",
         'puts $_f "count [lindex $_count end]"',
         "set _s [cif scale out]",
@@ -127,17 +134,24 @@ def tcl_full_drc(cell: str, flat: str, fname: str) -> str:
 
 
 def parse_drc(path: Path) -> dict:
-    """Read the file written by tcl_full_drc -> {count, reasons: [(n, text)]}.
-    A file without a count line is an error, not zero."""
-    count, reasons = None, []
+    """Read the file written by tcl_full_drc -> {count, reasons: [(n, text)], style}.
+    A file without a count line is an error, not zero; a file without a style line (or
+    an empty style) is an error too: the deck that ran must be known."""
+    count, reasons, style = None, [], None
     for line in Path(path).read_text().splitlines():
-        if line.startswith("count "):
+        if line.startswith("style"):
+            tok = line.split()
+            if tok[0] == "style" and len(tok) == 2:
+                style = tok[1]
+        elif line.startswith("count "):
             count = int(line.split()[1])
         elif line.startswith("why "):
             _, n, text = line.split(" ", 2)
             reasons.append((int(n), text))
     if count is None:
         raise MagicError(f"no DRC count in {path}")
+    if style is None:
+        raise MagicError(f"no DRC style line in {path}: the deck Magic ran is unknown")
     # `drc list count total` counts error tiles; trust the larger of the two figures
     count = max(count, sum(n for n, _ in reasons))
-    return {"count": count, "reasons": reasons}
+    return {"count": count, "reasons": reasons, "style": style}

@@ -794,7 +794,10 @@ def _check_gates_summary(spec, summary, wd, not_met, reasons):
             fail("ideal_elements", f"{n} ideal element(s) in the {view} netlist: "
                                    f"{'; '.join(map(str, d.get('offending', [])[:3]))}")
     # the independent simulation agrees with the main bench
-    for key, x in sorted(summary.get("xcheck", {}).items()):
+    order = spec.conditions["_corner_set_names"]
+    xorder = lambda kv: (VIEWS.index(kv[0].split("/")[-1]) if kv[0].split("/")[-1] in VIEWS else 9,
+                         order.index(kv[0].split("/")[0]) if kv[0].split("/")[0] in order else 99, kv[0])
+    for key, x in sorted(summary.get("xcheck", {}).items(), key=xorder):
         ok = isinstance(x, dict) and x.get("agree") is True
         lines.append(GateLine(f"xcheck {key}", "agree" if ok else "DISAGREE",
                               f"within {_fmt(100 * g['xcheck']['tol'])} %", "pass" if ok else "FAIL"))
@@ -834,14 +837,19 @@ def _table(headers, rows) -> list:
 
 def verdict(res: Result) -> str:
     """The closing line: what holds. Never `pass` while the not-yet-met list holds a row."""
-    n_rows = len(res.not_yet_met)
+    row_ids = {r.id for r in res.spec.rows}
+    n_rows = sum(1 for x in res.not_yet_met if x in row_ids)
+    n_gates = len(res.not_yet_met) - n_rows
     n_parts = len(res.parts)
     what = []
     if n_rows:
-        what.append(f"{n_rows} binding row{'s' if n_rows != 1 else ''} or gate{'s' if n_rows != 1 else ''}")
+        what.append(f"{n_rows} binding row{'s' if n_rows != 1 else ''}")
+    if n_gates:
+        what.append(f"{n_gates} gate{'s' if n_gates != 1 else ''} not run")
     if n_parts:
         what.append(f"{n_parts} part{'s' if n_parts != 1 else ''} of the brief")
-    held = (" and ".join(what) + " not yet met") if what else ""
+    held = (", ".join(what[:-1]) + " and " + what[-1] if len(what) > 1 else "".join(what)) + " not yet met" \
+        if what else ""
     if res.gate_failures:
         gates = sorted({f.split(':')[0] for f in res.gate_failures})
         return f"result: FAIL (gate failures: {', '.join(gates)})" + (f"; {held}" if held else "")

@@ -52,9 +52,36 @@ def run_deck(deck_text: str, folder: Path, name: str = "bench", expect=()) -> di
     values = parse_log(log.read_text(errors="replace"))
     missing = [k for k in expect if k not in values or not math.isfinite(values[k])]
     if missing:
-        tail = "\n".join(log.read_text(errors="replace").splitlines()[-25:])
-        raise SpiceError(f"ngspice run in {folder} did not print {missing}; log tail:\n{tail}")
+        text = log.read_text(errors="replace")
+        cause = first_error(text) or "no error line in the log"
+        first = ", ".join(missing[:3]) + (", ..." if len(missing) > 3 else "")
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SpiceError(f"ngspice failed: {cause} (run folder {folder})\n"
+                         f"{len(missing)} of {len(expect)} expected names missing: {first}\n"
+                         f"log {log.name}, last lines:\n{tail}")
     return values
+
+
+# log lines that name the cause of a failed run (case-insensitive), in the order they appear
+_ERROR = re.compile(r"error|singular matrix|timestep too small|could not find|unknown subckt|no such",
+                    re.I)
+# a failed `meas` is a symptom: used only when the log names nothing else
+_MEAS_FAIL = re.compile(r"^\s*(meas\b.*\bfailed!?|error:\s*measure\b)", re.I)
+
+
+def first_error(text: str):
+    """The first line of an ngspice log that names an error; lines of failed `meas`
+    come only when nothing else is found. None if there is none."""
+    fallback = None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or not _ERROR.search(line) and not _MEAS_FAIL.match(line):
+            continue
+        if _MEAS_FAIL.match(line):
+            fallback = fallback or line
+            continue
+        return line
+    return fallback
 
 
 def parse_log(text: str) -> dict:
@@ -82,12 +109,27 @@ def logical_lines(path: Path):
     return lines
 
 
+def env_jobs():
+    """AXERON_JOBS as a positive integer, or None when it is unset or empty."""
+    v = os.environ.get("AXERON_JOBS", "").strip()
+    if not v:
+        return None
+    try:
+        n = int(v)
+    except ValueError:
+        n = 0
+    if n < 1:
+        raise SpiceError(f"AXERON_JOBS must be a positive integer, not {v!r}")
+    return n
+
+
 def run_many(jobs, workers: int = None, progress=print):
-    """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS caps it);
-    returns {key: result}.
+    """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS, a positive
+    integer, caps it; empty or unset: one per core); returns {key: result}.
     Each job writes in its own folder; a finished job's result is kept if another fails."""
     cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
-    workers = workers or int(os.environ.get("AXERON_JOBS", "0")) or max(1, cores)
+    env = env_jobs()  # checked even when `workers` is given: a bad setting is an error
+    workers = workers or env or max(1, cores)
     results, errors = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as ex:
         futs = {ex.submit(fn, *args): key for key, fn, *args in jobs}
@@ -98,7 +140,9 @@ def run_many(jobs, workers: int = None, progress=print):
                 progress(f"  done {key}")
             except Exception as e:  # collected and re-raised after all finish
                 errors[key] = e
-                progress(f"  FAILED {key}: {str(e).splitlines()[0]}")
+                progress(f"  FAILED {key}: {(str(e).splitlines() or [type(e).__name__])[0]}")
     if errors:
-        raise SpiceError("; ".join(f"{k}: {e}" for k, e in errors.items()))
+        first = "; ".join(f"{k}: {(str(e).splitlines() or [type(e).__name__])[0]}" for k, e in errors.items())
+        rest = "\n".join(f"--- {k}:\n{e}" for k, e in errors.items())
+        raise SpiceError(f"{len(errors)} of {len(futs)} runs failed: {first}\n{rest}")
     return results

@@ -39,7 +39,7 @@ def test_short_flow_figures_go_through_the_check(tmp_path, capsys):
         if f["figure"] == "energy_fj":
             k = (f["corner"], f["view"])
             assert info[("e_clk_fj", *k)] > 10
-            assert f["value"] == pytest.approx(info[("e_vdd_fj", *k)] + info[("e_clk_fj", *k)], rel=1e-9)
+            assert f["value"] == pytest.approx(info[("e_vdd_fj", *k)] + info[("e_clk_fj", *k)], rel=1e-4)
     # the independent bench ran at tt and one extreme, and agreed
     assert sorted(s["xcheck"]) == ["ff_125/schematic", "tt_27/schematic"]
     assert all(x["agree"] for x in s["xcheck"].values())

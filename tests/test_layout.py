@@ -7,10 +7,11 @@ import json
 import re
 from pathlib import Path
 
+import pytest
+
 from axeron import lvs as lvs_mod
 from axeron import magic
 from axeron import spec as specmod
-from axeron.comparator.flow import SPEC
 from axeron.comparator import layout as L
 from axeron.comparator import signoff
 from axeron.comparator.bench import run as bench_run
@@ -18,6 +19,8 @@ from axeron.comparator.generator import CELL, PORTS, CompParams, Dev, subckt_por
 from axeron.corners import corner
 
 CASES = Path(__file__).parent / "cases" / "lvs"
+# the spec the flow loads (flow.SPEC), named by path so that this module does not import the flow
+SPEC = Path(L.__file__).parent / "spec.yaml"
 
 
 def schematic(folder: Path) -> Path:
@@ -40,6 +43,9 @@ def test_good_layout_drc_lvs_area(tmp_path):
     assert 0 < lay["area_um2"] < 800, lay["bbox"]
     d = signoff.drc(tmp_path / "layout")
     assert d["count"] == 0, d["reasons"]
+    # the style Magic reports it ran (read back with `drc list style`), not the one asked for
+    assert d["style"] == "drc(full)"
+    assert (tmp_path / "layout" / "drc.txt").read_text().splitlines()[0] == "style drc(full)"
     v = signoff.lvs(tmp_path / "layout", schematic(tmp_path))
     assert v["match"], v["reasons"]
     assert_relative_scripts(tmp_path)
@@ -50,6 +56,48 @@ def test_fault_short_di_fails_lvs(tmp_path):
     v = signoff.lvs(tmp_path / "layout", schematic(tmp_path))
     assert v["match"] is False
     assert v["reasons"]
+
+
+def test_fault_open_net_fails_lvs(tmp_path):
+    """The OUTP metal1 line cut between the output inverter's drains: full DRC stays
+    clean (an open is LVS's to catch) and LVS reports one net more in the layout, the
+    unmatched net being OUTP."""
+    lay = signoff.layout(CompParams(), tmp_path / "layout", fault="open_net")
+    assert "OUTP" in lay["notes"]["open_net"]
+    d = signoff.drc(tmp_path / "layout")
+    assert d["style"] == "drc(full)"
+    assert d["count"] == 0, d["reasons"]
+    v = signoff.lvs(tmp_path / "layout", schematic(tmp_path))
+    assert v["match"] is False
+    counts = [re.fullmatch(r"net counts differ: layout (\d+) vs schematic (\d+)", r) for r in v["reasons"]]
+    counts = [(int(m.group(1)), int(m.group(2))) for m in counts if m]
+    assert len(counts) == 1 and counts[0][0] == counts[0][1] + 1, v["reasons"]
+    top = json.loads(v["json"].read_text())[-1]
+    assert "OUTP" in json.dumps(top["badnets"]), top["badnets"]
+    assert_relative_scripts(tmp_path)
+
+
+def test_unknown_fault_is_refused_before_any_tool(tmp_path):
+    with pytest.raises(L.LayoutError) as e:
+        signoff.layout(CompParams(), tmp_path / "layout", fault="open_nte")
+    msg = str(e.value)
+    assert "\n" not in msg and "open_nte" in msg and "open_net" in msg
+    assert not (tmp_path / "layout").exists()
+
+
+def test_self_check_sees_a_cut_wire(tmp_path):
+    """The builder's self-check is not weakened by the open_net fault: on the layout as
+    designed, removing the OUTP line is an open it reports; the fault's own re-check
+    finds exactly that open and nothing else."""
+    templates = L.probe(CompParams(), tmp_path)
+    b = L.build(CompParams(), templates)
+    assert not b.problems["opens"] and not b.problems["shorts"]
+    b.shapes.remove(b.outp_line)
+    assert b.check()["opens"] == {"OUTP": 2}
+    f = L.build(CompParams(), templates, "open_net")
+    assert f.outp_line not in f.shapes
+    assert f.fault_problems["opens"] == {"OUTP": 2} and not f.fault_problems["shorts"]
+    assert not f.problems["opens"]   # the check of the layout before the cut
 
 
 def test_fault_cut_spacing_fails_drc(tmp_path):
@@ -105,7 +153,11 @@ def test_extracted_netlist_decides_right(tmp_path):
     r = bench_run(pex, CELL, corner("tt_27"), tmp_path / "bench")
     assert r["wrong_decisions"] == 0, r["per_cycle"]
     assert 0.3 < r["delay_max_ns"] < 1.2
-    assert 50 < r["energy_fj"] < 125
+    # the layout's budgets: the comparator's own VDD energy, and the clock pin's load
+    # (extracted about 109 fJ and 75 fJ at tt; the sum is the energy row's figure)
+    assert 50 < r["e_vdd_fj"] < 125
+    assert 20 < r["e_clk_fj"] < 90
+    assert r["energy_fj"] == r["e_vdd_fj"] + r["e_clk_fj"] or abs(r["energy_fj"] - r["e_vdd_fj"] - r["e_clk_fj"]) < 0.01
 
 
 # ---------------------------------------------------------------- parsers
@@ -146,16 +198,20 @@ def test_lvs_verdict_garbage_json_fails():
 
 def test_drc_count_parser_gate(tmp_path):
     one = tmp_path / "one.txt"
-    one.write_text("count 1\nwhy 1 Metal1 spacing < 0.14um (met1.2)\nat 0 0 1 1\n")
+    one.write_text("style drc(full)\ncount 1\nwhy 1 Metal1 spacing < 0.14um (met1.2)\nat 0 0 1 1\n")
     zero = tmp_path / "zero.txt"
-    zero.write_text("count 0\n")
-    r1, r0 = magic.parse_drc(one), magic.parse_drc(zero)
+    zero.write_text("style drc(full)\ncount 0\n")
+    fast = tmp_path / "fast.txt"
+    fast.write_text("style drc(fast)\ncount 0\n")
+    r1, r0, rf = magic.parse_drc(one), magic.parse_drc(zero), magic.parse_drc(fast)
     assert r1["count"] == 1 and r1["reasons"] == [(1, "Metal1 spacing < 0.14um (met1.2)")]
-    assert r0["count"] == 0
-    # the parsed counts go through the spec's DRC gate (the one the flow uses)
+    assert r0["count"] == 0 and rf["count"] == 0
+    assert r1["style"] == r0["style"] == "drc(full)" and rf["style"] == "drc(fast)"
+    # the parsed counts and styles go through the spec's DRC gate (the one the flow uses):
+    # zero errors on the fast deck is not a pass
     sp = specmod.load(SPEC)
-    for r, ok in ((r1, False), (r0, True)):
-        res = specmod.check(sp, {"cell": CELL, "figures": [], "drc": {"errors": r["count"], "deck": "full"}})
+    for r, ok in ((r1, False), (r0, True), (rf, False)):
+        res = specmod.check(sp, {"cell": CELL, "figures": [], "drc": {"errors": r["count"], "deck": r["style"]}})
         assert [g.status for g in res.gates if g.gate == "drc"] == (["pass"] if ok else ["FAIL"])
         assert res.ok is ok
     empty = tmp_path / "empty.txt"
@@ -166,6 +222,20 @@ def test_drc_count_parser_gate(tmp_path):
         pass
     else:
         raise AssertionError("a DRC file without a count must not read as zero")
+    # a count without the style Magic ran is refused too (also an empty style)
+    for text in ("count 0\n", "style\ncount 0\n"):
+        nostyle = tmp_path / "nostyle.txt"
+        nostyle.write_text(text)
+        with pytest.raises(magic.MagicError, match="style"):
+            magic.parse_drc(nostyle)
+
+
+def test_full_drc_script_reads_the_style_back():
+    tcl = magic.tcl_full_drc(CELL, f"{CELL}_flat", "drc.txt").splitlines()
+    asked = tcl.index("drc style drc(full)")
+    read = tcl.index("set _style [drc list style]")
+    assert asked < read < tcl.index("drc check")
+    assert 'puts $_f "style $_style"' in tcl
 
 
 def test_layout_follows_params():

@@ -53,9 +53,13 @@ MIRROR_DEV / MIRROR_NET; only the LN/LP crossing, M8, M3A and the bottom cluster
 drawn whole. The extracted ln/lp (and Di) couplings then agree within a few aF; the
 offset sensitivity is about 0.1 mV per aF of CLK or xp coupling on ln (README).
 
-Planted faults for tests: fault="short_di" adds li1 joining the dip and din bars;
-fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
-closer than capm.11 allows.
+Planted faults for tests (FAULTS): fault="short_di" adds li1 joining the dip and din
+bars; fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
+closer than capm.11 allows; fault="open_net" cuts the OUTP metal1 line between the output
+inverter's NMOS and PMOS drains (a gap of met1.2 + slack just above the OUTP label, both
+pieces kept above met1.6), so MOPP's drain is a net of its own: an open for LVS, not a
+DRC error. The self-check runs on the layout as designed; the cut is made after it, and
+a second self-check must then find that one open (OUTP in two pieces) and nothing else.
 
 Coordinates are integers in nm (Magic's sky130 grid is 5 nm); rules are named below.
 """
@@ -130,6 +134,7 @@ CLUSTER_GAP = 0.50    # clock cluster's CLK via right of the MIM's metal3 plate
 STRAP_PITCH = 0.60    # the VSS and VDD metal2 straps at the right edge
 LABEL_HALF = 0.05     # half size of a label box
 CUT_BY = 0.40         # fault cut_spacing: how far inside capm.11 the landing pad reaches
+OPEN_GAP = MET1_S + SLACK   # fault open_net: the gap cut in the OUTP metal1 line
 
 
 def nm(x_um: float) -> int:
@@ -157,6 +162,15 @@ def um(v: int) -> str:
 
 class LayoutError(RuntimeError):
     pass
+
+
+FAULTS = ("short_di", "cut_spacing", "open_net")
+
+
+def check_fault(fault) -> None:
+    """None or one of FAULTS, else a one-line LayoutError (before any tool runs)."""
+    if fault is not None and fault not in FAULTS:
+        raise LayoutError(f"unknown fault {fault!r}; known faults: {', '.join(FAULTS)}")
 
 
 # ------------------------------------------------------------------ devices
@@ -428,8 +442,7 @@ class Builder:
     """Computes the cell: placement, wiring, taps, well, MIM, labels; then writes Tcl."""
 
     def __init__(self, params: CompParams, templates: dict, fault: str = None):
-        if fault not in (None, "short_di", "cut_spacing"):
-            raise LayoutError(f"unknown fault '{fault}'")
+        check_fault(fault)
         self.params, self.templates, self.fault = params, templates, fault
         self.devs = devices_of(params)
         for r, l in MIRROR_DEV.items():
@@ -570,6 +583,14 @@ class Builder:
         self.problems = self.check()
         if self.problems["shorts"] or self.problems["opens"]:
             raise LayoutError(f"layout self-check: {self.problems}")
+        if self.fault == "open_net":
+            # planted after the self-check of the layout as designed; the check is run
+            # again and must see exactly the planted open
+            self._open_net()
+            self.fault_problems = self.check()
+            if self.fault_problems["shorts"] or self.fault_problems["opens"] != {"OUTP": 2}:
+                raise LayoutError(f"open_net: self-check after the cut found {self.fault_problems['opens']} "
+                                  f"opens and {len(self.fault_problems['shorts'])} shorts, expected only OUTP in 2 pieces")
 
     def _place(self):
         m = nm
@@ -819,7 +840,8 @@ class Builder:
         xo2, yo2 = self._strip_mcon(mopp, 0, "OUTP", "bottom", True)
         if xo1 != xo2:
             raise LayoutError("MOPN and MOPP output strips do not line up")
-        self.vline("m1", xo1, yo1, yo2, W, "OUTP", True)
+        self.outp_line = self.vline("m1", xo1, yo1, yo2, W, "OUTP", True)
+        self.outp_pads = (yo1, yo2)
         yo = (yo1 + yo2) // 2
         self.outp_box = (xo1 - W // 2, yo - W // 2, xo1 + W // 2, yo + W // 2)
         # M8: its source (VSS) on the upper strip, under the slot between M9 and M10 (a quiet
@@ -1215,6 +1237,32 @@ class Builder:
         self.add("li", (b[2], b[1], -b[2], b[3]), None)
         self.notes["short_di"] = "li1 between the dip and din bars"
 
+    def _open_net(self):
+        """Cut the OUTP metal1 line (MOPN drain -- MOPP drain) just above the OUTP label:
+        the lower piece keeps the label and the pin, MOPP's drain is left on its own. The
+        gap clears met1.2 and both pieces keep met1.6 (pad + stub)."""
+        m = nm
+        line = self.outp_line
+        if line not in self.shapes:
+            raise LayoutError("open_net: the OUTP metal1 line is not among the drawn shapes")
+        x0, y0, x1, y1 = line.box
+        w = x1 - x0
+        pad_a = m(MCON_PAD_W) * m(MCON_PAD_L)          # nm2, the mcon pad at each end
+        need = snap_up(max(0.0, MET1_AREA * 1e6 - pad_a) / w)   # stub length beyond a pad
+        pad_hi_bottom = self.outp_pads[1] - m(MCON_PAD_L) // 2
+        lo = max(self.outp_box[3] + m(SLACK), self.outp_pads[0] + m(MCON_PAD_L) // 2 + need)
+        hi = pad_hi_bottom - need
+        gap = m(OPEN_GAP)
+        if hi - lo < gap:
+            raise LayoutError(f"open_net: no room for a {OPEN_GAP} um cut in the OUTP line ({(hi - lo) / 1000} um)")
+        g0 = snap_dn((lo + hi - gap) / 2)
+        g1 = g0 + gap
+        self.shapes.remove(line)
+        self.add("m1", (x0, y0, x1, g0), "OUTP")
+        self.add("m1", (x0, g1, x1, y1), "OUTP")
+        self.notes["open_net"] = (f"OUTP metal1 cut at x {x0 / 1000}..{x1 / 1000} um, "
+                                  f"y {g0 / 1000}..{g1 / 1000} um (MOPP drain left apart)")
+
     def _labels(self):
         m = nm
         x0 = self.cell_x[0]
@@ -1417,6 +1465,7 @@ def build(params: CompParams, templates: dict, fault: str = None) -> Builder:
 
 def write_script(params: CompParams, folder: Path, fault: str = None, templates: dict = None):
     """Write <folder>/layout.tcl (relative paths only) and return (path, builder)."""
+    check_fault(fault)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     templates = templates or probe(params, folder)

@@ -23,8 +23,11 @@ class SignoffError(RuntimeError):
 
 def layout(params: CompParams, folder: Path, fault: str = None) -> dict:
     """Draw the cell in `folder`: writes layout.tcl, <cell>.mag (+ device cells) and
-    <cell>.gds; returns {gds, mag, script, area_um2, bbox} with the bounding box read
-    back from Magic (`select top cell; box values`)."""
+    <cell>.gds; returns {gds, mag, script, area_um2, bbox, notes} with the bounding box
+    read back from Magic (`select top cell; box values`). `fault` is None or one of
+    layout.FAULTS (planted faults for tests); any other name raises a one-line
+    LayoutError before a tool runs."""
+    L.check_fault(fault)
     folder = Path(folder)
     script, b = L.write_script(params, folder, fault)
     gds, mag = f"{CELL}.gds", f"{CELL}.mag"
@@ -36,7 +39,8 @@ def layout(params: CompParams, folder: Path, fault: str = None) -> dict:
 
 def drc(folder: Path) -> dict:
     """Magic full DRC on a flattened copy of the cell in `folder` (from layout()).
-    Writes drc.txt (count and reasons); returns {count, reasons}."""
+    Writes drc.txt (count, reasons and the DRC style Magic reports it used); returns
+    {count, reasons, style}."""
     folder = Path(folder)
     if not (folder / f"{CELL}.mag").is_file():
         raise SignoffError(f"no {CELL}.mag in {folder}: run layout() first")
@@ -146,7 +150,7 @@ def main(argv=None):
     import time
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("folder", nargs="?", default="build/comparator/signoff")
-    ap.add_argument("--fault", default=None)
+    ap.add_argument("--fault", default=None, choices=L.FAULTS)
     a = ap.parse_args(argv)
     folder = Path(a.folder)
     t0 = time.time()
@@ -154,7 +158,7 @@ def main(argv=None):
     lay = layout(CompParams(), folder / "layout", a.fault)
     print(f"layout: {lay['gds']}  bbox {lay['bbox']}  area {lay['area_um2']:.1f} um2")
     d = drc(folder / "layout")
-    print(f"drc: count {d['count']}")
+    print(f"drc: style {d['style']}  count {d['count']}")
     for n, r in d["reasons"]:
         print(f"   {n:4d}  {r}")
     v = lvs(folder / "layout", sch)

@@ -18,13 +18,37 @@ sky130-hdl21 (`requirements.txt`). The kit must be under `$PDK_ROOT` (`$PDK`, de
 sky130A); otherwise the run stops with an error that starts with `nokit:` and names the
 kit. Magic (8.3) has no Debian 13 package: it must be on PATH, as on the chip machine.
 
-`make run` goes netlist, simulations, layout, DRC, LVS, extraction, post-layout
-simulations, table; it prints a line as each step starts and ends and writes
-`build/comparator/summary.json`. Each step has its own target: `make help`.
-`CORNERS=short|signoff|all` picks a corner set of `axeron/corners.yaml`; `AXERON_JOBS=N`
-caps the parallel ngspice runs (default: one per core). The table is also written to
-`build/comparator/report.txt`, each run's waveforms to
-`build/comparator/sim/<view>/<corner>/wave.png`.
+`make run` goes netlist, simulations, layout, DRC, LVS, extraction with post-layout
+simulations, planted faults, check; it prints a line as each step starts and ends and
+writes `build/comparator/summary.json` and `build/comparator/report.txt`. Each step has its
+own target (`make help`) and fails its own target when its gate fails (`make drc` on a DRC
+error, `make lvs` on a mismatch, `make sim`/`make pex` when the independent bench disagrees,
+`make faults` when a planted fault is not caught).
+
+- `CORNERS=` one named set of `axeron/corners.yaml` (`short`, `signoff`, `all`) or a
+  comma-separated list of corners (`tt_27,ss_-40`); anything else is refused.
+- `PARAMS="ctail_w=6 pair.w=4"` overrides generator parameters for a trial.
+- `AXERON_JOBS=N` caps the parallel ngspice runs (default: one per core);
+  `AXERON_DEBUG=1` shows tracebacks (otherwise an error is one line naming the cause and
+  the fix).
+
+### What the table says, and what it does not yet
+`make check` prints the spec table (schematic and extracted side by side), the gates and
+ONE list, `not yet met`: every binding row missed or unmeasured at a required corner and
+view, every gate not run, and every part of the brief that is not built yet (the ledger
+`axeron/ledger.yaml` quotes the brief for each cell, bench, analysis, layout item, view and
+planted fault, and names the summary key that proves it built, written from an artifact the
+flow parsed). The closing line says what holds, e.g. `result: 4 binding rows or gates and
+31 parts of the brief not yet met (release 0: listed, not fatal)`; it says `pass` only when
+the list is empty. Stretch rows are printed under their own heading and gate nothing.
+
+### Results cannot go stale or get lost
+Each step writes into `build/comparator/<step>.new/` and replaces `<step>/` only when it
+has finished: a failed or interrupted step (Ctrl-C) leaves the last complete results.
+Each result records the hashes of its inputs (generator parameters and code, netlist,
+layout, bench code, the spec's bench conditions); a later step and `make check` refuse a
+result whose inputs changed, with one line naming the targets to rerun. A lock
+(`build/comparator/.lock`) stops a second run in the same folder.
 
 ## Layout of the repository
 
@@ -33,7 +57,10 @@ caps the parallel ngspice runs (default: one per core). The table is also writte
 | `axeron/corners.yaml` | the one corner table: tt/ss/ff x -40/27/125 C at 1.8 V, named sets, Monte Carlo count and seed |
 | `axeron/kit.py` | finds the kit; `nokit:` errors |
 | `axeron/spice.py` | batch ngspice: one folder and one thread per run, named scalars parsed from the log |
-| `axeron/spec.py` | loads a block's spec, checks a summary against it, prints the table and the `not yet met` list |
+| `axeron/spec.py` | loads a block's spec, checks a summary against it and the ledger, prints the table and the `not yet met` list |
+| `axeron/ledger.yaml`, `axeron/ledger.py` | every part of the brief, quoted, with the summary key that proves it built |
+| `axeron/steps.py` | input hashes, atomic step folders, the build lock, one-line errors |
+| `axeron/netcheck.py` | the gate that a signed-off netlist holds no ideal element |
 | `axeron/comparator/` | the comparator: generator, bench, layout writer, sign-off, spec, flow, README with design decisions |
 | `tests/` | pytest; `tests/cases/` inputs the project writes, `tests/fixtures/` files taken from elsewhere |
 

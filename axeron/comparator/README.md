@@ -70,11 +70,30 @@ Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
-## Measurement reference points (bench.py)
-- CLK-Q delay: CLK rising through VDD/2 to |OUTP - OUTN| rising through VDD/2; the
-  worst cycle is reported.
-- Energy per comparison: VDD x charge from the comparator's VDD source over whole
-  cycles 2..N, divided by N-1. The clock and input sources are bench sources; the clock
-  pin's energy (VDD x charge into CLK) is reported apart, as `e_clk_fj`.
-- Each run's delay and energy are recomputed from the waveforms in numpy and must agree
-  within 5 % (flow.py), which catches a wrong edge, window or factor.
+## Measurement reference points (bench.py, xbench.py)
+- CLK-Q delay: CLK rising through VDD/2 to |OUTP - OUTN| rising through VDD/2; the worst of
+  the steady-state cycles 2..N is reported (cycle 1 starts from the DC operating point and
+  was 2-11 % slower: 0.668 against 0.624 ns at tt, schematic).
+- Energy per comparison: over whole cycles 2..N, VDD x charge drawn from the comparator's
+  VDD, plus VDD x charge pushed into the CLK pin (what a CMOS clock driver on the same VDD
+  spends on the pin's load; the clock is an ideal source with 100 ps edges, about what a
+  kit clkbuf_4 gives into the pin's ~13 fF). Both parts are printed apart (`e_vdd_fj`,
+  `e_clk_fj`).
+- A decision is right when (OUTP - OUTN) x sign(INP - INN) >= VDD/2 at 1 ns before the
+  clock falls.
+- Independent simulation (xbench.py, its own deck and numpy reduction): DC inputs, one run
+  per sign, the first clock edge at 13 ns, energy between falling edges. The flow runs it
+  at tt_27 and the last extreme corner of the set, in both views, and fails when energy or
+  delay differ by more than 10 % or a decision's sign differs. Tests plant a factor of 2 in
+  energy, the falling clock edge, a swapped input sign and min for max in the main bench;
+  each fails that comparison.
+
+## Energy with the clock pin counted (issue 5), short corners
+| | schematic | extracted |
+|---|---|---|
+| tt_27 | 131 fJ (VDD 88.3 + clock 43.1) | 184 fJ (VDD 109 + clock 74.5) |
+| ss_-40 | 119 fJ (80.5 + 38.6) | 174 fJ (101 + 73.2) |
+| ff_125 | 150 fJ (105 + 44.6) | 207 fJ (128 + 79.0) |
+
+With the clock pin counted, the extracted energy misses the 150 fJ row at every corner.
+It stands in the `not yet met` list; the sizing issue resizes.
