@@ -23,7 +23,7 @@ def lines_of(text):
 # ----------------------------------------------------------------------------- the short flow
 def test_short_flow_figures_go_through_the_check(tmp_path, capsys):
     build = tmp_path / "build"
-    rc = run(build, "--cycles", "4", "netlist", "sim", "check")
+    rc = run(build, "--cycles", "4", "netlist", "sim", "check")   # a short run: 4 cycles
     out = capsys.readouterr().out
     assert rc == 0, out      # release 0: misses are listed, not fatal; no gate failed
     for step in ("netlist", "sim", "check"):
@@ -56,8 +56,11 @@ def test_short_flow_figures_go_through_the_check(tmp_path, capsys):
     assert "ΔVin ±1 mV" in text and "2 fF on each output" in text and "4 cycles" in text
     verdict = next(l for l in text.splitlines() if l.startswith("result:"))
     assert "pass" not in verdict and "not yet met" in verdict
-    # the same inputs give the same summary
-    assert run(build, "check") == 0
+    # the same inputs give the same summary; other bench conditions make the results stale
+    assert run(build, "--cycles", "4", "check") == 0
+    assert json.loads((build / "summary.json").read_text()) == s
+    assert run(build, "check") == 2        # the spec's 8 cycles are not what ran
+    assert "stale results: sim (made before the bench conditions" in capsys.readouterr().err
     assert json.loads((build / "summary.json").read_text()) == s
     assert (build / "sim" / "tt_27" / "wave.png").is_file()
 
