@@ -40,7 +40,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "faults", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "stretch", "faults", "check"]
 # make target that remakes each step's result
 TARGET = {s: s for s in STEPS}
 
@@ -77,6 +77,7 @@ def source_hashes() -> dict:
         "generator": sha_files([HERE / "generator.py"]),
         "layout_src": sha_files([HERE / "layout.py", HERE / "signoff.py"]),
         "bench": sha_files([HERE / "bench.py", HERE / "xbench.py"]),
+        "stretch_src": sha_files([HERE / "stretch.py"]),
     }
 
 
@@ -94,7 +95,8 @@ def freshness(build: Path, ctx) -> dict:
     cur = current_inputs(ctx)
     stale = {}
     for step, out_key, files in (("netlist", "netlist", lambda d: [d / f"{CELL}.spice"]),
-                                 ("layout", "layout", lambda d: sorted(d.glob("*.mag")))):
+                                 ("layout", "layout", lambda d: sorted(d.glob("*.mag"))),
+                                 ("pex", "pex_netlist", lambda d: [d / PEX_REL])):
         r = result_or_none(build, step)
         if r is None:
             continue
@@ -106,7 +108,7 @@ def freshness(build: Path, ctx) -> dict:
             stale[step] = ch
         else:
             cur[out_key] = r["outputs"][out_key]
-    for step in ("sim", "drc", "lvs", "pex", "faults"):
+    for step in ("sim", "drc", "lvs", "stretch", "faults"):
         r = result_or_none(build, step)
         if r is not None:
             ch = stale_inputs(r["inputs"], cur)
@@ -118,7 +120,7 @@ def freshness(build: Path, ctx) -> dict:
 
 _WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_src": "layout code",
          "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
-         "layout": "layout"}
+         "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code"}
 
 
 def stale_line(stale: dict) -> str:
@@ -139,8 +141,17 @@ def require_fresh(build: Path, ctx, needs, for_step: str) -> dict:
     return ctx["_current"]
 
 
+PEX_REL = Path("layout") / "pex" / f"{CELL}_pex.spice"   # inside the pex step's folder
+
+
 def netlist_path(build: Path = BUILD) -> Path:
     return build / "netlist" / f"{CELL}.spice"
+
+
+def views(build: Path):
+    """(view, netlist) of the two views every bench runs on: the schematic the benches and
+    LVS share, and the extracted netlist of the pex step."""
+    return [("schematic", netlist_path(build)), ("extracted", build / "pex" / PEX_REL)]
 
 
 def _rel(p: Path, base: Path) -> str:
@@ -307,6 +318,7 @@ def step_pex(build: Path, ctx, **_):
         print(f"  extracted: {ext.name} (C to substrate and coupling, cthresh 0); ideal elements {len(bad)}")
         out = sim_view(d / "sim", "extracted", ext, ctx["corners"], ctx["conf"], ctx["spec"])
         out.update(inputs={k: cur[k] for k in ("layout", "bench", "conf")}, corner_set=ctx["corner_set"],
+                   outputs={"pex_netlist": sha_files([ext])},
                    netlist=_rel(ext, d), ports=subckt_ports(ext, CELL), ideal_elements=len(bad),
                    offending=[f"line {n}: {t} ({w})" for n, t, w in bad])
         save_json(d / "result.json", out)
@@ -314,6 +326,61 @@ def step_pex(build: Path, ctx, **_):
     if bad:
         raise GateFailure(f"extracted netlist holds {len(bad)} ideal element(s): {out['offending'][0]}")
     _xcheck_gate(out)
+
+
+# ----------------------------------------------------------------------------- stretch rows
+def _stretch_one(netlist, c, folder, conf, view, bench_res):
+    from . import stretch
+    sl = stretch.delay_slope(netlist, CELL, c, folder / "slope", conf, progress=lambda s: None)
+    hi = stretch.kickback(netlist, CELL, c, folder / "kick_hi", conf, stretch.R_SOURCE_OHM, progress=lambda s: None)
+    lo = stretch.kickback(netlist, CELL, c, folder / "kick_lo", conf, stretch.R_SOURCE_LOW_OHM,
+                          progress=lambda s: None)
+    title = f"{CELL} {view} {c.name}"
+    stretch.plot_slope(sl, folder / "delay_slope.png", title)
+    stretch.plot_kickback(folder / "kick_hi", hi, folder / "kickback.png", title, conf)
+    # gates: the independent checks of the figures (the sweep's 1 mV delay against the main
+    # bench, the slope's fit against Theil-Sen and the applied inputs, kickback's meas
+    # against numpy and its sense with R); a wrong decision at 0.1 mV is a fact of the
+    # offset there, printed as a note
+    slope_notes = stretch.check_slope(sl)
+    gate = [b for b in slope_notes if not b.startswith(("wrong_decisions", "r2"))]
+    gate += stretch.xcheck_delay(sl, bench_res) + stretch.check_kickback(hi, lo)
+    notes = [b for b in slope_notes if b.startswith(("wrong_decisions", "r2"))]
+    keep = ("delay_slope_ps_dec", "theil_sen_ps_dec", "r2", "intercept_ps", "points_mv", "delay_ps",
+            "delay_worst_ps", "delay_1mv_worst_ns", "wrong_decisions")
+    return {"slope": {k: sl[k] for k in keep},
+            "kickback": {k: hi[k] for k in ("kickback_mv", "kickback_edge", "kickback_cm_mv", "kickback_cm_edge",
+                                             "r_source_ohm")},
+            "kickback_low_r": {k: lo[k] for k in ("kickback_mv", "kickback_cm_mv", "r_source_ohm")},
+            "problems": gate, "notes": notes}
+
+
+def step_stretch(build: Path, ctx, **_):
+    """The stretch rows (delay slope, kickback) at every corner of the run, both views."""
+    cur = require_fresh(build, ctx, ["netlist", "pex", "sim"], "stretch")
+    mains = {"schematic": load_result(build, "sim")["corners"], "extracted": load_result(build, "pex")["corners"]}
+    with step_folder(build, "stretch") as d:
+        jobs = []
+        for view, net in views(build):
+            for c in ctx["corners"]:
+                if c.name not in mains[view]:
+                    raise FlowError(f"stretch needs the {view} bench at {c.name}: run `make sim pex` with "
+                                    f"these CORNERS first")
+                jobs.append((f"{view}/{c.name}", _stretch_one, net, c, d / view / c.name, ctx["conf"], view,
+                             mains[view][c.name]))
+        res = run_many(jobs)
+        out = {"inputs": {k: cur[k] for k in ("netlist", "pex_netlist", "bench", "conf", "stretch_src")},
+               "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "runs": res}
+        save_json(d / "result.json", out)
+    bad = []
+    for k, r in res.items():
+        print(f"  {k:20s} delay slope {r['slope']['delay_slope_ps_dec']:.3g} ps/dec (r2 {r['slope']['r2']:.3f})"
+              f"  kickback {r['kickback']['kickback_mv']:.3g} mV diff, {r['kickback']['kickback_cm_mv']:.3g} mV CM"
+              f" through {r['kickback']['r_source_ohm'] / 1e3:g} kOhm"
+              + (f"  notes: {'; '.join(r['notes'])}" if r["notes"] else ""))
+        bad += [f"{k}: {p}" for p in r["problems"]]
+    if bad:
+        raise GateFailure("stretch figures disagree with their independent checks: " + " | ".join(bad))
 
 
 # ----------------------------------------------------------------------------- faults
@@ -422,6 +489,23 @@ def summary(build: Path, ctx=None) -> dict:
             out["run"]["bench"] = ctx and dataclasses.asdict(ctx["conf"]) or None
     if tran:
         out["benches"]["transient"] = {"corners": tran}
+    st = result_or_none(build, "stretch")
+    if st:
+        for key in sorted(st["runs"], key=lambda k: (k.split("/")[0] != "schematic",
+                                                    _order_key(st["order"])(k.split("/")[1]))):
+            view, cn = key.split("/")
+            r = st["runs"][key]
+            figs += [{"row": "delay_slope", "figure": "delay_slope_ps_dec", "corner": cn, "view": view,
+                      "value": r["slope"]["delay_slope_ps_dec"], "unit": "ps/dec",
+                      "note": f"fit over {min(r['slope']['points_mv']):g}-{max(r['slope']['points_mv']):g} mV,"
+                              f" r2 {r['slope']['r2']:.3f}"},
+                     {"row": "kickback", "figure": "kickback_mv", "corner": cn, "view": view,
+                      "value": r["kickback"]["kickback_mv"], "unit": "mV",
+                      "note": f"differential peak through {r['kickback']['r_source_ohm'] / 1e3:g} kOhm"
+                              f" ({r['kickback']['kickback_edge']} edge)"}]
+            info.append({"figure": "kickback_cm_mv", "corner": cn, "view": view,
+                         "value": r["kickback"]["kickback_cm_mv"], "unit": "mV",
+                         "note": f"common-mode peak through {r['kickback']['r_source_ohm'] / 1e3:g} kOhm"})
     nl = result_or_none(build, "netlist")
     if nl:
         out["netlists"]["schematic"] = {"ports": nl["ports"], "ideal_elements": nl["ideal_elements"],
@@ -492,7 +576,7 @@ def side_by_side(s: dict) -> str:
     for (fig, c, unit) in keys:
         v = vals[(fig, c, unit)]
         a, b = v.get("schematic"), v.get("extracted")
-        ch = f"{100 * (b - a) / a:+.3g}%" if a and b is not None else "-"
+        ch = f"{100 * (b - a) / abs(a):+.3g}%" if a and b is not None else "-"
         lines.append(f"{fig:24s} {c:8s} {fmt(a) if a is not None else '-':>10s} "
                      f"{fmt(b) if b is not None else '-':>10s} {ch:>8s}  {unit}")
     return "\n".join(lines)
