@@ -105,6 +105,7 @@ _GATE_KEYS = {
     "wrong_decisions": {"max", "vin_mv", "reason"},
     "ideal_elements": {"max", "views", "reason"},
     "xcheck": {"tol", "reason"},
+    "energy_formula": {"tol", "reason"},
     "faults": {"caught", "reason"},
 }
 # evidence sections the flow writes from parsed artifacts (the ledger's keys live here)
@@ -345,6 +346,9 @@ def _check_gates(gates, err) -> dict:
     tol = gates["xcheck"]["tol"]
     if not _finite(tol) or not 0 < tol < 1:
         err(f"gate 'xcheck': tol must be a relative tolerance between 0 and 1, not {tol!r}")
+    tol = gates["energy_formula"]["tol"]
+    if not _finite(tol) or not 0 < tol < 1:
+        err(f"gate 'energy_formula': tol must be a relative tolerance between 0 and 1, not {tol!r}")
     if gates["faults"]["caught"] is not True:
         err("gate 'faults': caught must be true")
     return gates
@@ -803,6 +807,14 @@ def _check_gates_summary(spec, summary, wd, not_met, reasons):
                               f"within {_fmt(100 * g['xcheck']['tol'])} %", "pass" if ok else "FAIL"))
         if not ok:
             fail("xcheck", f"{key}: {'; '.join(map(str, (x or {}).get('disagreements', ['no verdict'])))}")
+    # the energy formula agrees with the integrated supply charge of the pre-amplifier
+    tol = g["energy_formula"]["tol"]
+    for key, e in sorted(summary.get("hand", {}).get("energy_formula_err", {}).items(), key=xorder):
+        ok = _finite(e) and abs(e) <= tol
+        lines.append(GateLine(f"energy_formula {key}", f"{100 * e:+.3g} %" if _finite(e) else str(e),
+                              f"within {_fmt(100 * tol)} %", "pass" if ok else "FAIL"))
+        if not ok:
+            fail("energy_formula", f"{key}: formula off the measured pre-amp energy by {e!r} (tol {tol})")
     # every planted fault that was run is caught
     for name, f in sorted(summary.get("faults", {}).items()):
         ok = isinstance(f, dict) and f.get("caught") is True

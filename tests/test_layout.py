@@ -247,3 +247,30 @@ def test_layout_follows_params():
     devs = L.devices_of(p)
     assert (devs["M1"].w, devs["M1"].l, devs["M1"].nf) == (6.0, 0.3, 3)
     assert devs["M2"].nets["d"] == "dip" and devs["M1"].nets["d"] == "din"
+
+
+def test_extraction_is_repeatable(tmp_path):
+    """Two extractions of one layout give the same file (Magic's capacitor order varies
+    from run to run; signoff.canonical_caps fixes it), so its hash marks real changes only."""
+    signoff.layout(CompParams(), tmp_path / "layout")
+    import shutil
+    for k in (1, 2):
+        (tmp_path / f"x{k}").mkdir()
+        for f in (tmp_path / "layout").glob("*.mag"):
+            shutil.copyfile(f, tmp_path / f"x{k}" / f.name)
+    a = signoff.pex(tmp_path / "x1").read_text()
+    b = signoff.pex(tmp_path / "x2").read_text()
+    assert a == b
+    caps = [l for l in a.splitlines() if l.startswith("C")]
+    assert caps and [c.split()[0] for c in caps] == [f"C{k}" for k in range(len(caps))]
+
+
+def test_canonical_caps_refuses_a_split_block(tmp_path):
+    f = tmp_path / "x.spice"
+    f.write_text(".subckt a b c\nC0 b c 1f\nX1 b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC1 c b 2f\n.ends\n")
+    try:
+        signoff.canonical_caps(f)
+    except signoff.SignoffError as e:
+        assert "one block" in str(e)
+    else:
+        raise AssertionError("a netlist whose capacitors are not one block must be refused")

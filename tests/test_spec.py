@@ -78,7 +78,9 @@ def full_summary(spec, kinds=("binding", "stretch")):
                       for v in ("schematic", "extracted")}}
     for e in ledger.load():
         if e.kind != "row" and isinstance(e.evidence, str) and ledger.lookup(s, e.evidence) is ledger._MISSING:
-            if e.evidence == "xcheck":
+            if e.evidence == "hand.energy_formula_err":
+                put(s, e.evidence, {"tt_27/schematic": -0.05, "tt_27/extracted": -0.11})
+            elif e.evidence == "xcheck":
                 put(s, "xcheck", {"tt_27/schematic": {"agree": True, "disagreements": []}})
             elif e.evidence.startswith("faults."):
                 put(s, e.evidence.rsplit(".", 1)[0], {"caught": True, "by": "test", "detail": ""})
@@ -525,7 +527,9 @@ def test_spec_conditions_are_the_briefs(spec):
 def test_spec_agrees_with_the_corner_table(spec):
     t = corners.table()
     assert spec.conditions["vdd_v"] == t["vdd"]
-    assert spec.conditions["monte_carlo"] == t["monte_carlo"]
+    assert spec.conditions["monte_carlo"] == {k: t["monte_carlo"][k] for k in ("samples", "seed")}
+    # the short form's own count is smaller (CI), never the sign-off set's
+    assert set(t["monte_carlo"]["samples_by_set"]) <= {spec.conditions["short_corner_set"]}
     for name in (spec.conditions["corner_set"], spec.conditions["short_corner_set"]):
         names = [c.name for c in corners.corner_set(name)]
         assert "tt_27" in names
@@ -647,3 +651,16 @@ def test_cli_as_a_module(spec, tmp_path):
                        capture_output=True, text=True, timeout=60)
     assert r.returncode == 0, r.stderr
     assert not_yet_met_block(r.stdout) == ["area"]
+
+
+@pytest.mark.parametrize("err,ok", [(0.20, True), (-0.20, True), (0.2001, False), (-0.2001, False),
+                                    (1.0, False), (-0.5, False), (float("nan"), False)])
+def test_energy_formula_gate_each_side(spec, err, ok):
+    """The formula against the pre-amp's supply charge: inside +-tol passes, just past fails
+    on either side, and a factor of 2 either way (+100 %, -50 %) fails."""
+    assert spec.gates["energy_formula"]["tol"] == 0.20
+    s = copy.deepcopy(full_summary(spec))
+    s["hand"]["energy_formula_err"]["ff_125/extracted"] = err
+    res = S.check(spec, s)
+    assert (not any(f.startswith("energy_formula") for f in res.gate_failures)) is ok
+    assert [g.status for g in res.gates if g.gate == "energy_formula ff_125/extracted"] == (["pass"] if ok else ["FAIL"])

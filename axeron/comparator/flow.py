@@ -40,7 +40,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "stretch", "faults", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "stretch", "faults", "check"]
 # make target that remakes each step's result
 TARGET = {s: s for s in STEPS}
 
@@ -78,6 +78,7 @@ def source_hashes() -> dict:
         "layout_src": sha_files([HERE / "layout.py", HERE / "signoff.py"]),
         "bench": sha_files([HERE / "bench.py", HERE / "xbench.py"]),
         "stretch_src": sha_files([HERE / "stretch.py"]),
+        "hand_src": sha_files([HERE / "hand.py"]),
     }
 
 
@@ -108,7 +109,7 @@ def freshness(build: Path, ctx) -> dict:
             stale[step] = ch
         else:
             cur[out_key] = r["outputs"][out_key]
-    for step in ("sim", "drc", "lvs", "stretch", "faults"):
+    for step in ("sim", "drc", "lvs", "hand", "stretch", "faults"):
         r = result_or_none(build, step)
         if r is not None:
             ch = stale_inputs(r["inputs"], cur)
@@ -120,7 +121,8 @@ def freshness(build: Path, ctx) -> dict:
 
 _WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_src": "layout code",
          "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
-         "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code"}
+         "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code",
+         "hand_src": "hand analysis code"}
 
 
 def stale_line(stale: dict) -> str:
@@ -328,6 +330,43 @@ def step_pex(build: Path, ctx, **_):
     _xcheck_gate(out)
 
 
+# ----------------------------------------------------------------------------- hand analysis
+def step_hand(build: Path, ctx, **_):
+    """The hand analysis as code (hand.py): Cp and Ctail from the kit's device capacitances
+    at the comparison-start operating point (plus extracted wiring C), gain 2.Ctail/Cp
+    beside the gain at the decision instant, the energy formula against the pre-amp's own
+    supply charge, offset and noise budgets, and whether each binding limit can hold."""
+    from . import hand, signoff
+    cur = require_fresh(build, ctx, ["netlist", "pex"], "hand")
+    conf = dataclasses.replace(ctx["conf"], cycles=4)    # 4 cycles: steady state from cycle 2
+    with step_folder(build, "hand") as d:
+        out = {"inputs": {k: cur[k] for k in ("netlist", "pex_netlist", "conf", "hand_src")},
+               "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "views": {}}
+        for view, net in views(build):
+            caps = signoff.net_caps(net) if view == "extracted" else None
+            r = hand.analyse(net, CELL, ctx["corners"], d / view, conf, extracted_caps=caps,
+                             progress=lambda m: None)
+            out["views"][view] = hand.jsonable(r)
+        save_json(d / "result.json", out)
+    tol = ctx["spec"].gates["energy_formula"]["tol"]
+    bad = []
+    for view, r in out["views"].items():
+        for cn in out["order"]:
+            f = r["corners"][cn]
+            ok = abs(f["energy_formula_err"]) <= tol
+            print(f"  {view:9s} {cn:7s} Cp {f['cp_ff']:.3g} fF  Ctail {f['ctail_ff']:.3g} fF  gain 2Ctail/Cp "
+                  f"{f['gain_formula']:.3g} vs {f['gain_decision']:.3g} at the decision;  pre-amp energy formula "
+                  f"{f['e_formula_fj']:.3g} vs {f['e_pre_meas_fj']:.3g} fJ measured ({100 * f['energy_formula_err']:+.3g} %)"
+                  f"  offset budget {f['offset']['sigma_in_mv']:.3g} mV  noise budget {f['noise']['preamp_mv']:.3g} mV")
+            if not ok:
+                bad.append(f"{cn}/{view}: {100 * f['energy_formula_err']:+.3g} %")
+        for row, l in r["limits"].items():
+            print(f"  {view:9s} limit {row:16s} {'holds' if l['holds'] else 'DOES NOT HOLD'}: {l['basis']}")
+    if bad:
+        raise GateFailure(f"the energy formula disagrees with the pre-amp's supply charge by more than "
+                          f"{100 * tol:g} %: {', '.join(bad)}")
+
+
 # ----------------------------------------------------------------------------- stretch rows
 def _stretch_one(netlist, c, folder, conf, view, bench_res):
     from . import stretch
@@ -416,7 +455,31 @@ FAULTS = {
     "open_net": "a net opened in the layout (a cut wire): LVS",
     "cut_spacing": "a cut MIM spacing (metal3 inside capm.11): DRC",
     "mis_sized": "a key device mis-sized (M1 at half width in the schematic): LVS property error",
+    "ctail": "Ctail shorted to VSS (the fault the hand analysis picks: energy rises past its limit): energy row",
+    "ctail_open": "Ctail disconnected (the brief's words: energy FALLS; caught by the gate that sees it)",
 }
+
+
+def _fault_ctail(folder, corner_, conf, params, limit_fj):
+    """Both Ctail faults through ngspice (hand.ctail_faults runs the main bench on them):
+    the brief's fault is the one whose energy rises past the energy row; the open Ctail
+    lowers energy, and is caught by the gate that sees it (wrong decisions or delay)."""
+    from . import hand
+    r = hand.jsonable(hand.ctail_faults(folder, corner_, conf, params, limit_fj=limit_fj, workers=1,
+                                        progress=lambda m: None))
+    sh, op = r["ctail_short"], r["ctail_open"]
+    short = {"caught": bool(sh["energy_fj"] > limit_fj), "by": "spec energy row",
+             "detail": f"Ctail shorted (vcap at VSS) at {corner_.name}: energy {sh['energy_fj']:.3g} fJ "
+                       f"(hand {sh['predicted_energy_fj']:.3g}) vs limit {limit_fj:g} fJ; nominal "
+                       f"{r['nominal']['energy_fj']:.3g} fJ; {sh['wrong_decisions']} wrong decisions"}
+    by = [b for b, hit in (("spec energy row", op["energy_fj"] > limit_fj),
+                           ("wrong_decisions gate", op["wrong_decisions"] > 0),
+                           ("spec delay row", not (op["delay_max_ns"] <= 2.0))) if hit]
+    opened = {"caught": bool(by), "by": ", ".join(by) or "nothing",
+              "detail": f"Ctail open (top plate floating) at {corner_.name}: energy {op['energy_fj']:.3g} fJ "
+                        f"(hand {op['predicted_energy_fj']:.3g}, FALLS from {r['nominal']['energy_fj']:.3g}), "
+                        f"delay {op['delay_max_ns']:.3g} ns, {op['wrong_decisions']} wrong decisions"}
+    return {"ctail": short, "ctail_open": opened}
 
 
 def step_faults(build: Path, params: CompParams, ctx, **_):
@@ -427,9 +490,13 @@ def step_faults(build: Path, params: CompParams, ctx, **_):
                 ("open_net", _fault_layout_lvs, params, d / "open_net", "open_net", sch),
                 ("cut_spacing", _fault_layout_drc, params, d / "cut_spacing", "cut_spacing"),
                 ("mis_sized", _fault_schematic_lvs, params, d / "mis_sized", "half_width_m1",
-                 build / "layout")]
+                 build / "layout"),
+                ("ctail", _fault_ctail, d / "ctail", corner(ctx["spec"].conditions["typical_corner"]),
+                 dataclasses.replace(ctx["conf"], cycles=4), params, ctx["spec"].row("energy").max)]
         res = run_many(jobs)
-        out = {"inputs": {k: cur[k] for k in ("params", "generator", "layout_src", "netlist", "layout")},
+        res.update(res.pop("ctail"))
+        out = {"inputs": {k: cur[k] for k in ("params", "generator", "layout_src", "netlist", "layout",
+                                               "bench", "hand_src", "conf")},
                "faults": {k: dict(res[k], planted=FAULTS[k]) for k in FAULTS}}
         save_json(d / "result.json", out)
     for k, f in out["faults"].items():
@@ -489,6 +556,37 @@ def summary(build: Path, ctx=None) -> dict:
             out["run"]["bench"] = ctx and dataclasses.asdict(ctx["conf"]) or None
     if tran:
         out["benches"]["transient"] = {"corners": tran}
+    hd = result_or_none(build, "hand")
+    if hd:
+        hand_ev = {"gain": {}, "energy": {}, "energy_formula_err": {}, "limits": {}}
+        holds = True
+        for view in ("schematic", "extracted"):
+            r = hd["views"].get(view)
+            if not r:
+                continue
+            for cn in hd["order"]:
+                f = r["corners"][cn]
+                k = f"{cn}/{view}"
+                hand_ev["gain"][k] = {"formula": f["gain_formula"], "decision": f["gain_decision"],
+                                      "cp_ff": f["cp_ff"], "ctail_ff": f["ctail_ff"]}
+                hand_ev["energy"][k] = {"formula_fj": f["e_formula_fj"], "measured_fj": f["e_pre_meas_fj"],
+                                        "vd1_v": f["vd1_v"], "vd2_v": f["vd2_v"]}
+                hand_ev["energy_formula_err"][k] = f["energy_formula_err"]
+                for fig, val, unit, note in (
+                        ("cp_ff", f["cp_ff"], "fF", "Di node C: kit device C at the comparison start (+ wiring)"),
+                        ("ctail_ff", f["ctail_ff"], "fF", "MIM + devices on vcap"),
+                        ("gain_2ctail_cp", f["gain_formula"], "V/V", "hand: 2.Ctail/Cp"),
+                        ("gain_decision", f["gain_decision"], "V/V", "transient: d(Di+-Di-)/dVin at |ln-lp| = 50 mV"),
+                        ("energy_formula_err", 100 * f["energy_formula_err"], "%",
+                         "pre-amp: 2Cp.VDD^2-VDD.Cp(VD1+VD2) vs VDD x charge of its own supply"),
+                        ("offset_budget_mv", f["offset"]["sigma_in_mv"], "mV", "Pelgrom per pair, referred through the gain"),
+                        ("noise_budget_mv", f["noise"]["preamp_mv"], "mV", "pre-amp kT/C + pair channel noise")):
+                    info.append({"figure": fig, "corner": cn, "view": view, "value": val, "unit": unit, "note": note})
+            hand_ev["limits"][view] = r["limits"]
+            holds = holds and all(l["holds"] for l in r["limits"].values())
+        # the table is confirmed (or revised) when every binding limit holds in the hand analysis
+        hand_ev["limits_confirmed"] = bool(holds and len(hand_ev["limits"]) == 2)
+        out["hand"] = hand_ev
     st = result_or_none(build, "stretch")
     if st:
         for key in sorted(st["runs"], key=lambda k: (k.split("/")[0] != "schematic",

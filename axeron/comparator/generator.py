@@ -83,6 +83,13 @@ def pmos(d: Dev):
 # Planted schematic faults (the brief's): name -> what changes. Used by the flow's faults step.
 FAULTS = {
     "half_width_m1": "M1 (the INP input device) at half its width: a key device mis-sized",
+    # Ctail faults (hand.py ctail_faults predicts and measures their energy)
+    "ctail_open": "Ctail's top plate disconnected from VCAP: the MIM stays, its top plate on a "
+                  "floating net (ctail_float); VCAP keeps only M3A/M3B's parasitic C, so the pair "
+                  "quenches at once and Di hardly discharges",
+    "ctail_short": "VCAP merged into VSS (a net merge, no added element): M3A ties CS to VSS in "
+                   "comparison, M3B and the MIM have both terminals on VSS; the pair never "
+                   "quenches and Di discharges fully",
 }
 
 
@@ -99,15 +106,21 @@ def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None
         CLK, INP, INN = h.Inputs(3)
         OUTP, OUTN = h.Outputs(2)
         # internal nets
-        dip, din, cs, vcap, clkb = h.Signals(5)
+        if fault == "ctail_short":  # planted: VCAP merged into VSS
+            dip, din, cs, clkb = h.Signals(4)
+        else:
+            dip, din, cs, vcap, clkb = h.Signals(5)
+        if fault == "ctail_open":  # planted: the MIM's top plate on its own floating net
+            ctail_float = h.Signal()
         ln, lp, xn, xp, lt = h.Signals(5)
 
         # pre-amplifier
         M1 = nmos(m1)(d=din, g=INP, s=cs, b=VSS)
         M2 = nmos(p.pair)(d=dip, g=INN, s=cs, b=VSS)
-        M3A = nmos(p.tail)(d=cs, g=CLK, s=vcap, b=VSS)
-        M3B = nmos(p.tailrst)(d=vcap, g=clkb, s=VSS, b=VSS)
-        CT = MIM(Sky130MimParams(w=p.ctail_w, l=p.ctail_l, mf=1))(p=vcap, n=VSS)
+        M3A = nmos(p.tail)(d=cs, g=CLK, s=VSS if fault == "ctail_short" else vcap, b=VSS)
+        M3B = nmos(p.tailrst)(d=VSS if fault == "ctail_short" else vcap, g=clkb, s=VSS, b=VSS)
+        CT = MIM(Sky130MimParams(w=p.ctail_w, l=p.ctail_l, mf=1))(
+            p=VSS if fault == "ctail_short" else ctail_float if fault == "ctail_open" else vcap, n=VSS)
         M4 = pmos(p.pre)(d=din, g=CLK, s=VDD, b=VDD)
         M5 = pmos(p.pre)(d=dip, g=CLK, s=VDD, b=VDD)
         MCP = nmos(p.cdi)(d=VSS, g=dip, s=VSS, b=VSS)

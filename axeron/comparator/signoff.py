@@ -110,11 +110,27 @@ def pex(folder: Path) -> Path:
         raise SignoffError(f"no {CELL}.mag in {folder}: run layout() first")
     log = magic.run(script, pdir, "pex", expect=[out])
     path = pdir / out
+    canonical_caps(path)
     ports = subckt_ports(path, CELL)
     if sorted(ports) != sorted(PORTS):
         raise SignoffError(f"extracted {path} has ports {ports}, expected {list(PORTS)}; "
                            f"log tail:\n{magic.log_tail(log)}")
     return path
+
+
+def canonical_caps(netlist: Path) -> None:
+    """Rewrite the extracted capacitors in one order. Magic writes them in an order that
+    changes from run to run (the same set), which would change the file's hash and the
+    simulator's matrix order; sorted by their two nets and value and renumbered C0.., the
+    same layout always gives the same file."""
+    lines = Path(netlist).read_text().splitlines()
+    idx = [i for i, l in enumerate(lines) if l[:1] in "Cc" and len(l.split()) >= 4]
+    if not idx or idx != list(range(idx[0], idx[0] + len(idx))):
+        raise SignoffError(f"{netlist}: capacitors are not one block of lines; cannot order them")
+    body = sorted((sorted(l.split()[1:3]), l.split()[1:]) for l in (lines[i] for i in idx))
+    caps = [f"C{k} " + " ".join(toks) for k, (_, toks) in enumerate(body)]
+    lines[idx[0]:idx[-1] + 1] = caps
+    Path(netlist).write_text("\n".join(lines) + "\n")
 
 
 _SI = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3, "n": 1e6}

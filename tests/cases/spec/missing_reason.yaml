@@ -16,6 +16,7 @@ gates:
   wrong_decisions: {max: 0, vin_mv: 1.0, reason: right sign at 1 mV}
   ideal_elements: {max: 0, views: [schematic], reason: no ideal element}
   xcheck: {tol: 0.1, reason: independent simulation agrees}
+  energy_formula: {tol: 0.2, reason: formula agrees}
   faults: {caught: true, reason: planted faults caught}
 rows:
   - id: energy
