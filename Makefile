@@ -7,7 +7,7 @@ CORNERS ?= signoff
 PARAMS ?=
 FLOW = $(PY) -m axeron.comparator.flow --corners "$(CORNERS)" $(foreach p,$(PARAMS),--set "$(p)")
 
-.PHONY: help setup run netlist sim layout drc lvs pex hand stretch faults check test clean
+.PHONY: help setup run netlist sim layout drc lvs pex hand offset stretch faults check test clean
 
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-8s %s\n", $$1, $$2}'
@@ -40,6 +40,9 @@ pex: setup ## parasitic extraction and the same benches on the extracted netlist
 
 hand: setup ## hand analysis as code: Cp, Ctail, gain, the energy formula proven, budgets, limits
 	$(FLOW) hand
+
+offset: setup ## raw offset: fixed-seed Monte Carlo of local mismatch, bisection per sample, both views
+	$(FLOW) offset
 
 stretch: setup ## stretch rows: delay slope over 0.1-100 mV and kickback through 10 kOhm, both views
 	$(FLOW) stretch

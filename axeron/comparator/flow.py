@@ -40,7 +40,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "stretch", "faults", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "offset", "stretch", "faults", "check"]
 # make target that remakes each step's result
 TARGET = {s: s for s in STEPS}
 
@@ -79,6 +79,7 @@ def source_hashes() -> dict:
         "bench": sha_files([HERE / "bench.py", HERE / "xbench.py"]),
         "stretch_src": sha_files([HERE / "stretch.py"]),
         "hand_src": sha_files([HERE / "hand.py"]),
+        "offset_src": sha_files([HERE / "offset.py"]),
     }
 
 
@@ -86,6 +87,7 @@ def current_inputs(ctx) -> dict:
     cur = dict(source_hashes())
     cur["params"] = sha_obj(dataclasses.asdict(ctx["params"]))
     cur["conf"] = sha_obj(dataclasses.asdict(ctx["conf"]))
+    cur["mc"] = sha_obj(mc_plan(ctx))
     return cur
 
 
@@ -109,7 +111,7 @@ def freshness(build: Path, ctx) -> dict:
             stale[step] = ch
         else:
             cur[out_key] = r["outputs"][out_key]
-    for step in ("sim", "drc", "lvs", "hand", "stretch", "faults"):
+    for step in ("sim", "drc", "lvs", "hand", "offset", "stretch", "faults"):
         r = result_or_none(build, step)
         if r is not None:
             ch = stale_inputs(r["inputs"], cur)
@@ -122,7 +124,7 @@ def freshness(build: Path, ctx) -> dict:
 _WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_src": "layout code",
          "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
          "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code",
-         "hand_src": "hand analysis code"}
+         "hand_src": "hand analysis code", "offset_src": "offset bench code", "mc": "Monte Carlo count or seed"}
 
 
 def stale_line(stale: dict) -> str:
@@ -367,6 +369,61 @@ def step_hand(build: Path, ctx, **_):
                           f"{100 * tol:g} %: {', '.join(bad)}")
 
 
+# ----------------------------------------------------------------------------- Monte Carlo offset
+def mc_plan(ctx) -> dict:
+    """Samples and seed of the offset Monte Carlo: the spec's (40, seed 1), or the corner
+    set's own count from axeron/corners.yaml (CI's short form)."""
+    mc = ctx["spec"].conditions["monte_carlo"]
+    by_set = corner_table()["monte_carlo"].get("samples_by_set", {})
+    return {"samples": int(by_set.get(ctx["corner_set"], mc["samples"])), "seed": int(mc["seed"])}
+
+
+def step_offset(build: Path, ctx, **_):
+    """Raw input-referred offset under the kit's local mismatch (offset.py): a fixed-seed
+    Monte Carlo at every corner of the run, both views, each sample one ngspice process
+    bisecting a DC input on the steady-state decision; the worst sample of the typical
+    corner is cross-checked by a slow input ramp (a separately written deck)."""
+    from . import offset
+    cur = require_fresh(build, ctx, ["netlist", "pex"], "offset")
+    plan = mc_plan(ctx)
+    oconf = offset.OffsetConf(cycles=2)   # 2, 3 and 5 cycles gave the same offsets (offset.py's tests)
+    typ = ctx["spec"].conditions["typical_corner"]
+    with step_folder(build, "offset") as d:
+        out = {"inputs": dict({k: cur[k] for k in ("netlist", "pex_netlist", "conf", "offset_src")},
+                              mc=sha_obj(plan)),
+               "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "plan": plan,
+               "runs": {}, "ramp": {}}
+        for view, net in views(build):
+            for c in ctx["corners"]:
+                print(f"  {view} {c.name}: {plan['samples']} samples, seed {plan['seed']}", flush=True)
+                r = offset.run_mc(net, CELL, c, d / view / c.name, ctx["conf"], samples=plan["samples"],
+                                  seed=plan["seed"], oconf=oconf, progress=lambda m: None)
+                out["runs"][f"{view}/{c.name}"] = {k: r[k] for k in (
+                    "offset_mean_mv", "offset_sigma_mv", "offset_worst_mv", "offset_worst_signed_mv",
+                    "offset_worst_sample", "samples", "seed", "seeds", "offsets_mv", "statuses", "failures",
+                    "runtime_mean_s")}
+                if r["failures"]:
+                    raise GateFailure(f"offset Monte Carlo {view} {c.name}: {len(r['failures'])} sample(s) failed: "
+                                      f"{r['failures'][0]}")
+                print(f"  {view:9s} {c.name:7s} offset mean {r['offset_mean_mv']:+.3g} mV, sigma "
+                      f"{r['offset_sigma_mv']:.3g} mV, worst {r['offset_worst_signed_mv']:+.3g} mV"
+                      f" ({r['samples']} samples, {r['runtime_mean_s']:.0f} s each)", flush=True)
+                if c.name == typ:
+                    i = r["offset_worst_sample"]
+                    rc = offset.ramp_check(net, CELL, c, d / view / "ramp", ctx["conf"], seed=r["seeds"][i],
+                                           oconf=oconf, bisected={"status": "ok", "problems": [],
+                                                                  "offset_mv": r["offsets_mv"][i]})
+                    out["ramp"][f"{view}/{c.name}"] = {k: rc[k] for k in (
+                        "offset_bisect_mv", "offset_ramp_mv", "diff_mv", "tol_mv", "agree")}
+                    print(f"  {view:9s} {c.name:7s} ramp cross-check of sample {i}: bisection "
+                          f"{rc['offset_bisect_mv']:+.4g} mV, ramp {rc['offset_ramp_mv']:+.4g} mV "
+                          f"({'agree' if rc['agree'] else 'DISAGREE'} within {rc['tol_mv']:g} mV)", flush=True)
+        save_json(d / "result.json", out)
+    bad = [k for k, x in out["ramp"].items() if not x["agree"]]
+    if bad:
+        raise GateFailure(f"offset bisection disagrees with the slow ramp at {', '.join(bad)}")
+
+
 # ----------------------------------------------------------------------------- stretch rows
 def _stretch_one(netlist, c, folder, conf, view, bench_res):
     from . import stretch
@@ -587,6 +644,33 @@ def summary(build: Path, ctx=None) -> dict:
         # the table is confirmed (or revised) when every binding limit holds in the hand analysis
         hand_ev["limits_confirmed"] = bool(holds and len(hand_ev["limits"]) == 2)
         out["hand"] = hand_ev
+    of = result_or_none(build, "offset")
+    if of:
+        full = of["plan"]["samples"] >= (ctx["spec"].conditions["monte_carlo"]["samples"] if ctx else 40)
+        ran = []
+        for key in sorted(of["runs"], key=lambda k: (k.split("/")[0] != "schematic",
+                                                   _order_key(of["order"])(k.split("/")[1]))):
+            view, cn = key.split("/")
+            r = of["runs"][key]
+            ran.append(key)
+            note = f"{r['samples']} samples, seed {r['seed']}, raw (before trim)"
+            info += [{"figure": "offset_mean_mv", "corner": cn, "view": view, "value": r["offset_mean_mv"],
+                      "unit": "mV", "note": note},
+                     {"figure": "offset_sigma_mv", "corner": cn, "view": view, "value": r["offset_sigma_mv"],
+                      "unit": "mV", "note": note},
+                     {"figure": "offset_worst_mv", "corner": cn, "view": view, "value": r["offset_worst_mv"],
+                      "unit": "mV", "note": note + "; largest |offset|"}]
+            if hd and view in hd["views"] and cn in hd["views"][view]["corners"]:
+                budget = hd["views"][view]["corners"][cn]["offset"]["sigma_in_mv"]
+                info.append({"figure": "offset_sigma_over_budget", "corner": cn, "view": view,
+                             "value": r["offset_sigma_mv"] / budget, "unit": "x",
+                             "note": f"Monte Carlo sigma / hand budget {budget:.3g} mV"})
+        for key, x in of["ramp"].items():
+            view, cn = key.split("/")
+            info.append({"figure": "offset_ramp_minus_bisect_mv", "corner": cn, "view": view,
+                         "value": x["diff_mv"], "unit": "mV", "note": f"one sample: slow ramp vs bisection (tol {x['tol_mv']:g})"})
+        ev = {"samples": of["plan"]["samples"], "seed": of["plan"]["seed"], "runs": ran}
+        out["benches"]["monte_carlo" if full else "monte_carlo_short"] = ev
     st = result_or_none(build, "stretch")
     if st:
         for key in sorted(st["runs"], key=lambda k: (k.split("/")[0] != "schematic",
