@@ -40,7 +40,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "offset", "stretch", "faults", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "offset", "noise", "stretch", "faults", "check"]
 # make target that remakes each step's result
 TARGET = {s: s for s in STEPS}
 
@@ -80,6 +80,7 @@ def source_hashes() -> dict:
         "stretch_src": sha_files([HERE / "stretch.py"]),
         "hand_src": sha_files([HERE / "hand.py"]),
         "offset_src": sha_files([HERE / "offset.py"]),
+        "noise_src": sha_files([HERE / "noise.py"]),
     }
 
 
@@ -88,6 +89,7 @@ def current_inputs(ctx) -> dict:
     cur["params"] = sha_obj(dataclasses.asdict(ctx["params"]))
     cur["conf"] = sha_obj(dataclasses.asdict(ctx["conf"]))
     cur["mc"] = sha_obj(mc_plan(ctx))
+    cur["sweep"] = sha_obj(noise_plan(ctx))
     return cur
 
 
@@ -111,7 +113,7 @@ def freshness(build: Path, ctx) -> dict:
             stale[step] = ch
         else:
             cur[out_key] = r["outputs"][out_key]
-    for step in ("sim", "drc", "lvs", "hand", "offset", "stretch", "faults"):
+    for step in ("sim", "drc", "lvs", "hand", "offset", "noise", "stretch", "faults"):
         r = result_or_none(build, step)
         if r is not None:
             ch = stale_inputs(r["inputs"], cur)
@@ -124,7 +126,8 @@ def freshness(build: Path, ctx) -> dict:
 _WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_src": "layout code",
          "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
          "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code",
-         "hand_src": "hand analysis code", "offset_src": "offset bench code", "mc": "Monte Carlo count or seed"}
+         "hand_src": "hand analysis code", "offset_src": "offset bench code", "mc": "Monte Carlo count or seed",
+         "noise_src": "noise bench code", "sweep": "noise sweep counts"}
 
 
 def stale_line(stale: dict) -> str:
@@ -424,6 +427,53 @@ def step_offset(build: Path, ctx, **_):
         raise GateFailure(f"offset bisection disagrees with the slow ramp at {', '.join(bad)}")
 
 
+# ----------------------------------------------------------------------------- noise
+def noise_plan(ctx) -> dict:
+    """The ΔVin sweep by count, from the noise row's conditions in spec.yaml: the full
+    sweep, or the short form for the short corner set (CI)."""
+    cond = ctx["spec"].row("noise").conditions
+    short = ctx["corner_set"] == ctx["spec"].conditions.get("short_corner_set")
+    return dict(cond["short_sweep" if short else "sweep"], form="short" if short else "full")
+
+
+def _noise_one(netlist, c, folder, conf, view, plan):
+    from . import noise
+    r = noise.run(netlist, CELL, c, folder, conf, decisions_per_point=plan["decisions_per_point"],
+                  points=plan["points"], seed=plan["seed"], jobs=1, ts_ps=plan["ts_ps"], progress=lambda m: None)
+    keep = ("noise_mv", "noise_ci_mv", "ci_method", "noise_se_mv", "mu_mv", "counts", "reset_noise",
+            "ts_ps", "decisions", "runtime_s")
+    out = {k: r[k] for k in keep if k in r}
+    out["png"] = Path(r["png"]).name if r.get("png") else None
+    out["decisions"] = int(sum(r["counts"]["n"]))
+    return out
+
+
+def step_noise(build: Path, ctx, **_):
+    """Input-referred noise as the brief says (noise.py): trnoise sources sized from .noise
+    at the comparison-start operating point, a ΔVin sweep of decisions, a maximum-
+    likelihood Gaussian CDF fit; every corner of the run, both views."""
+    cur = require_fresh(build, ctx, ["netlist", "pex"], "noise")
+    plan = noise_plan(ctx)
+    with step_folder(build, "noise") as d:
+        jobs = [(f"{view}/{c.name}", _noise_one, net, c, d / view / c.name, ctx["conf"], view, plan)
+                for view, net in views(build) for c in ctx["corners"]]
+        print(f"  {len(jobs)} sweeps of {plan['points']} points x {plan['decisions_per_point']} decisions"
+              f" ({plan['form']} form, noise sample step {plan['ts_ps']:g} ps)", flush=True)
+        res = run_many(jobs)
+        out = {"inputs": dict({k: cur[k] for k in ("netlist", "pex_netlist", "conf", "noise_src")},
+                              sweep=sha_obj(plan)),
+               "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "plan": plan,
+               "runs": res}
+        save_json(d / "result.json", out)
+    for k, r in res.items():
+        lo, hi = r["noise_ci_mv"]
+        rn = r.get("reset_noise") or {}
+        print(f"  {k:20s} noise {r['noise_mv']:.3g} mV rms (95 % CI {lo:.3g}..{hi:.3g}), centre {r['mu_mv']:+.3g} mV,"
+              f" {r['decisions']} decisions" + (f"; reset noise on Di {rn.get('measured_uv', float('nan')):.0f} uV"
+                                                 f" vs sqrt(2kT/Cp) {rn.get('expected_uv', float('nan')):.0f} uV"
+                                                 if rn else ""))
+
+
 # ----------------------------------------------------------------------------- stretch rows
 def _stretch_one(netlist, c, folder, conf, view, bench_res):
     from . import stretch
@@ -644,6 +694,23 @@ def summary(build: Path, ctx=None) -> dict:
         # the table is confirmed (or revised) when every binding limit holds in the hand analysis
         hand_ev["limits_confirmed"] = bool(holds and len(hand_ev["limits"]) == 2)
         out["hand"] = hand_ev
+    nz = result_or_none(build, "noise")
+    if nz:
+        for key in sorted(nz["runs"], key=lambda k: (k.split("/")[0] != "schematic",
+                                                   _order_key(nz["order"])(k.split("/")[1]))):
+            view, cn = key.split("/")
+            r = nz["runs"][key]
+            lo, hi = r["noise_ci_mv"]
+            figs.append({"row": "noise", "figure": "noise_mv", "corner": cn, "view": view, "value": r["noise_mv"],
+                         "unit": "mV", "note": f"CDF fit of {r['decisions']} decisions, 95 % CI {lo:.3g}..{hi:.3g}"
+                                               f" ({nz['plan']['form']} sweep)"})
+            if hd and view in hd["views"] and cn in hd["views"][view]["corners"]:
+                budget = hd["views"][view]["corners"][cn]["noise"]["preamp_mv"]
+                info.append({"figure": "noise_over_preamp_budget", "corner": cn, "view": view,
+                             "value": r["noise_mv"] / budget, "unit": "x",
+                             "note": f"noise bench / hand's pre-amp budget {budget:.3g} mV (the rest is the latch)"})
+        out["benches"]["noise"] = {"runs": sorted(nz["runs"]), "plan": nz["plan"]}
+        out["benches"]["noise_sizing"] = {"runs": sorted(nz["runs"]), "source": ".noise + AC at the comparison start"}
     of = result_or_none(build, "offset")
     if of:
         full = of["plan"]["samples"] >= (ctx["spec"].conditions["monte_carlo"]["samples"] if ctx else 40)

@@ -97,3 +97,42 @@ Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
 
 With the clock pin counted, the extracted energy misses the 150 fJ row at every corner.
 It stands in the `not yet met` list; the sizing issue resizes.
+
+## What the measurements say (issue 6, before any resizing)
+Steps `hand`, `offset`, `noise`, `stretch` (both views, every corner of the run) and the
+Ctail faults in `faults`. Figures at tt_27 unless named; schematic (extracted).
+
+| what | measured | hand analysis | file |
+|---|---|---|---|
+| Cp per Di node | 22.0 fF (24.9) from the kit's device C at the comparison start; AC check 22.0; charge/swing 23.3 | | hand.py |
+| Ctail | 56.3 fF (60.6), of it MIM 53.0 | | hand.py |
+| pre-amp gain | 2.97 (2.91) at the decision (\|ln-lp\| = 50 mV, 330 ps after the edge) | 2·Ctail/Cp = 5.11 (4.87) | hand.py |
+| pre-amp energy | 35.0 fJ on its own supply | formula 33.1 fJ: −5.5 % (−11 % extracted; −4 to −13 % at every corner) | hand.py |
+| raw offset σ | 59 mV over 40 samples, worst 164 mV (4-sample short form: 52 mV) | 24.4 mV (pair 4.3, latch inputs 11.6, cross-coupled NMOS 18.7, PMOS 9.7) | offset.py |
+| noise | 3.9 mV (3.1 extracted), 9 x 100 decisions | pre-amp 0.54 mV | noise.py |
+| delay slope | −102 ps/dec (−156), 0.1–100 mV | | stretch.py |
+| kickback through 10 kΩ | 0.54 mV differential (0.87), 123 mV common mode at the rising edge | | stretch.py |
+
+- The energy formula under-predicts by 4–13 %: clock feedthrough through the precharge
+  PMOS overlap (Di kicked ~60 mV above VDD at the edge), leakage and latch kickback. The
+  gate (`energy_formula` in spec.yaml) is ±20 %; a planted factor of 2 fails it.
+- The Monte Carlo offset is 2.4x the Pelgrom budget and the noise 7x the pre-amp's
+  budget: the latch commits ~100 ps after the clock edge, while the pre-amp gain is still
+  ~1.3; its mismatch and noise reach the input nearly undivided. Both say the same thing.
+- The Ctail fault as the brief words it (Ctail disconnected) makes the energy FALL (130 to
+  108 fJ at tt: the pair quenches at once on vcap's few fF); it is caught by the
+  wrong-decision gate (1 of 4 decisions wrong, the pre-amp has no gain). The fault that
+  raises energy past the row is Ctail shorted to VSS (216 fJ, hand 238 fJ: Di discharges
+  fully); the energy row catches it. Both run in the `faults` step.
+
+What the sizing (the next issue) must change, from these numbers:
+- Noise 3.9 mV against 1 mV and offset σ 59 mV against a ±30 mV trim: the latch must
+  commit later (the pre-amp gain at the decision from ~1.3 to 4 or more) and its devices
+  grow (Pelgrom: 34–55 mV per latch pair today). The pre-amp alone is within budget
+  (0.54 mV noise, 4.3 mV offset).
+- Energy with the clock pin: 184–207 fJ extracted; even with Cp = 0, 157 fJ remain at
+  ff_125 (clock pin 79, latch and inverters 78): the clock load (~23 fF extracted) and the
+  latch wiring must shrink before any trim capacitance is added (~2 fJ per fF on Di).
+- The half-width input device gives only ~30 mV of offset: the trim window (worst raw
+  offset < trim range < half-width offset) needs a larger pair overdrive or a far smaller
+  raw offset.
