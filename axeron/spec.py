@@ -96,7 +96,7 @@ MAX_FACTOR = 2.0  # a limit may differ from the brief's figure by this factor at
 _TOP_KEYS = {"block", "cell", "release", "conditions", "gates", "rows"}
 _ROW_REQUIRED = ("id", "name", "kind", "unit", "conditions", "brief", "figure", "views",
                  "corners", "reason")
-_ROW_KEYS = set(_ROW_REQUIRED) | {"max", "min", "revision"}
+_ROW_KEYS = set(_ROW_REQUIRED) | {"max", "min", "revision", "held"}
 _COND_REQUIRED = ("vdd_v", "vcm_v", "clock_mhz", "corner_set", "typical_corner",
                   "extreme_corners", "monte_carlo")
 _GATE_KEYS = {
@@ -153,6 +153,7 @@ class Row:
     extremes: int
     reason: str
     revision: dict | None = None
+    held: bool = False       # met at every required corner and view once: a miss now fails (ratchet)
 
     @property
     def side(self) -> str | None:
@@ -437,13 +438,18 @@ def _check_row(r, i, cond, err) -> Row:
         if extremes > len(avail):
             err(f"{tag}: needs {extremes} extreme corners but corner set "
                 f"'{cond['corner_set']}' has {len(avail)} ({', '.join(avail) or 'none'})")
+    if r.get("held") not in (None, True, False):
+        err(f"{tag}: held must be true or false")
+    if r.get("held") and kind != "binding":
+        err(f"{tag}: only a binding row can be held")
     if r["conditions"].get("monte_carlo") not in (None, True, False):
         err(f"{tag}: conditions.monte_carlo must be true or false")
     return Row(id=rid, name=str(r["name"]), kind=kind, unit=str(r["unit"]),
                max=r["max"] if has_max else None, min=r["min"] if has_min else None,
                conditions=dict(r["conditions"]), brief_text=brief["text"].strip(),
                brief_value=bval, figure=str(r["figure"]), views=tuple(views),
-               typical=typical, extremes=extremes, reason=r["reason"].strip(), revision=revision)
+               typical=typical, extremes=extremes, reason=r["reason"].strip(), revision=revision,
+               held=bool(r.get("held", False)))
 
 
 # ----------------------------------------------------------------------------- check
@@ -482,6 +488,7 @@ class Result:
     parts: list = field(default_factory=list)          # ledger entries not built: (id, kind, brief, why)
     stretch_unmeasured: list = field(default_factory=list)   # (row id, why): printed, gate nothing
     run: dict = field(default_factory=dict)            # the run's conditions, for the report header
+    holdable: list = field(default_factory=list)       # met everywhere, not yet held: record `held: true`
 
     @property
     def open_items(self) -> int:
@@ -653,6 +660,7 @@ def check(spec: Spec, summary: dict, ledger=_DEFAULT) -> Result:
     mc = spec.conditions["monte_carlo"]
     lines, not_met, reasons = [], [], {}
     unmeasured = {v: [] for v in VIEWS}       # view -> rows not measured there at the required corners
+    held_misses = []
     stretch_missing = []
     for row in spec.rows:
         lim = _limit_text(row.side, row.limit, row.unit)
@@ -703,18 +711,23 @@ def check(spec: Spec, summary: dict, ledger=_DEFAULT) -> Result:
         if row.kind == "binding" and why:
             not_met.append(row.id)
             reasons[row.id] = "; ".join(why)
+            fails = [w for w in why if w.startswith("FAIL")]
+            if row.held and fails:
+                held_misses.append(f"held row '{row.id}' missed: {'; '.join(fails)}")
         if row.kind == "stretch" and any(row.id in unmeasured[v] for v in row.views):
             stretch_missing.append((row.id, "; ".join(w for w in why if "FAIL" not in w)))
 
     gates, failures = _check_gates_summary(spec, summary, s["wrong_decisions"], not_met, reasons)
+    failures += held_misses     # the ratchet: a held row's measured miss fails at any release
     rows_known = {e.row for e in ledger_entries if e.kind == "row"}
     if ledger_entries:
         lack = [r.id for r in spec.rows if r.id not in rows_known]
         if lack:
             raise SummaryError(f"the ledger has no row entry for spec row(s) {lack}")
     parts = [(e.id, e.kind, e.brief, why) for e, why in ledger_mod.unbuilt(ledger_entries, summary, unmeasured)]
+    holdable = [r.id for r in spec.rows if r.kind == "binding" and not r.held and r.id not in not_met]
     return Result(spec, lines, gates, not_met, reasons, failures, s["info"], parts=parts,
-                  stretch_unmeasured=stretch_missing, run=summary.get("run", {}))
+                  stretch_unmeasured=stretch_missing, run=summary.get("run", {}), holdable=holdable)
 
 
 def _coverage(spec: Spec, row: Row, counted) -> str:
@@ -912,6 +925,11 @@ def report(res: Result) -> str:
     if res.stretch_unmeasured:
         out.append("stretch rows not measured (printed, gate nothing):")
         out += [f"  {rid}    ({why})" for rid, why in res.stretch_unmeasured]
+    held = [r.id for r in res.spec.rows if r.held]
+    out.append(f"held rows (a miss fails at any release): {', '.join(held) or 'none'}")
+    if res.holdable:
+        out.append(f"met at every required corner and view, not yet held: {', '.join(res.holdable)}"
+                   f" (record `held: true` in {res.spec.path})")
     out.append("gate failures: " + ("none" if not res.gate_failures else ""))
     out += [f"  {x}" for x in res.gate_failures]
     out.append(verdict(res))

@@ -133,7 +133,10 @@ def test_row_limit_edges_release_1(spec, row_id, value, ok):
             assert (row_id in res.not_yet_met) is (not ok)
             line = [l for l in res.lines if l.row == row_id and l.corner == corner and l.view == view]
             assert [l.status for l in line] == (["pass"] if ok else ["FAIL"])
-            assert res.gate_failures == []   # a row miss is not a gate failure
+            if spec.row(row_id).held and not ok:   # the ratchet: a held row's miss fails like a gate
+                assert len(res.gate_failures) == 1 and f"held row '{row_id}' missed" in res.gate_failures[0]
+            else:
+                assert res.gate_failures == []   # a row miss is not a gate failure
 
 
 @pytest.mark.parametrize("value,ok", [(800.1, False), (799.9, True)])
@@ -664,3 +667,27 @@ def test_energy_formula_gate_each_side(spec, err, ok):
     res = S.check(spec, s)
     assert (not any(f.startswith("energy_formula") for f in res.gate_failures)) is ok
     assert [g.status for g in res.gates if g.gate == "energy_formula ff_125/extracted"] == (["pass"] if ok else ["FAIL"])
+
+
+@pytest.mark.parametrize("value,release,exit_code", [(2.0, 0, 0), (2.001, 0, 1), (1.999, 0, 0), (2.001, 1, 1)])
+def test_held_row_miss_fails_before_release_1(spec, value, release, exit_code):
+    """The ratchet: delay and area are held (met once at every required corner and view);
+    from then on a measured miss fails even at release 0, just past the limit; an unheld
+    row's miss at release 0 is only listed."""
+    assert spec.row("delay").held and spec.row("area").held and not spec.row("energy").held
+    res = S.check(at_release(spec, release), set_value(full_summary(spec), "delay", value, "ss_-40", "extracted"))
+    assert res.exit_code == exit_code
+    assert ("delay" in res.not_yet_met) is (value > 2.0)
+    res = S.check(at_release(spec, 0), set_value(full_summary(spec), "energy", 150.1, "ss_-40", "extracted"))
+    assert res.exit_code == 0 and "energy" in res.not_yet_met and res.gate_failures == []
+
+
+def test_only_a_binding_row_can_be_held(spec):
+    raw = yaml.safe_load(SPEC.read_text())
+    row = next(r for r in raw["rows"] if r["id"] == "kickback")
+    row["held"] = True
+    with pytest.raises(S.SpecError, match="only a binding row can be held"):
+        S.from_dict(raw, "held-stretch")
+    row["held"] = "yes"
+    with pytest.raises(S.SpecError, match="held must be true or false"):
+        S.from_dict(raw, "held-yes")
