@@ -284,3 +284,28 @@ def test_validation_decisions_follow_the_readback_input(validation):
             wrong += (v[f"vin_{k}"] * 1e3 > mu0) != (v[f"dec_{k}"] > 0)
     assert wrong <= 2, wrong
     assert json.loads((top / "noise.json").read_text())["noise_mv"] == pytest.approx(validation["noise_mv"])
+
+
+def test_windowed_unit_noise_is_seeded_and_zero_between_windows():
+    """The windowed unit noise: the same (seed, source) gives the same PWL, another source or
+    seed another one; the samples are unit gaussian; it is zero between the windows."""
+    import numpy as np
+    from axeron.comparator import noise
+    starts = [19.0, 59.0, 99.0]
+    a = noise.window_pwl(3, 0, starts, 75, 40.0)
+    assert a == noise.window_pwl(3, 0, starts, 75, 40.0)
+    assert a != noise.window_pwl(3, 1, starts, 75, 40.0) and a != noise.window_pwl(4, 0, starts, 75, 40.0)
+    tok = a.split()
+    t = np.array([float(x.rstrip("n")) for x in tok[0::2]])
+    v = np.array([float(x) for x in tok[1::2]])
+    assert np.all(np.diff(t) > 0)                      # a valid PWL: time strictly increasing
+    inside = v[1:]
+    assert abs(np.std(inside) - 1.0) < 0.15 and len(inside) == 3 * 75
+    for t0 in starts:                                  # each window opens and closes at zero
+        i0 = int(np.argmin(abs(t - t0)))
+        assert v[i0] == 0.0 and v[i0 + 74] == 0.0
+    # a window sample instant never coincides with a clock edge (edges are TS/2 off the grid)
+    off = 40.0 / 2000.0
+    for t0 in starts:
+        edge = t0 + 1.0 + off
+        assert np.min(abs(t - edge)) >= off - 1e-9

@@ -439,7 +439,8 @@ def noise_plan(ctx) -> dict:
 def _noise_one(netlist, c, folder, conf, view, plan):
     from . import noise
     r = noise.run(netlist, CELL, c, folder, conf, decisions_per_point=plan["decisions_per_point"],
-                  points=plan["points"], seed=plan["seed"], jobs=1, ts_ps=plan["ts_ps"], progress=lambda m: None)
+                  points=plan["points"], seed=plan["seed"], jobs=1, ts_ps=plan["ts_ps"],
+                  window_ns=tuple(plan["window_ns"]), progress=lambda m: None)
     keep = ("noise_mv", "noise_ci_mv", "ci_method", "noise_se_mv", "mu_mv", "counts", "reset_noise",
             "ts_ps", "decisions", "runtime_s")
     out = {k: r[k] for k in keep if k in r}
@@ -458,7 +459,8 @@ def step_noise(build: Path, ctx, **_):
         jobs = [(f"{view}/{c.name}", _noise_one, net, c, d / view / c.name, ctx["conf"], view, plan)
                 for view, net in views(build) for c in ctx["corners"]]
         print(f"  {len(jobs)} sweeps of {plan['points']} points x {plan['decisions_per_point']} decisions"
-              f" ({plan['form']} form, noise sample step {plan['ts_ps']:g} ps)", flush=True)
+              f" ({plan['form']} form, noise sample step {plan['ts_ps']:g} ps, window {plan['window_ns'][0]:g} ns"
+              f" before to {plan['window_ns'][1]:g} ns after each rising edge)", flush=True)
         res = run_many(jobs)
         out = {"inputs": dict({k: cur[k] for k in ("netlist", "pex_netlist", "conf", "noise_src")},
                               sweep=sha_obj(plan)),

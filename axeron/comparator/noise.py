@@ -110,6 +110,7 @@ from __future__ import annotations
 
 import json
 import math
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -147,6 +148,13 @@ RESET_TOL = 0.15             # reset-noise check: |measured/expected - 1| <= 15 
 VALIDATION_TOL = 0.10        # injected-noise validation: |fit/injected - 1| <= 10 %
 # short form for CI: points x decisions (module docstring; README of the result)
 SHORT = {"points": 5, "decisions_per_point": 40}
+# Windowed noise (window_ns): the unit noise w(t) of each source is a numpy-seeded PWL,
+# one sample every TS (linear between), drawn only from WINDOW_NS[0] before to WINDOW_NS[1] after each rising
+# clock edge and zero elsewhere. What a comparison decides depends only on the noise in
+# that window: the kT/C on Di is set by the last few reset time constants before the edge
+# (tau ~90 ps: 1 ns is 11 tau) and the pre-amp and latch decide within ~1.2 ns of it.
+# Outside the windows the simulator takes 0.5 ns steps instead of one every TS/4.5.
+WINDOW_NS = (1.0, 2.0)
 
 
 # --------------------------------------------------------------------------- devices
@@ -386,7 +394,7 @@ def _amp(s_a2hz: float, ts_s: float) -> float:
 
 
 def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_ps: float = TS_PS,
-                      vdd: float = 1.8) -> Path:
+                      vdd: float = 1.8, global_units: bool = False) -> Path:
     """Copy `netlist` to `dest` with one noise current source across drain-source of
     each MOS instance named in `densities` (instance name, case-insensitive), inserted
     before the `.ends` of `.subckt cell`.
@@ -397,7 +405,10 @@ def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_
     source, BNZ_<inst> from drain to source, driven by a unit TRRANDOM voltage source
     VNW_<inst> on its own node nw_<inst>, w(t) = TRRANDOM(2 TS 0 1 0): in ngspice 45 two current sources with TRRANDOM came out perfectly
     correlated (0.999999) and with unequal amplitudes, while TRRANDOM voltage sources are
-    independent (correlation 0.004 over 1e5 samples) and of unit sigma. Returns dest."""
+    independent (correlation 0.004 over 1e5 samples) and of unit sigma. Returns dest.
+    global_units: no unit source inside the subcircuit; each B source reads the global
+    node nwg_<inst> that the deck drives (windowed noise: sweep_deck writes those PWLs;
+    unit_tags(dest) lists them)."""
     netlist, dest = Path(netlist), Path(dest)
     mos = {m.key: m for m in mos_instances(netlist, cell)}
     unknown = sorted(set(k.lower() for k in densities) - set(mos))
@@ -413,16 +424,16 @@ def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_
         m = mos[key.lower()]
         s = densities[key]
         tag = m.key.replace("#", "_")
+        unit = f"v(nwg_{tag})" if global_units else f"v(nw_{tag},{pvss})"
+        src = [] if global_units else [f"VNW_{tag} nw_{tag} {pvss} DC 0 TRRANDOM(2 {ts_ps:g}p 0 1 0)"]
         if isinstance(s, dict):
             a_r, a_c = _amp(s["rst"], ts), _amp(s["cmp"], ts)
-            add += [f"* {m.name}: S_id {s['cmp']:.4g} A2/Hz comparison, {s['rst']:.4g} A2/Hz reset",
-                    f"VNW_{tag} nw_{tag} {pvss} DC 0 TRRANDOM(2 {ts_ps:g}p 0 1 0)",
-                    f"BNZ_{tag} {m.d} {m.s} I = v(nw_{tag},{pvss}) * ({a_r:.6e} + {a_c - a_r:.6e}"
+            add += [f"* {m.name}: S_id {s['cmp']:.4g} A2/Hz comparison, {s['rst']:.4g} A2/Hz reset"] + src + [
+                    f"BNZ_{tag} {m.d} {m.s} I = {unit} * ({a_r:.6e} + {a_c - a_r:.6e}"
                     f" * min(max(v({pclk},{pvss})/{vdd:g}, 0), 1))"]
         else:
-            add += [f"* {m.name}: S_id {float(s):.4g} A2/Hz",
-                    f"VNW_{tag} nw_{tag} {pvss} DC 0 TRRANDOM(2 {ts_ps:g}p 0 1 0)",
-                    f"BNZ_{tag} {m.d} {m.s} I = v(nw_{tag},{pvss}) * {_amp(float(s), ts):.6e}"]
+            add += [f"* {m.name}: S_id {float(s):.4g} A2/Hz"] + src + [
+                    f"BNZ_{tag} {m.d} {m.s} I = {unit} * {_amp(float(s), ts):.6e}"]
     raw = netlist.read_text().splitlines()
     out, inside, done = [], False, False
     for line in raw:
@@ -439,6 +450,27 @@ def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text("\n".join(out) + "\n")
     return dest
+
+
+def unit_tags(netlist: Path) -> list:
+    """The global unit-noise nodes (nwg_<tag>) a global_units netlist reads, in order."""
+    return re.findall(r"v\(nwg_(\S+?)\)", Path(netlist).read_text())
+
+
+def window_pwl(seed: int, index: int, starts_ns, n_samples: int, ts_ps: float) -> str:
+    """PWL text of one unit gaussian sample every TS over each window (starts_ns[k] + j TS,
+    j < n_samples), linear between samples and zero between windows; numpy-seeded by
+    (seed, index). Linear interpolation of white samples has the held samples' density at
+    low frequency (sigma^2 TS, flat to ~1/(4 TS) = 12.5 GHz at 20 ps), with one breakpoint
+    per sample instead of two (a held step is two: the simulator cuts its step at each)."""
+    rng = np.random.default_rng([int(seed), int(index)])
+    ts = ts_ps * 1e-3
+    pts = ["0 0"]
+    for t0 in starts_ns:
+        w = rng.standard_normal(n_samples)
+        w[0] = w[-1] = 0.0                  # the window opens and closes at zero
+        pts += [f"{t0 + j * ts:.6f}n {x:.5f}" for j, x in enumerate(w)]
+    return " ".join(pts)
 
 
 def noise_sources_in(netlist: Path, cell: str) -> dict:
@@ -488,7 +520,8 @@ def _forcer(conf: BenchConf, off_ns: float, cycles: int) -> list:
 
 
 def sweep_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, dv_mv: float,
-               decisions: int, seed: int, ts_ps=None, input_noise_mv: float = 0.0) -> str:
+               decisions: int, seed: int, ts_ps=None, input_noise_mv: float = 0.0,
+               window_ns=None, tags=()) -> str:
     """One ΔVin point: decisions+1 cycles at DC input vcm +- dv/2. ts_ps: the device-noise
     sample time of the netlist's sources (None: a noiseless netlist, forced steps)."""
     T = conf.period_ns
@@ -513,7 +546,17 @@ def sweep_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports,
     else:
         lines.append(f"VINP inp 0 DC {vp:.9f}")
     lines += [_xdut(ports, cell), f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f"]
-    if ts_ps:
+    if ts_ps and window_ns:
+        # windowed noise: each source's unit noise from numpy (seeded by the point's seed and
+        # the source's index), on the TS grid without the clock's TS/2 offset, so no clock
+        # edge falls on a sample instant
+        pre, post = window_ns
+        n = int(round((pre + post) * 1000.0 / ts_ps))
+        starts = [(k - 1) * T + T / 2 - pre for k in range(1, cycles + 1)]
+        lines.append(".global " + " ".join(f"nwg_{t}" for t in tags))
+        lines += [f"VNW_{t} nwg_{t} 0 PWL({window_pwl(seed, i, starts, n, ts_ps)})" for i, t in enumerate(tags)]
+        tmax = NOISELESS_TMAX_NS
+    elif ts_ps:
         tmax = conf.tstep_ps / 1000.0
     else:
         lines += _forcer(conf, off, cycles)
@@ -542,11 +585,12 @@ def sweep_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports,
 
 
 def run_point(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf, dv_mv: float,
-              decisions: int, seed: int, ts_ps=None, input_noise_mv: float = 0.0) -> dict:
+              decisions: int, seed: int, ts_ps=None, input_noise_mv: float = 0.0, window_ns=None) -> dict:
     """One sweep point in its own folder: {dv_mv, n, ones, undecided, dec_v, rdi_v, vin_v,
     seed, points (time points), runtime_s}."""
     ports = subckt_ports(netlist, cell)
-    text = sweep_deck(netlist, cell, corner, conf, ports, dv_mv, decisions, seed, ts_ps, input_noise_mv)
+    text = sweep_deck(netlist, cell, corner, conf, ports, dv_mv, decisions, seed, ts_ps, input_noise_mv,
+                      window_ns, unit_tags(netlist) if window_ns else ())
     ks = range(2, decisions + 2)
     expect = ["sweep_points"] + [f"dec_{k}" for k in ks] + [f"rdi_{k}" for k in ks]
     if input_noise_mv:
@@ -755,7 +799,8 @@ def plot_cdf(result: dict, png: Path, title: str) -> Path:
 def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf = BenchConf(),
         decisions_per_point: int = 100, points: int = 9, seed: int = 1, jobs: int = None, *,
         sigma_guess_mv: float = 4.0, span_sigmas: float = 2.5, ts_ps: float = TS_PS, groups=GROUPS,
-        input_noise_mv: float = 0.0, center_mv: float = None, offsets_sigmas=None, progress=print) -> dict:
+        input_noise_mv: float = 0.0, center_mv: float = None, offsets_sigmas=None, progress=print,
+        window_ns=None) -> dict:
     """Input-referred noise of `cell` in `netlist` at `corner`, everything under `folder`.
 
     Device noise from the devices of `groups` (() = none), sized by size_densities, in
@@ -785,6 +830,7 @@ def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf 
     if decisions_per_point < 1 or points < 2:
         raise ValueError("need decisions_per_point >= 1 and points >= 2")
     res = {"netlist": str(netlist), "cell": cell, "corner": corner.name, "groups": list(groups),
+           "window_ns": list(window_ns) if (window_ns and groups) else None,
            "ts_ps": ts_ps if groups else None, "input_noise_mv": input_noise_mv,
            "decisions_per_point": decisions_per_point, "seed": seed}
     dut = Path(netlist)
@@ -793,7 +839,8 @@ def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf 
         sz = size_densities(netlist, cell, corner, folder / "sizing", conf, groups)
         ts = ts_ps * 1e-12
         dens = {k: {"cmp": v["s_cmp"], "rst": v["s_rst"]} for k, v in sz["devices"].items()}
-        dut = add_noise_sources(netlist, cell, folder / "dut_noise.spice", dens, ts_ps, conf.vdd)
+        dut = add_noise_sources(netlist, cell, folder / "dut_noise.spice", dens, ts_ps, conf.vdd,
+                                global_units=bool(window_ns))
         res["densities"] = {k: {"name": v["name"], "group": v["group"], "s_cmp": v["s_cmp"], "s_rst": v["s_rst"],
                                 "sigma_cmp_na": _amp(v["s_cmp"], ts) * 1e9, "sigma_rst_na": _amp(v["s_rst"], ts) * 1e9,
                                 "flicker_corner_cmp_hz": v["flicker_corner_cmp_hz"],
@@ -814,7 +861,8 @@ def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf 
     dvs = [c["mu0_mv"] + float(x) * sigma_guess_mv for x in offs]
     res["sigma_guess_mv"] = sigma_guess_mv
     jobs_list = [(f"pt{i:02d}", run_point, dut, cell, corner, folder / f"pt{i:02d}", conf, dv,
-                  decisions_per_point, seed + i, ts_ps if groups else None, input_noise_mv)
+                  decisions_per_point, seed + i, ts_ps if groups else None, input_noise_mv,
+                  window_ns if groups else None)
                  for i, dv in enumerate(dvs)]
     progress(f"noise: {points} points x {decisions_per_point} decisions, dv {dvs[0]:+.3f} .. {dvs[-1]:+.3f} mV")
     out = run_many(jobs_list, workers=jobs, progress=progress)

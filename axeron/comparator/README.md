@@ -136,3 +136,15 @@ What the sizing (the next issue) must change, from these numbers:
 - The half-width input device gives only ~30 mV of offset: the trim window (worst raw
   offset < trim range < half-width offset) needs a larger pair overdrive or a far smaller
   raw offset.
+
+### Noise: windowed sources (noise.py, `window_ns`)
+Each device's noise source is sized from `.noise` at the comparison start as before; its
+unit noise is a numpy-seeded PWL, one gaussian sample every TS, only from 1 ns before to
+2 ns after each rising clock edge (zero between). A decision depends only on that window:
+the kT/C on Di is set by the last few reset time constants (~90 ps) and the latch decides
+within ~1.2 ns. TRRANDOM over the whole 40 ns period cost ~2.2 s of simulation per
+decision at TS 20 ps; the window costs ~0.5 s at TS 40 ps. Measured at tt_27, schematic,
+9 points x 100 decisions: window (1, 2) ns and TS 40 ps 3.20 mV (95 % CI 2.85-3.60);
+TS 20 ps 3.34 (2.98-3.75); a window of (10, 2) ns 3.30 (2.95-3.71), so nothing before the
+window matters; TRRANDOM over the whole period (9 x 200) 3.86 (3.43-4.39). The reset noise
+on Di before the edge reads 0.85-0.95 of sqrt(2kT/Cp) either way.
