@@ -123,6 +123,28 @@ def env_jobs():
     return n
 
 
+def subckt_body(path: Path, cell: str) -> list:
+    """The logical lines (continuations joined, blank ones dropped) inside `.subckt cell`
+    of a SPICE file; a file without that subcircuit raises SpiceError."""
+    out, inside, found = [], False, False
+    for line in logical_lines(path):
+        tok = line.split()
+        if not tok:
+            continue
+        head = tok[0].lower()
+        if head == ".subckt":
+            inside = len(tok) > 1 and tok[1] == cell
+            found = found or inside
+        elif head == ".ends":
+            if inside:
+                break
+        elif inside:
+            out.append(line)
+    if not found:
+        raise SpiceError(f"no .subckt {cell} in {path}")
+    return out
+
+
 def run_many(jobs, workers: int = None, progress=print):
     """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS, a positive
     integer, caps it; empty or unset: one per core); returns {key: result}.

@@ -54,6 +54,7 @@ from .. import kit
 from ..corners import Corner
 from ..spice import run_deck
 from .generator import subckt_ports
+from ..plots import save_png
 
 PERIOD_NS = 40.0  # 25 MHz
 
@@ -369,9 +370,4 @@ def plot(folder: Path, png: Path, title: str, conf: BenchConf = BenchConf()) -> 
     else:
         ax[0].text(tc * 1e9, half * 1.3, "no decision within T/2", color="C3", fontsize=9)
     ax[0].set_title(f"{title}: cycle 2 (steady state), CLK edge {conf.clk_edge_ps:g} ps")
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)

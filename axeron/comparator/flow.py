@@ -18,13 +18,11 @@ Usage: python -m axeron.comparator.flow [--corners SET|C1,C2,..] [--set KEY=VALU
 """
 import argparse
 import dataclasses
-import json
 import os
 import re
 import shutil
 import sys
 import time
-import traceback
 from pathlib import Path
 
 from .. import kit
@@ -34,7 +32,7 @@ from ..spice import run_many
 from ..steps import (FlowError, GateFailure, build_lock, load_result, result_or_none, save_json,
                      sha_files, sha_obj, stale_inputs, step_folder)
 from . import bench, xbench
-from .generator import CELL, PORTS, CompParams, Dev, subckt_ports, write_netlist
+from .generator import CELL, CompParams, Dev, subckt_ports, write_netlist
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent

@@ -124,10 +124,11 @@ from pathlib import Path
 
 from .. import kit
 from ..corners import Corner, corner as corner_by_name, corner_set
-from ..spice import SpiceError, logical_lines, parse_log, run_deck, run_many
+from ..spice import SpiceError, logical_lines, parse_log, run_deck, run_many, subckt_body
 from . import bench as main_bench
 from .bench import BenchConf
 from .generator import CELL, CompParams, subckt_ports, write_netlist
+from ..plots import save_png
 
 K_B = 1.380649e-23          # J/K
 GAMMA = 1.0                 # channel-noise factor (see the docstring, part 5)
@@ -200,20 +201,13 @@ _FIRST_PARAM = re.compile(r"\s\w+\s*=")
 def subckt_devices(netlist: Path, cell: str = CELL):
     """Kit devices (x instances of nfet_01v8, pfet_01v8, cap_mim_m3_1) of `.subckt cell`,
     continuation lines joined; works on the Hdl21 netlist and on Magic's extraction."""
-    out, inside, found = [], False, False
-    for line in logical_lines(netlist):
-        tok = line.split()
-        if not tok:
-            continue
-        head = tok[0].lower()
-        if head == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside or head[0] != "x":
+    out = []
+    try:
+        body = subckt_body(netlist, cell)
+    except SpiceError as e:
+        raise HandError(str(e)) from None
+    for line in body:
+        if line.split()[0][0].lower() != "x":
             continue
         m = _FIRST_PARAM.search(line)
         pos = (line[:m.start()] if m else line).split()
@@ -229,8 +223,6 @@ def subckt_devices(netlist: Path, cell: str = CELL):
         if len(terms) != len(names):
             raise HandError(f"{netlist}: device {pos[0]} has {len(terms)} terminals, expected {len(names)}")
         out.append(Device(pos[0], model, {k: v.lower() for k, v in zip(names, terms)}, params))
-    if not found:
-        raise HandError(f"no .subckt {cell} in {netlist}")
     return out
 
 
@@ -1187,7 +1179,6 @@ def plot(figs: dict, png: Path, title: str, conf: BenchConf = BenchConf()) -> Pa
     if wave.is_file():
         d = np.loadtxt(wave, skiprows=1)
         w = {k: d[:, i] for i, k in enumerate(SPLIT_WAVE)}
-        T = conf.period_ns * 1e-9
         tc = first["split"]["per_cycle"]["tclk"][1]
         td = first["split"]["per_cycle"]["tdec"][1]
         m = (w["time"] > tc - 0.5e-9) & (w["time"] < tc + 2e-9)
@@ -1203,12 +1194,7 @@ def plot(figs: dict, png: Path, title: str, conf: BenchConf = BenchConf()) -> Pa
         ax[1].grid(alpha=0.3)
         ax[1].legend(fontsize=7)
     fig.suptitle(title)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)
 
 
 def summary_lines(res: dict):

@@ -119,9 +119,10 @@ import numpy as np
 
 from .. import kit
 from ..corners import Corner
-from ..spice import SpiceError, first_error, logical_lines, run_deck, run_many
+from ..spice import SpiceError, first_error, logical_lines, run_deck, run_many, subckt_body
 from .bench import BenchConf
 from .generator import subckt_ports
+from ..plots import save_png
 
 K_B = 1.380649e-23                      # J/K
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
@@ -176,24 +177,11 @@ class Mos:
 def mos_instances(netlist: Path, cell: str) -> list:
     """Every nfet_01v8 / pfet_01v8 X instance inside `.subckt cell` (continuation lines
     joined), in netlist order."""
-    out, inside, found = [], False, False
-    for ln in logical_lines(netlist):
+    out = []
+    for ln in subckt_body(netlist, cell):
         tok = ln.split()
-        if not tok:
-            continue
-        t0 = tok[0].lower()
-        if t0 == ".subckt":
-            inside = len(tok) > 1 and tok[1] == cell
-            found = found or inside
-            continue
-        if t0 == ".ends":
-            if inside:
-                break
-            continue
-        if inside and t0.startswith("x") and len(tok) >= 6 and tok[5].lower() in MOS_MODELS:
+        if tok[0].lower().startswith("x") and len(tok) >= 6 and tok[5].lower() in MOS_MODELS:
             out.append(Mos(tok[0], tok[1], tok[2], tok[3], tok[4], tok[5].lower()))
-    if not found:
-        raise RuntimeError(f"no .subckt {cell} in {netlist}")
     return out
 
 
@@ -787,12 +775,7 @@ def plot_cdf(result: dict, png: Path, title: str) -> Path:
     ax.grid(alpha=0.3)
     ax.legend(loc="upper left", fontsize=8)
     ax.set_title(title, fontsize=10)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)
 
 
 # ------------------------------------------------------------------------------- run

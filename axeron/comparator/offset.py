@@ -81,6 +81,7 @@ from ..corners import Corner, corner as corner_by_name
 from ..spice import SpiceError, first_error, run_deck, run_many
 from .bench import BenchConf
 from .generator import subckt_ports
+from ..plots import save_png
 
 SEED_STRIDE = 100003
 
@@ -707,9 +708,4 @@ def plot_histogram(result: dict, png, title: str) -> Path:
     ax.set_title(title)
     ax.legend(fontsize=8, loc="upper left")
     ax.grid(alpha=0.3)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)

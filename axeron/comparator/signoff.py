@@ -6,7 +6,6 @@ tools write (Magic, netgen and ngspice exit 0 on failure). Usage:
 
     python -m axeron.comparator.signoff build/comparator/signoff
 """
-import json
 import re
 from pathlib import Path
 

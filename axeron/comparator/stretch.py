@@ -72,6 +72,7 @@ from ..corners import Corner, corner as corner_by_name
 from ..spice import run_deck
 from .bench import BenchConf
 from .generator import subckt_ports
+from ..plots import save_png
 
 POINTS_MV = (0.1, 0.3, 1.0, 3.0, 10.0, 30.0, 100.0)
 SLOPE_CYCLES = 2          # comparisons 1..N per run, 2..N counted (1 starts from the DC point);
@@ -375,12 +376,7 @@ def plot_slope(res: dict, png: Path, title: str) -> Path:
     ax.set_title(f"{title}: delay against input")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=8)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)
 
 
 # ------------------------------------------------------------------ 2. kickback
@@ -582,12 +578,7 @@ def plot_kickback(folder: Path, res: dict, png: Path, title: str, conf: BenchCon
     fig.suptitle(f"{title}: kickback through {res['r_source_ohm']:g} Ohm, dVin {res['dvin_mv']:g} mV: "
                  f"{res['kickback_mv']:.3f} mV diff ({res['kickback_edge']}), "
                  f"{res['kickback_cm_mv']:.2f} mV CM ({res['kickback_cm_edge']})", fontsize=10)
-    fig.tight_layout()
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(png, dpi=90)
-    plt.close(fig)
-    return png
+    return save_png(fig, png, dpi=90)
 
 
 # ------------------------------------------------------------------ command line
