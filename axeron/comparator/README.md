@@ -148,3 +148,12 @@ decision at TS 20 ps; the window costs ~0.5 s at TS 40 ps. Measured at tt_27, sc
 TS 20 ps 3.34 (2.98-3.75); a window of (10, 2) ns 3.30 (2.95-3.71), so nothing before the
 window matters; TRRANDOM over the whole period (9 x 200) 3.86 (3.43-4.39). The reset noise
 on Di before the edge reads 0.85-0.95 of sqrt(2kT/Cp) either way.
+
+Noise measured with TRRANDOM over the whole period (9 x 100 decisions, TS 20 ps; 95 % CI):
+schematic tt_27 3.67 mV (3.29-4.11), ss_-40 4.01 (3.60-4.47), ff_125 3.48 (3.11-3.90),
+extracted tt_27 3.10 (2.75-3.50). The input pair alone gives 2.04 mV, the latch alone 2.27.
+The brief's sizing point (the comparison start: CLK high, Di at VDD, vcap at 0 V) puts
+83 µA in each pair device, while in the transient the pair's current peaks at 43 µA
+(113 ps after the edge) and falls to a third by 300 ps: a constant density sized there is
+an upper bound, most of all for the pair. The method is the brief's; the sizing issue
+should weigh this before it sizes the pair for noise.
