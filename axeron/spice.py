@@ -145,6 +145,15 @@ def subckt_body(path: Path, cell: str) -> list:
     return out
 
 
+def _headline(e: BaseException) -> str:
+    """The exception's first non-empty line, its type named when it is not a SpiceError
+    (an exception with an empty message still names its type)."""
+    line = next((x.strip() for x in str(e).splitlines() if x.strip()), "")
+    if isinstance(e, SpiceError) and line:
+        return line
+    return f"{type(e).__name__}: {line}" if line else type(e).__name__
+
+
 def run_many(jobs, workers: int = None, progress=print):
     """Run [(key, fn, args...)] in parallel, one worker per core (AXERON_JOBS, a positive
     integer, caps it; empty or unset: one per core); returns {key: result}.
@@ -162,9 +171,9 @@ def run_many(jobs, workers: int = None, progress=print):
                 progress(f"  done {key}")
             except Exception as e:  # collected and re-raised after all finish
                 errors[key] = e
-                progress(f"  FAILED {key}: {(str(e).splitlines() or [type(e).__name__])[0]}")
+                progress(f"  FAILED {key}: {_headline(e)}")
     if errors:
-        first = "; ".join(f"{k}: {(str(e).splitlines() or [type(e).__name__])[0]}" for k, e in errors.items())
+        first = "; ".join(f"{k}: {_headline(e)}" for k, e in errors.items())
         rest = "\n".join(f"--- {k}:\n{e}" for k, e in errors.items())
         raise SpiceError(f"{len(errors)} of {len(futs)} runs failed: {first}\n{rest}")
     return results

@@ -324,9 +324,7 @@ def plot(folder: Path, png: Path, title: str, conf: BenchConf = BenchConf()) -> 
     """Waveform PNG zoomed on ONE steady-state comparison (cycle 2's rising clock edge,
     +-2 ns): CLK and OUTP/OUTN; Di+/Di-; INP-INN in mV. The delay (CLK through VDD/2 to
     |OUTP-OUTN| through VDD/2) is marked and annotated. `title` names the view and corner."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     import numpy as np
     w = load_wave(folder)
     t = w["time"]
@@ -342,7 +340,7 @@ def plot(folder: Path, png: Path, title: str, conf: BenchConf = BenchConf()) -> 
     lo, hi = tc - 2e-9, max(tc + 2e-9, td + 0.5e-9 if math.isfinite(td) else 0)
     m = (t >= lo) & (t <= hi)
     tn = t[m] * 1e9
-    fig, ax = plt.subplots(3, 1, figsize=(9, 7.5), sharex=True,
+    fig, ax = subplots(3, 1, figsize=(9, 7.5), sharex=True,
                            gridspec_kw={"height_ratios": [3, 2, 1.4]})
     ax[0].plot(tn, w["clk"][m], label="CLK", color="k", lw=1)
     ax[0].plot(tn, w["outp"][m], label="OUTP")

@@ -1161,11 +1161,9 @@ def plot(figs: dict, png: Path, title: str, conf: BenchConf = BenchConf()) -> Pa
     """PNG: left, Cp(V) of each corner (op levels) with the comparison-start Cp marked;
     right, the first corner's split-bench cycle 2 (Di+, Di-, ln, lp around the clock
     edge) with the decision instant (|ln-lp| = 50 mV) marked."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     import numpy as np
-    fig, ax = plt.subplots(1, 2, figsize=(11, 4.2))
+    fig, ax = subplots(1, 2, figsize=(11, 4.2))
     for name, f in figs.items():
         cv = f["caps"]["cp_curve"]
         ax[0].plot(cv["v"], cv["cp_ff"], marker="o", label=name)

@@ -751,9 +751,7 @@ def reset_noise(points: list, cp_dip_ff: float, cp_din_ff: float, temp_c: float)
 def plot_cdf(result: dict, png: Path, title: str) -> Path:
     """Decision probability per point with binomial (1 sigma) error bars, the fitted
     Gaussian CDF, sigma with its CI and mu in the legend."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     from scipy.stats import norm
     pts = result["points"]
     dv = np.array([p["dv_mv"] for p in pts])
@@ -763,7 +761,7 @@ def plot_cdf(result: dict, png: Path, title: str) -> Path:
     mu, s = result["mu_mv"], result["noise_mv"]
     lo, hi = result["noise_ci_mv"]
     x = np.linspace(min(dv.min(), mu - 3 * s), max(dv.max(), mu + 3 * s), 300)
-    fig, ax = plt.subplots(figsize=(7, 4.5))
+    fig, ax = subplots(figsize=(7, 4.5))
     ax.errorbar(dv, p, yerr=err, fmt="o", capsize=3, label=f"P(OUTP=1), {int(n[0])} decisions/point")
     ax.plot(x, norm.cdf((x - mu) / s), "-",
             label=f"ML fit: σ = {s:.3f} mV (95 % CI {lo:.3f} .. {hi:.3f}, profile likelihood)\n"

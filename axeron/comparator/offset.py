@@ -681,13 +681,11 @@ def run_mc(netlist, cell, corner, folder, conf: BenchConf = BenchConf(), samples
 def plot_histogram(result: dict, png, title: str) -> Path:
     """Histogram of result['offsets_mv'] with the Gaussian of the sample mean and sigma
     (scaled to counts) and the worst |offset| marked."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     import numpy as np
     xs = np.array(result["offsets_mv"], dtype=float)
     mu, sg = result["offset_mean_mv"], result["offset_sigma_mv"]
-    fig, ax = plt.subplots(figsize=(7, 4.2))
+    fig, ax = subplots(figsize=(7, 4.2))
     nb = max(6, int(round(math.sqrt(len(xs)))) + 2)
     counts, edges, _ = ax.hist(xs, bins=nb, color="C0", alpha=0.7, edgecolor="k",
                                label=f"{len(xs)} samples (seed {result['seed']})")

@@ -351,11 +351,9 @@ def xcheck_delay(res: dict, bench_res: dict, tol: float = XCHECK_TOL) -> list:
 
 def plot_slope(res: dict, png: Path, title: str) -> Path:
     """PNG: delay against dv (log x), both signs and their mean, with the fit."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     p = np.asarray(res["points_mv"])
-    fig, ax = plt.subplots(figsize=(7, 4.5))
+    fig, ax = subplots(figsize=(7, 4.5))
     ax.semilogx(p, res["delay_pos_ps"], "^", color="C0", ms=5, label="INP > INN")
     ax.semilogx(p, res["delay_neg_ps"], "v", color="C1", ms=5, label="INP < INN")
     ax.semilogx(p, res["delay_ps"], "o", color="k", mfc="none", ms=8, label="mean of the signs (fitted)")
@@ -549,16 +547,14 @@ def plot_kickback(folder: Path, res: dict, png: Path, title: str, conf: BenchCon
     """PNG zoomed on one comparison: the falling (reset) edge and the rising (comparison)
     edge of the window, +-1.5 ns / -0.5..+3 ns: CLK and Di; the differential disturbance;
     the common-mode disturbance."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    from ..plots import subplots
     w = load_kick_wave(folder)
     t = w["time"]
     T = conf.period_ns * 1e-9
     t_a = res["window_ns"][0] * 1e-9
     kd = ((w["inp"] - w["inn"]) - (w["vsp"] - w["vsn"])) * 1e3
     kc = ((w["inp"] + w["inn"]) / 2 - (w["vsp"] + w["vsn"]) / 2) * 1e3
-    fig, ax = plt.subplots(3, 2, figsize=(11, 7.5), sharex="col")
+    fig, ax = subplots(3, 2, figsize=(11, 7.5), sharex="col")
     for col, (name, t0) in enumerate((("falling edge (reset)", t_a), ("rising edge (comparison)", t_a + T / 2))):
         m = (t >= t0 - 0.5e-9) & (t <= t0 + 3e-9)
         tn = (t[m] - t0) * 1e9
