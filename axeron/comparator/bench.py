@@ -53,7 +53,7 @@ from pathlib import Path
 from .. import kit
 from ..corners import Corner
 from ..spice import run_deck
-from .generator import subckt_ports
+from .generator import check_code, dut_nodes, subckt_ports
 from ..plots import save_png
 
 PERIOD_NS = 40.0  # 25 MHz
@@ -84,6 +84,8 @@ class BenchConf:
     tstep_ps: float = 10.0    # max internal step (toolchain.md: 10 ps converged)
     clk_edge_ps: float = 100.0  # clock rise and fall (0-100 %); see the module docstring
     vos_mv: float = 0.0       # bench-only input offset added to INP-INN (tests)
+    trim_p: int = 0           # trim code on TP<k> (bit k at VDD: capacitor k on Di+); 0: no trim
+    trim_n: int = 0           # trim code on TN<k> (Di-)
 
     def __post_init__(self):
         T_ps = 1e12 / self.freq_hz
@@ -91,8 +93,15 @@ class BenchConf:
             raise ValueError(f"BenchConf: cycles must be >= 3 (both signs in cycles 2..N), not {self.cycles}")
         if not 0 < self.clk_edge_ps < T_ps / 2:
             raise ValueError(f"BenchConf: clk_edge_ps must be in (0, T/2), not {self.clk_edge_ps}")
+        if self.trim_p < 0 or self.trim_n < 0:
+            raise ValueError(f"BenchConf: trim codes must be >= 0, not {self.trim_p}, {self.trim_n}")
         if not abs(self.vos_mv) < self.vin_mv:
             raise ValueError(f"BenchConf: |vos_mv| must be below vin_mv ({self.vin_mv}), not {self.vos_mv}")
+
+    def dut_pins(self, ports) -> str:
+        """Bench nodes of the DUT's pins in order; trim code pins tied to vdd/vss by the
+        codes (every code pin is driven in every bench)."""
+        return " ".join(dut_nodes(ports, self.trim_p, self.trim_n))
 
     @property
     def period_ns(self) -> float:
@@ -168,7 +177,7 @@ def deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, subckt_ports
         f"VCLK clk 0 PULSE(0 {conf.vdd:g} {_ns(T/2)} {_ns(tr)} {_ns(tr)} {_ns(T/2 - tr)} {_ns(T)})",
         f"VINP inp 0 PWL({pwl(pts_p)})",
         f"VINN inn 0 PWL({pwl(pts_n)})",
-        f"XDUT {' '.join({'VDD':'vdd','VSS':'vss','CLK':'clk','INP':'inp','INN':'inn','OUTP':'outp','OUTN':'outn'}[p] for p in subckt_ports)} {cell}",
+        f"XDUT {conf.dut_pins(subckt_ports)} {cell}",
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
         ".control",

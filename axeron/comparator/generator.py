@@ -48,23 +48,35 @@ class CompParams:
 
     pair = h.Param(dtype=Dev, desc="M1/M2 input pair (Pelgrom: 9.7 mV.um/sqrt(WL) per pair)",
                    default=Dev(w=8.0, l=0.25, nf=4))
-    tail = h.Param(dtype=Dev, desc="M3a clocked tail switch CS->VCAP", default=Dev(w=2.0, l=0.15, nf=2))
-    tailrst = h.Param(dtype=Dev, desc="M3b Ctail discharge in reset (gate CLKB)", default=Dev(w=0.84, l=0.15))
+    tail = h.Param(dtype=Dev, desc="M3a clocked tail switch CS->VCAP; narrow: it limits the pair's "
+                   "starting current (lower start-point noise density, less clock load)",
+                   default=Dev(w=0.42, l=0.15))
+    tailrst = h.Param(dtype=Dev, desc="M3b Ctail discharge in reset (gate CLKB)", default=Dev(w=0.42, l=0.15))
     ctail_w = h.Param(dtype=float, desc="Ctail MIM width, um", default=5.0)
     ctail_l = h.Param(dtype=float, desc="Ctail MIM length, um", default=5.0)
-    pre = h.Param(dtype=Dev, desc="M4/M5 Di precharge PMOS (gate CLK)", default=Dev(w=1.0, l=0.15))
+    pre = h.Param(dtype=Dev, desc="M4/M5 Di precharge PMOS (gate CLK)", default=Dev(w=0.42, l=0.15))
     cdi = h.Param(dtype=Dev, desc="MOS capacitor on each Di node (nfet, S/D/B at VSS) setting Cp",
                   default=Dev(w=2.0, l=1.0))
-    lin = h.Param(dtype=Dev, desc="M6/M7 latch input NMOS (gates Di+/Di-)", default=Dev(w=0.84, l=0.15))
-    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate CLK), long L = late, weak start",
-                    default=Dev(w=0.42, l=1.0))
-    lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.55, l=0.15))
-    lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.55, l=0.15))
-    lrst = h.Param(dtype=Dev, desc="M13..M16 latch reset PMOS (gate CLK)", default=Dev(w=0.55, l=0.15))
-    invn = h.Param(dtype=Dev, desc="output and clock inverters, NMOS (L 0.25: leakage)",
-                   default=Dev(w=0.42, l=0.25))
-    invp = h.Param(dtype=Dev, desc="output and clock inverters, PMOS (L 0.25: leakage)",
-                   default=Dev(w=0.55, l=0.25))
+    ckn = h.Param(dtype=Dev, desc="MCKN, NMOS of the clock inverter CLK -> clkb", default=Dev(w=0.42, l=0.15))
+    ckp = h.Param(dtype=Dev, desc="MCKP, PMOS of the clock inverter CLK -> clkb", default=Dev(w=0.42, l=0.15))
+    dlyn = h.Param(dtype=Dev, desc="MDN, NMOS of the delay inverter clkb -> clkd (fast fall)",
+                   default=Dev(w=0.42, l=0.15))
+    dlyp = h.Param(dtype=Dev, desc="MDP, PMOS of the delay inverter clkb -> clkd: long L, a slow rise "
+                   "that holds the latch tail off while the pre-amp builds gain", default=Dev(w=0.42, l=2.0))
+    lstack = h.Param(dtype=Dev, desc="M8S latch tail switch (gate CLK) stacked on M8: off at once when "
+                     "CLK falls, so the latch never fights its reset", default=Dev(w=0.42, l=0.15))
+    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate clkd, the delayed clock)", default=Dev(w=0.42, l=0.15))
+    lin = h.Param(dtype=Dev, desc="M6/M7 latch input NMOS (gates Di+/Di-)", default=Dev(w=1.0, l=0.3))
+    lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.84, l=0.3))
+    lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.84, l=0.3))
+    lrst = h.Param(dtype=Dev, desc="M13..M16 latch reset PMOS (gate CLK)", default=Dev(w=0.42, l=0.15))
+    invn = h.Param(dtype=Dev, desc="output inverters, NMOS (L 0.25: leakage)", default=Dev(w=0.42, l=0.25))
+    invp = h.Param(dtype=Dev, desc="output inverters, PMOS (L 0.25: leakage)", default=Dev(w=0.55, l=0.25))
+    trim_bits = h.Param(dtype=int, desc="trim bank bits per side (binary, code pins TP<k>/TN<k>)", default=5)
+    trim_cap = h.Param(dtype=Dev, desc="trim unit MOS capacitor (nfet, gate on Di); bit k has 2^k "
+                       "fingers of it", default=Dev(w=0.42, l=0.5))
+    trim_sw = h.Param(dtype=Dev, desc="trim switch NMOS of each bit (gate = code pin), one per bit",
+                      default=Dev(w=0.42, l=0.15))
 
 
 def _mos(d: Dev) -> MosParams:
@@ -93,64 +105,122 @@ FAULTS = {
 }
 
 
+def trim_ports(bits: int):
+    """Code pins of the trim bank: TP0..TP<bits-1> (capacitance on Di+), then TN0.. (Di-).
+    A pin at VDD switches its bit's capacitor onto the Di node (bit k: 2^k units).
+    TP adds capacitance on Di+: Di+ falls slower, OUTP is favoured, so a TP code moves the
+    input-referred threshold negative (it cancels a positive offset); TN the other way."""
+    return tuple(f"TP{k}" for k in range(bits)) + tuple(f"TN{k}" for k in range(bits))
+
+
+def ports_of(p: CompParams = CompParams()):
+    return BASE_PORTS + trim_ports(p.trim_bits)
+
+
 def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None) -> h.Module:
     """Build the comparator core module with the stable name `name`; `fault` plants one
     of FAULTS (never in a signed-off netlist)."""
     if fault is not None and fault not in FAULTS:
         raise ValueError(f"unknown schematic fault '{fault}' (known: {', '.join(FAULTS)})")
+    if not 1 <= p.trim_bits <= 8:
+        raise ValueError(f"trim_bits must be 1..8, not {p.trim_bits}")
     m1 = Dev(w=p.pair.w / 2, l=p.pair.l, nf=p.pair.nf) if fault == "half_width_m1" else p.pair
 
-    @h.module
-    class Core:
-        VDD, VSS = h.Ports(2)
-        CLK, INP, INN = h.Inputs(3)
-        OUTP, OUTN = h.Outputs(2)
-        # internal nets
-        if fault == "ctail_short":  # planted: VCAP merged into VSS
-            dip, din, cs, clkb = h.Signals(4)
+    m = h.Module(name=name)
+    P = {n: m.add(h.Port(), name=n) for n in ("VDD", "VSS")}
+    P.update({n: m.add(h.Input(), name=n) for n in ("CLK", "INP", "INN")})
+    P.update({n: m.add(h.Output(), name=n) for n in ("OUTP", "OUTN")})
+    P.update({n: m.add(h.Input(), name=n) for n in trim_ports(p.trim_bits)})
+    VDD, VSS, CLK, INP, INN, OUTP, OUTN = (P[n] for n in BASE_PORTS)
+    sig = lambda n: m.add(h.Signal(), name=n)  # noqa: E731
+    dip, din, cs, clkb, clkd = sig("dip"), sig("din"), sig("cs"), sig("clkb"), sig("clkd")
+    vcap = VSS if fault == "ctail_short" else sig("vcap")   # planted: VCAP merged into VSS
+    ctop = sig("ctail_float") if fault == "ctail_open" else vcap  # planted: MIM top plate floating
+    ln, lp, xn, xp, lt, ls = (sig(n) for n in ("ln", "lp", "xn", "xp", "lt", "ls"))
+
+    def add(inst_name, dev, **conns):
+        m.add(dev(**conns), name=inst_name)
+
+    # pre-amplifier
+    add("M1", nmos(m1), d=din, g=INP, s=cs, b=VSS)
+    add("M2", nmos(p.pair), d=dip, g=INN, s=cs, b=VSS)
+    add("M3A", nmos(p.tail), d=cs, g=CLK, s=vcap, b=VSS)
+    add("M3B", nmos(p.tailrst), d=vcap, g=clkb, s=VSS, b=VSS)
+    add("CT", MIM(Sky130MimParams(w=p.ctail_w, l=p.ctail_l, mf=1)), p=ctop, n=VSS)
+    add("M4", pmos(p.pre), d=din, g=CLK, s=VDD, b=VDD)
+    add("M5", pmos(p.pre), d=dip, g=CLK, s=VDD, b=VDD)
+    add("MCP", nmos(p.cdi), d=VSS, g=dip, s=VSS, b=VSS)
+    add("MCN", nmos(p.cdi), d=VSS, g=din, s=VSS, b=VSS)
+    # trim bank: bit k = a MOS capacitor of 2^k unit fingers (gate on Di, S/D on node b<side><k>)
+    # and a switch from t to VSS whose gate is the code pin
+    for side, di in (("P", dip), ("N", din)):
+        for k in range(p.trim_bits):
+            t = sig(f"b{side.lower()}{k}")  # bank plate node (SPICE names are case-blind: not tp<k>)
+            u = p.trim_cap
+            add(f"MT{side}C{k}", nmos(Dev(w=u.w * 2 ** k, l=u.l, nf=u.nf * 2 ** k)), d=t, g=di, s=t, b=VSS)
+            add(f"MT{side}S{k}", nmos(p.trim_sw), d=t, g=P[f"T{side}{k}"], s=VSS, b=VSS)
+    # clocks: CLK -> clkb (M3B), clkb -> clkd (slow rise: the latch tail waits for the pre-amp)
+    add("MCKN", nmos(p.ckn), d=clkb, g=CLK, s=VSS, b=VSS)
+    add("MCKP", pmos(p.ckp), d=clkb, g=CLK, s=VDD, b=VDD)
+    add("MDN", nmos(p.dlyn), d=clkd, g=clkb, s=VSS, b=VSS)
+    add("MDP", pmos(p.dlyp), d=clkd, g=clkb, s=VDD, b=VDD)
+    # StrongARM latch; tail = M8S (CLK) over M8 (clkd)
+    add("M8S", nmos(p.lstack), d=lt, g=CLK, s=ls, b=VSS)
+    add("M8", nmos(p.ltail), d=ls, g=clkd, s=VSS, b=VSS)
+    add("M6", nmos(p.lin), d=xn, g=dip, s=lt, b=VSS)
+    add("M7", nmos(p.lin), d=xp, g=din, s=lt, b=VSS)
+    add("M9", nmos(p.lxn), d=ln, g=lp, s=xn, b=VSS)
+    add("M10", nmos(p.lxn), d=lp, g=ln, s=xp, b=VSS)
+    add("M11", pmos(p.lxp), d=ln, g=lp, s=VDD, b=VDD)
+    add("M12", pmos(p.lxp), d=lp, g=ln, s=VDD, b=VDD)
+    add("M13", pmos(p.lrst), d=ln, g=CLK, s=VDD, b=VDD)
+    add("M14", pmos(p.lrst), d=lp, g=CLK, s=VDD, b=VDD)
+    add("M15", pmos(p.lrst), d=xn, g=CLK, s=VDD, b=VDD)
+    add("M16", pmos(p.lrst), d=xp, g=CLK, s=VDD, b=VDD)
+    # output inverters: OUTP = NOT LN, OUTN = NOT LP
+    add("MOPN", nmos(p.invn), d=OUTP, g=ln, s=VSS, b=VSS)
+    add("MOPP", pmos(p.invp), d=OUTP, g=ln, s=VDD, b=VDD)
+    add("MONN", nmos(p.invn), d=OUTN, g=lp, s=VSS, b=VSS)
+    add("MONP", pmos(p.invp), d=OUTN, g=lp, s=VDD, b=VDD)
+    return m
+
+
+BASE_PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN")
+PORTS = ports_of(CompParams())   # the default cell's pins, in subcircuit order
+# bench node of each base pin (every bench deck of this package uses these names)
+BENCH_NODE = {"VDD": "vdd", "VSS": "vss", "CLK": "clk", "INP": "inp", "INN": "inn",
+              "OUTP": "outp", "OUTN": "outn"}
+
+
+def trim_code_bits(port: str, code_p: int = 0, code_n: int = 0):
+    """The level (1 or 0) of a trim code pin for the codes (code_p on TP<k>, code_n on
+    TN<k>); None when `port` is not a trim pin."""
+    import re
+    mt = re.fullmatch(r"T([PN])(\d+)", port.upper())
+    if not mt:
+        return None
+    code = code_p if mt.group(1) == "P" else code_n
+    return (int(code) >> int(mt.group(2))) & 1
+
+
+def dut_nodes(ports, code_p: int = 0, code_n: int = 0, node: dict = None):
+    """Bench nodes for the DUT's pins in order: base pins through `node` (default
+    BENCH_NODE), trim code pins tied to the VDD node (bit set) or the VSS node (bit
+    clear): every code pin is driven in every bench."""
+    node = node or BENCH_NODE
+    out = []
+    for p in ports:
+        b = trim_code_bits(p, code_p, code_n)
+        if b is None:
+            out.append(node[p.upper()])
         else:
-            dip, din, cs, vcap, clkb = h.Signals(5)
-        if fault == "ctail_open":  # planted: the MIM's top plate on its own floating net
-            ctail_float = h.Signal()
-        ln, lp, xn, xp, lt = h.Signals(5)
-
-        # pre-amplifier
-        M1 = nmos(m1)(d=din, g=INP, s=cs, b=VSS)
-        M2 = nmos(p.pair)(d=dip, g=INN, s=cs, b=VSS)
-        M3A = nmos(p.tail)(d=cs, g=CLK, s=VSS if fault == "ctail_short" else vcap, b=VSS)
-        M3B = nmos(p.tailrst)(d=VSS if fault == "ctail_short" else vcap, g=clkb, s=VSS, b=VSS)
-        CT = MIM(Sky130MimParams(w=p.ctail_w, l=p.ctail_l, mf=1))(
-            p=VSS if fault == "ctail_short" else ctail_float if fault == "ctail_open" else vcap, n=VSS)
-        M4 = pmos(p.pre)(d=din, g=CLK, s=VDD, b=VDD)
-        M5 = pmos(p.pre)(d=dip, g=CLK, s=VDD, b=VDD)
-        MCP = nmos(p.cdi)(d=VSS, g=dip, s=VSS, b=VSS)
-        MCN = nmos(p.cdi)(d=VSS, g=din, s=VSS, b=VSS)
-        # clock inverter for M3b
-        MCKN = nmos(p.invn)(d=clkb, g=CLK, s=VSS, b=VSS)
-        MCKP = pmos(p.invp)(d=clkb, g=CLK, s=VDD, b=VDD)
-        # StrongARM latch
-        M8 = nmos(p.ltail)(d=lt, g=CLK, s=VSS, b=VSS)
-        M6 = nmos(p.lin)(d=xn, g=dip, s=lt, b=VSS)
-        M7 = nmos(p.lin)(d=xp, g=din, s=lt, b=VSS)
-        M9 = nmos(p.lxn)(d=ln, g=lp, s=xn, b=VSS)
-        M10 = nmos(p.lxn)(d=lp, g=ln, s=xp, b=VSS)
-        M11 = pmos(p.lxp)(d=ln, g=lp, s=VDD, b=VDD)
-        M12 = pmos(p.lxp)(d=lp, g=ln, s=VDD, b=VDD)
-        M13 = pmos(p.lrst)(d=ln, g=CLK, s=VDD, b=VDD)
-        M14 = pmos(p.lrst)(d=lp, g=CLK, s=VDD, b=VDD)
-        M15 = pmos(p.lrst)(d=xn, g=CLK, s=VDD, b=VDD)
-        M16 = pmos(p.lrst)(d=xp, g=CLK, s=VDD, b=VDD)
-        # output inverters: OUTP = NOT LN, OUTN = NOT LP
-        MOPN = nmos(p.invn)(d=OUTP, g=ln, s=VSS, b=VSS)
-        MOPP = pmos(p.invp)(d=OUTP, g=ln, s=VDD, b=VDD)
-        MONN = nmos(p.invn)(d=OUTN, g=lp, s=VSS, b=VSS)
-        MONP = pmos(p.invp)(d=OUTN, g=lp, s=VDD, b=VDD)
-
-    Core.name = name
-    return Core
+            out.append(node["VDD"] if b else node["VSS"])
+    return out
 
 
-PORTS = ("VDD", "VSS", "CLK", "INP", "INN", "OUTP", "OUTN")
+def check_code(code: int, bits: int):
+    if not 0 <= int(code) < 2 ** bits:
+        raise ValueError(f"trim code {code} outside 0..{2 ** bits - 1} ({bits} bits)")
 
 
 def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL, fault: str = None) -> Path:
@@ -162,8 +232,9 @@ def write_netlist(dest: Path, p: CompParams = CompParams(), name: str = CELL, fa
         dest.unlink()
     with open(dest, "w") as f:
         h.netlist(comparator(p, name, fault), f, fmt="spice")
-    if subckt_ports(dest, name) != list(PORTS):
-        raise RuntimeError(f"netlist {dest}: subcircuit {name} lacks ports {PORTS}")
+    want = list(ports_of(p))
+    if subckt_ports(dest, name) != want:
+        raise RuntimeError(f"netlist {dest}: subcircuit {name} lacks ports {want}")
     return dest
 
 

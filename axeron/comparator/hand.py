@@ -242,6 +242,7 @@ def classify(devs) -> dict:
     Sides: the Di net (input pair, precharge, MOS cap, latch inputs) or ln/lp (latch)."""
     roles = {r: {} for r in PAIR_ROLES}
     roles["ctail"] = {}
+    roles["trim_cap"] = {}
     for d in devs:
         n = d.nets
         ch = {n.get("d"), n.get("s")}
@@ -252,6 +253,8 @@ def classify(devs) -> dict:
             role, side = "precharge", (ch & set(DI)).pop()
         elif d.kind == "nfet" and n["g"] in DI and n["d"] == n["s"] == n["b"] == "vss":
             role, side = "mos_cap", n["g"]
+        elif d.kind == "nfet" and n["g"] in DI and n["d"] == n["s"]:
+            role, side = "trim_cap", n["g"]        # trim bank capacitor: S/D on its switch node
         elif d.kind == "nfet" and n["g"] in DI:
             role, side = "latch_in", n["g"]
         elif d.kind in ("nfet", "pfet") and n["g"] in ("ln", "lp") and ch & {"ln", "lp"}:
@@ -339,7 +342,7 @@ def op_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, de
         f"VCLK clk 0 {conf.vdd:g}",         # CLK high: the comparison phase
         f"VINP inp 0 {conf.vcm:g}",
         f"VINN inn 0 {conf.vcm:g}",
-        f"XDUT {' '.join(PORT_NODE[p] for p in ports)} {cell}",
+        f"XDUT {conf.dut_pins(ports)} {cell}",
         # bench sources holding the Di nodes (precharged) and the empty Ctail
         f"VHP xdut.dip 0 DC {levels[0]:g} AC 0",
         f"VHN xdut.din 0 DC {levels[0]:g} AC 0",
@@ -559,7 +562,7 @@ def split_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports,
         f"VCLK clk 0 PULSE(0 {conf.vdd:g} {_ns(T/2)} {_ns(tr)} {_ns(tr)} {_ns(T/2 - tr)} {_ns(T)})",
         f"VINP inp 0 PWL({pwl(pts_p)})",
         f"VINN inn 0 PWL({pwl(pts_n)})",
-        f"XDUT {' '.join(PORT_NODE[p] for p in ports)} {cell}",
+        f"XDUT {conf.dut_pins(ports)} {cell}",
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
         ".control",

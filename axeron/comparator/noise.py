@@ -127,7 +127,7 @@ from ..plots import save_png
 K_B = 1.380649e-23                      # J/K
 MOS_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 GROUPS = ("pair", "precharge", "tail", "latch")
-LATCH_NETS = ("ln", "lp", "xn", "xp", "lt")
+LATCH_NETS = ("ln", "lp", "xn", "xp", "lt", "ls")
 DI_NETS = ("dip", "din")
 # top-level node of each DUT port in every deck of this module
 NODE = {"VDD": "vdd", "VSS": "vss", "CLK": "clk", "INP": "inp", "INN": "inn",
@@ -140,7 +140,7 @@ CP_F_HZ = 1e8                # frequency of the Cp read-out
 SHARE_F_HZ = 1e9             # frequency of the Di noise shares
 DEC_BEFORE_FALL_NS = 1.0     # decision instant before the falling clock edge
 FORCE_STEP_PS = 40.0         # forced breakpoints in noiseless runs
-FORCE_WINDOW_NS = 1.0        # ... up to this long after each rising edge
+FORCE_WINDOW_NS = 3.0        # ... up to this long after each rising edge (the latch waits ~1-1.5 ns for the pre-amp)
 NOISELESS_TMAX_NS = 0.5      # max step of noiseless runs outside the forced windows
 CENTER_RANGE_MV = 5.0        # bisection bracket +-, mV
 CENTER_STEPS = 12            # bisection steps (resolution 2*range/2^steps)
@@ -214,8 +214,8 @@ def _node(net: str, ports) -> str:
     return f"xdut.{net.lower()}"
 
 
-def _xdut(ports, cell: str) -> str:
-    return f"XDUT {' '.join(NODE[p.upper()] for p in ports)} {cell}"
+def _xdut(ports, cell: str, conf: BenchConf) -> str:
+    return f"XDUT {conf.dut_pins(ports)} {cell}"
 
 
 def _head(title: str, netlist: Path, corner: Corner) -> list:
@@ -249,7 +249,7 @@ def sizing_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, devic
         f"VCLK clk 0 DC {vdd:g}",
         f"VINP inp 0 DC {conf.vcm:g} AC 0",
         f"VINN inn 0 DC {conf.vcm:g}",
-        _xdut(ports, cell),
+        _xdut(ports, cell, conf),
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
         # holds: Di+/Di- at VDD and vcap at 0 V at DC, open at AC (1 GH)
@@ -533,7 +533,7 @@ def sweep_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports,
                   f"VNIN inp inp0 DC 0 TRRANDOM(2 {_ns(T)} {_ns(T / 4)} {input_noise_mv * 1e-3:.6e} 0)"]
     else:
         lines.append(f"VINP inp 0 DC {vp:.9f}")
-    lines += [_xdut(ports, cell), f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f"]
+    lines += [_xdut(ports, cell, conf), f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f"]
     if ts_ps and window_ns:
         # windowed noise: each source's unit noise from numpy (seeded by the point's seed and
         # the source's index), on the TS grid without the clock's TS/2 offset, so no clock
@@ -605,7 +605,7 @@ def center_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports
     lines = _head(f"{cell} noiseless threshold bisection, corner {corner.name}", netlist, corner) + [
         f"VDD vdd 0 {conf.vdd:g}", "VSS vss 0 0", _clock(conf, off),
         f"VINP inp 0 DC {conf.vcm:g}", f"VINN inn 0 DC {conf.vcm:g}",
-        _xdut(ports, cell), f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f"]
+        _xdut(ports, cell, conf), f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f"]
     lines += _forcer(conf, off, 2)
     tran = f"tran {conf.tstep_ps / 1000:.4f}n {t_dec + 0.5:.4f}n 0 {NOISELESS_TMAX_NS:.4f}n"
     r = range_mv * 1e-3

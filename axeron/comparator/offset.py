@@ -173,7 +173,7 @@ def _header(netlist, cell, c: Corner, conf: BenchConf, seed, mismatch, title, po
 
 def _dut(cell, ports, node, conf: BenchConf):
     return [
-        f"XDUT {' '.join(node[p] for p in ports)} {cell}",
+        f"XDUT {conf.dut_pins(ports)} {cell}",
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
     ]

@@ -126,7 +126,7 @@ def _head(netlist: Path, cell: str, corner: Corner, conf: BenchConf, title: str)
 def _dut(netlist: Path, cell: str, conf: BenchConf):
     ports = subckt_ports(netlist, cell)   # schematic and extracted may order pins apart
     return [
-        f"XDUT {' '.join(PINS[p] for p in ports)} {cell}",
+        f"XDUT {conf.dut_pins(ports)} {cell}",
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
     ]

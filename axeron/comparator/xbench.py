@@ -29,7 +29,7 @@ import numpy as np
 from .. import kit
 from ..spice import run_deck
 from .bench import BenchConf
-from .generator import subckt_ports
+from .generator import dut_nodes, subckt_ports
 
 FIRST_RISE_NS = 13.0
 CYCLES = 4
@@ -53,7 +53,7 @@ def deck(netlist: Path, cell: str, corner, conf: BenchConf, ports, sign: int,
     d_v = (sign * conf.vin_mv + conf.vos_mv) * 1e-3
     t_end = FIRST_RISE_NS + (cycles - 1) * per + per / 2 + 2.0  # 2 ns past the last falling edge's start
     step = conf.tstep_ps * 1e-3
-    pins = " ".join(NODE[p] for p in ports)
+    pins = " ".join(dut_nodes(ports, conf.trim_p, conf.trim_n, NODE))
     return "\n".join([
         f"* xbench: {cell}, {corner.name}, DC input {d_v*1e3:+.4g} mV, {cycles} clock cycles from {FIRST_RISE_NS:g} ns",
         f'.lib "{kit.spice_lib()}" {corner.section}',
