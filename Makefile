@@ -7,7 +7,7 @@ CORNERS ?= signoff
 PARAMS ?=
 FLOW = $(PY) -m axeron.comparator.flow --corners "$(CORNERS)" $(foreach p,$(PARAMS),--set "$(p)")
 
-.PHONY: help setup run netlist sim layout drc lvs pex hand offset noise stretch faults check test clean
+.PHONY: help setup run netlist sim layout drc lvs pex hand offset trim noise stretch faults check test clean
 
 help: ## this list
 	@grep -E '^[a-z]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  make %-8s %s\n", $$1, $$2}'
@@ -43,6 +43,9 @@ hand: setup ## hand analysis as code: Cp, Ctail, gain, the energy formula proven
 
 offset: setup ## raw offset: fixed-seed Monte Carlo of local mismatch, bisection per sample, both views
 	$(FLOW) offset
+
+trim: setup ## trim range: offset at code 0 and full code each way, both views; half-width fault; code sweep
+	$(FLOW) trim
 
 noise: setup ## input-referred noise: trnoise sized from .noise, ΔVin sweep, Gaussian CDF fit, both views
 	$(FLOW) noise

@@ -38,7 +38,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
 BUILD = ROOT / "build" / "comparator"
 SPEC = HERE / "spec.yaml"
-STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "offset", "noise", "stretch", "faults", "check"]
+STEPS = ["netlist", "sim", "layout", "drc", "lvs", "pex", "hand", "offset", "trim", "noise", "stretch", "faults",
+         "check"]
 # make target that remakes each step's result
 TARGET = {s: s for s in STEPS}
 
@@ -78,6 +79,7 @@ def source_hashes() -> dict:
         "stretch_src": sha_files([HERE / "stretch.py"]),
         "hand_src": sha_files([HERE / "hand.py"]),
         "offset_src": sha_files([HERE / "offset.py"]),
+        "trim_src": sha_files([HERE / "trim.py", HERE / "offset.py"]),
         "noise_src": sha_files([HERE / "noise.py"]),
     }
 
@@ -111,7 +113,7 @@ def freshness(build: Path, ctx) -> dict:
             stale[step] = ch
         else:
             cur[out_key] = r["outputs"][out_key]
-    for step in ("sim", "drc", "lvs", "hand", "offset", "noise", "stretch", "faults"):
+    for step in ("sim", "drc", "lvs", "hand", "offset", "trim", "noise", "stretch", "faults"):
         r = result_or_none(build, step)
         if r is not None:
             ch = stale_inputs(r["inputs"], cur)
@@ -125,7 +127,7 @@ _WHAT = {"params": "generator parameters", "generator": "generator.py", "layout_
          "bench": "bench code", "conf": "bench conditions in spec.yaml", "netlist": "netlist",
          "layout": "layout", "pex_netlist": "extracted netlist", "stretch_src": "stretch bench code",
          "hand_src": "hand analysis code", "offset_src": "offset bench code", "mc": "Monte Carlo count or seed",
-         "noise_src": "noise bench code", "sweep": "noise sweep counts"}
+         "noise_src": "noise bench code", "sweep": "noise sweep counts", "trim_src": "trim bench code"}
 
 
 def stale_line(stale: dict) -> str:
@@ -173,12 +175,22 @@ def step_netlist(build: Path, params: CompParams, ctx, **_):
         res = {"inputs": {k: cur[k] for k in ("params", "generator")},
                "outputs": {"netlist": sha_files([p])},
                "ports": subckt_ports(p, CELL), "params": dataclasses.asdict(params),
-               "ideal_elements": len(bad), "offending": [f"line {n}: {t} ({w})" for n, t, w in bad]}
+               "ideal_elements": len(bad), "offending": [f"line {n}: {t} ({w})" for n, t, w in bad],
+               "trim_bank": trim_bank_of(p)}
         save_json(d / "result.json", res)
     print(f"  netlist: {_rel(netlist_path(build), build)}; ports {' '.join(res['ports'])};"
           f" ideal elements {len(bad)}")
     if bad:
         raise GateFailure(f"netlist holds {len(bad)} ideal element(s): {res['offending'][0]}")
+
+
+def trim_bank_of(netlist: Path) -> dict:
+    """The trim bank parsed from a netlist (trim.bank_of), with `built` true when both Di
+    sides hold capacitors on as many plates as code pins switch them."""
+    from . import trim
+    bank = trim.bank_of(netlist, CELL)
+    bank["built"] = all(v["caps"] > 0 and v["plates"] == len(v["switch_pins"]) > 0 for v in bank.values())
+    return bank
 
 
 # ----------------------------------------------------------------------------- benches
@@ -325,6 +337,7 @@ def step_pex(build: Path, ctx, **_):
         out.update(inputs={k: cur[k] for k in ("layout", "bench", "conf")}, corner_set=ctx["corner_set"],
                    outputs={"pex_netlist": sha_files([ext])},
                    netlist=_rel(ext, d), ports=subckt_ports(ext, CELL), ideal_elements=len(bad),
+                   trim_bank=trim_bank_of(ext),
                    offending=[f"line {n}: {t} ({w})" for n, t, w in bad])
         save_json(d / "result.json", out)
     _print_sims("extracted", out)
@@ -423,6 +436,80 @@ def step_offset(build: Path, ctx, **_):
     bad = [k for k, x in out["ramp"].items() if not x["agree"]]
     if bad:
         raise GateFailure(f"offset bisection disagrees with the slow ramp at {', '.join(bad)}")
+
+
+# ----------------------------------------------------------------------------- trim range
+def step_trim(build: Path, ctx, **_):
+    """Trim range (trim.py) at every corner of the run, both views: offsets at code 0 and
+    at the full code each way (no mismatch); the brief's half-width fault's offset beside
+    it (schematic); the offset against the signed code for Monte Carlo sample 0 at the
+    typical corner (short set: 0, single bits, full); the full-TP offset cross-checked by
+    a slow ramp (another deck) at the typical corner, both views."""
+    from . import offset, trim
+    cur = require_fresh(build, ctx, ["netlist", "pex"], "trim")
+    params = ctx["params"]
+    bits = params.trim_bits
+    typ = ctx["spec"].conditions["typical_corner"]
+    short = ctx["corner_set"] == ctx["spec"].conditions.get("short_corner_set")
+    seed0 = offset.sample_seed(mc_plan(ctx)["seed"], 0)
+    with step_folder(build, "trim") as d:
+        hw = write_netlist(d / "half_width" / f"{CELL}.spice", params, fault="half_width_m1")
+        jobs = []
+        for view, net in views(build):
+            for c in ctx["corners"]:
+                jobs += trim.range_jobs(f"{view}/{c.name}", net, CELL, c, d / view / c.name, ctx["conf"], bits)
+        for c in ctx["corners"]:
+            jobs.append((f"hw/{c.name}", offset.bisect, hw, CELL, c, d / "half_width" / c.name, ctx["conf"], None,
+                         offset.OffsetConf(cycles=2), False))
+        codes = trim.sweep_codes(bits, short)
+        jobs += trim.sweep_jobs("sweep", netlist_path(build), CELL, corner(typ), d / "sweep", ctx["conf"], seed0,
+                                codes)
+        print(f"  {len(jobs)} bisections: code 0 and full code each way at {len(ctx['corners'])} corners x 2 views,"
+              f" the half-width fault, a sweep of {len(codes)} codes", flush=True)
+        res = run_many(jobs, progress=lambda m: print(m, flush=True) if "FAILED" in m else None)
+        runs, hwres = {}, {}
+        for view, _ in views(build):
+            for c in ctx["corners"]:
+                k = f"{view}/{c.name}"
+                runs[k] = trim.trim_range(res[f"{k}/0"], res[f"{k}/p"], res[f"{k}/n"])
+        for c in ctx["corners"]:
+            r = res[f"hw/{c.name}"]
+            if r["status"] != "ok":
+                raise GateFailure(f"half-width fault at {c.name}: bisection ended '{r['status']}'")
+            t = runs[f"schematic/{c.name}"]
+            hwres[c.name] = {"offset_mv": r["offset_mv"], "shift_mv": r["offset_mv"] - t["offset_code0_mv"],
+                             "trim_range_mv": t["trim_range_mv"],
+                             "caught": trim.half_width_caught(r["offset_mv"], t["offset_code0_mv"], t["trim_range_mv"])}
+        sw = [res[f"sweep/{c}"]["offset_mv"] for c in codes]
+        steps = trim.code_steps(codes, sw)
+        trim.plot_sweep(codes, sw, d / "trim_sweep.png",
+                        f"{CELL} schematic {typ}, Monte Carlo sample 0 (seed {seed0}): offset vs trim code")
+        xc = {}
+        for view, net in views(build):
+            k = f"{view}/{typ}"
+            if k in runs:
+                xc[k] = trim.ramp_xcheck(net, CELL, corner(typ), d / view / "ramp", ctx["conf"], bits,
+                                         runs[k]["offset_full_p_mv"])
+        out = {"inputs": {k: cur[k] for k in ("netlist", "pex_netlist", "conf", "trim_src", "params", "mc")},
+               "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "bits": bits,
+               "runs": runs, "half_width": hwres,
+               "sweep": {"codes": codes, "offsets_mv": sw, "seed": seed0, "corner": typ, **steps}, "xcheck": xc}
+        save_json(d / "result.json", out)
+    for k, r in runs.items():
+        print(f"  {k:20s} trim range {r['trim_range_mv']:.3g} mV (full TP {r['shift_p_mv']:+.3g}, full TN "
+              f"{r['shift_n_mv']:+.3g} mV from code 0 at {r['offset_code0_mv']:+.3g} mV)", flush=True)
+    for cn, h in hwres.items():
+        print(f"  half-width M1 at {cn:7s} offset {h['shift_mv']:+.3g} mV vs trim range {h['trim_range_mv']:.3g} mV:"
+              f" {'outside (caught)' if h['caught'] else 'INSIDE the trim range (not caught)'}", flush=True)
+    print(f"  code sweep at {typ} (sample 0): {'monotonic' if steps['monotonic'] else 'NOT monotonic'}, "
+          f"mean LSB {steps['lsb_mean_mv']:.3g} mV/code, steps {steps['step_min_mv']:.3g}..{steps['step_max_mv']:.3g}",
+          flush=True)
+    for k, x in xc.items():
+        print(f"  {k:20s} ramp cross-check of the full-TP offset: bisection {x['offset_bisect_mv']:+.4g}, ramp "
+              f"{x['offset_ramp_mv']:+.4g} mV ({'agree' if x['agree'] else 'DISAGREE'} within {x['tol_mv']:g})")
+    bad = [k for k, x in xc.items() if not x["agree"]]
+    if bad:
+        raise GateFailure(f"trim range bisection disagrees with the slow ramp at {', '.join(bad)}")
 
 
 # ----------------------------------------------------------------------------- noise
@@ -624,7 +711,7 @@ def summary(build: Path, ctx=None) -> dict:
     figs, info, wrong = [], [], {}
     out = {"cell": CELL, "figures": figs, "info": info, "wrong_decisions": wrong,
            "run": {"corners": {}}, "netlists": {}, "xcheck": {}, "faults": {}, "layout": {},
-           "benches": {}}
+           "benches": {}, "cells": {}}
     tran = []
     for view, step in (("schematic", "sim"), ("extracted", "pex")):
         r = result_or_none(build, step)
@@ -738,6 +825,29 @@ def summary(build: Path, ctx=None) -> dict:
                          "value": x["diff_mv"], "unit": "mV", "note": f"one sample: slow ramp vs bisection (tol {x['tol_mv']:g})"})
         ev = {"samples": of["plan"]["samples"], "seed": of["plan"]["seed"], "runs": ran}
         out["benches"]["monte_carlo" if full else "monte_carlo_short"] = ev
+    tm = result_or_none(build, "trim")
+    if tm:
+        for key in sorted(tm["runs"], key=lambda k: (k.split("/")[0] != "schematic",
+                                                   _order_key(tm["order"])(k.split("/")[1]))):
+            view, cn = key.split("/")
+            r = tm["runs"][key]
+            figs.append({"row": "trim_range", "figure": "trim_range_mv", "corner": cn, "view": view,
+                         "value": r["trim_range_mv"], "unit": "mV",
+                         "note": f"full code: TP {r['shift_p_mv']:+.3g}, TN {r['shift_n_mv']:+.3g} mV from code 0"})
+        for cn, h in tm["half_width"].items():
+            info.append({"figure": "half_width_offset_mv", "corner": cn, "view": "schematic", "value": h["shift_mv"],
+                         "unit": "mV", "note": f"M1 at half width vs trim range {h['trim_range_mv']:.3g} mV: "
+                                               f"{'outside' if h['caught'] else 'INSIDE'}"})
+        sw = tm["sweep"]
+        info.append({"figure": "trim_lsb_mv", "corner": sw["corner"], "view": "schematic", "value": sw["lsb_mean_mv"],
+                     "unit": "mV", "note": f"mean step per code, sample seed {sw['seed']}; "
+                                           f"{'monotonic' if sw['monotonic'] else 'NOT monotonic'}"})
+        out["benches"]["trim_range"] = {"runs": sorted(tm["runs"]), "bits": tm["bits"],
+                                        "xcheck": {k: x["agree"] for k, x in tm["xcheck"].items()}}
+        hw = tm["half_width"]
+        out["faults"]["half_width_offset"] = {
+            "caught": bool(hw) and all(h["caught"] for h in hw.values()), "by": "spec trim_range row",
+            "detail": "; ".join(f"{cn}: {h['shift_mv']:+.3g} mV vs +-{h['trim_range_mv']:.3g}" for cn, h in hw.items())}
     st = result_or_none(build, "stretch")
     if st:
         for key in sorted(st["runs"], key=lambda k: (k.split("/")[0] != "schematic",
@@ -759,6 +869,8 @@ def summary(build: Path, ctx=None) -> dict:
     if nl:
         out["netlists"]["schematic"] = {"ports": nl["ports"], "ideal_elements": nl["ideal_elements"],
                                         "offending": nl["offending"]}
+        if nl.get("trim_bank", {}).get("built"):
+            out["cells"]["trim_bank"] = nl["trim_bank"]
     px = result_or_none(build, "pex")
     if px:
         out["netlists"]["extracted"] = {"ports": px["ports"], "ideal_elements": px["ideal_elements"],
@@ -775,10 +887,13 @@ def summary(build: Path, ctx=None) -> dict:
     lv = result_or_none(build, "lvs")
     if lv:
         out["lvs"] = {k: lv[k] for k in ("match", "unique", "property_errors", "pins_equal", "reasons")}
+        # the laid-out bank: parsed from the extracted netlist, and LVS matched the cell with it
+        if lv["match"] and px and px.get("trim_bank", {}).get("built"):
+            out["layout"]["trim_bank"] = px["trim_bank"]
     fl = result_or_none(build, "faults")
     if fl:
-        out["faults"] = {k: {"caught": f["caught"], "by": f["by"], "detail": f["detail"]}
-                         for k, f in fl["faults"].items()}
+        out["faults"].update({k: {"caught": f["caught"], "by": f["by"], "detail": f["detail"]}
+                              for k, f in fl["faults"].items()})
     if not out["run"]["corners"]:
         out["run"] = {"corners": {}}
     if out["run"].get("bench") is None:

@@ -127,7 +127,7 @@ from ..corners import Corner, corner as corner_by_name, corner_set
 from ..spice import SpiceError, logical_lines, parse_log, run_deck, run_many, subckt_body
 from . import bench as main_bench
 from .bench import BenchConf
-from .generator import CELL, CompParams, subckt_ports, write_netlist
+from .generator import CELL, CompParams, dut_nodes, subckt_ports, write_netlist
 from ..plots import save_png
 
 K_B = 1.380649e-23          # J/K
@@ -331,7 +331,8 @@ def op_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, de
     check of each Di node at VDD. Returns (deck text, expected names, the devices read)."""
     nets = {n for d in devs for n in d.nets.values()}
     has_vcap = "vcap" in nets
-    watched = [d for d in devs if set(d.nets.values()) & set(NODES)]
+    plates = trim_plates(devs)
+    watched = [d for d in devs if set(d.nets.values()) & (set(NODES) | set(plates))]
     lines = [
         f"* {cell}: comparison-start operating point, corner {corner.name}, Di at {len(levels)} levels",
         f'.lib "{kit.spice_lib()}" {corner.section}',
@@ -342,7 +343,7 @@ def op_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, de
         f"VCLK clk 0 {conf.vdd:g}",         # CLK high: the comparison phase
         f"VINP inp 0 {conf.vcm:g}",
         f"VINN inn 0 {conf.vcm:g}",
-        f"XDUT {conf.dut_pins(ports)} {cell}",
+        f"XDUT {' '.join(dut_nodes(ports, conf.trim_p, conf.trim_n, PORT_NODE))} {cell}",
         # bench sources holding the Di nodes (precharged) and the empty Ctail
         f"VHP xdut.dip 0 DC {levels[0]:g} AC 0",
         f"VHN xdut.din 0 DC {levels[0]:g} AC 0",
@@ -401,13 +402,51 @@ def terminal_cap(raw: dict, key: str, term: str) -> float:
     raise HandError(f"no terminal capacitance for terminal {term}")
 
 
-def node_caps(raw: dict, watched, level: int = 0) -> dict:
+def trim_plates(devs) -> dict:
+    """{plate net: trim capacitor Device} of the trim bank: an nfet whose gate is on a Di
+    net and whose drain and source share a net other than VSS (the plate its switch
+    grounds)."""
+    return {d.nets["d"]: d for d in devs if d.kind == "nfet" and d.nets["g"] in DI
+            and d.nets["d"] == d.nets["s"] and d.nets["d"] != "vss"}
+
+
+def _plate_on(plate: str, watched, code_p: int, code_n: int) -> bool:
+    """True when a switch (nfet from the plate to VSS) has its gate on a code pin that is
+    set: the plate is then at VSS for AC."""
+    from .generator import trim_code_bits
+    for d in watched:
+        if d.kind == "nfet" and d.nets["d"] == plate and d.nets["s"] == "vss":
+            if trim_code_bits(d.nets["g"], code_p, code_n):
+                return True
+    return False
+
+
+def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int = 0) -> dict:
     """{net: {"total_ff", "parts": {instance.terminal: fF}}} for NODES at one op level.
     A device with two channel terminals on one net is refused (its node C is not the sum
-    of diagonal terms); the MIM counts on its top plate."""
+    of diagonal terms); the MIM counts on its top plate. A trim capacitor (gate on Di,
+    drain = source = its plate) counts on Di as its gate C in series with the plate's C
+    to ground (its own junctions and the switch's drain), or its whole gate C when the
+    code switches its plate to VSS."""
     out = {n: {"total_ff": 0.0, "parts": {}} for n in NODES}
+    plates = trim_plates(watched)
     for j, d in enumerate(watched):
         key = f"l{level}_d{j}"
+        if d.nets.get("d") in plates and plates[d.nets["d"]] is d:
+            net = d.nets["g"]
+            cg = terminal_cap(raw, key, "g")
+            if _plate_on(d.nets["d"], watched, code_p, code_n):
+                c = cg
+            else:
+                cpl = raw[f"{key}_capbd"] + raw[f"{key}_capbs"]
+                for k, o in enumerate(watched):
+                    if o is not d and o.kind != "mim":
+                        for t in o.terminals_on(d.nets["d"]):
+                            cpl += terminal_cap(raw, f"l{level}_d{k}", t)
+                c = cg * cpl / (cg + cpl) if cg + cpl > 0 else 0.0
+            out[net]["parts"][f"{d.name}.g(series)"] = c * 1e15
+            out[net]["total_ff"] += c * 1e15
+            continue
         for net in NODES:
             terms = d.terminals_on(net)
             if not terms:
@@ -440,7 +479,7 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
     ports = subckt_ports(netlist, cell)
     text, names, watched = op_deck(netlist, cell, corner, conf, ports, devs, levels)
     raw = run_deck(text, folder, "op", expect=names)
-    nc = [node_caps(raw, watched, i) for i in range(len(levels))]
+    nc = [node_caps(raw, watched, i, conf.trim_p, conf.trim_n) for i in range(len(levels))]
     roles = classify(devs)
     idx = {d.name: j for j, d in enumerate(watched)}
 
@@ -562,7 +601,7 @@ def split_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports,
         f"VCLK clk 0 PULSE(0 {conf.vdd:g} {_ns(T/2)} {_ns(tr)} {_ns(tr)} {_ns(T/2 - tr)} {_ns(T)})",
         f"VINP inp 0 PWL({pwl(pts_p)})",
         f"VINN inn 0 PWL({pwl(pts_n)})",
-        f"XDUT {conf.dut_pins(ports)} {cell}",
+        f"XDUT {' '.join(dut_nodes(ports, conf.trim_p, conf.trim_n, PORT_NODE))} {cell}",
         f"CLP outp 0 {conf.cload_ff:g}f",
         f"CLN outn 0 {conf.cload_ff:g}f",
         ".control",
