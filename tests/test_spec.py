@@ -122,7 +122,7 @@ def test_full_summary_passes_at_release_1(spec):
     ("energy", 150.1, False), ("energy", 149.9, True), ("energy", 150.0, True),   # max row (inclusive)
     ("delay", 2.001, False), ("delay", 1.999, True),
     ("noise", 1.01, False), ("residual_offset", 1.01, False), ("residual_offset", 0.99, True),
-    ("trim_range", 29.9, False), ("trim_range", 30.1, True), ("trim_range", 30.0, True),  # min row
+    ("trim_range", 19.9, False), ("trim_range", 20.1, True), ("trim_range", 20.0, True),  # min row (revised 30 -> 20)
     ("energy", float("nan"), False),                                              # a failed measurement
 ])
 def test_row_limit_edges_release_1(spec, row_id, value, ok):
@@ -431,9 +431,9 @@ def test_factor_of_two_on_a_min_row(limit, ok):
 def test_min_row_checks_the_min_side(spec):
     raw = yaml.safe_load(SPEC.read_text())
     row = next(r for r in raw["rows"] if r["id"] == "trim_range")
-    assert "max" not in row and row["min"] == 30
+    assert "max" not in row and row["min"] == 20 and row["brief"]["value"] == 30 and row["revision"]["reason"]
     r = spec.row("trim_range")
-    assert r.within(30.0) and not r.within(29.999) and r.within(1e6)
+    assert r.within(20.0) and not r.within(19.999) and r.within(1e6)
     e = spec.row("energy")
     assert e.within(150.0) and not e.within(150.001) and e.within(0.0)
     assert not e.within(math.nan) and not r.within(math.nan)
