@@ -69,7 +69,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import magic
-from .generator import CELL, PORTS, CompParams, comparator
+from .generator import CELL, CompParams, comparator, ports_of
 
 # ------------------------------------------------------------------ design rules (um)
 # (sky130 rule names; Magic's contact areas include the cut and its minimum enclosure)
@@ -135,6 +135,12 @@ STRAP_PITCH = 0.60    # the VSS and VDD metal2 straps at the right edge
 LABEL_HALF = 0.05     # half size of a label box
 CUT_BY = 0.40         # fault cut_spacing: how far inside capm.11 the landing pad reaches
 OPEN_GAP = MET1_S + SLACK   # fault open_net: the gap cut in the OUTP metal1 line
+BANK_ROW_GAP = 0.30   # between two trim bank rows (li1 0.17 plus the metal1 pads on the contacts)
+M4_W = 0.30           # met4.1 clkd's metal4 leg
+TAIL_STUB = 0.40      # the tail stack's VSS and lt bars this far from their strips (clear of the
+                      # gate contact pads beside the strips)
+CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
+M4_S = 0.30           # met4.2
 
 
 def nm(x_um: float) -> int:
@@ -178,30 +184,46 @@ MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_NAME = "CT"
 
+MAX_BITS = 8   # generator.trim_bits is 1..8
 MIRROR_DEV = {"M1": "M2", "MCN": "MCP", "M7": "M6", "M10": "M9", "MONN": "MOPN", "M4": "M5",
               "M16": "M15", "M14": "M13", "M12": "M11", "MONP": "MOPP"}
+MIRROR_DEV.update({f"MTNC{k}": f"MTPC{k}" for k in range(MAX_BITS)})
+MIRROR_DEV.update({f"MTNS{k}": f"MTPS{k}" for k in range(MAX_BITS)})
 RIGHT_NETS = {"din": "dip", "INP": "INN", "lp": "ln", "xp": "xn", "OUTN": "OUTP"}
+RIGHT_NETS.update({f"bn{k}": f"bp{k}" for k in range(MAX_BITS)})
+RIGHT_NETS.update({f"TN{k}": f"TP{k}" for k in range(MAX_BITS)})
 MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
 LEFT_DEV = {v: k for k, v in MIRROR_DEV.items()}   # left-half device -> right partner
-CENTRE = ("M8", "M3A")
-CLOCK_CLUSTER = ("MCKN", "MCKP", "M3B")
+CENTRE = ("M8", "M8S", "M3A")
+CLOCK_CLUSTER = ("MCKN", "MCKP", "M3B", "MDN", "MDP")
+BANK_MAX_NF = 8       # a trim capacitor of more fingers is drawn as parallel parts of this many
 
 # gate contact sides of each device as drawn (before rotation): (top, bottom)
 GATE_SIDES = {
     "M1": (0, 1), "M2": (0, 1),          # pair: INP/INN below, Di above
-    "M3A": (1, 0),                       # two fingers: the kit alternates top/bottom
-    "M3B": (1, 0),                       # clkb from MCKN's strip beside it
+    "M3A": (1, 1),                       # rotated: contacts left and right of the axis
+    "M3B": (1, 0),                       # clkb line above the cluster
     "M4": (1, 0), "M5": (1, 0),          # CLK line above row C
     "M6": (0, 1), "M7": (0, 1),          # Di from the pair below
-    "M8": (1, 1),                        # rotated: contacts left and right of the axis
+    "M8": (1, 1), "M8S": (1, 1),         # rotated tail stack: contacts left and right
     "M9": (0, 0), "M10": (0, 0),         # inverter columns: gates joined by a poly column
     "M11": (0, 0), "M12": (0, 0),        # (one poly contact where LP / LN lands)
     "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
     "MOPN": (0, 0), "MONN": (0, 0), "MOPP": (0, 0), "MONP": (0, 0),   # output inverter columns
     "MCKN": (0, 1), "MCKP": (0, 1),      # clock inverter: a CLK li1 line under the cluster
+    "MDN": (1, 0), "MDP": (1, 0),        # delay inverter: gates on the clkb line above
     "MCP": (1, 0), "MCN": (1, 0),
 }
-ROTATED = {"M8": "90"}
+for _k in range(MAX_BITS):
+    for _s in "PN":
+        GATE_SIDES[f"MT{_s}C{_k}"] = (1, 0)   # Di bar above (and below, where the kit alternates)
+        GATE_SIDES[f"MT{_s}S{_k}"] = (1, 0)   # code pin on the switch's upper contact
+ROTATED = {"M8": "90", "M8S": "90", "M3A": "90"}
+
+
+def base_name(name: str) -> str:
+    """Schematic device of a drawn part: MTPC4_1 -> MTPC4."""
+    return name.split("_")[0]
 
 
 def mnet(n):
@@ -254,7 +276,7 @@ def gen_args(name: str, dev: Device) -> str:
     if dev.kind == "c":
         return f"w {dev.w:g} l {dev.l:g}"
     wf = dev.w / dev.nf
-    top, bot = GATE_SIDES[name]
+    top, bot = GATE_SIDES[base_name(name)]
     extra = ""
     if dev.nf > 1 and top != bot and dev.l + 1e-9 >= ONE_SIDED_MIN_L:
         extra = " min_allc 0"   # every gate contact on one side (room for poly.2 between them)
@@ -445,14 +467,47 @@ class Builder:
         check_fault(fault)
         self.params, self.templates, self.fault = params, templates, fault
         self.devs = devices_of(params)
+        self.ports = list(ports_of(params))
+        self.bits = params.trim_bits
         for r, l in MIRROR_DEV.items():
+            if r not in self.devs and l not in self.devs:
+                continue
+            if r not in self.devs or l not in self.devs:
+                raise LayoutError(f"{l} / {r}: only one of the mirror pair is in the schematic")
             want = {t: mnet(n) for t, n in self.devs[r].nets.items()}
             if want != self.devs[l].nets:
                 raise LayoutError(f"{l} is not the mirror of {r}: {self.devs[l].nets} vs {want}")
-        known = set(MIRROR_DEV) | set(LEFT_DEV) | set(CENTRE) | set(CLOCK_CLUSTER) | {MIM_NAME}
+        known = ({n for pair in MIRROR_DEV.items() for n in pair if n in self.devs} | set(CENTRE)
+                 | set(CLOCK_CLUSTER) | {MIM_NAME})
         if set(self.devs) != known:
             raise LayoutError(f"floorplan does not match the schematic: unplaced {sorted(set(self.devs) - known)}, "
                               f"unknown {sorted(known - set(self.devs))}")
+        # trim capacitors wider than BANK_MAX_NF fingers: parallel parts (netgen sums them)
+        self.bank_parts = {}   # left-half cap name -> [part names], the first one carries the switch
+        self.mirror_dev = {r: l for r, l in MIRROR_DEV.items() if r in self.devs}
+        for k in range(self.bits):
+            for side in "PN":
+                name = f"MT{side}C{k}"
+                d = self.devs[name]
+                n = -(-d.nf // BANK_MAX_NF)
+                if n == 1:
+                    parts = [name]
+                else:
+                    del self.devs[name]
+                    wf = d.w / d.nf
+                    sizes = [d.nf // n + (1 if i < d.nf % n else 0) for i in range(n)]
+                    parts = []
+                    for i, nf in enumerate(sizes):
+                        pn = f"{name}_{i}"
+                        self.devs[pn] = Device(pn, d.model, wf * nf, d.l, nf, dict(d.nets))
+                        parts.append(pn)
+                if side == "P":
+                    self.bank_parts[name] = parts
+                else:
+                    self.mirror_dev.pop(name, None)
+                    for pr, pl in zip(parts, self.bank_parts[f"MTPC{k}"]):
+                        self.mirror_dev[pr] = pl
+        self.left_dev = {v: k for k, v in self.mirror_dev.items()}
         self.shapes: list[Shape] = []
         self.half: list[Shape] = []      # left-half wiring, mirrored onto the right half at the end
         self.labels = []   # (net, layer, box, port index or None)
@@ -517,8 +572,9 @@ class Builder:
         self.add("via3", (x - h, y - h, x + h, y + h), net, half)
 
     # ---------------------------------------------------------- placement
-    def place(self, name, orient="r", **at):
-        """Place device `name`; `at` fixes its diffusion box: cx/left/right and top/bottom/cy (nm)."""
+    def place(self, name, orient="r", store=True, **at):
+        """Place device `name`; `at` fixes its diffusion box: cx/left/right and top/bottom/cy (nm).
+        store=False: a probe, not recorded as placed."""
         dev = self.devs[name]
         key = gen_key(name, dev)
         geo = geo_of(self.templates[key])
@@ -536,7 +592,8 @@ class Builder:
             inst.y = snap(at["top"] - d[3])
         elif "bottom" in at:
             inst.y = snap(at["bottom"] - d[1])
-        self.inst[name] = inst
+        if store:
+            self.inst[name] = inst
         return inst
 
     def pack_left_of(self, right: Inst, name, orient="r", **vert):
@@ -557,7 +614,7 @@ class Builder:
 
     def mirror_inst(self, left: Inst):
         """Place the right partner of a left-half device as its mirror image."""
-        name = LEFT_DEV[left.name]
+        name = self.left_dev[left.name]
         dev = self.devs[name]
         key = gen_key(name, dev)
         o = {"r": "h", "h": "r"}[left.orient]
@@ -605,7 +662,11 @@ class Builder:
         wc = m(self.devs["M11"].w / self.devs["M11"].nf)
         self.y_Cb, self.y_Ct = y_cb, y_cb + wc
         m11 = self.place("M11", cx=cx(m9.diff), bottom=self.y_Cb)
+        # M15's inner (xn) strip right over M6's: one li1 riser joins them
         m15 = self.place("M15", cx=cx(m6.diff), top=self.y_Ct)
+        m15 = self.place("M15", left=m15.diff[0] + cx(m6.strip(1)) - cx(m15.strip(1)), top=self.y_Ct)
+        if m15.diff[2] + m(DIFF_S) > m11.diff[0] or m15.li[2] + m(LI_S) > m11.li[0]:
+            m15 = self.pack_left_of(m11, "M15", top=self.y_Ct)
         m13 = self.pack_left_of(m15, "M13", top=self.y_Ct)
         mopp = self.pack_left_of(m13, "MOPP", bottom=self.y_Cb)
         # the output inverter's NMOS right under its PMOS (one gate column)
@@ -623,7 +684,7 @@ class Builder:
             self.mirror_inst(i)
         # ---- M8 (latch tail) in region A on the axis, rotated: VSS strip up, lt strip down,
         # its two gate contacts left and right
-        self._place_m8()
+        self._place_tail()
         # ---- row P (pre-amp): pair abutting the axis, MOS caps outside, diffusion tops at y_Pt
         self.y_Pt = self._row_p_top()
         m2 = self.place("M2", right=-snap_up(m(DIFF_S) / 2), top=self.y_Pt)
@@ -631,36 +692,100 @@ class Builder:
         for i in (m2, mcp):
             self.mirror_inst(i)
         self.y_Pb = m2.diff[1]
-        # ---- below the pair: cs bar, M3A, vcap stack, MIM
+        # ---- below the pair: cs bar, M3A (rotated, on the axis: cs strip up, vcap strip down,
+        # CLK contacts left and right)
         hd = m2.head("bottom")
         self.y_inbar = cy(hd)
+        self.gatebar_bottom = hd[1]
         self.y_cs = snap_dn(hd[1] - m(MCON_PAD_L) / 2 + m(MCON_W) / 2 - m(MET1_S) - m(MET1_W) / 2)
-        # M3A: its upper gate contact carries the CLK via stack, clear of the cs bar
-        m3a = self.place("M3A", cx=0, top=0)
-        top_head = m3a.head("top")
-        dy_head = cy(top_head) - m3a.diff[3]
+        o3 = ROTATED["M3A"]
+        probe = self.place("M3A", o3, cx=0, top=0)
+        if len(probe.strips) != 2:
+            raise LayoutError(f"M3A: {self.devs['M3A'].nf} fingers; the rotated tail switch is drawn for nf=1")
+        dy_head = cy(probe.head("left")) - probe.diff[3]
+        dy_li = max(probe.li[3], probe.poly[3]) - probe.diff[3]
         y_via = self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(PAD) // 2
-        m3a = self.place("M3A", cx=0, top=snap_dn(y_via - dy_head))
-        # ---- vcap via stack under M3A, the MIM under it (flipped: its narrow side right)
-        hb = m3a.head("bottom")
+        top = min(y_via - dy_head, self.gatebar_bottom - m(LI_S) - dy_li, m2.poly[1] - m(POLY_S) - dy_li,
+                  m2.diff[1] - m(DIFF_S) - (probe.diff[3] - probe.diff[3]))
+        m3a = self.place("M3A", o3, cx=0, top=snap_dn(top))
         self.x_vs = 0
-        self.y_vs = snap_dn(hb[1] - m(VCAP_DROP))
+        # ---- trim bank (left half = Di+; mirrored): one row per capacitor part, below the pair
+        self._place_bank()
+        # ---- under the bank: its VSS rail, the CLK turn to the cluster, clkd's metal4 leg,
+        # the vcap via stack, then the MIM (flipped: its narrow side right)
+        hr = m(RAIL_W) // 2
+        low = min(min(i.li[1], i.diff[1], i.poly[1]) for n, i in self.inst.items() if n.startswith("MT"))
+        low = min(low, self.bank_low)
+        self.y_brail = snap_dn(min(low - m(LI_S) - m(LICON_W) // 2 - m(LI_LICON_EXT),
+                                   low - m(TAP_DIFF_S) - hr, low - m(MET1_S) - hr) - m(SLACK))
+        self.y_turn = snap_dn(self.y_brail - hr - m(MET1_S))
+        self.y_m4 = snap_dn(self.y_turn - m(0.2))
+        self.y_vs = snap_dn(self.y_m4 - m(M4_W) // 2 - m(M4_S) - m(VIA3_W) // 2 - m(0.06) - m(SLACK))
+        self.y_vs = min(self.y_vs, snap_dn(self.y_turn - m(MET2_W) // 2 - m(MET2_S) - m(STACK_M2) // 2))
         self._place_mim()
-        # ---- clock cluster right of the MIM, at its middle: M3B, MCKN, then MCKP in an
-        # n-well island; a li1 CLK line under them joins MCKN's and MCKP's gate contacts
-        self.x_loop = m3a.strips[-1][2] + m(LI_S) + m(LI_W) // 2
+        # ---- clock cluster right of the MIM, at its middle: M3B, MDN, MCKN, then MCKP and MDP
+        # in an n-well island; a li1 CLK line under them joins MCKN's and MCKP's gate contacts,
+        # a li1 clkb line above joins M3B's, MDN's (and MCKN's drain); MDP's from MCKP's drain
         self.y_ck = snap(cy(self.capm))
         self.x_ck = snap(self.plate[2] + m(CLUSTER_GAP))
         probe = self.place("MCKN", cx=0, bottom=0)
         kb = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
         m3b = self.place("M3B", cx=0, bottom=kb)
         m3b = self.place("M3B", left=m3b.diff[0] + (self.x_ck + m(PAD) // 2 + m(LI_S) - m3b.li[0]), bottom=kb)
-        mckn = self.place("MCKN", cx=0, bottom=kb)
-        mckn = self.place("MCKN", left=mckn.diff[0] + max(m3b.diff[2] + m(DIFF_S) - mckn.diff[0],
-                                                          m3b.li[2] + m(LI_S) - mckn.li[0]), bottom=kb)
+        prev = m3b
+        for name in ("MDN", "MCKN"):
+            d = self.place(name, cx=0, bottom=kb)
+            d = self.place(name, left=d.diff[0] + max(prev.diff[2] + m(DIFF_S) - d.diff[0],
+                                                      prev.li[2] + m(LI_S) - d.li[0],
+                                                      prev.poly[2] + m(POLY_S) - d.poly[0]), bottom=kb)
+            prev = d
+        mckn = prev
         probe = self.place("MCKP", cx=0, bottom=0)
         kbp = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
         mckp = self.place("MCKP", left=mckn.diff[2] + m(NDIFF_NWELL_S) + m(NWELL_ENC), bottom=kbp)
+        mdp = self.place("MDP", cx=0, bottom=kbp)
+        self.place("MDP", left=mdp.diff[0] + max(mckp.diff[2] + m(DIFF_S) - mdp.diff[0],
+                                                  mckp.li[2] + m(LI_S) - mdp.li[0],
+                                                  mckp.poly[2] + m(POLY_S) - mdp.poly[0]), bottom=kbp)
+
+    def _place_bank(self):
+        """Trim bank, left half (Di+): rows top to bottom, biggest bit first; each row a
+        capacitor part (gate contacts on the Di li1 bar above, and below where the kit
+        alternates them), its switch at the inner end for the bit's first part. The rows
+        are right-aligned on the switches; Di comes down the outer side in metal1."""
+        m = nm
+        I = self.inst
+        m3a, mcp, m2 = I["M3A"], I["MCP"], I["M2"]
+        # inner limit: clear of M3A, its contact pads and the axis wiring
+        x_lim = min(m3a.li[0], m3a.diff[0], m3a.poly[0]) - m(PAD) // 2 - m(MET1_S) - m(SLACK)
+        self.bank_rows = []   # [(cap inst, switch inst or None, bit)]
+        y_top = None
+        # obstacles above the first row: the pair row and its wiring
+        above = [mcp, m2, m3a]
+        for k in reversed(range(self.bits)):
+            for j, pn in enumerate(self.bank_parts[f"MTPC{k}"]):
+                sw = self.place(f"MTPS{k}", cx=0, top=0, store=j == 0)
+                sw = self.place(f"MTPS{k}", right=x_lim - (sw.li[2] - sw.diff[2]) - m(SLACK), top=0, store=j == 0)
+                cap = self.pack_left_of(sw, pn, top=0)
+                row = [cap] + ([sw] if j == 0 else [])
+                # the row's vertical extent relative to its diffusion top (0)
+                hi = max(max(i.li[3], i.poly[3], i.diff[3]) for i in row)
+                lo = min(min(i.li[1], i.poly[1], i.diff[1]) for i in row)
+                if y_top is None:
+                    lim = min(self.gatebar_bottom - m(LI_S) - m(0.06), self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(0.06),
+                              min(min(i.poly[1], i.diff[1]) for i in above if i is not m3a) - m(DIFF_S))
+                    y0 = snap_dn(lim - hi)
+                else:
+                    y0 = snap_dn(y_top - m(BANK_ROW_GAP) - hi)
+                for i in row:
+                    i.y += y0
+                y_top = y0 + lo
+                self.bank_rows.append((cap, sw if j == 0 else None, k))
+        self.bank_low = y_top
+        for cap, sw, k in self.bank_rows:
+            self.mirror_inst(cap)
+            if sw is not None:
+                self.mirror_inst(sw)
 
     def _place_mim(self):
         """MIM Ctail below the vcap stack, capm centred on the axis, capm.11 clear of the
@@ -680,23 +805,39 @@ class Builder:
         self.capm, self.plate, self.top_plate = shift(capm, mx, my), shift(plate, mx, my), shift(top_plate, mx, my)
         self.capm_top = capm_top
 
-    def _place_m8(self):
-        """M8 below the centre of row B, clear of it by the rules (bounding boxes)."""
+    def _place_tail(self):
+        """The latch tail stack on the axis below row B, rotated: M8 (gate clkd) under the
+        slot between M9 and M10 with its source (VSS) strip up, M8S (gate CLK) under it with
+        the lt strip down; their ls strips face each other (joined in li1)."""
         m = nm
         I = self.inst
         o = ROTATED["M8"]
-        probe = self.place("M8", o, cx=0, top=0)
-        above = [I[n] for n in ("M9", "M10", "M6", "M7")]
-        need = []
-        for a in above:
-            for ga, gb, sp in (("diff", "diff", DIFF_S), ("li", "li", LI_S), ("diff", "poly", POLY_DIFF_S),
-                               ("poly", "diff", POLY_DIFF_S), ("poly", "poly", POLY_S), ("diff", "pc", PC_DIFF_S)):
-                A, B = getattr(a, ga), getattr(probe, gb)
-                if A is None or B is None:
-                    continue
-                if A[0] < B[2] + m(sp) and B[0] < A[2] + m(sp):   # overlapping in x (with the rule)
-                    need.append(A[1] - m(sp) - B[3])
-        self.place("M8", o, cx=0, top=snap_dn(min(need)))
+        prev = [I[n] for n in ("M9", "M10", "M6", "M7")]
+        for name in ("M8", "M8S"):
+            probe = self.place(name, ROTATED[name], cx=0, top=0)
+            need = []
+            for a in prev:
+                for ga, gb, sp in (("diff", "diff", DIFF_S), ("li", "li", LI_S), ("diff", "poly", POLY_DIFF_S),
+                                   ("poly", "diff", POLY_DIFF_S), ("poly", "poly", POLY_S), ("diff", "pc", PC_DIFF_S),
+                                   ("pc", "diff", PC_DIFF_S), ("pc", "pc", POLY_S)):
+                    A, B = getattr(a, ga), getattr(probe, gb)
+                    if A is None or B is None:
+                        continue
+                    if A[0] < B[2] + m(sp) and B[0] < A[2] + m(sp):   # overlapping in x (with the rule)
+                        need.append(A[1] - m(sp) - B[3])
+            # the two gate contact rows: metal2 bars with via1 pads, met2.2 apart
+            if name == "M8S":
+                m8 = I["M8"]
+                need.append(cy(m8.head("left")) - m(PAD) - m(MET2_S) - m(SLACK) - (cy(probe.head("left")) - probe.diff[3]))
+            if name == "M8":
+                # M8's VSS bar (metal1) a stub above its upper strip, under row B's li1
+                up = cy(probe.strip(1)) + m(TAIL_STUB) + m(MCON_PAD_W) // 2 - probe.diff[3]
+                low_m1 = min([a.li[1] for a in prev] + [a.diff[1] for a in prev])
+                need.append(low_m1 - up)
+            self.place(name, ROTATED[name], cx=0, top=snap_dn(min(need)))
+            prev = [I[name]]
+        self.yv8_bar = cy(I["M8"].strip(1)) + m(TAIL_STUB)
+        self.ylt_bar = cy(I["M8S"].strip(0)) - m(TAIL_STUB)
 
     def _row_c_bottom(self):
         """Row C p-diffusion bottom. The cross-coupling runs in the B/C gap at the axis: LN
@@ -733,12 +874,12 @@ class Builder:
         above the pair's Di bar."""
         m = nm
         I = self.inst
-        low_diff = min(I[n].diff[1] for n in ("M6", "M8", "M9", "MOPN"))
+        low_diff = min(I[n].diff[1] for n in ("M6", "M8S", "M9", "MOPN"))
         low_li = I["M6"].head("bottom")[1]
-        m8 = I["M8"]
+        m8 = I["M8S"]
         hr = m(RAIL_W) // 2
         hl = m(LICON_W) // 2 + m(LI_LICON_EXT)
-        ylt = cy(m8.strip(0))                       # the lt bar under M8 (metal1, mcon pads)
+        ylt = self.ylt_bar                           # the lt bar under the tail (metal1)
         self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl,
                                  m8.pc[1] - m(TAP_PC_S) - hr, m8.poly[1] - m(POLY_TAP_S) - hr,
                                  ylt - m(MCON_PAD_W) // 2 - m(LT_RAIL_GAP) - hr))
@@ -844,33 +985,58 @@ class Builder:
         self.outp_pads = (yo1, yo2)
         yo = (yo1 + yo2) // 2
         self.outp_box = (xo1 - W // 2, yo - W // 2, xo1 + W // 2, yo + W // 2)
-        # M8: its source (VSS) on the upper strip, under the slot between M9 and M10 (a quiet
-        # net below the crossing); lt on the lower strip, joined to M6/M7's outer strips by
-        # metal1 running under M8
-        s6o = m6.strip(0)
+        # the tail stack: M8's source (VSS) on its upper strip, under the slot between M9 and
+        # M10 (a quiet net below the crossing); ls joins M8's lower and M8S's upper strip in
+        # li1; lt on M8S's lower strip, joined to M6/M7's outer strips by metal1 under it
+        m8s = I["M8S"]
+        nets8, nets8s = self.devs["M8"].nets, self.devs["M8S"].nets
+        if {nets8["d"], nets8["s"]} != {"ls", "VSS"} or {nets8s["d"], nets8s["s"]} != {"lt", "ls"}:
+            raise LayoutError("the tail stack is not lt - M8S - ls - M8 - VSS")
         s8lo, s8hi = m8.strip(0), m8.strip(1)   # rotated: strips ordered bottom to top
-        if self.devs["M8"].nets["d"] != "lt" or self.devs["M8"].nets["s"] != "VSS":
-            raise LayoutError("M8 is not lt / VSS")
-        self.sd8 = {"lt": s8lo, "VSS": s8hi}
-        self.term(s8lo, "lt")
-        self.term(s8hi, "VSS")
+        s8slo, s8shi = m8s.strip(0), m8s.strip(1)
+        for b_, n_ in ((s8lo, "ls"), (s8hi, "VSS"), (s8slo, "lt"), (s8shi, "ls")):
+            self.term(b_, n_)
         for h in m8.heads():
+            self.term(h, "clkd")
+        for h in m8s.heads():
             self.term(h, "CLK")
-        ylt = cy(s8lo)
+        self.add("li", (-L // 2, s8shi[1], L // 2, s8lo[3]), "ls")
+        self.mark("ls", "li", 0, (s8shi[3] + s8lo[1]) // 2)
+        # lt: a metal1 stub down the axis from M8S's lower strip to the lt bar (clear of
+        # M8S's gate contact pads beside the strip)
+        ylt = cy(s8slo)
+        ybar = self.ylt_bar
         x6, y6 = self._strip_mcon(m6, 0, "lt", "bottom", True)
-        self.vline("m1", x6, y6, ylt, W, "lt", True)
-        self.hline("m1", x6, -x6, ylt, W, "lt")
+        self.vline("m1", x6, y6, ybar, W, "lt", True)
+        self.hline("m1", x6, -x6, ybar, W, "lt")
         self.mcon(0, ylt, "lt", False, m1_dir="h")
-        self.lt_box = (x6, ylt - W // 2, -x6, ylt + W // 2)
-        self.mark("lt", "m1", 0, ylt)
-        # the source: metal1 over the upper strip to +-M8_VSS_DROP, metal2 down to the rail
+        self.vline("m1", 0, ylt, ybar, W, "lt")
+        self.lt_box = (x6, ybar - W // 2, -x6, ybar + W // 2)
+        self.mark("lt", "m1", 0, ybar)
+        # gate contacts: a metal2 bar through via1 pads on both contacts of each device
+        # (CLK for M8S from the spine below, clkd for M8 from metal4 above the axis)
+        self.tail_bars = {}
+        for inst, net in ((m8s, "CLK"), (m8, "clkd")):
+            hl, hr_ = inst.head("left"), inst.head("right")
+            yg = cy(hl)
+            for h in (hl, hr_):
+                self.mcon(cx(h), yg, net, m1_dir="h")
+                self.via1(cx(h), yg, net, m1_dir="h", m2_dir="h")
+            self.hline("m2", cx(hl), cx(hr_), yg, m(MET2_W), net)
+            self.tail_bars[net] = (cx(hr_), yg)
+        # the source: metal1 over the upper strip to +-xd, metal2 down to the rail, clear of
+        # the two gate bars' via pads
         yv8 = cy(s8hi)
-        xd = m(M8_VSS_DROP)
+        yvb = self.yv8_bar
+        xd = max(m(M8_VSS_DROP), self.tail_bars["CLK"][0] + m(VIA1_W) // 2 + m(VIA1_EXT) + m(MET2_S)
+                 + m(MET2_W) // 2 + m(SLACK))
+        xd = snap_up(xd)
         self.mcon(0, yv8, "VSS", False, m1_dir="h")
-        self.hline("m1", -xd, xd, yv8, W, "VSS")
-        self.via1(-xd, yv8, "VSS", m1_dir="h")
-        self.via1(xd, yv8, "VSS", m1_dir="h")
-        self.m8_vss = (xd, yv8)
+        self.vline("m1", 0, yv8, yvb, W, "VSS")
+        self.hline("m1", -xd, xd, yvb, W, "VSS")
+        self.via1(-xd, yvb, "VSS", m1_dir="h")
+        self.via1(xd, yvb, "VSS", m1_dir="h")
+        self.m8_vss = (xd, yvb)
 
     # ---------------------------------------------------------- pre-amp
     def _route_pre(self):
@@ -932,22 +1098,99 @@ class Builder:
             self.vss_up.append((x, y, True))
         # M3A (centre): strips cs | vcap | cs; cs risers up to the cs bar
         m3a = I["M3A"]
-        n3 = m3a.sd_nets("cs")
-        for b, n in zip(m3a.strips, n3):
-            self.term(b, n)
+        sv, sc = m3a.strip(0), m3a.strip(1)   # rotated: vcap strip below, cs strip above
+        self.term(sv, "vcap")
+        self.term(sc, "cs")
         for h in m3a.heads():
             self.term(h, "CLK")
-        for i, n in enumerate(n3):
-            if n == "cs":
-                x, y = self._strip_mcon(m3a, i, "cs", "top", False)
-                self.vline("m1", x, y, self.y_cs, W, "cs")
-        # vcap: centre strip, metal1 down to the via stack
-        iv = n3.index("vcap")
-        xv, yv = self._strip_mcon(m3a, iv, "vcap", "bottom", False)
-        if xv != self.x_vs:
-            raise LayoutError("M3A's vcap strip is off the axis")
-        self.vline("m1", xv, yv, self.y_vs, W, "vcap")
-        self.mark("vcap", "m1", xv, (yv + self.y_vs) // 2)
+        self.mcon(0, cy(sc), "cs", m1_dir="h")
+        self.vline("m1", 0, cy(sc), self.y_cs, W, "cs")
+        # vcap: metal1 down the axis, between the two trim banks, to the via stack
+        self.mcon(0, cy(sv), "vcap", m1_dir="h")
+        self.vline("m1", 0, cy(sv), self.y_vs, W, "vcap")
+        self.mark("vcap", "m1", 0, (cy(sv) + self.y_vs) // 2)
+        self._route_bank()
+
+    def _route_bank(self):
+        """Trim bank wiring, left half (mirrored): Di metal1 down the outer side from the Di
+        bar, a metal1 stub to each row's gate contact bar (li1); b<k> a metal1 strap over the
+        capacitor's strips to its switch's drain (parts of one bit joined at their inner
+        strip); switch sources on a metal1 VSS line down to the bank's rail."""
+        m = nm
+        I = self.inst
+        L, W = m(LI_W), m(MET1_W)
+        mcp = I["MCP"]
+        # Di down the outer side: clear of MCP's outer strip pad and the bank's rows
+        xs0 = cx(mcp.strip(0))
+        x_di = min(self.dibar[0] + L // 2, xs0 - m(MCON_PAD_W) // 2 - m(MET1_S) - m(MCON_PAD_L) // 2)
+        for cap, sw, k in self.bank_rows:
+            x_di = min(x_di, cap.li[0] - m(LI_S) - m(MCON_PAD_L) // 2, cap.diff[0] - m(MCON_PAD_L) // 2 - m(0.1))
+        x_di = snap_dn(x_di)
+        self.x_di = x_di
+        yb = cy(self.dibar)
+        if x_di < self.dibar[0]:
+            self.add("li", (x_di - L // 2, self.dibar[1], self.dibar[0] + L, self.dibar[3]), "dip", True)
+        self.mcon(x_di, yb, "dip", True, m1_dir="h")
+        y_low = yb
+        self.bank_vss = []
+        prev_inner = None   # (x, y) of the last part's strap end for a bit
+        for cap, sw, k in self.bank_rows:
+            b = f"bp{k}"
+            g = cap.dev.nets["g"]
+            if g != "dip" or cap.dev.nets["d"] != b or cap.dev.nets["s"] != b:
+                raise LayoutError(f"{cap.name} is not a Di+ capacitor on {b}")
+            for st in cap.strips:
+                self.term(st, b)
+            heads = cap.heads()
+            for h in heads:
+                self.term(h, "dip")
+            dtop, dbot = cap.diff[3], cap.diff[1]
+            for side in ("top", "bottom"):
+                hs = [h for h in heads if (cy(h) > dtop if side == "top" else cy(h) < dbot)]
+                if not hs:
+                    continue
+                hs.sort()
+                y0, y1 = min(h[1] for h in hs), max(h[3] for h in hs)
+                self.add("li", (hs[0][0], y0, hs[-1][2], y1), "dip", True)
+                yh = (y0 + y1) // 2
+                xh = cx(hs[0])
+                self.mcon(xh, yh, "dip", True, m1_dir="h")
+                self.hline("m1", x_di, xh, yh, W, "dip", True)
+                y_low = min(y_low, yh)
+            # b strap across the strips (and on to the switch's drain)
+            ym = cy(cap.diff)
+            xs = [cx(st) for st in cap.strips]
+            for x in xs:
+                self.mcon(x, ym, b, True, m1_dir="h")
+            x_end = max(xs)
+            if sw is not None:
+                if sw.dev.nets["d"] != b or sw.dev.nets["s"] != "VSS":
+                    raise LayoutError(f"{sw.name} is not the switch of {b}")
+                s_d, s_s = sw.strip(0), sw.strip(1)
+                self.term(s_d, b)
+                self.term(s_s, "VSS")
+                for h in sw.heads():
+                    self.term(h, sw.dev.nets["g"])
+                x_end = cx(s_d)
+                self.mcon(x_end, ym, b, True, m1_dir="h")
+                self.mcon(cx(s_s), ym, "VSS", True)
+                self.bank_vss.append((cx(s_s), ym))
+                self.bank_pins = getattr(self, "bank_pins", {})
+                self.bank_pins[sw.dev.nets["g"]] = sw.head("top")
+                self.add("li", sw.head("top"), sw.dev.nets["g"], True)   # parent li1 for the pin label
+            self.hline("m1", min(xs), x_end, ym, W, b, True)
+            self.mark(b, "m1", min(xs), ym, True)
+            if prev_inner is not None and prev_inner[2] == k:
+                self.vline("m1", max(xs), prev_inner[1], ym, W, b, True)
+                if max(xs) != prev_inner[0]:
+                    raise LayoutError(f"{cap.name}: parts of bit {k} are not aligned")
+            prev_inner = (max(xs), ym, k)
+        self.vline("m1", x_di, yb, y_low, W, "dip", True)
+        # the switches' sources: one metal1 line down to the rail
+        xv = self.bank_vss[0][0]
+        if any(x != xv for x, _ in self.bank_vss):
+            raise LayoutError("trim switches' sources are not aligned")
+        self.vline("m1", xv, max(y for _, y in self.bank_vss), self.y_brail, W, "VSS", True)
 
     # ---------------------------------------------------------- clock
     def _route_clock(self):
@@ -971,24 +1214,21 @@ class Builder:
         self.add("li", (x0, y0, x1, y1), "CLK")
         self.clk_y = cy(hs[0])
         self.clk_line = (x0, y0, x1, y1)
-        # spine (metal2) on the axis: CLK line -> M8 -> M3A's upper gate contact
-        m8, m3a = I["M8"], I["M3A"]
-        self.clk_pad = None
-        hl, hr = m8.head("left"), m8.head("right")
-        y8 = cy(hl)
-        self.mcon(cx(hl), y8, "CLK", m1_dir="h")
-        self.mcon(cx(hr), y8, "CLK", m1_dir="h")
-        self.hline("m1", cx(hl), cx(hr), y8, W, "CLK")
-        self.via1(0, y8, "CLK", m1_dir="h")
-        ht, hb = m3a.head("top"), m3a.head("bottom")
-        y3 = cy(ht)
-        self.mcon(0, y3, "CLK", m1_dir="h")
-        self.via1(0, y3, "CLK")
-        self.vline("m2", 0, y3, y8, m(MET2_W), "CLK")
+        # spine (metal2) on the axis: M8S's gate bar -> M3A's gate bar -> down between the
+        # trim banks -> under the bank's rail, right to the clock cluster
+        m3a = I["M3A"]
+        x8, y8 = self.tail_bars["CLK"]
+        hl, hr_ = m3a.head("left"), m3a.head("right")
+        y3 = cy(hl)
+        for h in (hl, hr_):
+            self.mcon(cx(h), y3, "CLK", m1_dir="h")
+            self.via1(cx(h), y3, "CLK", m1_dir="h", m2_dir="h")
+        self.hline("m2", cx(hl), cx(hr_), y3, m(MET2_W), "CLK")
+        self.vline("m2", 0, self.y_turn, y8, m(MET2_W), "CLK")
         # row C's CLK line: two mirrored metal2 branches outside the rows, joined by a metal3
         # bar over the region A rail and a via2 onto the spine: no clock in the latch gap
         xo = max(abs(b) for i in self.inst.values() if i.geo for b in (i.li[0], i.li[2], i.diff[0], i.diff[2])
-                 if i.name not in CLOCK_CLUSTER)
+                 if i.name not in CLOCK_CLUSTER and not i.name.startswith("MT"))
         xo = snap_up(xo + m(CLK_BRANCH_GAP))
         self.clk_branch_x = xo
         ya = self.y_tap
@@ -1002,51 +1242,67 @@ class Builder:
             self.mcon(x, self.clk_y, "CLK", m1_dir="h")
         self.add("li", (-xo - L // 2, y0, xo + L // 2, y1), "CLK")
         self.clk_pad = (xo - m(VIA1_W) // 2, self.clk_y - m(LABEL_HALF), xo + m(VIA1_W) // 2, self.clk_y + m(LABEL_HALF))
-        # M3A's two gate contacts (the kit puts them on opposite sides): a symmetric li1
-        # ring round the device
-        xl = self.x_loop
-        self.add("li", (-xl - L // 2, ht[1], xl + L // 2, ht[3]), "CLK")
-        self.add("li", (-xl - L // 2, hb[1], xl + L // 2, hb[3]), "CLK")
-        for x in (-xl, xl):
-            self.add("li", (x - L // 2, hb[1], x + L // 2, ht[3]), "CLK")
-        for h in m3a.heads():
-            self.term(h, "CLK")
-        # clock cluster: metal2 from the ring's lower right corner to the cluster's CLK line (li1)
-        mckn, mckp, m3b = I["MCKN"], I["MCKP"], I["M3B"]
+        # clock cluster: the spine's turn (metal2) to the cluster's CLK line (li1)
+        mckn, mckp, m3b, mdn, mdp = (I[n] for n in ("MCKN", "MCKP", "M3B", "MDN", "MDP"))
         yk, xk = self.y_ck, self.x_ck
-        yr = cy(hb)
-        self.mcon(xl, yr, "CLK", m1_dir="h")
-        self.via1(xl, yr, "CLK", m2_dir="h")
-        self.hline("m2", xl, xk, yr, m(MET2_W), "CLK")
-        self.vline("m2", xk, yr, yk, m(MET2_W), "CLK")
+        self.hline("m2", 0, xk, self.y_turn, m(MET2_W), "CLK")
+        self.vline("m2", xk, self.y_turn, yk, m(MET2_W), "CLK")
         self.via1(xk, yk, "CLK")
         self.mcon(xk, yk, "CLK", m1_dir="h")
         hp = mckp.head("bottom")
         self.add("li", (xk - L // 2, yk - L // 2, hp[2], yk + L // 2), "CLK")
-
         for inst in (mckn, mckp):
             for h in inst.heads():
                 self.term(h, "CLK")
                 if cy(h) != yk:
                     raise LayoutError(f"{inst.name}'s gate contact is off the cluster CLK line")
-        # strips: M3B vcap | VSS, MCKN clkb | VSS, MCKP clkb | VDD (left to right)
-        for inst, first in ((m3b, "vcap"), (mckn, "clkb"), (mckp, "clkb")):
-            for b, n in zip(inst.strips, inst.sd_nets(first)):
-                self.term(b, n)
+        # strips (left to right): M3B vcap | VSS, MDN clkd | VSS, MCKN clkb | VSS,
+        # MCKP clkb | VDD, MDP clkd | VDD
+        for inst, first in ((m3b, "vcap"), (mdn, "clkd"), (mckn, "clkb"), (mckp, "clkb"), (mdp, "clkd")):
+            for b_, n_ in zip(inst.strips, inst.sd_nets(first)):
+                self.term(b_, n_)
+        for inst in (m3b, mdn, mdp):
+            for h in inst.heads():
+                self.term(h, "clkb")
+        # clkb: MCKN's left strip rises in li1 to the upper contact level and joins M3B's and
+        # MDN's contacts; MCKP's left strip likewise to MDP's; metal1 joins MCKN's and MCKP's
+        # left strips above the cluster
         h3 = m3b.head("top")
-        self.term(h3, "clkb")
-        # clkb: MCKN's left strip rises in li1 to M3B's gate contact level and joins it;
-        # metal1 joins MCKN's and MCKP's left strips above the cluster
+        hdn, hdp = mdn.head("top"), mdp.head("top")
+        if h3[1] != hdn[1]:
+            raise LayoutError("M3B's and MDN's upper gate contacts are not at one height")
         sn, sp_ = mckn.strip(0), mckp.strip(0)
         self.add("li", (sn[0], sn[3] - L, sn[2], h3[3]), "clkb")
         self.add("li", (h3[0], h3[1], sn[2], h3[3]), "clkb")
+        self.add("li", (sp_[0], sp_[3] - L, sp_[2], hdp[3]), "clkb")
+        self.add("li", (sp_[0], hdp[1], hdp[2], hdp[3]), "clkb")
         xa, ya = self._strip_mcon(mckn, 0, "clkb", "top", False)
         xb, yb = self._strip_mcon(mckp, 0, "clkb", "top", False)
-        yc = max(ya, yb)
+        yc = max(ya, yb) + m(CLKB_LIFT)
         self.vline("m1", xa, ya, yc, W, "clkb")
         self.vline("m1", xb, yb, yc, W, "clkb")
         self.hline("m1", xa, xb, yc, W, "clkb")
         self.mark("clkb", "m1", (xa + xb) // 2, yc)
+        # clkd: MDN's and MDP's drains rise in metal1 to a bar at y_m4; a via stack at MDP
+        # to metal4, which runs left to the axis and up to M8's gate bar
+        xn_, yn_ = self._strip_mcon(mdn, 0, "clkd", "top", False)
+        xp_, yp_ = self._strip_mcon(mdp, 0, "clkd", "top", False)
+        ym4 = self.y_m4
+        self.vline("m1", xn_, yn_, ym4, W, "clkd")
+        self.vline("m1", xp_, yp_, ym4, W, "clkd")
+        self.hline("m1", xn_, xp_, ym4, W, "clkd")
+        self.via1(xp_, ym4, "clkd")
+        self.via2(xp_, ym4, "clkd")
+        self.via3(xp_, ym4, "clkd")
+        x8d, y8d = self.tail_bars["clkd"]
+        self.via2(0, y8d, "clkd")
+        self.via3(0, y8d, "clkd")
+        hw = m(M4_W) // 2
+        self.add("m4", (-hw, ym4 - hw, hw, y8d + m(MET3_PAD) // 2), "clkd")
+        self.add("m4", (-hw, ym4 - hw, xp_ + m(MET3_PAD) // 2, ym4 + hw), "clkd")
+        self.add("m4", (xp_ - m(MET3_PAD) // 2, ym4 - m(MET3_PAD) // 2, xp_ + m(MET3_PAD) // 2, ym4 + m(MET3_PAD) // 2), "clkd")
+        self.add("m4", (-m(MET3_PAD) // 2, y8d - m(MET3_PAD) // 2, m(MET3_PAD) // 2, y8d + m(MET3_PAD) // 2), "clkd")
+        self.mark("clkd", "m1", (xn_ + xp_) // 2, ym4)
         # M3B's vcap strip: metal1 up to the vcap wire at the stack's height
         xv, yv = self._strip_mcon(m3b, 0, "vcap", "top", False)
         self.vline("m1", xv, yv, self.y_vs, W, "vcap")
@@ -1057,7 +1313,7 @@ class Builder:
         self.y_vb = snap_dn(min(yk - L // 2 - m(LI_S) - tap_li, yk - m(LICON_W) // 2 - m(TAP_PC_S) - hr_,
                                 yk - m(PAD) // 2 - m(MET1_S) - hr_))
         self.bottom_vss, self.bottom_vdd = [], []
-        for inst, i, net in ((m3b, 1, "VSS"), (mckn, 1, "VSS"), (mckp, 1, "VDD")):
+        for inst, i, net in ((m3b, 1, "VSS"), (mdn, 1, "VSS"), (mckn, 1, "VSS"), (mckp, 1, "VDD"), (mdp, 1, "VDD")):
             x, y = self._strip_mcon(inst, i, net, "bottom", False)
             self.vline("m1", x, y, self.y_vb, W, net)
             (self.bottom_vss if net == "VSS" else self.bottom_vdd).append(x)
@@ -1150,16 +1406,27 @@ class Builder:
         xs = x1 + m(PAD) // 2
         xd = xs + m(STRAP_PITCH)
         x1 = xd + m(PAD) // 2 + m(EDGE_MARGIN)
+        # and one VSS strap at the left edge: region A's rail down to the trim bank's rail
+        xls = x0 - m(PAD) // 2
+        x0 = xls - m(PAD) // 2 - m(EDGE_MARGIN)
         self.cell_x = (x0, x1)
         # rails
         self._rail(self.y_vdd, "VDD", "p", x0, x1)
         self._rail(self.y_tap, "VSS", "n", x0, xs + m(PAD) // 2, segments=self._tap_segments(x0, xs - m(PAD)))
         self.via1(xs, self.y_tap, "VSS")
         self.via1(xd, self.y_vdd, "VDD")
+        # the trim bank's rail (p-tap), in two halves: vcap and the CLK spine pass between
+        gx = m(MET1_W) // 2 + m(MET1_S) + m(SLACK)
+        self._rail(self.y_brail, "VSS", "n", x0, -gx)
+        self._rail(self.y_brail, "VSS", "n", gx, xs + m(PAD) // 2)
+        for x in (xls, xs):
+            self.via1(x, self.y_brail, "VSS")
+        self.via1(xls, self.y_tap, "VSS")
+        self.vline("m2", xls, self.y_brail, self.y_tap, m(MET2_W), "VSS")
         # bottom rails under the clock cluster: VSS (p-tap) under M3B/MCKN, VDD (n-tap) in the island
         I = self.inst
-        mckn, mckp = I["MCKN"], I["MCKP"]
-        isl = mckp.T(mckp.geo.nwell)
+        mckn, mckp, mdp = I["MCKN"], I["MCKP"], I["MDP"]
+        isl = _bbox([mckp.T(mckp.geo.nwell), mdp.T(mdp.geo.nwell)])
         vss0 = self.plate[2] + m(MET3_PAD) // 2
         vss1 = max(self.bottom_vss) + m(RAIL_W)
         vss1 = min(vss1, isl[0] - m(PSD_NWELL_S) - m(SLACK))
@@ -1181,7 +1448,7 @@ class Builder:
         self.hline("m2", xr, xs, self.y_vb, m(MET2_W), "VSS")
         self.vline("m2", xs, self.y_vb, self.y_tap, m(MET2_W), "VSS")
         # n-well: row C and the n-tap
-        pw = [i for i in self.inst.values() if i.geo and i.dev.kind == "p" and i.name != "MCKP"]
+        pw = [i for i in self.inst.values() if i.geo and i.dev.kind == "p" and i.name not in CLOCK_CLUSTER]
         # one box down to the lowest n-well of the 'short' row C devices; the taller ones
         # (M4/M5: diffusion top-aligned) keep their own well below it, outside row B
         tall = max(i.diff[3] - i.diff[1] for i in pw)
@@ -1276,7 +1543,12 @@ class Builder:
             "OUTP": ("m1", self.outp_box),
             "OUTN": ("m1", mirror_box(self.outp_box)),
         }
-        for i, p in enumerate(PORTS, start=1):
+        # trim code pins: on the switches' gate contacts (li1)
+        for net, h in self.bank_pins.items():
+            box = (cx(h) - m(LABEL_HALF), cy(h) - m(LABEL_HALF), cx(h) + m(LABEL_HALF), cy(h) + m(LABEL_HALF))
+            lab[net] = ("li", box)
+            lab[mnet(net)] = ("li", mirror_box(box))
+        for i, p in enumerate(self.ports, start=1):
             layer, b = lab[p]
             self.labels.append((p, layer, b, i))
         d = self.dibar
@@ -1286,7 +1558,7 @@ class Builder:
             "din": ("li", (-d[2] + m(0.1), yd - m(LABEL_HALF), -d[2] + m(0.2), yd + m(LABEL_HALF))),
         }
         for net, box in sorted(self.net_label.items()):
-            if net not in internal and net not in PORTS:
+            if net not in internal and net not in self.ports:
                 internal[net] = box
         for net, (layer, b) in internal.items():
             self.labels.append((net, layer, b, None))
@@ -1420,7 +1692,7 @@ class Builder:
 def variants(params: CompParams) -> dict:
     """{gen key: (model, args)} for every generated cell the layout uses."""
     out = {}
-    for name, d in devices_of(params).items():
+    for name, d in Builder(params, {}).devs.items():
         out[gen_key(name, d)] = (d.model, gen_args(name, d))
     return out
 
