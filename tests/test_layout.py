@@ -123,6 +123,8 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
 # extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to
 NET_C_MAX = {"ln": 3.5, "lp": 3.5, "xn": 2.0, "xp": 2.0, "clkb": 3.0, "CLK": 12.0}
 MIRROR = {"dip": "din", "INP": "INN", "ln": "lp", "xn": "xp", "OUTP": "OUTN"}
+MIRROR.update({f"bp{k}": f"bn{k}" for k in range(8)})     # trim bank nodes and code pins
+MIRROR.update({f"TP{k}": f"TN{k}" for k in range(8)})
 MIRROR.update({b: a for a, b in MIRROR.items()})
 LATCH_SIDE = {"dip", "din", "ln", "lp", "xn", "xp", "OUTP", "OUTN"}
 SUPPLIES = {"VDD", "VSS"}
@@ -130,7 +132,7 @@ COUPLING_ASYM_MAX = 0.010  # fF: ~0.15 mV of offset per aF of CLK-ln imbalance
 
 
 def test_extracted_netlist_decides_right(tmp_path):
-    """Parasitic extraction: subcircuit named after the cell with the seven ports, the
+    """Parasitic extraction: subcircuit named after the cell with its ports (trim pins too), the
     Di nodes reachable as xdut.dip / xdut.din, the latch nets within their C budgets and
     mirror-symmetric, and the bench (tt_27, +-1 mV) decides every cycle right within
     the layout's energy and delay targets."""

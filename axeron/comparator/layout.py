@@ -19,39 +19,61 @@ centre column and the clock cluster):
   gap B/C             the LN/LP crossing (two ~1 um metal1 lines at the axis), poly
                       gate columns, the xn/xp and OUTP/OUTN risers
   row B (NMOS)            MOPN     M6 M9 | M10 M7     MONN
-  region A            M8 (latch tail, rotated) on the axis; VSS rail over p-tap
+  region A            the latch tail stack on the axis (rotated): M8 (gate clkd, VSS
+                      strip up) over M8S (gate CLK, lt strip down); VSS rail over p-tap
                       segments; a metal3 CLK bar over it; Di risers (li1)
   row P (pre-amp)         MCP M2 | M1 MCN
-                      cs bar, M3A (centre), vcap via stack,
-  bottom              MIM Ctail (drawn mirrored), clock cluster to its right:
-                      M3B MCKN | MCKP (own n-well island), VSS / VDD straps at the edge
+                      cs bar; M3A (rotated, on the axis: cs strip up, vcap strip down)
+  trim bank           one row per capacitor part, biggest bit on top:
+                      MTPC<k> [MTPS<k>] | [MTNS<k>] MTNC<k>; vcap and the CLK spine
+                      run down the axis between the two halves; a VSS rail under it
+  bottom              MIM Ctail (drawn mirrored) with the vcap via stack above it; the
+                      clock cluster to its right: M3B MDN MCKN | MCKP MDP (PMOS in their
+                      own n-well island), VSS / VDD straps at the right edge, a VSS strap
+                      at the left edge (region A rail -- trim bank rail)
 
 Latch cluster. The cross-coupled inverters sit on the axis as two columns: M9 under M11
 (gates joined by one poly column, no contact heads), M10 under M12 mirrored. Their drains
 (the inner strips) are joined by a metal2 riser per side; LN runs in metal1 from its
 riser to a single poly contact on the M10/M12 column, LP mirrored, one pad pitch higher:
 the two lines cross once, under each other's riser, within ~1 um of the axis. M6 (xn
-with M9 by a li1 bridge) and M15 (xn, li1 riser) stand outside them; M13's drain joins
-LN by metal2 along row C; the output inverter is a third column (MOPN under MOPP, poly
-gate column, one poly contact fed in li1 from M13's drain strip; OUTP straight up in
-metal1). M8 lies in region A under the centre with its source (VSS) on the strip that
-faces the slot between M9 and M10 and its lt strip below, joined to M6/M7 by metal1
-under it: the LN/LP lines see a quiet net below the slot (lt coupled 12 aF more to LN
-than to LP when M8 was the other way up, worth about 1 mV of offset).
-CLK: a metal2 spine on the axis from M3A to M8's gate contacts only; row C's CLK line is
-fed by two mirrored metal2 branches joined by a metal3 bar over region A.
+with M9 by a li1 bridge) and M15 (xn, li1 riser; its inner strip placed over M6's) stand
+outside them; M13's drain joins LN by metal2 along row C; the output inverter is a third
+column (MOPN under MOPP, poly gate column, one poly contact fed in li1 from M13's drain
+strip; OUTP straight up in metal1).
+Tail. lt - M8S - ls - M8 - VSS as a rotated stack on the axis: M8's source strip faces
+the slot between M9 and M10 (a quiet net below the crossing), the two ls strips are
+joined in li1, lt (M8S's lower strip) drops by a metal1 stub to the lt bar that joins
+M6/M7's outer strips. Each device's two gate contacts (left and right of the axis) carry
+a metal2 bar: M8S's is the top of the CLK spine, M8's is reached by clkd in metal4 down
+the axis (via2/via3 on the axis). M8's source: a metal1 stub up, a bar, and metal2 drops
+to the rail outside the gate bars.
+CLK: a metal2 spine on the axis from M8S's gate bar through M3A's gate bar (both of its
+contacts, left and right) down between the trim banks, under the bank's rail right to
+the clock cluster's CLK line (li1 under MCKN and MCKP); row C's CLK line is fed by two
+mirrored metal2 branches joined by a metal3 bar over region A and a via2 onto the spine.
+Clock cluster: CLK -> clkb (MCKN, MCKP), clkb -> clkd (MDN, MDP); clkb is local (li1 over
+the upper gate contacts of M3B, MDN and MDP, metal1 between the inverter's drains);
+clkd rises in metal1 from MDN's and MDP's drains to a via stack and runs in metal4 left
+to the axis and up to M8.
 Pre-amp: each pair's drains (the inner strips of M1/M2) join in a li1 bar on top that
 also takes the MOS capacitor's gate and rises in li1 to M6/M7's gate and, at the row
 end, to the precharge PMOS (M5/M4); the sources join on a metal1 cs bar below.
+Trim bank (per side, mirrored): Di leaves the Di bar at its outer end and runs down the
+outer side in metal1, with a metal1 stub to each row's li1 bar over the capacitor's gate
+contacts (above, and below too where the kit alternates them, L < 0.26); a capacitor of
+more than BANK_MAX_NF fingers is drawn as parallel parts (netgen sums them), one row
+each. b<k> is a metal1 strap over the capacitor's strips to its switch's drain (parts of
+one bit joined at their inner strip); the switches stand at the inner end of the rows,
+their sources on one metal1 VSS line down to the bank's rail, their gate contacts
+labelled as the code pins TP<k> / TN<k> (li1).
 MIM (bottom plate metal3 = VSS, top plate metal4 = vcap) below everything, away from
-every latch node; vcap reaches it through a via1/via2/via3 stack kept capm.11 clear.
-The clock inverter (MCKN, MCKP in its own n-well island) and M3B sit beside the MIM,
-7 um from the pair, with clkb one short li1/metal1 stub.
+every latch node; vcap reaches it down the axis in metal1 and through a
+via1/via2/via3 stack kept capm.11 clear.
 
 Mirror symmetry: the left half's devices and wiring are drawn once and mirrored with
-MIRROR_DEV / MIRROR_NET; only the LN/LP crossing, M8, M3A and the bottom cluster are
-drawn whole. The extracted ln/lp (and Di) couplings then agree within a few aF; the
-offset sensitivity is about 0.1 mV per aF of CLK or xp coupling on ln (README).
+MIRROR_DEV / MIRROR_NET; only the LN/LP crossing, the tail, M3A, the axis wiring and the
+bottom cluster are drawn whole.
 
 Planted faults for tests (FAULTS): fault="short_di" adds li1 joining the dip and din
 bars; fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
@@ -139,6 +161,8 @@ BANK_ROW_GAP = 0.30   # between two trim bank rows (li1 0.17 plus the metal1 pad
 M4_W = 0.30           # met4.1 clkd's metal4 leg
 TAIL_STUB = 0.40      # the tail stack's VSS and lt bars this far from their strips (clear of the
                       # gate contact pads beside the strips)
+LEG_DROP = 1.20       # CLK's turn and clkd's metal4 leg to the cluster this far under the bank's
+                      # rail: nearer, they couple more to the right bank's din than to dip
 CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
 M4_S = 0.30           # met4.2
 
@@ -718,7 +742,7 @@ class Builder:
         low = min(low, self.bank_low)
         self.y_brail = snap_dn(min(low - m(LI_S) - m(LICON_W) // 2 - m(LI_LICON_EXT),
                                    low - m(TAP_DIFF_S) - hr, low - m(MET1_S) - hr) - m(SLACK))
-        self.y_turn = snap_dn(self.y_brail - hr - m(MET1_S))
+        self.y_turn = snap_dn(self.y_brail - hr - m(MET1_S) - m(LEG_DROP))
         self.y_m4 = snap_dn(self.y_turn - m(0.2))
         self.y_vs = snap_dn(self.y_m4 - m(M4_W) // 2 - m(M4_S) - m(VIA3_W) // 2 - m(0.06) - m(SLACK))
         self.y_vs = min(self.y_vs, snap_dn(self.y_turn - m(MET2_W) // 2 - m(MET2_S) - m(STACK_M2) // 2))
