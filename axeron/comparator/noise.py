@@ -414,7 +414,16 @@ def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_
         tag = m.key.replace("#", "_")
         unit = f"v(nwg_{tag})" if global_units else f"v(nw_{tag},{pvss})"
         src = [] if global_units else [f"VNW_{tag} nw_{tag} {pvss} DC 0 TRRANDOM(2 {ts_ps:g}p 0 1 0)"]
-        if isinstance(s, dict):
+        if isinstance(s, dict) and s.get("cmp_gate"):
+            # a latch device: its comparison density only once the latch's own clock
+            # (the delayed clkd) has risen; with CLK high and clkd low the latch is off
+            a_r, a_c = _amp(s["rst"], ts), _amp(s["cmp"], ts)
+            c = f"min(max(v({pclk},{pvss})/{vdd:g}, 0), 1)"
+            g = f"min(max(v({s['cmp_gate']},{pvss})/{vdd:g}, 0), 1)"
+            add += [f"* {m.name}: S_id {s['cmp']:.4g} A2/Hz comparison (from {s['cmp_gate']} rising), "
+                    f"{s['rst']:.4g} A2/Hz reset"] + src + [
+                    f"BNZ_{tag} {m.d} {m.s} I = {unit} * ({a_r:.6e} * (1 - {c}) + {a_c:.6e} * {c} * {g})"]
+        elif isinstance(s, dict):
             a_r, a_c = _amp(s["rst"], ts), _amp(s["cmp"], ts)
             add += [f"* {m.name}: S_id {s['cmp']:.4g} A2/Hz comparison, {s['rst']:.4g} A2/Hz reset"] + src + [
                     f"BNZ_{tag} {m.d} {m.s} I = {unit} * ({a_r:.6e} + {a_c - a_r:.6e}"
@@ -438,6 +447,18 @@ def add_noise_sources(netlist: Path, cell: str, dest: Path, densities: dict, ts_
     dest.parent.mkdir(parents=True, exist_ok=True)
     dest.write_text("\n".join(out) + "\n")
     return dest
+
+
+LATCH_CLOCK = "clkd"   # the latch tail's delayed clock net (generator.py)
+
+
+def latch_clock_net(netlist: Path, cell: str):
+    """The delayed latch clock net when the cell has one (a device of the cell has its gate
+    on it), else None: the latch devices' comparison noise then starts when it rises."""
+    for m in mos_instances(netlist, cell):
+        if m.g.lower() == LATCH_CLOCK:
+            return m.g
+    return None
 
 
 def unit_tags(netlist: Path) -> list:
@@ -819,7 +840,10 @@ def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf 
         progress(f"noise: sizing from .noise ({corner.name}) in {folder / 'sizing'}")
         sz = size_densities(netlist, cell, corner, folder / "sizing", conf, groups)
         ts = ts_ps * 1e-12
-        dens = {k: {"cmp": v["s_cmp"], "rst": v["s_rst"]} for k, v in sz["devices"].items()}
+        gate = latch_clock_net(netlist, cell)
+        dens = {k: dict({"cmp": v["s_cmp"], "rst": v["s_rst"]},
+                        **({"cmp_gate": gate} if gate and v["group"] == "latch" else {}))
+                for k, v in sz["devices"].items()}
         dut = add_noise_sources(netlist, cell, folder / "dut_noise.spice", dens, ts_ps, conf.vdd,
                                 global_units=bool(window_ns))
         res["densities"] = {k: {"name": v["name"], "group": v["group"], "s_cmp": v["s_cmp"], "s_rst": v["s_rst"],
