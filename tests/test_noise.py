@@ -309,3 +309,20 @@ def test_windowed_unit_noise_is_seeded_and_zero_between_windows():
     for t0 in starts:
         edge = t0 + 1.0 + off
         assert np.min(abs(t - edge)) >= off - 1e-9
+
+
+def test_latch_noise_starts_with_the_latch_clock(tmp_path):
+    """A latch device's comparison density is gated by clkd (the latch is off while CLK is
+    high and clkd low); a pre-amp device's follows CLK alone."""
+    from axeron.comparator.generator import write_netlist
+    net = write_netlist(tmp_path / "n.spice")
+    assert noise.latch_clock_net(net, CELL).lower() == "clkd"
+    dens = {"xM9": {"cmp": 1e-22, "rst": 1e-24, "cmp_gate": "clkd"}, "xM1": {"cmp": 1e-22, "rst": 1e-24}}
+    out = noise.add_noise_sources(net, CELL, tmp_path / "nz.spice", dens, 20.0, 1.8)
+    lines = {l.split()[0]: l for l in out.read_text().splitlines() if l.startswith("BNZ_")}
+    assert "v(clkd,VSS)" in lines["BNZ_xm9"] and "v(CLK,VSS)" in lines["BNZ_xm9"]
+    assert "clkd" not in lines["BNZ_xm1"] and "v(CLK,VSS)" in lines["BNZ_xm1"]
+    # the old design (no clkd net) has no gate
+    old = tmp_path / "old.spice"
+    old.write_text(net.read_text().replace("clkd", "clk_x"))
+    assert noise.latch_clock_net(old, CELL) is None

@@ -56,6 +56,15 @@ come from a bench.BenchConf, as the main bench's do.
    linear in v(CLK)/VDD on the edges. With S_cmp alone the off pair would inject
    during reset (and into the floating cs), and the off precharge PMOS would give no
    reset (kT/C) noise at all. A single float density gives a constant amplitude.
+   The latch has a clock of its own (clkd, the delayed clock of generator.py): its
+   tail turns on only when clkd rises, ~0.8-1.3 ns after CLK; until then, with CLK high
+   (resets off) and clkd low (tail off), every latch device is off and quiet. The DC
+   sizing point has clkd at VDD (DC settles the delay chain), i.e. the latch's own
+   comparison start, so a latch device's S_cmp is switched on by v(CLK)/VDD x
+   v(clkd)/VDD: S = S_rst (1 - c) + S_cmp c d (latch_clock_net finds clkd; a cell
+   without it keeps the CLK-only form). With CLK-only gating the latch devices injected
+   their regeneration-point noise into the floating latch nodes for the whole ~1 ns
+   wait: 3.3 mV at ff_125 from the latch alone, against 1.1 mV gated by clkd.
    TS (default TS_PS = 20 ps): the held samples are white up to ~1/(2 TS) = 25 GHz
    (sinc^2 -1 dB at 5 GHz), well above the comparator's bands: the reset RC of Di
    (R_on(M4/5) Cp ~ 90 ps at tt: at a sample boundary the variance is kT/C
