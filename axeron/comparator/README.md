@@ -1,24 +1,36 @@
 # axeron_dbcomp: dynamic-bias comparator core
 
 Cell name `axeron_dbcomp` everywhere: Hdl21 module, SPICE subcircuit, Magic cell, netgen cell.
-Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
+Pins: VDD VSS CLK INP INN OUTP OUTN, then the trim code pins TP0..TP4 (capacitance on Di+)
+and TN0..TN4 (on Di-). OUTP = 1 means INP > INN. A TP code moves the input-referred
+threshold negative (it cancels a positive offset), a TN code positive; every bench ties the
+code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
 
 | file | what |
 |---|---|
 | `generator.py` | Hdl21 generator; `CompParams` holds every size with a description |
 | `bench.py` | transient bench deck (ngspice), its figures, a numpy recomputation and a waveform plot |
+| `trim.py` | trim-range bench: offset at code 0 and at the full code each way, the half-width fault, code sweep |
 | `layout.py`, `signoff.py` | Magic Tcl writer; layout, full DRC, LVS (netgen), extraction |
 | `spec.yaml` | the brief's table as data |
 | `flow.py` | the main job, step by step (`make help`) |
 
-## Circuit (paper's Fig. 2)
-- Pre-amp: M1/M2 input pair on node CS; M3a (gate CLK) connects CS to VCAP in
-  comparison; M3b (gate CLKB) empties Ctail in reset; Ctail is a cap_mim_m3_1 from VCAP
-  to VSS (top plate on VCAP, bottom on VSS); M4/M5 PMOS precharge Di-/Di+ to VDD while
-  CLK is low. MCP/MCN, nfet MOS capacitors on Di+/Di- (source, drain, bulk at VSS), set Cp.
-- Latch: StrongARM, NMOS input pair M6/M7 driven by Di+/Di-, cross-coupled M9..M12,
-  reset PMOS M13..M16 on the outputs and the internal nodes, tail M8 with a long channel,
-  output inverters. A clock inverter makes CLKB for M3b.
+## Circuit (paper's Fig. 2, with a delayed latch clock and a trim bank; v4, issue 7)
+- Pre-amp: M1/M2 input pair on node CS; M3a (gate CLK, minimum size: it also limits the
+  pair's starting current) connects CS to VCAP in comparison; M3b (gate CLKB) empties
+  Ctail in reset; Ctail is a cap_mim_m3_1 from VCAP to VSS; M4/M5 PMOS precharge Di-/Di+
+  to VDD while CLK is low. MCP/MCN, nfet MOS capacitors on Di+/Di- (S, D, B at VSS), set Cp.
+- Trim bank: per side and bit k (0..4) a MOS capacitor of 2^k unit fingers (nfet, gate on
+  Di, drain = source = a plate node) and a switch nfet from the plate to VSS whose gate is
+  the code pin: a set bit grounds the plate and puts the capacitor on Di; a clear bit
+  leaves the plate floating (the capacitor in series with the plate's junctions).
+- Clocks: CLK -> clock inverter -> CLKB (M3b) -> delay inverter MDN/MDP -> CLKD. MDP is a
+  long-channel PMOS: CLKD rises ~0.8-1.3 ns after CLK, falls fast.
+- Latch: StrongARM, NMOS input pair M6/M7 driven by Di+/Di-, cross-coupled M9..M12, reset
+  PMOS M13..M16 (gate CLK) on the outputs and the internal nodes, tail = M8S (gate CLK)
+  stacked on M8 (gate CLKD): the latch waits for CLKD while the pre-amp builds gain, and
+  M8S cuts the tail the moment CLK falls, so the reset never fights a conducting tail.
+  Output inverters OUTP = NOT LN, OUTN = NOT LP.
 
 ## Design decisions and history
 - 2026-12-16, first sizing (issue 2, the spine).
