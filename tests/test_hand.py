@@ -100,7 +100,7 @@ def test_split_refuses_a_netlist_without_precharge(sch, tmp_path):
 def test_cp_from_the_op_is_sane_and_agrees(sch_tt, pex_tt):
     s, x = sch_tt["corners"]["tt_27"], pex_tt["corners"]["tt_27"]
     for f in (s, x):
-        assert 10 < f["cp_ff"] < 40
+        assert 10 < f["cp_ff"] < 80      # v4: MOS cap, latch inputs, the trim bank's off capacitors, wiring
         assert f["cp_p_ff"] == pytest.approx(f["cp_n_ff"], rel=0.02)
         # the AC admittance of the Di node reads the same C (wiring included when extracted)
         assert f["cp_ac_ff"] == pytest.approx(f["cp_ff"], rel=0.03)
@@ -151,7 +151,10 @@ def test_planted_factor_2_in_the_formula_fails(sch_tt, monkeypatch):
 def test_gain_at_the_decision(view, sch_tt, pex_tt):
     f = (sch_tt if view == "schematic" else pex_tt)["corners"]["tt_27"]
     assert f["gain_formula"] == pytest.approx(2 * f["ctail_ff"] / f["cp_ff"])
-    assert 0 < f["gain_decision"] < f["gain_formula"]
+    # the formula's Cp is the small-signal C at the comparison start; the trim bank's
+    # floating plates follow Di in the transient, so the gain reached can exceed it: the
+    # two agree within the factor of 2 the hand analysis claims
+    assert 0.5 * f["gain_formula"] < f["gain_decision"] < 2 * f["gain_formula"]
     assert 0.05 < f["t_int_ns"] < f["delay_meas_ns"]
     # each steady-state cycle's Di split at the decision has the input's sign
     pc = f["split"]["per_cycle"]

@@ -155,6 +155,7 @@ BRIEF_ROWS = {"noise_mv": 1.0, "energy_fj": 150.0, "delay_ns": 2.0, "trim_range_
               "residual_offset_mv": 1.0, "area_um2": 800.0}
 DI = ("dip", "din")
 NODES = ("dip", "din", "vcap", "cs", "ln", "lp")   # nets whose device C is read
+TRIM_Q = ("cdg", "csg", "cds", "csd")   # a trim capacitor's plate-to-gate and plate self terms
 MOS_Q = ("cgg", "cdd", "css", "cgdo", "cgso", "cgbo", "capbd", "capbs", "gm", "vth", "id", "vds")
 NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
 PORT_NODE = {"VDD": "vdd", "VSS": "vss", "CLK": "clk", "INP": "inp", "INN": "inn",
@@ -363,7 +364,8 @@ def op_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, de
                 lines += _keep(f"l{i}_v_{node}", f"v(xdut.{node})")
                 names.append(f"l{i}_v_{node}")
         for j, d in enumerate(watched):
-            qs = ("capacitance",) if d.kind == "mim" else MOS_Q
+            qs = ("capacitance",) if d.kind == "mim" else MOS_Q + (TRIM_Q if d.nets.get("d") in plates
+                                                                  and d in plates[d.nets["d"]] else ())
             if i > 0 and d.kind == "mim":
                 continue
             for q in qs:
@@ -403,11 +405,14 @@ def terminal_cap(raw: dict, key: str, term: str) -> float:
 
 
 def trim_plates(devs) -> dict:
-    """{plate net: trim capacitor Device} of the trim bank: an nfet whose gate is on a Di
+    """{plate net: [trim capacitor Devices]} of the trim bank: nfets whose gate is on a Di
     net and whose drain and source share a net other than VSS (the plate its switch
-    grounds)."""
-    return {d.nets["d"]: d for d in devs if d.kind == "nfet" and d.nets["g"] in DI
-            and d.nets["d"] == d.nets["s"] and d.nets["d"] != "vss"}
+    grounds); an extracted bit may be several devices (fingers) on one plate."""
+    out = {}
+    for d in devs:
+        if d.kind == "nfet" and d.nets["g"] in DI and d.nets["d"] == d.nets["s"] and d.nets["d"] != "vss":
+            out.setdefault(d.nets["d"], []).append(d)
+    return out
 
 
 def _plate_on(plate: str, watched, code_p: int, code_n: int) -> bool:
@@ -430,22 +435,30 @@ def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int =
     code switches its plate to VSS."""
     out = {n: {"total_ff": 0.0, "parts": {}} for n in NODES}
     plates = trim_plates(watched)
+    idx = {id(d): j for j, d in enumerate(watched)}
+    caps_of_plates = {id(d) for ds in plates.values() for d in ds}
+    for plate, ds in plates.items():
+        net = ds[0].nets["g"]
+        q = lambda d, n: raw[f"l{level}_d{idx[id(d)]}_{n}"]  # noqa: E731
+        cg = sum(terminal_cap(raw, f"l{level}_d{idx[id(d)]}", "g") for d in ds)
+        if _plate_on(plate, watched, code_p, code_n):
+            c = cg
+        else:
+            # the plate (drain = source) to ground: the capacitors' junctions and their
+            # channel's own C to bulk (the plate's self C less its C to the gate: cdd + css
+            # + cds + csd + cdg + csg, the last two negative), and the switch's drain
+            cpl = sum(q(d, "capbd") + q(d, "capbs") + q(d, "cdd") + q(d, "css") + q(d, "cds") + q(d, "csd")
+                      + q(d, "cdg") + q(d, "csg") for d in ds)
+            for k, o in enumerate(watched):
+                if id(o) not in caps_of_plates and o.kind != "mim":
+                    for t in o.terminals_on(plate):
+                        cpl += terminal_cap(raw, f"l{level}_d{k}", t)
+            c = cg * cpl / (cg + cpl) if cg + cpl > 0 else 0.0
+        out[net]["parts"][f"{plate}(series)"] = c * 1e15
+        out[net]["total_ff"] += c * 1e15
     for j, d in enumerate(watched):
         key = f"l{level}_d{j}"
-        if d.nets.get("d") in plates and plates[d.nets["d"]] is d:
-            net = d.nets["g"]
-            cg = terminal_cap(raw, key, "g")
-            if _plate_on(d.nets["d"], watched, code_p, code_n):
-                c = cg
-            else:
-                cpl = raw[f"{key}_capbd"] + raw[f"{key}_capbs"]
-                for k, o in enumerate(watched):
-                    if o is not d and o.kind != "mim":
-                        for t in o.terminals_on(d.nets["d"]):
-                            cpl += terminal_cap(raw, f"l{level}_d{k}", t)
-                c = cg * cpl / (cg + cpl) if cg + cpl > 0 else 0.0
-            out[net]["parts"][f"{d.name}.g(series)"] = c * 1e15
-            out[net]["total_ff"] += c * 1e15
+        if id(d) in caps_of_plates:
             continue
         for net in NODES:
             terms = d.terminals_on(net)
