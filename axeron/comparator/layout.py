@@ -165,6 +165,10 @@ LEG_DROP = 1.20       # CLK's turn and clkd's metal4 leg to the cluster this far
                       # rail: nearer, they couple more to the right bank's din than to dip
 CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
 M4_S = 0.30           # met4.2
+MET3_W = 0.30         # met3.1
+DI_RISE_GAP = 0.25    # the Di risers to M6/M7 this much further out than li.3 from the clock
+                      # block (its clkb / clkd strips face them: mirror couplings)
+BANK_AXIS_GAP = 0.35  # the trim bank's switches' li1 this far from the axis
 
 
 def nm(x_um: float) -> int:
@@ -218,15 +222,14 @@ RIGHT_NETS.update({f"bn{k}": f"bp{k}" for k in range(MAX_BITS)})
 RIGHT_NETS.update({f"TN{k}": f"TP{k}" for k in range(MAX_BITS)})
 MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
 LEFT_DEV = {v: k for k, v in MIRROR_DEV.items()}   # left-half device -> right partner
-CENTRE = ("M8", "M8S", "M3A")
-CLOCK_CLUSTER = ("MCKN", "MCKP", "M3B", "MDN", "MDP")
+CENTRE = ("M8", "M8S")
+CLOCK_CLUSTER = ("MCKN", "MCKP", "M3A", "M3B", "MDN", "MDP")
 BANK_MAX_NF = 8       # a trim capacitor of more fingers is drawn as parallel parts of this many
 
 # gate contact sides of each device as drawn (before rotation): (top, bottom)
 GATE_SIDES = {
     "M1": (0, 1), "M2": (0, 1),          # pair: INP/INN below, Di above
-    "M3A": (1, 1),                       # rotated: contacts left and right of the axis
-    "M3B": (1, 0),                       # clkb line above the cluster
+    "M3A": (1, 0), "M3B": (1, 0),        # clock block row NK: gate lane above the row
     "M4": (1, 0), "M5": (1, 0),          # CLK line above row C
     "M6": (0, 1), "M7": (0, 1),          # Di from the pair below
     "M8": (1, 1), "M8S": (1, 1),         # rotated tail stack: contacts left and right
@@ -234,15 +237,16 @@ GATE_SIDES = {
     "M11": (0, 0), "M12": (0, 0),        # (one poly contact where LP / LN lands)
     "M13": (1, 0), "M14": (1, 0), "M15": (1, 0), "M16": (1, 0),
     "MOPN": (0, 0), "MONN": (0, 0), "MOPP": (0, 0), "MONP": (0, 0),   # output inverter columns
-    "MCKN": (0, 1), "MCKP": (0, 1),      # clock inverter: a CLK li1 line under the cluster
-    "MDN": (1, 0), "MDP": (1, 0),        # delay inverter: gates on the clkb line above
+    "MCKN": (1, 0), "MDN": (1, 0),       # row NK: CLK (MCKN, M3A) and clkb (M3B, MDN) lanes above
+    "MCKP": (1, 0),                      # row PK: CLK from above
+    "MDP": (0, 1),                       # row PK: its long gate's contact below (the clkb bus)
     "MCP": (1, 0), "MCN": (1, 0),
 }
 for _k in range(MAX_BITS):
     for _s in "PN":
         GATE_SIDES[f"MT{_s}C{_k}"] = (1, 0)   # Di bar above (and below, where the kit alternates)
         GATE_SIDES[f"MT{_s}S{_k}"] = (1, 0)   # code pin on the switch's upper contact
-ROTATED = {"M8": "90", "M8S": "90", "M3A": "90"}
+ROTATED = {"M8": "90", "M8S": "90"}
 
 
 def base_name(name: str) -> str:
@@ -706,9 +710,10 @@ class Builder:
                 m5 = self.place("M5", right=m5.diff[2] - snap_up(dx), top=self.y_Ct)
         for i in (m6, m9, mopn, m15, m11, m13, mopp, m5):
             self.mirror_inst(i)
-        # ---- M8 (latch tail) in region A on the axis, rotated: VSS strip up, lt strip down,
-        # its two gate contacts left and right
+        # ---- region A on the axis: the tail stack (M8S over M8, rotated), then the clock
+        # block under it (rows PK and NK) and the VSS tap rail
         self._place_tail()
+        self._place_block()
         # ---- row P (pre-amp): pair abutting the axis, MOS caps outside, diffusion tops at y_Pt
         self.y_Pt = self._row_p_top()
         m2 = self.place("M2", right=-snap_up(m(DIFF_S) / 2), top=self.y_Pt)
@@ -716,61 +721,84 @@ class Builder:
         for i in (m2, mcp):
             self.mirror_inst(i)
         self.y_Pb = m2.diff[1]
-        # ---- below the pair: cs bar, M3A (rotated, on the axis: cs strip up, vcap strip down,
-        # CLK contacts left and right)
+        # ---- below the pair: the cs bar (cs rises from it on the axis to M3A in region A)
         hd = m2.head("bottom")
         self.y_inbar = cy(hd)
         self.gatebar_bottom = hd[1]
         self.y_cs = snap_dn(hd[1] - m(MCON_PAD_L) / 2 + m(MCON_W) / 2 - m(MET1_S) - m(MET1_W) / 2)
-        o3 = ROTATED["M3A"]
-        probe = self.place("M3A", o3, cx=0, top=0)
-        if len(probe.strips) != 2:
-            raise LayoutError(f"M3A: {self.devs['M3A'].nf} fingers; the rotated tail switch is drawn for nf=1")
-        dy_head = cy(probe.head("left")) - probe.diff[3]
-        dy_li = max(probe.li[3], probe.poly[3]) - probe.diff[3]
-        y_via = self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(PAD) // 2
-        top = min(y_via - dy_head, self.gatebar_bottom - m(LI_S) - dy_li, m2.poly[1] - m(POLY_S) - dy_li,
-                  m2.diff[1] - m(DIFF_S) - (probe.diff[3] - probe.diff[3]))
-        m3a = self.place("M3A", o3, cx=0, top=snap_dn(top))
         self.x_vs = 0
         # ---- trim bank (left half = Di+; mirrored): one row per capacitor part, below the pair
         self._place_bank()
-        # ---- under the bank: its VSS rail, the CLK turn to the cluster, clkd's metal4 leg,
-        # the vcap via stack, then the MIM (flipped: its narrow side right)
+        # ---- under the bank: its VSS rail, the vcap via3 (vcap comes down the axis in
+        # metal3), then the MIM (flipped: its narrow side right)
         hr = m(RAIL_W) // 2
         low = min(min(i.li[1], i.diff[1], i.poly[1]) for n, i in self.inst.items() if n.startswith("MT"))
         low = min(low, self.bank_low)
         self.y_brail = snap_dn(min(low - m(LI_S) - m(LICON_W) // 2 - m(LI_LICON_EXT),
                                    low - m(TAP_DIFF_S) - hr, low - m(MET1_S) - hr) - m(SLACK))
-        self.y_turn = snap_dn(self.y_brail - hr - m(MET1_S) - m(LEG_DROP))
-        self.y_m4 = snap_dn(self.y_turn - m(0.2))
-        self.y_vs = snap_dn(self.y_m4 - m(M4_W) // 2 - m(M4_S) - m(VIA3_W) // 2 - m(0.06) - m(SLACK))
-        self.y_vs = min(self.y_vs, snap_dn(self.y_turn - m(MET2_W) // 2 - m(MET2_S) - m(STACK_M2) // 2))
+        self.y_vs = self.y_brail
         self._place_mim()
-        # ---- clock cluster right of the MIM, at its middle: M3B, MDN, MCKN, then MCKP and MDP
-        # in an n-well island; a li1 CLK line under them joins MCKN's and MCKP's gate contacts,
-        # a li1 clkb line above joins M3B's, MDN's (and MCKN's drain); MDP's from MCKP's drain
-        self.y_ck = snap(cy(self.capm))
-        self.x_ck = snap(self.plate[2] + m(CLUSTER_GAP))
-        probe = self.place("MCKN", cx=0, bottom=0)
-        kb = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
-        m3b = self.place("M3B", cx=0, bottom=kb)
-        m3b = self.place("M3B", left=m3b.diff[0] + (self.x_ck + m(PAD) // 2 + m(LI_S) - m3b.li[0]), bottom=kb)
-        prev = m3b
-        for name in ("MDN", "MCKN"):
-            d = self.place(name, cx=0, bottom=kb)
+
+    def _place_block(self):
+        """The clock block under the tail stack, on the axis. Row PK (an n-well island):
+        MCKP (gate contact up, CLK), an n-tap (VDD), MDP (its long gate's contact down: the
+        clkb bus); row NK: MCKN and M3A (CLK lane over them), M3B and MDN (clkb lane). MDP's
+        and MDN's drains (clkd) are next to M8's gate: clkd is a short metal1 wire."""
+        m = nm
+        I = self.inst
+        m8 = I["M8"]
+        for n in ("MCKP", "MDP", "MCKN", "M3A", "M3B", "MDN"):
+            if self.devs[n].nf != 1:
+                raise LayoutError(f"{n}: nf={self.devs[n].nf}; the clock block is drawn for single fingers")
+        # row PK, diffusion tops aligned at 0 for now: MCKP | tap | MDP, packed from x = 0
+        mckp = self.place("MCKP", left=0, top=0)
+        tap_w = m(RAIL_W)
+        x_tap0 = snap_up(mckp.diff[2] + m(DIFF_S))
+        mdp = self.place("MDP", left=x_tap0 + tap_w + m(DIFF_S), top=0)
+        # li1 of MCKP and MDP clear (their strips face the tap)
+        nw_up = max(mckp.T(mckp.geo.nwell)[3], mdp.T(mdp.geo.nwell)[3])
+        # centre the row on the axis
+        x0, x1 = mckp.diff[0], mdp.diff[2]
+        dx = -snap((x0 + x1) / 2)
+        pk_top = snap_dn(m8.diff[1] - m(NDIFF_NWELL_S) - nw_up - m(SLACK))
+        mckp = self.place("MCKP", left=mckp.diff[0] + dx, top=pk_top)
+        mdp = self.place("MDP", left=mdp.diff[0] + dx, top=pk_top)
+        x_tap0 += dx
+        self.tap_box = (x_tap0, mckp.diff[1], x_tap0 + tap_w, mckp.diff[3])
+        if mdp.diff[1] != mckp.diff[1] or mdp.diff[3] != mckp.diff[3]:
+            raise LayoutError("MCKP and MDP diffusions are not one row (w differ): the block needs equal widths")
+        pk_b = mckp.diff[1]
+        # row NK: its gate lane (li1, heads up) li.3 under MDP's gate contact / the clkb jog
+        y_hd = mdp.head("bottom")[1]
+        well_b = min(mckp.T(mckp.geo.nwell)[1], mdp.T(mdp.geo.nwell)[1], self.tap_box[1] - m(NWELL_ENC))
+        poly_b = min(mckp.poly[1], mdp.poly[1])
+        need = [well_b - m(NDIFF_NWELL_S)]
+        for n in ("MCKN", "M3A", "M3B", "MDN"):
+            probe = self.place(n, cx=0, top=0, store=False)
+            need += [y_hd - m(LI_S) - (probe.head("top")[3] - probe.diff[3]),
+                     poly_b - m(POLY_S) - (probe.poly[3] - probe.diff[3])]
+        nk_top = snap_dn(min(need))
+        # MCKN under MCKP, then M3A, M3B, MDN to the right
+        mckn = self.place("MCKN", cx=cx(mckp.diff), top=nk_top)
+        prev = mckn
+        for name in ("M3A", "M3B", "MDN"):
+            d = self.place(name, cx=0, top=nk_top)
             d = self.place(name, left=d.diff[0] + max(prev.diff[2] + m(DIFF_S) - d.diff[0],
                                                       prev.li[2] + m(LI_S) - d.li[0],
-                                                      prev.poly[2] + m(POLY_S) - d.poly[0]), bottom=kb)
+                                                      prev.poly[2] + m(POLY_S) - d.poly[0]), top=nk_top)
             prev = d
-        mckn = prev
-        probe = self.place("MCKP", cx=0, bottom=0)
-        kbp = snap(self.y_ck + (probe.diff[1] - cy(probe.head("bottom"))))
-        mckp = self.place("MCKP", left=mckn.diff[2] + m(NDIFF_NWELL_S) + m(NWELL_ENC), bottom=kbp)
-        mdp = self.place("MDP", cx=0, bottom=kbp)
-        self.place("MDP", left=mdp.diff[0] + max(mckp.diff[2] + m(DIFF_S) - mdp.diff[0],
-                                                  mckp.li[2] + m(LI_S) - mdp.li[0],
-                                                  mckp.poly[2] + m(POLY_S) - mdp.poly[0]), bottom=kbp)
+        self.island = _bbox([mckp.T(mckp.geo.nwell), mdp.T(mdp.geo.nwell),
+                             (self.tap_box[0] - m(NWELL_ENC), self.tap_box[1] - m(NWELL_ENC),
+                              self.tap_box[2] + m(NWELL_ENC), self.tap_box[3] + m(NWELL_ENC))])
+        nk_b = mckn.diff[1]
+        hr = m(RAIL_W) // 2
+        self.y_tap = snap_dn(min(nk_b - m(TAP_DIFF_S) - hr,
+                                 nk_b - m(0.02) - m(LI_S) - m(LICON_W) // 2 - m(LI_LICON_EXT),
+                                 nk_b + m(MCON_W) // 2 - m(PAD) // 2 - m(MET1_S) - hr) - m(SLACK))
+        self.y_csj = snap_dn(nk_b + m(MCON_W) // 2 - m(PAD) // 2 - m(MET2_S) - m(MET2_W) // 2)
+        # the Di risers to M6/M7 run outside the block (li1 clear of its li1 and metal1)
+        ext = max(max(abs(i.li[0]), abs(i.li[2])) for i in (mckp, mdp, mckn, prev))
+        self.x_dirise = snap_up(ext + m(LI_S) + m(LI_W) // 2 + m(DI_RISE_GAP))
 
     def _place_bank(self):
         """Trim bank, left half (Di+): rows top to bottom, biggest bit first; each row a
@@ -779,13 +807,14 @@ class Builder:
         are right-aligned on the switches; Di comes down the outer side in metal1."""
         m = nm
         I = self.inst
-        m3a, mcp, m2 = I["M3A"], I["MCP"], I["M2"]
-        # inner limit: clear of M3A, its contact pads and the axis wiring
-        x_lim = min(m3a.li[0], m3a.diff[0], m3a.poly[0]) - m(PAD) // 2 - m(MET1_S) - m(SLACK)
+        mcp, m2 = I["MCP"], I["M2"]
+        # inner limit: the two halves' switch pads (metal1) clear of each other and of the
+        # cs via on the axis; only vcap (metal3) runs down between them
+        x_lim = -m(BANK_AXIS_GAP)
         self.bank_rows = []   # [(cap inst, switch inst or None, bit)]
         y_top = None
         # obstacles above the first row: the pair row and its wiring
-        above = [mcp, m2, m3a]
+        above = [mcp, m2]
         for k in reversed(range(self.bits)):
             for j, pn in enumerate(self.bank_parts[f"MTPC{k}"]):
                 sw = self.place(f"MTPS{k}", cx=0, top=0, store=j == 0)
@@ -797,7 +826,7 @@ class Builder:
                 lo = min(min(i.li[1], i.poly[1], i.diff[1]) for i in row)
                 if y_top is None:
                     lim = min(self.gatebar_bottom - m(LI_S) - m(0.06), self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(0.06),
-                              min(min(i.poly[1], i.diff[1]) for i in above if i is not m3a) - m(DIFF_S))
+                              min(min(i.poly[1], i.diff[1]) for i in above) - m(DIFF_S))
                     y0 = snap_dn(lim - hi)
                 else:
                     y0 = snap_dn(y_top - m(BANK_ROW_GAP) - hi)
@@ -830,14 +859,14 @@ class Builder:
         self.capm_top = capm_top
 
     def _place_tail(self):
-        """The latch tail stack on the axis below row B, rotated: M8 (gate clkd) under the
-        slot between M9 and M10 with its source (VSS) strip up, M8S (gate CLK) under it with
-        the lt strip down; their ls strips face each other (joined in li1)."""
+        """The latch tail stack on the axis below row B, rotated: M8S (gate CLK) under the
+        slot between M9 and M10 with its lt strip up (the lt bar above it, under row B), M8
+        (gate clkd) under it with its VSS strip down; their ls strips face each other (joined
+        in li1)."""
         m = nm
         I = self.inst
-        o = ROTATED["M8"]
         prev = [I[n] for n in ("M9", "M10", "M6", "M7")]
-        for name in ("M8", "M8S"):
+        for name in ("M8S", "M8"):
             probe = self.place(name, ROTATED[name], cx=0, top=0)
             need = []
             for a in prev:
@@ -849,19 +878,18 @@ class Builder:
                         continue
                     if A[0] < B[2] + m(sp) and B[0] < A[2] + m(sp):   # overlapping in x (with the rule)
                         need.append(A[1] - m(sp) - B[3])
-            # the two gate contact rows: metal2 bars with via1 pads, met2.2 apart
             if name == "M8S":
-                m8 = I["M8"]
-                need.append(cy(m8.head("left")) - m(PAD) - m(MET2_S) - m(SLACK) - (cy(probe.head("left")) - probe.diff[3]))
-            if name == "M8":
-                # M8's VSS bar (metal1) a stub above its upper strip, under row B's li1
+                # the lt bar (metal1) a stub above M8S's upper strip, under row B's li1
                 up = cy(probe.strip(1)) + m(TAIL_STUB) + m(MCON_PAD_W) // 2 - probe.diff[3]
                 low_m1 = min([a.li[1] for a in prev] + [a.diff[1] for a in prev])
                 need.append(low_m1 - up)
+            if name == "M8":
+                # M8S's gate bar (via1 pads) clear of M8's gate contact pad (clkd, metal1)
+                m8s = I["M8S"]
+                need.append(cy(m8s.head("left")) - m(PAD) - m(MET2_S) - m(SLACK) - (cy(probe.head("left")) - probe.diff[3]))
             self.place(name, ROTATED[name], cx=0, top=snap_dn(min(need)))
             prev = [I[name]]
-        self.yv8_bar = cy(I["M8"].strip(1)) + m(TAIL_STUB)
-        self.ylt_bar = cy(I["M8S"].strip(0)) - m(TAIL_STUB)
+        self.ylt_bar = cy(I["M8S"].strip(1)) + m(TAIL_STUB)
 
     def _row_c_bottom(self):
         """Row C p-diffusion bottom. The cross-coupling runs in the B/C gap at the axis: LN
@@ -894,20 +922,11 @@ class Builder:
         return snap_up(y_cb)
 
     def _row_p_top(self):
-        """Row P diffusion top: region A holds M8, the lt bar under it and the VSS tap rail
-        above the pair's Di bar."""
+        """Row P diffusion top: the Di bar (li1 at the MOS capacitor's gate contact level)
+        under region A's VSS tap rail."""
         m = nm
-        I = self.inst
-        low_diff = min(I[n].diff[1] for n in ("M6", "M8S", "M9", "MOPN"))
-        low_li = I["M6"].head("bottom")[1]
-        m8 = I["M8S"]
         hr = m(RAIL_W) // 2
         hl = m(LICON_W) // 2 + m(LI_LICON_EXT)
-        ylt = self.ylt_bar                           # the lt bar under the tail (metal1)
-        self.y_tap = snap_dn(min(low_diff - m(TAP_DIFF_S) - hr, low_li - m(LI_S) - hl,
-                                 m8.pc[1] - m(TAP_PC_S) - hr, m8.poly[1] - m(POLY_TAP_S) - hr,
-                                 ylt - m(MCON_PAD_W) // 2 - m(LT_RAIL_GAP) - hr))
-        # the Di bar: li1 at the MOS capacitor's gate contact level, li.3 below the tap's li1
         probe = self.place("MCP", cx=0, top=0)
         h = probe.head("top")
         bar_top = h[3]
@@ -1018,17 +1037,17 @@ class Builder:
             raise LayoutError("the tail stack is not lt - M8S - ls - M8 - VSS")
         s8lo, s8hi = m8.strip(0), m8.strip(1)   # rotated: strips ordered bottom to top
         s8slo, s8shi = m8s.strip(0), m8s.strip(1)
-        for b_, n_ in ((s8lo, "ls"), (s8hi, "VSS"), (s8slo, "lt"), (s8shi, "ls")):
+        for b_, n_ in ((s8lo, "VSS"), (s8hi, "ls"), (s8slo, "ls"), (s8shi, "lt")):
             self.term(b_, n_)
         for h in m8.heads():
             self.term(h, "clkd")
         for h in m8s.heads():
             self.term(h, "CLK")
-        self.add("li", (-L // 2, s8shi[1], L // 2, s8lo[3]), "ls")
-        self.mark("ls", "li", 0, (s8shi[3] + s8lo[1]) // 2)
-        # lt: a metal1 stub down the axis from M8S's lower strip to the lt bar (clear of
-        # M8S's gate contact pads beside the strip)
-        ylt = cy(s8slo)
+        self.add("li", (-L // 2, s8hi[1], L // 2, s8slo[3]), "ls")
+        self.mark("ls", "li", 0, (s8hi[3] + s8slo[1]) // 2)
+        # lt: a metal1 stub up the axis from M8S's upper strip to the lt bar under row B
+        # (clear of M8S's gate contact pads beside the strip)
+        ylt = cy(s8shi)
         ybar = self.ylt_bar
         x6, y6 = self._strip_mcon(m6, 0, "lt", "bottom", True)
         self.vline("m1", x6, y6, ybar, W, "lt", True)
@@ -1037,30 +1056,22 @@ class Builder:
         self.vline("m1", 0, ylt, ybar, W, "lt")
         self.lt_box = (x6, ybar - W // 2, -x6, ybar + W // 2)
         self.mark("lt", "m1", 0, ybar)
-        # gate contacts: a metal2 bar through via1 pads on both contacts of each device
-        # (CLK for M8S from the spine below, clkd for M8 from metal4 above the axis)
-        self.tail_bars = {}
-        for inst, net in ((m8s, "CLK"), (m8, "clkd")):
-            hl, hr_ = inst.head("left"), inst.head("right")
-            yg = cy(hl)
-            for h in (hl, hr_):
-                self.mcon(cx(h), yg, net, m1_dir="h")
-                self.via1(cx(h), yg, net, m1_dir="h", m2_dir="h")
-            self.hline("m2", cx(hl), cx(hr_), yg, m(MET2_W), net)
-            self.tail_bars[net] = (cx(hr_), yg)
-        # the source: metal1 over the upper strip to +-xd, metal2 down to the rail, clear of
-        # the two gate bars' via pads
-        yv8 = cy(s8hi)
-        yvb = self.yv8_bar
-        xd = max(m(M8_VSS_DROP), self.tail_bars["CLK"][0] + m(VIA1_W) // 2 + m(VIA1_EXT) + m(MET2_S)
-                 + m(MET2_W) // 2 + m(SLACK))
-        xd = snap_up(xd)
-        self.mcon(0, yv8, "VSS", False, m1_dir="h")
-        self.vline("m1", 0, yv8, yvb, W, "VSS")
-        self.hline("m1", -xd, xd, yvb, W, "VSS")
-        self.via1(-xd, yvb, "VSS", m1_dir="h")
-        self.via1(xd, yvb, "VSS", m1_dir="h")
-        self.m8_vss = (xd, yvb)
+        # M8S's gate: a metal2 bar through via1 pads on both contacts (CLK comes down the
+        # axis in metal3 onto its middle and leaves from its left pad into the clock block)
+        hl, hr_ = m8s.head("left"), m8s.head("right")
+        yg = cy(hl)
+        for h in (hl, hr_):
+            self.mcon(cx(h), yg, "CLK", m1_dir="h")
+            self.via1(cx(h), yg, "CLK", m1_dir="h", m2_dir="h")
+        self.hline("m2", cx(hl), cx(hr_), yg, m(MET2_W), "CLK")
+        self.tail_bars = {"CLK": (cx(hl), yg)}
+        # M8's gate: clkd on its right contact only (the block's metal1 comes to it)
+        h8 = m8.head("right")
+        self.mcon(cx(h8), cy(h8), "clkd", m1_dir="h")
+        self.m8_gate = (cx(h8), cy(h8))
+        # M8's source (lower strip): an mcon; metal1 goes on down into the block
+        self.mcon(0, cy(s8lo), "VSS", False, m1_dir="h")
+        self.m8_vss = (0, cy(s8lo))
 
     # ---------------------------------------------------------- pre-amp
     def _route_pre(self):
@@ -1097,7 +1108,10 @@ class Builder:
             self.add("li", (b[0], b[3] - L, b[2], y1), "dip", True)
         # riser to M6's gate contact (li1) and the outer riser to M5's inner strip
         h6 = m6.head("bottom")
-        self.add("li", (cx(h6) - L // 2, y0, cx(h6) + L // 2, h6[3]), "dip", True)
+        xr6 = min(cx(h6), -self.x_dirise)
+        self.add("li", (xr6 - L // 2, y0, xr6 + L // 2, h6[3]), "dip", True)
+        if xr6 < cx(h6):
+            self.add("li", (xr6 - L // 2, h6[1], h6[2], h6[3]), "dip", True)
         self.add("li", (x_rise - L // 2, y0, x_rise + L // 2, s5[1] + L), "dip", True)
         # gate bar (li1) joining the pair's gate contacts below it
         hs = sorted(m2.heads())
@@ -1120,19 +1134,6 @@ class Builder:
         for i in range(len(mcp.strips)):
             x, y = self._strip_mcon(mcp, i, "VSS", "top", True)
             self.vss_up.append((x, y, True))
-        # M3A (centre): strips cs | vcap | cs; cs risers up to the cs bar
-        m3a = I["M3A"]
-        sv, sc = m3a.strip(0), m3a.strip(1)   # rotated: vcap strip below, cs strip above
-        self.term(sv, "vcap")
-        self.term(sc, "cs")
-        for h in m3a.heads():
-            self.term(h, "CLK")
-        self.mcon(0, cy(sc), "cs", m1_dir="h")
-        self.vline("m1", 0, cy(sc), self.y_cs, W, "cs")
-        # vcap: metal1 down the axis, between the two trim banks, to the via stack
-        self.mcon(0, cy(sv), "vcap", m1_dir="h")
-        self.vline("m1", 0, cy(sv), self.y_vs, W, "vcap")
-        self.mark("vcap", "m1", 0, (cy(sv) + self.y_vs) // 2)
         self._route_bank()
 
     def _route_bank(self):
@@ -1238,109 +1239,127 @@ class Builder:
         self.add("li", (x0, y0, x1, y1), "CLK")
         self.clk_y = cy(hs[0])
         self.clk_line = (x0, y0, x1, y1)
-        # spine (metal2) on the axis: M8S's gate bar -> M3A's gate bar -> down between the
-        # trim banks -> under the bank's rail, right to the clock cluster
-        m3a = I["M3A"]
-        x8, y8 = self.tail_bars["CLK"]
-        hl, hr_ = m3a.head("left"), m3a.head("right")
-        y3 = cy(hl)
-        for h in (hl, hr_):
-            self.mcon(cx(h), y3, "CLK", m1_dir="h")
-            self.via1(cx(h), y3, "CLK", m1_dir="h", m2_dir="h")
-        self.hline("m2", cx(hl), cx(hr_), y3, m(MET2_W), "CLK")
-        self.vline("m2", 0, self.y_turn, y8, m(MET2_W), "CLK")
-        # row C's CLK line: two mirrored metal2 branches outside the rows, joined by a metal3
-        # bar over the region A rail and a via2 onto the spine: no clock in the latch gap
-        xo = max(abs(b) for i in self.inst.values() if i.geo for b in (i.li[0], i.li[2], i.diff[0], i.diff[2])
-                 if i.name not in CLOCK_CLUSTER and not i.name.startswith("MT"))
-        xo = snap_up(xo + m(CLK_BRANCH_GAP))
-        self.clk_branch_x = xo
-        ya = self.y_tap
-        self.via2(0, ya, "CLK")
-        h3 = m(MET3_PAD) // 2
-        self.add("m3", (-xo - h3, ya - m(MET3_S), xo + h3, ya + m(MET3_S)), "CLK")
-        for x in (-xo, xo):
-            self.via2(x, ya, "CLK")
-            self.vline("m2", x, ya, self.clk_y, m(MET2_W), "CLK")
-            self.via1(x, self.clk_y, "CLK")
-            self.mcon(x, self.clk_y, "CLK", m1_dir="h")
-        self.add("li", (-xo - L // 2, y0, xo + L // 2, y1), "CLK")
-        self.clk_pad = (xo - m(VIA1_W) // 2, self.clk_y - m(LABEL_HALF), xo + m(VIA1_W) // 2, self.clk_y + m(LABEL_HALF))
-        # clock cluster: the spine's turn (metal2) to the cluster's CLK line (li1)
-        mckn, mckp, m3b, mdn, mdp = (I[n] for n in ("MCKN", "MCKP", "M3B", "MDN", "MDP"))
-        yk, xk = self.y_ck, self.x_ck
-        self.hline("m2", 0, xk, self.y_turn, m(MET2_W), "CLK")
-        self.vline("m2", xk, self.y_turn, yk, m(MET2_W), "CLK")
-        self.via1(xk, yk, "CLK")
-        self.mcon(xk, yk, "CLK", m1_dir="h")
-        hp = mckp.head("bottom")
-        self.add("li", (xk - L // 2, yk - L // 2, hp[2], yk + L // 2), "CLK")
-        for inst in (mckn, mckp):
-            for h in inst.heads():
-                self.term(h, "CLK")
-                if cy(h) != yk:
-                    raise LayoutError(f"{inst.name}'s gate contact is off the cluster CLK line")
-        # strips (left to right): M3B vcap | VSS, MDN clkd | VSS, MCKN clkb | VSS,
-        # MCKP clkb | VDD, MDP clkd | VDD
-        for inst, first in ((m3b, "vcap"), (mdn, "clkd"), (mckn, "clkb"), (mckp, "clkb"), (mdp, "clkd")):
-            for b_, n_ in zip(inst.strips, inst.sd_nets(first)):
+        # row C's line -- a via stack on the axis -- metal3 down the axis (over the LN/LP
+        # crossing, which it meets symmetrically) -- M8S's gate bar (via2 on its middle)
+        _, y8s = self.tail_bars["CLK"]
+        self.mcon(0, self.clk_y, "CLK", m1_dir="h")
+        self.via1(0, self.clk_y, "CLK")
+        self.via2(0, self.clk_y, "CLK")
+        self.via2(0, y8s, "CLK")
+        hw3 = m(MET3_W) // 2
+        self.add("m3", (-hw3, y8s, hw3, self.clk_y), "CLK")
+        self.clk_pad = (-m(LABEL_HALF), self.clk_y - m(LABEL_HALF), m(LABEL_HALF), self.clk_y + m(LABEL_HALF))
+        self._route_block()
+
+    def _route_block(self):
+        """Wiring of the clock block (see _place_block): CLK in metal2 from M8S's gate bar
+        to MCKP's gate contact and the NK CLK lane (li1: MCKN, M3A); clkb in li1 (MCKP's
+        drain -- a jog under row PK -- MDP's gate contact -- the NK clkb lane: M3B, MDN) and
+        metal1 from MCKN's drain; clkd in metal1 from M8's gate to MDN's and MDP's drains;
+        vcap (M3A--M3B li1 bridge) down the axis in metal3; cs up the axis in metal2 from
+        the cs bar to M3A; VSS of M8 down to M3B's source; the sources to region A's rail."""
+        m = nm
+        I = self.inst
+        L, W = m(LI_W), m(MET1_W)
+        mckp, mdp, mckn, m3a, m3b, mdn = (I[n] for n in ("MCKP", "MDP", "MCKN", "M3A", "M3B", "MDN"))
+        plan = ((mckp, ("clkb", "VDD"), "CLK"), (mdp, ("VDD", "clkd"), "clkb"), (mckn, ("VSS", "clkb"), "CLK"),
+                (m3a, ("cs", "vcap"), "CLK"), (m3b, ("vcap", "VSS"), "clkb"), (mdn, ("VSS", "clkd"), "clkb"))
+        for inst, nets, g in plan:
+            if {inst.dev.nets["d"], inst.dev.nets["s"]} != set(nets) or inst.dev.nets["g"] != g:
+                raise LayoutError(f"{inst.name}: terminals {inst.dev.nets} do not fit the clock block "
+                                  f"(strips {nets}, gate {g})")
+            for b_, n_ in zip(inst.strips, nets):
                 self.term(b_, n_)
-        for inst in (m3b, mdn, mdp):
             for h in inst.heads():
-                self.term(h, "clkb")
-        # clkb: MCKN's left strip rises in li1 to the upper contact level and joins M3B's and
-        # MDN's contacts; MCKP's left strip likewise to MDP's; metal1 joins MCKN's and MCKP's
-        # left strips above the cluster
-        h3 = m3b.head("top")
-        hdn, hdp = mdn.head("top"), mdp.head("top")
-        if h3[1] != hdn[1]:
-            raise LayoutError("M3B's and MDN's upper gate contacts are not at one height")
-        sn, sp_ = mckn.strip(0), mckp.strip(0)
-        self.add("li", (sn[0], sn[3] - L, sn[2], h3[3]), "clkb")
-        self.add("li", (h3[0], h3[1], sn[2], h3[3]), "clkb")
-        self.add("li", (sp_[0], sp_[3] - L, sp_[2], hdp[3]), "clkb")
-        self.add("li", (sp_[0], hdp[1], hdp[2], hdp[3]), "clkb")
-        xa, ya = self._strip_mcon(mckn, 0, "clkb", "top", False)
-        xb, yb = self._strip_mcon(mckp, 0, "clkb", "top", False)
-        yc = max(ya, yb) + m(CLKB_LIFT)
-        self.vline("m1", xa, ya, yc, W, "clkb")
-        self.vline("m1", xb, yb, yc, W, "clkb")
-        self.hline("m1", xa, xb, yc, W, "clkb")
-        self.mark("clkb", "m1", (xa + xb) // 2, yc)
-        # clkd: MDN's and MDP's drains rise in metal1 to a bar at y_m4; a via stack at MDP
-        # to metal4, which runs left to the axis and up to M8's gate bar
-        xn_, yn_ = self._strip_mcon(mdn, 0, "clkd", "top", False)
-        xp_, yp_ = self._strip_mcon(mdp, 0, "clkd", "top", False)
-        ym4 = self.y_m4
-        self.vline("m1", xn_, yn_, ym4, W, "clkd")
-        self.vline("m1", xp_, yp_, ym4, W, "clkd")
-        self.hline("m1", xn_, xp_, ym4, W, "clkd")
-        self.via1(xp_, ym4, "clkd")
-        self.via2(xp_, ym4, "clkd")
-        self.via3(xp_, ym4, "clkd")
-        x8d, y8d = self.tail_bars["clkd"]
-        self.via2(0, y8d, "clkd")
-        self.via3(0, y8d, "clkd")
-        hw = m(M4_W) // 2
-        self.add("m4", (-hw, ym4 - hw, hw, y8d + m(MET3_PAD) // 2), "clkd")
-        self.add("m4", (-hw, ym4 - hw, xp_ + m(MET3_PAD) // 2, ym4 + hw), "clkd")
-        self.add("m4", (xp_ - m(MET3_PAD) // 2, ym4 - m(MET3_PAD) // 2, xp_ + m(MET3_PAD) // 2, ym4 + m(MET3_PAD) // 2), "clkd")
-        self.add("m4", (-m(MET3_PAD) // 2, y8d - m(MET3_PAD) // 2, m(MET3_PAD) // 2, y8d + m(MET3_PAD) // 2), "clkd")
-        self.mark("clkd", "m1", (xn_ + xp_) // 2, ym4)
-        # M3B's vcap strip: metal1 up to the vcap wire at the stack's height
-        xv, yv = self._strip_mcon(m3b, 0, "vcap", "top", False)
-        self.vline("m1", xv, yv, self.y_vs, W, "vcap")
-        self.hline("m1", self.x_vs, xv, self.y_vs, W, "vcap")
-        # supplies of the cluster: metal1 down to the bottom rails (VSS p-tap, VDD n-tap)
-        hr_ = m(RAIL_W) // 2
-        tap_li = m(LICON_W) // 2 + m(LI_LICON_EXT)
-        self.y_vb = snap_dn(min(yk - L // 2 - m(LI_S) - tap_li, yk - m(LICON_W) // 2 - m(TAP_PC_S) - hr_,
-                                yk - m(PAD) // 2 - m(MET1_S) - hr_))
-        self.bottom_vss, self.bottom_vdd = [], []
-        for inst, i, net in ((m3b, 1, "VSS"), (mdn, 1, "VSS"), (mckn, 1, "VSS"), (mckp, 1, "VDD"), (mdp, 1, "VDD")):
-            x, y = self._strip_mcon(inst, i, net, "bottom", False)
-            self.vline("m1", x, y, self.y_vb, W, net)
-            (self.bottom_vss if net == "VSS" else self.bottom_vdd).append(x)
+                self.term(h, g)
+        # VDD: the n-tap between MCKP and MDP, li1 bar from MCKP's source to MDP's source
+        tb = self.tap_box
+        xt, yt = cx(tb), cy(tb)
+        hc = m(LICON_W) // 2
+        self.add("nsd", tb)
+        self.add("nsc", (xt - hc, yt - hc, xt + hc, yt + hc), "VDD")
+        sp1, sd0 = mckp.strip(1), mdp.strip(0)
+        self.add("li", (sp1[0], yt - L // 2, sd0[2], yt + L // 2), "VDD")
+        self.mcon(xt, yt, "VDD")
+        self.via1(xt, yt, "VDD", m2_dir="h")
+        self.vdd_blk = (xt, yt)
+        self.add("nwell", self.island)
+        # clkb: MCKP's drain -- li1 down and a jog at MDP's gate contact level -- MDP's
+        # contact (li1 bus) -- a drop to the NK clkb lane (M3B, MDN); MCKN's drain up in metal1
+        hd = mdp.head("bottom")
+        sp0 = mckp.strip(0)
+        self.add("li", (sp0[0], hd[1], sp0[2], sp0[1] + L), "clkb")
+        self.add("li", (sp0[0], hd[1], hd[0] + L, hd[3]), "clkb")
+        hb, hn = m3b.head("top"), mdn.head("top")
+        if not (hd[0] <= hb[0] and hb[2] <= hd[2]):
+            raise LayoutError("M3B's gate contact is not under MDP's (clkb drop)")
+        self.add("li", (hb[0], hb[1], hb[2], hd[1] + L), "clkb")
+        self.add("li", (hb[0], hb[1], hn[2], hb[3]), "clkb")
+        yjog = cy(hd)
+        sn1 = mckn.strip(1)
+        if not (sp0[0] <= cx(sn1) <= hd[0]):
+            raise LayoutError("MCKN's drain is not under the clkb jog")
+        xn_, yn_ = self._strip_mcon(mckn, 1, "clkb", "top", False)
+        self.mcon(xn_, yjog, "clkb", m1_dir="h")
+        self.vline("m1", xn_, yn_, yjog, W, "clkb")
+        self.mark("clkb", "li", cx(hb), (hb[3] + hd[1]) // 2)
+        # CLK: metal2 from M8S's bar (left pad) down and left to MCKP's gate contact, on
+        # down to the NK lane and right to M3A's contact; the lane (li1) joins MCKN's
+        xa, y8s = self.tail_bars["CLK"]
+        hp = mckp.head("top")
+        xp, yp = cx(hp), cy(hp)
+        self.vline("m2", xa, y8s, yp, m(MET2_W), "CLK")
+        self.hline("m2", xa, xp, yp, m(MET2_W), "CLK")
+        self.mcon(xp, yp, "CLK", m1_dir="h")
+        self.via1(xp, yp, "CLK", m1_dir="h", m2_dir="h")
+        hk, ha = mckn.head("top"), m3a.head("top")
+        yl = cy(ha)
+        self.add("li", (hk[0], hk[1], ha[2], hk[3]), "CLK")
+        self.vline("m2", xp, yp, yl, m(MET2_W), "CLK")
+        self.hline("m2", xp, cx(ha), yl, m(MET2_W), "CLK")
+        self.mcon(cx(ha), yl, "CLK", m1_dir="h")
+        self.via1(cx(ha), yl, "CLK", m2_dir="h")
+        # vcap: M3A's source -- li1 bridge -- M3B's drain; the via stack at the bridge, metal3
+        # down the axis to the MIM
+        sa1, sb0 = m3a.strip(1), m3b.strip(0)
+        ym = cy(m3a.diff)
+        self.add("li", (sa1[0], ym - L // 2, sb0[2], ym + L // 2), "vcap")
+        xv = snap((cx(sa1) + cx(sb0)) / 2)
+        self.mcon(xv, ym, "vcap", m1_dir="h")
+        self.via1(xv, ym, "vcap")
+        self.via2(xv, ym, "vcap")
+        hw3 = m(MET3_W) // 2
+        self.add("m3", (-hw3, self.y_vs, hw3, ym + m(MET3_PAD) // 2), "vcap")
+        self.mark("vcap", "li", xv, ym)
+        # cs: M3A's drain (bottom) -- via1 -- metal2 down, to the axis, down to the cs bar
+        xc_, yc_ = self._strip_mcon(m3a, 0, "cs", "bottom", False)
+        self.via1(xc_, yc_, "cs")
+        self.vline("m2", xc_, yc_, self.y_csj, m(MET2_W), "cs")
+        self.hline("m2", xc_, 0, self.y_csj, m(MET2_W), "cs")
+        self.vline("m2", 0, self.y_csj, self.y_cs, m(MET2_W), "cs")
+        self.via1(0, self.y_cs, "cs")
+        # VSS: M3B's source -- li1 -- MDN's source; MCKN's and MDN's sources down to the rail;
+        # M8's source down the block to M3B's source
+        sb1, sn0 = m3b.strip(1), mdn.strip(0)
+        self.add("li", (sb1[0], ym - L // 2, sn0[2], ym + L // 2), "VSS")
+        for inst, i in ((mckn, 0), (mdn, 0)):
+            x, y = self._strip_mcon(inst, i, "VSS", "bottom", False)
+            self.vline("m1", x, y, self.y_tap, W, "VSS")
+        x8, y8 = self.m8_vss
+        yj = snap_dn(y8 - m(MCON_PAD_W) // 2 - m(MET1_S))
+        xb_, yb_ = self._strip_mcon(m3b, 1, "VSS", "top", False)
+        self.vline("m1", x8, y8, yj, W, "VSS")
+        self.hline("m1", x8, xb_, yj, W, "VSS")
+        self.vline("m1", xb_, yj, yb_, W, "VSS")
+        # clkd: M8's gate contact -- metal1 right and down to MDN's drain; MDP's drain joins it
+        xg, yg = self.m8_gate
+        xd_, yd_ = self._strip_mcon(mdn, 1, "clkd", "top", False)
+        self.hline("m1", xg, xd_, yg, W, "clkd")
+        self.vline("m1", xd_, yg, yd_, W, "clkd")
+        xq, yq = self._strip_mcon(mdp, 1, "clkd", "top", False)
+        self.hline("m1", xd_, xq, yq, W, "clkd")
+        self.mark("clkd", "m1", xd_, (yg + yd_) // 2)
+        self.mark("cs", "m2", 0, (self.y_csj + self.y_cs) // 2)
 
     # ---------------------------------------------------------- supplies
     def _power(self):
@@ -1363,14 +1382,10 @@ class Builder:
         for x, y, half in self.vss_up:
             self.vline("m1", x, y, self.y_tap, W, "VSS", half)
         L = m(LI_W)
-        # li1 drops onto the tap: MOPN's inner strip, M8's lower strip, MCKN's inner strip
+        # li1 drop onto the tap: MOPN's inner strip
         mopn = I["MOPN"]
         si = mopn.strip(1)
         self.add("li", (si[0], self.y_tap, si[2], si[1] + L), "VSS", True)
-        xd, yv8 = self.m8_vss
-        for x in (-xd, xd):
-            self.via1(x, self.y_tap, "VSS")
-            self.vline("m2", x, self.y_tap, yv8, m(MET2_W), "VSS")
 
 
     def _finish_half(self):
@@ -1387,9 +1402,8 @@ class Builder:
         vcap, vss = dev.nets["p"], dev.nets["n"]
         x0, y0 = self.x_vs, self.y_vs
         hp = m(MET3_PAD) // 2
-        # the via stack: metal1 (vcap wire) -> via1 -> metal2 -> via2 -> metal3 pad -> via3 -> metal4
-        self.via1(x0, y0, vcap)
-        self.via2(x0, y0, vcap)
+        # vcap comes down the axis in metal3: a landing pad, via3, metal4 to the top plate
+        self.add("m3", (x0 - hp, y0 - hp, x0 + hp, y0 + hp), vcap)
         if self.fault == "cut_spacing":
             # the landing reaches down to CUT_BY inside capm.11 of the capm's top edge
             bottom = self.capm_top + m(CAPM_11) - m(CUT_BY)
@@ -1398,17 +1412,16 @@ class Builder:
         self.via3(x0, y0, vcap)
         hw = m(MET4_WIRE) // 2
         self.add("m4", (x0 - hw, self.top_plate[3] - m(MET4_WIRE), x0 + hw, y0 + m(VIA3_W) // 2 + m(0.06)), vcap)
-        # bottom plate (VSS): a metal3 tongue right of the plate to a via2/via1 stack on the
-        # cluster's VSS rail
-        xs = self.vss_rail[0] + m(RAIL_W) // 2
-        ys = self.y_vb
-        h3 = m(MET3_PAD) // 2
-        self.add("m3", (self.plate[2] - m(MET3_PAD), ys - h3, xs + h3, ys + h3), vss)
+        # bottom plate (VSS): a via2 in the plate's wide margin (left of the capm), metal2 up
+        # to the trim bank's rail
+        xs = snap((self.plate[0] + self.capm[0]) / 2)
+        ys = snap_dn(self.plate[3] - m(MET3_PAD) // 2)
         if _gap((xs - m(VIA2_W) // 2, ys - m(VIA2_W) // 2, xs + m(VIA2_W) // 2, ys + m(VIA2_W) // 2),
                 self.capm) < m(CAPM_8):
             raise LayoutError("the MIM plate's via2 is within capm.8 of the capm")
         self.via2(xs, ys, vss)
-        self.via1(xs, ys, vss, m1_dir="h")
+        self.vline("m2", xs, ys, self.y_brail, m(MET2_W), vss)
+        self.via1(xs, self.y_brail, vss)
         self.notes["mim_origin_um"] = tuple(v / 1000 for v in (self.inst[MIM_NAME].x, self.inst[MIM_NAME].y))
         self.notes["capm_um"] = tuple(v / 1000 for v in self.capm)
 
@@ -1425,52 +1438,26 @@ class Builder:
         boxes.append(self.plate)
         x0 = min(b[0] for b in boxes) - m(EDGE_MARGIN)
         x1 = max(b[2] for b in boxes) + m(EDGE_MARGIN)
-        # straps (metal2) at the right edge: VSS from region A down to the cluster's rail
-        # and the MIM plate, VDD from the top rail down to the n-well island's tap
-        xs = x1 + m(PAD) // 2
-        xd = xs + m(STRAP_PITCH)
+        # a VDD strap (metal2) at the right edge: the top rail down to the clock block's n-tap
+        xd = x1 + m(PAD) // 2
         x1 = xd + m(PAD) // 2 + m(EDGE_MARGIN)
-        # and one VSS strap at the left edge: region A's rail down to the trim bank's rail
+        # and a VSS strap at the left edge: region A's rail down to the trim bank's rail
         xls = x0 - m(PAD) // 2
         x0 = xls - m(PAD) // 2 - m(EDGE_MARGIN)
         self.cell_x = (x0, x1)
         # rails
         self._rail(self.y_vdd, "VDD", "p", x0, x1)
-        self._rail(self.y_tap, "VSS", "n", x0, xs + m(PAD) // 2, segments=self._tap_segments(x0, xs - m(PAD)))
-        self.via1(xs, self.y_tap, "VSS")
+        self._rail(self.y_tap, "VSS", "n", x0, x1, segments=self._tap_segments(x0, x1))
+        self._rail(self.y_brail, "VSS", "n", x0, x1)
         self.via1(xd, self.y_vdd, "VDD")
-        # the trim bank's rail (p-tap), in two halves: vcap and the CLK spine pass between
-        gx = m(MET1_W) // 2 + m(MET1_S) + m(SLACK)
-        self._rail(self.y_brail, "VSS", "n", x0, -gx)
-        self._rail(self.y_brail, "VSS", "n", gx, xs + m(PAD) // 2)
-        for x in (xls, xs):
-            self.via1(x, self.y_brail, "VSS")
-        self.via1(xls, self.y_tap, "VSS")
+        for y in (self.y_brail, self.y_tap):
+            self.via1(xls, y, "VSS")
         self.vline("m2", xls, self.y_brail, self.y_tap, m(MET2_W), "VSS")
-        # bottom rails under the clock cluster: VSS (p-tap) under M3B/MCKN, VDD (n-tap) in the island
-        I = self.inst
-        mckn, mckp, mdp = I["MCKN"], I["MCKP"], I["MDP"]
-        isl = _bbox([mckp.T(mckp.geo.nwell), mdp.T(mdp.geo.nwell)])
-        vss0 = self.plate[2] + m(MET3_PAD) // 2
-        vss1 = max(self.bottom_vss) + m(RAIL_W)
-        vss1 = min(vss1, isl[0] - m(PSD_NWELL_S) - m(SLACK))
-        self._rail(self.y_vb, "VSS", "n", vss0, vss1)
-        self.vss_rail = (vss0, vss1)
+        xt, yt = self.vdd_blk
+        self.hline("m2", xt, xd, yt, m(MET2_W), "VDD")
+        self.vline("m2", xd, yt, self.y_vdd, m(MET2_W), "VDD")
         self._mim()
-        # the island's n-tap clear of MCKN's n-implant by nsdm.1 in x: nearer, Magic's GDS
-        # closes the diagonal gap between the two into a 0.365 um nsdm neck (nsdm.2)
-        vdd0 = max(mckp.diff[0], mckn.diff[2] + m(2 * SDM_ENC + NSDM_S))
-        self._rail(self.y_vb, "VDD", "p-island", vdd0, xd + m(PAD) // 2)
-        island = (min(isl[0], vdd0 - m(NWELL_ENC)), self.y_vb - hr - m(NWELL_ENC),
-                  max(isl[2], xd + m(PAD) // 2 + m(NWELL_ENC)), isl[3])
-        self.add("nwell", island)
-        self.via1(xd, self.y_vb, "VDD")
-        self.vline("m2", xd, self.y_vb, self.y_vdd, m(MET2_W), "VDD")
-        # VSS: the bottom rail's right end -- metal2 -- strap; the MIM plate -- metal2 -- strap
-        xr = vss1 - m(PAD) // 2
-        self.via1(xr, self.y_vb, "VSS", m2_dir="h")
-        self.hline("m2", xr, xs, self.y_vb, m(MET2_W), "VSS")
-        self.vline("m2", xs, self.y_vb, self.y_tap, m(MET2_W), "VSS")
+        island = self.island
         # n-well: row C and the n-tap
         pw = [i for i in self.inst.values() if i.geo and i.dev.kind == "p" and i.name not in CLOCK_CLUSTER]
         # one box down to the lowest n-well of the 'short' row C devices; the taller ones
