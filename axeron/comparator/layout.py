@@ -166,8 +166,8 @@ LEG_DROP = 1.20       # CLK's turn and clkd's metal4 leg to the cluster this far
 CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
 M4_S = 0.30           # met4.2
 MET3_W = 0.30         # met3.1
-DI_RISE_GAP = 0.25    # the Di risers to M6/M7 this much further out than li.3 from the clock
-                      # block (its clkb / clkd strips face them: mirror couplings)
+BLOCK_RAIL_GAP = 0.35  # region A's rail this much further below the clock block's row NK than the
+                      # rules ask: the Di bars under the rail see less of the block (mirror couplings)
 BANK_AXIS_GAP = 0.35  # the trim bank's switches' li1 this far from the axis
 
 
@@ -794,11 +794,8 @@ class Builder:
         hr = m(RAIL_W) // 2
         self.y_tap = snap_dn(min(nk_b - m(TAP_DIFF_S) - hr,
                                  nk_b - m(0.02) - m(LI_S) - m(LICON_W) // 2 - m(LI_LICON_EXT),
-                                 nk_b + m(MCON_W) // 2 - m(PAD) // 2 - m(MET1_S) - hr) - m(SLACK))
+                                 nk_b + m(MCON_W) // 2 - m(PAD) // 2 - m(MET1_S) - hr) - m(BLOCK_RAIL_GAP))
         self.y_csj = snap_dn(nk_b + m(MCON_W) // 2 - m(PAD) // 2 - m(MET2_S) - m(MET2_W) // 2)
-        # the Di risers to M6/M7 run outside the block (li1 clear of its li1 and metal1)
-        ext = max(max(abs(i.li[0]), abs(i.li[2])) for i in (mckp, mdp, mckn, prev))
-        self.x_dirise = snap_up(ext + m(LI_S) + m(LI_W) // 2 + m(DI_RISE_GAP))
 
     def _place_bank(self):
         """Trim bank, left half (Di+): rows top to bottom, biggest bit first; each row a
@@ -1051,11 +1048,13 @@ class Builder:
         ybar = self.ylt_bar
         x6, y6 = self._strip_mcon(m6, 0, "lt", "bottom", True)
         self.vline("m1", x6, y6, ybar, W, "lt", True)
-        self.hline("m1", x6, -x6, ybar, W, "lt")
+        self.via1(x6, ybar, "lt", True, m2_dir="h")
+        self.hline("m2", x6, -x6, ybar, m(MET2_W), "lt")
         self.mcon(0, ylt, "lt", False, m1_dir="h")
         self.vline("m1", 0, ylt, ybar, W, "lt")
+        self.via1(0, ybar, "lt", m2_dir="h")
         self.lt_box = (x6, ybar - W // 2, -x6, ybar + W // 2)
-        self.mark("lt", "m1", 0, ybar)
+        self.mark("lt", "m2", 0, ybar)
         # M8S's gate: a metal2 bar through via1 pads on both contacts (CLK comes down the
         # axis in metal3 onto its middle and leaves from its left pad into the clock block)
         hl, hr_ = m8s.head("left"), m8s.head("right")
@@ -1107,11 +1106,11 @@ class Builder:
         for b in di_strips:
             self.add("li", (b[0], b[3] - L, b[2], y1), "dip", True)
         # riser to M6's gate contact (li1) and the outer riser to M5's inner strip
+        # M6's gate: a li1 jog at its gate contact's level from the outer riser (to M5), under
+        # MOPN and M6's outer strip: no Di riser beside the clock block (whose nets differ
+        # left and right: Magic's sidewall coupling reaches micrometres)
         h6 = m6.head("bottom")
-        xr6 = min(cx(h6), -self.x_dirise)
-        self.add("li", (xr6 - L // 2, y0, xr6 + L // 2, h6[3]), "dip", True)
-        if xr6 < cx(h6):
-            self.add("li", (xr6 - L // 2, h6[1], h6[2], h6[3]), "dip", True)
+        self.add("li", (x_rise - L // 2, h6[1], h6[2], h6[3]), "dip", True)
         self.add("li", (x_rise - L // 2, y0, x_rise + L // 2, s5[1] + L), "dip", True)
         # gate bar (li1) joining the pair's gate contacts below it
         hs = sorted(m2.heads())
@@ -1280,9 +1279,14 @@ class Builder:
         self.add("nsc", (xt - hc, yt - hc, xt + hc, yt + hc), "VDD")
         sp1, sd0 = mckp.strip(1), mdp.strip(0)
         self.add("li", (sp1[0], yt - L // 2, sd0[2], yt + L // 2), "VDD")
-        self.mcon(xt, yt, "VDD")
-        self.via1(xt, yt, "VDD", m2_dir="h")
-        self.vdd_blk = (xt, yt)
+        # its metal: a li1 stub from MDP's source over MDP's gate, clear of CLK's metal2 drop
+        # at M8S's left contact; via1 there, metal2 right to the VDD strap (in _edges)
+        xa = self.tail_bars["CLK"][0]
+        xvv = snap_up(xa + m(MET2_W) // 2 + m(MET2_S) + m(PAD) // 2)
+        self.add("li", (sd0[0], yt - L // 2, xvv + m(MCON_W) // 2, yt + L // 2), "VDD")
+        self.mcon(xvv, yt, "VDD", m1_dir="h")
+        self.via1(xvv, yt, "VDD", m1_dir="h", m2_dir="h")
+        self.vdd_blk = (xvv, yt)
         self.add("nwell", self.island)
         # clkb: MCKP's drain -- li1 down and a jog at MDP's gate contact level -- MDP's
         # contact (li1 bus) -- a drop to the NK clkb lane (M3B, MDN); MCKN's drain up in metal1
@@ -1308,15 +1312,14 @@ class Builder:
         xa, y8s = self.tail_bars["CLK"]
         hp = mckp.head("top")
         xp, yp = cx(hp), cy(hp)
-        self.vline("m2", xa, y8s, yp, m(MET2_W), "CLK")
+        hk, ha = mckn.head("top"), m3a.head("top")
+        yl = cy(ha)
+        self.vline("m2", xa, y8s, yl, m(MET2_W), "CLK")
         self.hline("m2", xa, xp, yp, m(MET2_W), "CLK")
         self.mcon(xp, yp, "CLK", m1_dir="h")
         self.via1(xp, yp, "CLK", m1_dir="h", m2_dir="h")
-        hk, ha = mckn.head("top"), m3a.head("top")
-        yl = cy(ha)
         self.add("li", (hk[0], hk[1], ha[2], hk[3]), "CLK")
-        self.vline("m2", xp, yp, yl, m(MET2_W), "CLK")
-        self.hline("m2", xp, cx(ha), yl, m(MET2_W), "CLK")
+        self.hline("m2", xa, cx(ha), yl, m(MET2_W), "CLK")
         self.mcon(cx(ha), yl, "CLK", m1_dir="h")
         self.via1(cx(ha), yl, "CLK", m2_dir="h")
         # vcap: M3A's source -- li1 bridge -- M3B's drain; the via stack at the bridge, metal3
@@ -1382,10 +1385,17 @@ class Builder:
         for x, y, half in self.vss_up:
             self.vline("m1", x, y, self.y_tap, W, "VSS", half)
         L = m(LI_W)
-        # li1 drop onto the tap: MOPN's inner strip
+        # MOPN's source: metal1 down to the rail (the Di jog to M6 passes under it in li1)
         mopn = I["MOPN"]
-        si = mopn.strip(1)
-        self.add("li", (si[0], self.y_tap, si[2], si[1] + L), "VSS", True)
+        x, y = self._strip_mcon(mopn, 1, "VSS", "bottom", True)
+        self.vline("m1", x, y, self.y_tap, W, "VSS", True)
+        # under the Di jog to M6, a VSS li1 line along that drop down to the rail: it stands
+        # between the outer Di riser (to M5) and the clock block, whose nets differ left and
+        # right (Magic's li1 sidewall coupling is nearest-edge: the riser then sees VSS)
+        h6 = I["M6"].head("bottom")
+        ysh = h6[1] - m(LI_S) - m(MCON_W) // 2
+        self.mcon(x, ysh, "VSS", True)
+        self.add("li", (x - L // 2, self.y_tap, x + L // 2, ysh + m(MCON_W) // 2), "VSS", True)
 
 
     def _finish_half(self):
