@@ -166,6 +166,9 @@ LEG_DROP = 1.20       # CLK's turn and clkd's metal4 leg to the cluster this far
 CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
 M4_S = 0.30           # met4.2
 MET3_W = 0.30         # met3.1
+CLK_VIA_MCKP = True   # the block's CLK: metal2 down to MCKP's contact, then on down to the NK lane
+CLK_AXIS_LAYER = "m3"  # CLK from row C down the axis to M8S (m4 measured: same mirror imbalance)
+CROSS_TAB_W = 0.92    # the ln / lp tabs under row B reach this far from the axis (LN/LP lines' ends)
 BLOCK_RAIL_GAP = 0.35  # region A's rail this much further below the clock block's row NK than the
                       # rules ask: the Di bars under the rail see less of the block (mirror couplings)
 BANK_AXIS_GAP = 0.35  # the trim bank's switches' li1 this far from the axis
@@ -1048,13 +1051,20 @@ class Builder:
         ybar = self.ylt_bar
         x6, y6 = self._strip_mcon(m6, 0, "lt", "bottom", True)
         self.vline("m1", x6, y6, ybar, W, "lt", True)
-        self.via1(x6, ybar, "lt", True, m2_dir="h")
-        self.hline("m2", x6, -x6, ybar, m(MET2_W), "lt")
+        self.hline("m1", x6, -x6, ybar, W, "lt")
         self.mcon(0, ylt, "lt", False, m1_dir="h")
         self.vline("m1", 0, ylt, ybar, W, "lt")
-        self.via1(0, ybar, "lt", m2_dir="h")
+        # the LN/LP crossing is not mirror-symmetric (LN's line lies lower): metal1 tabs on
+        # the bottom of M9's and M10's drains (ln left, lp right) cover the crossing's width,
+        # so what the lt bar faces above it is mirror-symmetric (Magic's sidewall coupling
+        # goes to the nearest edge)
+        s9i_ = m9.strip(1)
+        yt_ = s9i_[1] + m(MCON_W) // 2
+        self.mcon(cx(s9i_), yt_, "ln", True)
+        xw = m(CROSS_TAB_W)
+        self.hline("m1", -xw, -(W // 2 + m(MET1_S) // 2), yt_, W, "ln", True)
         self.lt_box = (x6, ybar - W // 2, -x6, ybar + W // 2)
-        self.mark("lt", "m2", 0, ybar)
+        self.mark("lt", "m1", 0, ybar)
         # M8S's gate: a metal2 bar through via1 pads on both contacts (CLK comes down the
         # axis in metal3 onto its middle and leaves from its left pad into the clock block)
         hl, hr_ = m8s.head("left"), m8s.head("right")
@@ -1246,7 +1256,11 @@ class Builder:
         self.via2(0, self.clk_y, "CLK")
         self.via2(0, y8s, "CLK")
         hw3 = m(MET3_W) // 2
-        self.add("m3", (-hw3, y8s, hw3, self.clk_y), "CLK")
+        if CLK_AXIS_LAYER == "m4":
+            for y in (self.clk_y, y8s):
+                self.via3(0, y, "CLK")
+                self.add("m4", (-m(MET3_PAD) // 2, y - m(MET3_PAD) // 2, m(MET3_PAD) // 2, y + m(MET3_PAD) // 2), "CLK")
+        self.add(CLK_AXIS_LAYER, (-hw3, y8s, hw3, self.clk_y), "CLK")
         self.clk_pad = (-m(LABEL_HALF), self.clk_y - m(LABEL_HALF), m(LABEL_HALF), self.clk_y + m(LABEL_HALF))
         self._route_block()
 
@@ -1285,7 +1299,8 @@ class Builder:
         xvv = snap_up(xa + m(MET2_W) // 2 + m(MET2_S) + m(PAD) // 2)
         self.add("li", (sd0[0], yt - L // 2, xvv + m(MCON_W) // 2, yt + L // 2), "VDD")
         self.mcon(xvv, yt, "VDD", m1_dir="h")
-        self.via1(xvv, yt, "VDD", m1_dir="h", m2_dir="h")
+        self.via1(xvv, yt, "VDD", m1_dir="h")
+        self.via2(xvv, yt, "VDD")
         self.vdd_blk = (xvv, yt)
         self.add("nwell", self.island)
         # clkb: MCKP's drain -- li1 down and a jog at MDP's gate contact level -- MDP's
@@ -1314,12 +1329,17 @@ class Builder:
         xp, yp = cx(hp), cy(hp)
         hk, ha = mckn.head("top"), m3a.head("top")
         yl = cy(ha)
-        self.vline("m2", xa, y8s, yl, m(MET2_W), "CLK")
+        if CLK_VIA_MCKP:
+            self.vline("m2", xa, y8s, yp, m(MET2_W), "CLK")
+            self.vline("m2", xp, yp, yl, m(MET2_W), "CLK")
+            self.hline("m2", xp, cx(ha), yl, m(MET2_W), "CLK")
+        else:
+            self.vline("m2", xa, y8s, yl, m(MET2_W), "CLK")
+            self.hline("m2", xa, cx(ha), yl, m(MET2_W), "CLK")
         self.hline("m2", xa, xp, yp, m(MET2_W), "CLK")
         self.mcon(xp, yp, "CLK", m1_dir="h")
         self.via1(xp, yp, "CLK", m1_dir="h", m2_dir="h")
         self.add("li", (hk[0], hk[1], ha[2], hk[3]), "CLK")
-        self.hline("m2", xa, cx(ha), yl, m(MET2_W), "CLK")
         self.mcon(cx(ha), yl, "CLK", m1_dir="h")
         self.via1(cx(ha), yl, "CLK", m2_dir="h")
         # vcap: M3A's source -- li1 bridge -- M3B's drain; the via stack at the bridge, metal3
@@ -1448,24 +1468,26 @@ class Builder:
         boxes.append(self.plate)
         x0 = min(b[0] for b in boxes) - m(EDGE_MARGIN)
         x1 = max(b[2] for b in boxes) + m(EDGE_MARGIN)
-        # a VDD strap (metal2) at the right edge: the top rail down to the clock block's n-tap
-        xd = x1 + m(PAD) // 2
+        # straps (metal2) at both edges, mirror images: VDD from the top rail down to the clock
+        # block's VDD (metal3 across the cell), and below it, at the same x, VSS from region
+        # A's rail down to the trim bank's rail (the Di lines of the bank see VSS on both sides)
+        xd = max(x1, -x0) + m(PAD) // 2
         x1 = xd + m(PAD) // 2 + m(EDGE_MARGIN)
-        # and a VSS strap at the left edge: region A's rail down to the trim bank's rail
-        xls = x0 - m(PAD) // 2
-        x0 = xls - m(PAD) // 2 - m(EDGE_MARGIN)
+        x0 = -x1
         self.cell_x = (x0, x1)
         # rails
         self._rail(self.y_vdd, "VDD", "p", x0, x1)
         self._rail(self.y_tap, "VSS", "n", x0, x1, segments=self._tap_segments(x0, x1))
         self._rail(self.y_brail, "VSS", "n", x0, x1)
-        self.via1(xd, self.y_vdd, "VDD")
-        for y in (self.y_brail, self.y_tap):
-            self.via1(xls, y, "VSS")
-        self.vline("m2", xls, self.y_brail, self.y_tap, m(MET2_W), "VSS")
         xt, yt = self.vdd_blk
-        self.hline("m2", xt, xd, yt, m(MET2_W), "VDD")
-        self.vline("m2", xd, yt, self.y_vdd, m(MET2_W), "VDD")
+        self.add("m3", (-xd - m(MET3_PAD) // 2, yt - m(MET3_W) // 2, xd + m(MET3_PAD) // 2, yt + m(MET3_W) // 2), "VDD")
+        for x in (-xd, xd):
+            self.via1(x, self.y_vdd, "VDD")
+            self.vline("m2", x, yt, self.y_vdd, m(MET2_W), "VDD")
+            self.via2(x, yt, "VDD")
+            for y in (self.y_brail, self.y_tap):
+                self.via1(x, y, "VSS")
+            self.vline("m2", x, self.y_brail, self.y_tap, m(MET2_W), "VSS")
         self._mim()
         island = self.island
         # n-well: row C and the n-tap
