@@ -168,7 +168,9 @@ M4_S = 0.30           # met4.2
 MET3_W = 0.30         # met3.1
 CLK_VIA_MCKP = True   # the block's CLK: metal2 down to MCKP's contact, then on down to the NK lane
 CLK_AXIS_LAYER = "m3"  # CLK from row C down the axis to M8S (m4 measured: same mirror imbalance)
-CROSS_TAB_W = 0.92    # the ln / lp tabs under row B reach this far from the axis (LN/LP lines' ends)
+LN_TRIM = 0.3
+CROSS_TAB_W = 0.55    # the ln / lp tabs under row B: their outer ends this far from the axis (less W/2),
+                      # short of M9's / M10's gate poly (the other side's net: ln-lp coupling)
 BLOCK_RAIL_GAP = 0.35  # region A's rail this much further below the clock block's row NK than the
                       # rules ask: the Di bars under the rail see less of the block (mirror couplings)
 BANK_AXIS_GAP = 0.35  # the trim bank's switches' li1 this far from the axis
@@ -753,15 +755,15 @@ class Builder:
         for n in ("MCKP", "MDP", "MCKN", "M3A", "M3B", "MDN"):
             if self.devs[n].nf != 1:
                 raise LayoutError(f"{n}: nf={self.devs[n].nf}; the clock block is drawn for single fingers")
-        # row PK, diffusion tops aligned at 0 for now: MCKP | tap | MDP, packed from x = 0
-        mckp = self.place("MCKP", left=0, top=0)
+        # row PK, diffusion tops aligned at 0 for now: tap | MCKP | MDP, packed from x = 0
+        # (MCKP's drain faces MDP's gate contact: a short clkb jog)
         tap_w = m(RAIL_W)
-        x_tap0 = snap_up(mckp.diff[2] + m(DIFF_S))
-        mdp = self.place("MDP", left=x_tap0 + tap_w + m(DIFF_S), top=0)
-        # li1 of MCKP and MDP clear (their strips face the tap)
+        x_tap0 = 0
+        mckp = self.place("MCKP", left=tap_w + m(DIFF_S), top=0)
+        mdp = self.place("MDP", left=mckp.diff[2] + m(DIFF_S), top=0)
         nw_up = max(mckp.T(mckp.geo.nwell)[3], mdp.T(mdp.geo.nwell)[3])
         # centre the row on the axis
-        x0, x1 = mckp.diff[0], mdp.diff[2]
+        x0, x1 = x_tap0, mdp.diff[2]
         dx = -snap((x0 + x1) / 2)
         pk_top = snap_dn(m8.diff[1] - m(NDIFF_NWELL_S) - nw_up - m(SLACK))
         mckp = self.place("MCKP", left=mckp.diff[0] + dx, top=pk_top)
@@ -990,6 +992,10 @@ class Builder:
             self.via1(cx(s_), self.y_row, "ln", True)
         self.vline("m2", xr, ya, self.y_row, m(MET2_W), "ln", True)
         self.hline("m2", xr, cx(s13i), self.y_row, m(MET2_W), "ln", True)
+        if LN_TRIM:
+            # balance: the LN/LP crossing leaves lp with more capacitance to the supplies
+            # than ln; ln's metal2 runs on beyond M13's drain over its VDD source (measured)
+            self.hline("m2", cx(s13i) - m(LN_TRIM), cx(s13i), self.y_row, m(MET2_W), "ln")
         self.mark("ln", "m2", xr, (ya + self.y_row) // 2, True)
         # lp gate column: M9's gate poly runs on up to M11's gate (one poly column, no
         # contact heads); a poly contact where LP lands (M10/M12 mirrored, LN's contact)
@@ -1058,11 +1064,12 @@ class Builder:
         # the bottom of M9's and M10's drains (ln left, lp right) cover the crossing's width,
         # so what the lt bar faces above it is mirror-symmetric (Magic's sidewall coupling
         # goes to the nearest edge)
-        s9i_ = m9.strip(1)
-        yt_ = s9i_[1] + m(MCON_W) // 2
-        self.mcon(cx(s9i_), yt_, "ln", True)
-        xw = m(CROSS_TAB_W)
-        self.hline("m1", -xw, -(W // 2 + m(MET1_S) // 2), yt_, W, "ln", True)
+        if CROSS_TAB_W:
+            s9i_ = m9.strip(1)
+            yt_ = s9i_[1] + m(MCON_W) // 2
+            self.mcon(cx(s9i_), yt_, "ln", True)
+            xw = m(CROSS_TAB_W)
+            self.hline("m1", -xw, -(W // 2 + m(MET1_S) // 2), yt_, W, "ln", True)
         self.lt_box = (x6, ybar - W // 2, -x6, ybar + W // 2)
         self.mark("lt", "m1", 0, ybar)
         # M8S's gate: a metal2 bar through via1 pads on both contacts (CLK comes down the
@@ -1275,7 +1282,7 @@ class Builder:
         I = self.inst
         L, W = m(LI_W), m(MET1_W)
         mckp, mdp, mckn, m3a, m3b, mdn = (I[n] for n in ("MCKP", "MDP", "MCKN", "M3A", "M3B", "MDN"))
-        plan = ((mckp, ("clkb", "VDD"), "CLK"), (mdp, ("VDD", "clkd"), "clkb"), (mckn, ("VSS", "clkb"), "CLK"),
+        plan = ((mckp, ("VDD", "clkb"), "CLK"), (mdp, ("VDD", "clkd"), "clkb"), (mckn, ("VSS", "clkb"), "CLK"),
                 (m3a, ("cs", "vcap"), "CLK"), (m3b, ("vcap", "VSS"), "clkb"), (mdn, ("VSS", "clkd"), "clkb"))
         for inst, nets, g in plan:
             if {inst.dev.nets["d"], inst.dev.nets["s"]} != set(nets) or inst.dev.nets["g"] != g:
@@ -1285,14 +1292,18 @@ class Builder:
                 self.term(b_, n_)
             for h in inst.heads():
                 self.term(h, g)
-        # VDD: the n-tap between MCKP and MDP, li1 bar from MCKP's source to MDP's source
+        # VDD: the n-tap left of MCKP, li1 to MCKP's source, a via stack to the VDD metal3
+        # line; MDP's source by its own li1 stub and via stack (below)
         tb = self.tap_box
         xt, yt = cx(tb), cy(tb)
         hc = m(LICON_W) // 2
         self.add("nsd", tb)
         self.add("nsc", (xt - hc, yt - hc, xt + hc, yt + hc), "VDD")
-        sp1, sd0 = mckp.strip(1), mdp.strip(0)
-        self.add("li", (sp1[0], yt - L // 2, sd0[2], yt + L // 2), "VDD")
+        sp0_, sd0 = mckp.strip(0), mdp.strip(0)
+        self.add("li", (xt - hc - m(LI_LICON_EXT), yt - L // 2, sp0_[2], yt + L // 2), "VDD")
+        self.mcon(xt, yt, "VDD", m1_dir="h")
+        self.via1(xt, yt, "VDD", m1_dir="h")
+        self.via2(xt, yt, "VDD")
         # its metal: a li1 stub from MDP's source over MDP's gate, clear of CLK's metal2 drop
         # at M8S's left contact; via1 there, metal2 right to the VDD strap (in _edges)
         xa = self.tail_bars["CLK"][0]
@@ -1306,7 +1317,7 @@ class Builder:
         # clkb: MCKP's drain -- li1 down and a jog at MDP's gate contact level -- MDP's
         # contact (li1 bus) -- a drop to the NK clkb lane (M3B, MDN); MCKN's drain up in metal1
         hd = mdp.head("bottom")
-        sp0 = mckp.strip(0)
+        sp0 = mckp.strip(1)
         self.add("li", (sp0[0], hd[1], sp0[2], sp0[1] + L), "clkb")
         self.add("li", (sp0[0], hd[1], hd[0] + L, hd[3]), "clkb")
         hb, hn = m3b.head("top"), mdn.head("top")
