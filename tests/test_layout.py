@@ -120,8 +120,13 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
     assert any("propert" in r for r in v["reasons"]), v["reasons"]
 
 
-# extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to
-NET_C_MAX = {"ln": 3.5, "lp": 3.5, "xn": 2.0, "xp": 2.0, "clkb": 3.0, "CLK": 12.0}
+# extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to.
+# Measured on the region A clock block layout (tt extraction): CLK 4.97, clkd 0.99, clkb 1.74,
+# ln/lp 2.26/2.25, dip/din 11.78/11.76; each clock fF costs 3.24 fJ a comparison, clkd's also
+# delay (about 0.1 ns per fF). clkb stays over the 1.5 fF target: MDP's 2 um gate poly alone
+# (contact head and end caps over the n-well) is about 0.9 fF of it.
+NET_C_MAX = {"ln": 3.0, "lp": 3.0, "xn": 2.0, "xp": 2.0, "clkb": 2.0, "clkd": 1.5, "CLK": 7.0,
+             "dip": 12.5, "din": 12.5}
 MIRROR = {"dip": "din", "INP": "INN", "ln": "lp", "xn": "xp", "OUTP": "OUTN"}
 MIRROR.update({f"bp{k}": f"bn{k}" for k in range(8)})     # trim bank nodes and code pins
 MIRROR.update({f"TP{k}": f"TN{k}" for k in range(8)})

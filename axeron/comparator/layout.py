@@ -10,27 +10,30 @@ generator.comparator(params) builds, so the layout follows CompParams; positions
 packed from the generated cells' own extents and the rules below.
 
 Floorplan (y grows upwards; mirror-symmetric about x = 0, left = Di+ / LN side, except the
-centre column and the clock cluster):
+centre column, the clock block and the balance trims named below):
 
   VDD rail (n-tap)    -----------------------------------------------------------------
-  CLK line (li1)      gates of M5 M13 M15 | M16 M14 M4; fed by two metal2 branches
-                      outside the rows (mirrored), so no clock crosses the latch
+  CLK line (li1)      gates of M5 M13 M15 | M16 M14 M4; one via stack on the axis, and
+                      CLK runs down the axis in metal3 to M8S's gate bar
   row C (PMOS)        M5 MOPP M13 M15 M11 | M12 M16 M14 MONP M4
   gap B/C             the LN/LP crossing (two ~1 um metal1 lines at the axis), poly
                       gate columns, the xn/xp and OUTP/OUTN risers
   row B (NMOS)            MOPN     M6 M9 | M10 M7     MONN
-  region A            the latch tail stack on the axis (rotated): M8 (gate clkd, VSS
-                      strip up) over M8S (gate CLK, lt strip down); VSS rail over p-tap
-                      segments; a metal3 CLK bar over it; Di risers (li1)
-  row P (pre-amp)         MCP M2 | M1 MCN
-                      cs bar; M3A (rotated, on the axis: cs strip up, vcap strip down)
-  trim bank           one row per capacitor part, biggest bit on top:
-                      MTPC<k> [MTPS<k>] | [MTNS<k>] MTNC<k>; vcap and the CLK spine
-                      run down the axis between the two halves; a VSS rail under it
-  bottom              MIM Ctail (drawn mirrored) with the vcap via stack above it; the
-                      clock cluster to its right: M3B MDN MCKN | MCKP MDP (PMOS in their
-                      own n-well island), VSS / VDD straps at the right edge, a VSS strap
-                      at the left edge (region A rail -- trim bank rail)
+  region A            the lt bar (metal1) under row B; the tail stack on the axis,
+                      rotated: M8S (gate CLK, lt strip up) over M8 (gate clkd, VSS strip
+                      down); under it the clock block:
+                        row PK (n-well island)  n-tap  MCKP  MDP
+                        row NK                  MCKN   M3A   M3B   MDN
+                      then the VSS tap rail (0.35 um further down than the rules ask)
+  row P (pre-amp)         MCP M2 | M1 MCN     (Di bars on top, the cs bar below)
+  trim bank           one row per capacitor part, biggest bit on top, right-aligned on
+                      the switches at the axis: MTPC<k> [MTPS<k>] | [MTNS<k>] MTNC<k>;
+                      vcap (metal3) runs down the axis between the halves; the bank's
+                      VSS rail under it
+  bottom              MIM Ctail (drawn mirrored), vcap's via3 just under the bank's rail
+  edges               metal2 straps at both edges (mirror images): VDD from the top rail
+                      down to the clock block's VDD line (metal3 across the cell), and
+                      below it at the same x, VSS from region A's rail to the bank's rail
 
 Latch cluster. The cross-coupled inverters sit on the axis as two columns: M9 under M11
 (gates joined by one poly column, no contact heads), M10 under M12 mirrored. Their drains
@@ -41,39 +44,51 @@ with M9 by a li1 bridge) and M15 (xn, li1 riser; its inner strip placed over M6'
 outside them; M13's drain joins LN by metal2 along row C; the output inverter is a third
 column (MOPN under MOPP, poly gate column, one poly contact fed in li1 from M13's drain
 strip; OUTP straight up in metal1).
-Tail. lt - M8S - ls - M8 - VSS as a rotated stack on the axis: M8's source strip faces
-the slot between M9 and M10 (a quiet net below the crossing), the two ls strips are
-joined in li1, lt (M8S's lower strip) drops by a metal1 stub to the lt bar that joins
-M6/M7's outer strips. Each device's two gate contacts (left and right of the axis) carry
-a metal2 bar: M8S's is the top of the CLK spine, M8's is reached by clkd in metal4 down
-the axis (via2/via3 on the axis). M8's source: a metal1 stub up, a bar, and metal2 drops
-to the rail outside the gate bars.
-CLK: a metal2 spine on the axis from M8S's gate bar through M3A's gate bar (both of its
-contacts, left and right) down between the trim banks, under the bank's rail right to
-the clock cluster's CLK line (li1 under MCKN and MCKP); row C's CLK line is fed by two
-mirrored metal2 branches joined by a metal3 bar over region A and a via2 onto the spine.
-Clock cluster: CLK -> clkb (MCKN, MCKP), clkb -> clkd (MDN, MDP); clkb is local (li1 over
-the upper gate contacts of M3B, MDN and MDP, metal1 between the inverter's drains);
-clkd rises in metal1 from MDN's and MDP's drains to a via stack and runs in metal4 left
-to the axis and up to M8.
+The crossing is not mirror-symmetric (LN's line lies lower, LP's nearer row C's n-well),
+and Magic's sidewall coupling goes to the nearest facing edge over micrometres. Two
+measured corrections: metal1 tabs on the bottom of M9's and M10's drains (ln left, lp
+right, CROSS_TAB_W, short of their gate poly) hide the crossing from the lt bar below,
+so lt and CLK couple to ln and lp alike; and ln's metal2 runs LN_TRIM um beyond M13's
+drain (over its VDD source) to give ln the supply capacitance lp has more (without it the
+extracted cell's delays alternate with the input sign: an offset of the order of the
+bench's 1 mV).
+Tail. lt - M8S - ls - M8 - VSS as a rotated stack on the axis: M8S's lt strip faces the
+slot between M9 and M10; a metal1 stub up the axis joins the lt bar, which reaches M6/M7's
+outer strips; the two ls strips are joined in li1. M8S's two gate contacts carry a metal2
+bar (CLK arrives on its middle from the axis metal3, leaves from its left pad into the
+block); M8's right gate contact takes clkd in metal1, its source goes down in metal1
+across row PK to M3B's source.
+Clock block (under the tail). Row PK: an n-tap (VDD, li1 to MCKP's source, via stack to
+the VDD metal3 line), MCKP (gate contact up, CLK), MDP (its 2 um gate's contact down: a
+li1 clkb bus; its source by a li1 stub over its gate to a second VDD via stack); row NK,
+gate contacts up: MCKN, M3A (joined by a li1 CLK lane), M3B, MDN (a li1 clkb lane, joined
+to MDP's contact above). CLK: metal2 from M8S's bar (left pad) down and left to MCKP's
+contact, on down past MCKP to the NK lane and right to M3A's contact. clkb: MCKP's drain by a li1 jog to MDP's contact, MCKN's
+drain by metal1 up to that jog. clkd: metal1 from M8's gate contact right and down to
+MDN's drain, MDP's drain joins it: about 4 um in all. vcap: the M3A-M3B li1 bridge, a via
+stack, metal3 down the axis to the MIM. cs: from the cs bar under the pair up the axis in
+metal2 to M3A's drain. VSS: MCKN's and MDN's sources down to the rail in metal1.
 Pre-amp: each pair's drains (the inner strips of M1/M2) join in a li1 bar on top that
-also takes the MOS capacitor's gate and rises in li1 to M6/M7's gate and, at the row
-end, to the precharge PMOS (M5/M4); the sources join on a metal1 cs bar below.
+also takes the MOS capacitor's gate and rises in li1 at the row end to the precharge
+PMOS (M5/M4); from that outer riser a li1 jog at M6's gate contact level (under MOPN and
+M6's outer strip) reaches M6's gate: no Di riser beside the clock block, whose nets
+differ left and right. A VSS li1 line along MOPN's source drop stands between that outer
+riser and the block. The pair's sources join on a metal1 cs bar below.
 Trim bank (per side, mirrored): Di leaves the Di bar at its outer end and runs down the
 outer side in metal1, with a metal1 stub to each row's li1 bar over the capacitor's gate
 contacts (above, and below too where the kit alternates them, L < 0.26); a capacitor of
 more than BANK_MAX_NF fingers is drawn as parallel parts (netgen sums them), one row
 each. b<k> is a metal1 strap over the capacitor's strips to its switch's drain (parts of
 one bit joined at their inner strip); the switches stand at the inner end of the rows,
-their sources on one metal1 VSS line down to the bank's rail, their gate contacts
-labelled as the code pins TP<k> / TN<k> (li1).
+BANK_AXIS_GAP from the axis, their sources on one metal1 VSS line down to the bank's
+rail, their gate contacts labelled as the code pins TP<k> / TN<k> (li1).
 MIM (bottom plate metal3 = VSS, top plate metal4 = vcap) below everything, away from
-every latch node; vcap reaches it down the axis in metal1 and through a
-via1/via2/via3 stack kept capm.11 clear.
+every latch node; vcap lands on a metal3 pad and via3 kept capm.11 clear; the bottom
+plate reaches the bank's rail through a via2 in its wide margin and metal2.
 
 Mirror symmetry: the left half's devices and wiring are drawn once and mirrored with
-MIRROR_DEV / MIRROR_NET; only the LN/LP crossing, the tail, M3A, the axis wiring and the
-bottom cluster are drawn whole.
+MIRROR_DEV / MIRROR_NET; the LN/LP crossing, the tail, the clock block, the axis wiring,
+the MIM and the two balance trims are drawn whole.
 
 Planted faults for tests (FAULTS): fault="short_di" adds li1 joining the dip and din
 bars; fault="cut_spacing" stretches the vcap metal3 landing towards the MIM until it is
@@ -146,29 +161,17 @@ GRID = 5  # nm
 SLACK = 0.05          # extra clearance on computed minimums
 MID_GAP = 0.67        # diffusion gap between M9 and M10 (and M11, M12) on the axis: their drains
                       # face each other there (ln-lp coupling)
-LT_RAIL_GAP = 0.90    # the lt bar under M8 this far from the VSS rail below it (met1.2 is 0.14):
-                      # the two run side by side across the centre
-M8_VSS_DROP = 0.90    # M8's source: metal2 drops to the VSS rail at +-this x
-CLK_BRANCH_GAP = 0.40  # outer CLK branches (metal2) beyond the outermost row shapes
 EDGE_MARGIN = 0.20    # cell edge beyond the outermost shape
-VCAP_DROP = 0.60      # vcap via stack below M3A's lower gate contact
-CLUSTER_GAP = 0.50    # clock cluster's CLK via right of the MIM's metal3 plate
-STRAP_PITCH = 0.60    # the VSS and VDD metal2 straps at the right edge
 LABEL_HALF = 0.05     # half size of a label box
 CUT_BY = 0.40         # fault cut_spacing: how far inside capm.11 the landing pad reaches
 OPEN_GAP = MET1_S + SLACK   # fault open_net: the gap cut in the OUTP metal1 line
 BANK_ROW_GAP = 0.30   # between two trim bank rows (li1 0.17 plus the metal1 pads on the contacts)
-M4_W = 0.30           # met4.1 clkd's metal4 leg
 TAIL_STUB = 0.40      # the tail stack's VSS and lt bars this far from their strips (clear of the
                       # gate contact pads beside the strips)
-LEG_DROP = 1.20       # CLK's turn and clkd's metal4 leg to the cluster this far under the bank's
-                      # rail: nearer, they couple more to the right bank's din than to dip
-CLKB_LIFT = 0.30      # clkb's metal1 bar above the clock inverter's drains (clear of MCKN's source pad)
-M4_S = 0.30           # met4.2
 MET3_W = 0.30         # met3.1
-CLK_VIA_MCKP = True   # the block's CLK: metal2 down to MCKP's contact, then on down to the NK lane
-CLK_AXIS_LAYER = "m3"  # CLK from row C down the axis to M8S (m4 measured: same mirror imbalance)
-LN_TRIM = 0.3
+LN_TRIM = 0.30        # ln's metal2 this much beyond M13's drain: the LN/LP crossing gives lp more
+                      # supply capacitance; measured: 0.2 / 0.3 / 0.5 um leave ln-lp totals of
+                      # -4 / +6 / +30 aF and tt delays alternating 1.59-1.65 / 1.61-1.62 / 1.59-1.68 ns
 CROSS_TAB_W = 0.55    # the ln / lp tabs under row B: their outer ends this far from the axis (less W/2),
                       # short of M9's / M10's gate poly (the other side's net: ln-lp coupling)
 BLOCK_RAIL_GAP = 0.35  # region A's rail this much further below the clock block's row NK than the
@@ -1263,11 +1266,7 @@ class Builder:
         self.via2(0, self.clk_y, "CLK")
         self.via2(0, y8s, "CLK")
         hw3 = m(MET3_W) // 2
-        if CLK_AXIS_LAYER == "m4":
-            for y in (self.clk_y, y8s):
-                self.via3(0, y, "CLK")
-                self.add("m4", (-m(MET3_PAD) // 2, y - m(MET3_PAD) // 2, m(MET3_PAD) // 2, y + m(MET3_PAD) // 2), "CLK")
-        self.add(CLK_AXIS_LAYER, (-hw3, y8s, hw3, self.clk_y), "CLK")
+        self.add("m3", (-hw3, y8s, hw3, self.clk_y), "CLK")
         self.clk_pad = (-m(LABEL_HALF), self.clk_y - m(LABEL_HALF), m(LABEL_HALF), self.clk_y + m(LABEL_HALF))
         self._route_block()
 
@@ -1307,8 +1306,8 @@ class Builder:
         # its metal: a li1 stub from MDP's source over MDP's gate, clear of CLK's metal2 drop
         # at M8S's left contact; via1 there, metal2 right to the VDD strap (in _edges)
         xa = self.tail_bars["CLK"][0]
-        xvv = snap_up(xa + m(MET2_W) // 2 + m(MET2_S) + m(PAD) // 2)
-        self.add("li", (sd0[0], yt - L // 2, xvv + m(MCON_W) // 2, yt + L // 2), "VDD")
+        xvv = max(snap_up(xa + m(MET2_W) // 2 + m(MET2_S) + m(PAD) // 2), cx(sd0))
+        self.add("li", (sd0[0], yt - L // 2, max(sd0[2], xvv + m(MCON_W) // 2), yt + L // 2), "VDD")
         self.mcon(xvv, yt, "VDD", m1_dir="h")
         self.via1(xvv, yt, "VDD", m1_dir="h")
         self.via2(xvv, yt, "VDD")
@@ -1322,7 +1321,8 @@ class Builder:
         self.add("li", (sp0[0], hd[1], hd[0] + L, hd[3]), "clkb")
         hb, hn = m3b.head("top"), mdn.head("top")
         if not (hd[0] <= hb[0] and hb[2] <= hd[2]):
-            raise LayoutError("M3B's gate contact is not under MDP's (clkb drop)")
+            # a short MDP: its contact's li1 runs on over M3B's (under MDP's drain strip)
+            self.add("li", (min(hd[0], hb[0]), hd[1], max(hd[2], hb[2]), hd[3]), "clkb")
         self.add("li", (hb[0], hb[1], hb[2], hd[1] + L), "clkb")
         self.add("li", (hb[0], hb[1], hn[2], hb[3]), "clkb")
         yjog = cy(hd)
@@ -1340,13 +1340,9 @@ class Builder:
         xp, yp = cx(hp), cy(hp)
         hk, ha = mckn.head("top"), m3a.head("top")
         yl = cy(ha)
-        if CLK_VIA_MCKP:
-            self.vline("m2", xa, y8s, yp, m(MET2_W), "CLK")
-            self.vline("m2", xp, yp, yl, m(MET2_W), "CLK")
-            self.hline("m2", xp, cx(ha), yl, m(MET2_W), "CLK")
-        else:
-            self.vline("m2", xa, y8s, yl, m(MET2_W), "CLK")
-            self.hline("m2", xa, cx(ha), yl, m(MET2_W), "CLK")
+        self.vline("m2", xa, y8s, yp, m(MET2_W), "CLK")
+        self.vline("m2", xp, yp, yl, m(MET2_W), "CLK")
+        self.hline("m2", xp, cx(ha), yl, m(MET2_W), "CLK")
         self.hline("m2", xa, xp, yp, m(MET2_W), "CLK")
         self.mcon(xp, yp, "CLK", m1_dir="h")
         self.via1(xp, yp, "CLK", m1_dir="h", m2_dir="h")
@@ -1364,6 +1360,8 @@ class Builder:
         self.via2(xv, ym, "vcap")
         hw3 = m(MET3_W) // 2
         self.add("m3", (-hw3, self.y_vs, hw3, ym + m(MET3_PAD) // 2), "vcap")
+        if abs(xv) > m(MET3_PAD) // 2 - hw3:
+            self.hline("m3", xv, 0, ym, m(MET3_PAD), "vcap")
         self.mark("vcap", "li", xv, ym)
         # cs: M3A's drain (bottom) -- via1 -- metal2 down, to the axis, down to the cs bar
         xc_, yc_ = self._strip_mcon(m3a, 0, "cs", "bottom", False)
@@ -1379,12 +1377,13 @@ class Builder:
         for inst, i in ((mckn, 0), (mdn, 0)):
             x, y = self._strip_mcon(inst, i, "VSS", "bottom", False)
             self.vline("m1", x, y, self.y_tap, W, "VSS")
+        # (in metal2: the clkd metal1 below M8 is then free of it whatever MDP's length)
         x8, y8 = self.m8_vss
-        yj = snap_dn(y8 - m(MCON_PAD_W) // 2 - m(MET1_S))
         xb_, yb_ = self._strip_mcon(m3b, 1, "VSS", "top", False)
-        self.vline("m1", x8, y8, yj, W, "VSS")
-        self.hline("m1", x8, xb_, yj, W, "VSS")
-        self.vline("m1", xb_, yj, yb_, W, "VSS")
+        self.via1(x8, y8, "VSS", m1_dir="h", m2_dir="h")
+        self.via1(xb_, yb_, "VSS")
+        self.hline("m2", x8, xb_, y8, m(MET2_W), "VSS")
+        self.vline("m2", xb_, y8, yb_, m(MET2_W), "VSS")
         # clkd: M8's gate contact -- metal1 right and down to MDN's drain; MDP's drain joins it
         xg, yg = self.m8_gate
         xd_, yd_ = self._strip_mcon(mdn, 1, "clkd", "top", False)
