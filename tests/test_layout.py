@@ -121,7 +121,7 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
 
 
 # extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to.
-# Measured on the region A clock block layout (tt extraction): CLK 4.97, clkd 0.99, clkb 1.74,
+# Measured on the region A clock block layout (tt extraction): CLK 4.99, clkd 0.97, clkb 1.71,
 # ln/lp 2.26/2.25, dip/din 11.78/11.76; each clock fF costs 3.24 fJ a comparison, clkd's also
 # delay (about 0.1 ns per fF). clkb stays over the 1.5 fF target: MDP's 2 um gate poly alone
 # (contact head and end caps over the n-well) is about 0.9 fF of it.

@@ -67,6 +67,33 @@ Pins: VDD VSS CLK INP INN OUTP OUTN. OUTP = 1 means INP > INN.
   (more C or a mirror imbalance), a mirrored dummy CLK stub (offset), the precharge PMOS
   moved to row P (2 ps for +35 um2). The test suite holds the C budgets (ln/lp 3.5,
   xn/xp 2, clkb 3, CLK 12 fF) and the mirror couplings within 10 aF.
+- v4 layout, second pass (region A clock block; 624 -> 522 um2; Magic full DRC 0, LVS
+  unique match with pins and sizes; layout.py's docstring has the floorplan). The first v4
+  drawing kept the clock cluster by the MIM: clkd ran ~4.3 fF of metal4 up to the tail
+  and CLK a ~40 um metal2 spine plus a 21 um metal3 bar, and the extracted delay was
+  2.31 ns at tt (schematic 1.17). Now the tail stack is M8S over M8 with a clock block
+  under it (row PK: n-tap, MCKP, MDP in an n-well island; row NK: MCKN, M3A, M3B, MDN),
+  so clkd is ~4 um of metal1 and clkb stays local; CLK comes from row C down the axis in
+  metal3; cs rises and vcap falls on the axis; the trim bank moved in to the axis.
+  Extracted C (fF, before -> after): CLK 10.5 -> 4.99, clkd 4.3 -> 0.97, clkb 1.83 ->
+  1.71, dip/din 11.8/11.7 -> 11.78/11.76, ln/lp 2.09 -> 2.26/2.25, cs 2.8 -> 3.3,
+  vcap 5.8 -> 5.4; mirror couplings within 5.3 aF (clkd-Di was 101 vs 73 aF).
+  Extracted figures (8 cycles, +-1 mV): tt 27 C 2.31 -> 1.63 ns, 217 -> 190 fJ; ss -40 C
+  1.85 ns, 179 fJ; ss 125 C 2.07 ns, 206 fJ (schematic 1.17 / 1.31 / 1.50 ns). Not met:
+  delay < 1.4 ns at tt and < 1.8 ns at ss (ss 125 C is over the 2 ns row), clkb <= 1.5 fF
+  (MDP's 2 um gate poly is ~0.9 fF of it), energy <= 150 fJ. Zeroing extracted C per net
+  group (tt): ln/lp -0.23 ns, clkd -0.10, CLK+clkb -0.08, lt/ls/cs/vcap -0.07, Di -0.03;
+  ln/lp is the lever left, mostly gate poly columns and the metal2 to M13's drain.
+  Offset is what decides delay_max at +-1 mV: the LN/LP crossing is not mirror-symmetric
+  and Magic's sidewall coupling is nearest-edge over micrometres, so a switching net
+  near it couples unevenly (CLK-ln vs CLK-lp 9.6 aF gave per-cycle delays alternating
+  1.53/1.80 ns at tt; averaging that one pair in the netlist evened them). Measured
+  remedies kept: ln/lp metal1 tabs under row B (CROSS_TAB_W), the Di jog to M6/M7 from the
+  outer riser (no Di riser beside the block) with a VSS li1 line between, VDD/VSS straps
+  at both edges, and LN_TRIM (0.3 um more ln metal2: ln-lp totals within 10 aF; the
+  per-cycle delays then differ by 0.03 ns). Tried and dropped: the lt bar in metal2
+  (CLK-ln imbalance), metal4 for the axis CLK (same imbalance), tabs under the gate poly
+  (+76 aF ln-lp), lengthening the ln tab as the trim (ln-xn coupling, worse).
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
