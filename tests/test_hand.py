@@ -57,7 +57,7 @@ def sch_tt(sch, top):
 @pytest.fixture(scope="module")
 def pex_tt(pex, top):
     return hand.analyse(pex, CELL, [TT], top / "pex_tt", CONF, extracted_caps=signoff.net_caps(pex),
-                        workers=WORKERS, progress=lambda s: None)
+                        workers=WORKERS, progress=lambda s: None, couplings=signoff.coupling_caps(pex))
 
 
 @pytest.fixture(scope="module")
@@ -104,12 +104,18 @@ def test_cp_from_the_op_is_sane_and_agrees(sch_tt, pex_tt):
         assert f["cp_p_ff"] == pytest.approx(f["cp_n_ff"], rel=0.02)
         # the AC admittance of the Di node reads the same C (wiring included when extracted)
         assert f["cp_ac_ff"] == pytest.approx(f["cp_ff"], rel=0.03)
-        # the charge-derived Cp (comparison only): within the stated factor, and larger
-        assert 1.0 <= f["cp_charge_ff"] / f["cp_ff"] <= CP_CHARGE_FACTOR
+        # the charge-derived Cp (comparison only) is below the op's: the latch returns its
+        # input gates' charge in reset, so the formula's Cp leaves them out and lies nearer
+        assert 1 / CP_CHARGE_FACTOR <= f["cp_charge_ff"] / f["cp_ff"] < 1.0
+        assert f["cp_charge_ff"] < f["cp_formula_ff"] < f["cp_ff"]
+        assert f["cp_formula_ff"] == pytest.approx(f["cp_ff"] - f["c_ret_ff"])
+        assert 1.0 < f["c_ret_ff"] < 6.0      # two latch input gates' worth (1.0 x 0.3 um: ~2.7 fF)
         assert 40 < f["ctail_ff"] < 80 and f["mim_ff"] < f["ctail_ff"]
     # the extracted Cp is the device part plus the extracted wiring C of the Di nets
     cx = x["caps"]
-    assert cx["cp_p_ff"] == pytest.approx(cx["cp_p_dev_ff"] + cx["cp_p_wire_ff"])
+    # (less the series correction of Di's wiring to the floating trim plates: negative)
+    assert cx["cp_p_ff"] == pytest.approx(cx["cp_p_dev_ff"] + cx["cp_p_wire_ff"] + cx["cp_p_plate_fix_ff"])
+    assert -cx["cp_p_wire_ff"] < cx["cp_p_plate_fix_ff"] < 0
     assert cx["cp_p_wire_ff"] > 0.5 and x["cp_ff"] > s["cp_ff"]
 
 
@@ -119,7 +125,9 @@ def test_energy_formula_agrees_with_the_precharge_supply(view, sch_tt, pex_tt):
     f = (sch_tt if view == "schematic" else pex_tt)["corners"]["tt_27"]
     assert f["energy_formula_err"] == pytest.approx(hand.formula_err(f["e_formula_fj"], f["e_pre_meas_fj"]))
     assert f["e_formula_fj"] == pytest.approx(
-        2 * f["cp_ff"] * CONF.vdd ** 2 - CONF.vdd * f["cp_ff"] * (f["vd1_v"] + f["vd2_v"]))
+        2 * f["cp_formula_ff"] * CONF.vdd ** 2 - CONF.vdd * f["cp_formula_ff"] * (f["vd1_v"] + f["vd2_v"]))
+    # with the whole Cp (the latch's returned charge counted) it over-predicts by more
+    assert f["e_formula_whole_cp_fj"] > f["e_formula_fj"]
     assert hand.formula_agrees(f["energy_formula_err"]) and f["formula_agrees"]
     # VD1/VD2 from the same transient: Di only partly discharged (dynamic bias)
     assert 0.9 < f["vd1_v"] < 1.7 and 0.9 < f["vd2_v"] < 1.7

@@ -360,8 +360,9 @@ def step_hand(build: Path, ctx, **_):
                "corner_set": ctx["corner_set"], "order": [c.name for c in ctx["corners"]], "views": {}}
         for view, net in views(build):
             caps = signoff.net_caps(net) if view == "extracted" else None
+            pairs = signoff.coupling_caps(net) if view == "extracted" else None
             r = hand.analyse(net, CELL, ctx["corners"], d / view, conf, extracted_caps=caps,
-                             progress=lambda m: None)
+                             progress=lambda m: None, couplings=pairs)
             out["views"][view] = hand.jsonable(r)
         save_json(d / "result.json", out)
     tol = ctx["spec"].gates["energy_formula"]["tol"]

@@ -38,7 +38,9 @@ What is measured, and where each reference point is:
       wiring C when the netlist is the extracted one).
    b. Extracted netlist: the op above on the extracted netlist gives the device part;
       `with_extracted` adds signoff.net_caps(pex)[net] (every extracted capacitor that
-      touches the net) for dip, din, vcap, cs, ln and lp.
+      touches the net) for dip, din, vcap, cs, ln and lp. Di's extracted coupling to a
+      floating trim plate counts in series with that plate's C to ground (devices and its
+      other wiring), as the capacitor's gate C does (cp_*_plate_fix_ff).
    c. From the transient (below): Cp_charge = charge drawn through the precharge devices
       per cycle / (VDD-VD1 + VDD-VD2). Printed for comparison ONLY: the formula is
       proven with the Cp of (a) or (a)+(b), never with Cp_charge (that would be circular).
@@ -61,7 +63,17 @@ What is measured, and where each reference point is:
    (N-1). That window holds the reset halves of cycles 2..N, which restore the
    discharges of comparisons 1..N-1, so VD1 and VD2 are read at the end of comparisons
    1..N-1 (t_f(k) - 0.1 ns, bench.py's point) and averaged; Cp from 1a (1a+1b when
-   extracted). E_formula = 2.Cp.VDD^2 - VDD.Cp.(VD1+VD2);
+   extracted). The formula's Cp (cp_formula_ff) leaves out c_ret_ff, the Di C whose
+   charge the latch itself returns in reset: the latch input devices' gate C (their
+   channel, at ~0 V when the latch has decided, rises to VDD - Vth in reset with xn/xp,
+   further than Di rises, so the gate gives up its inversion charge to Di instead of
+   drawing it from the precharge) and, extracted, Di's coupling to the latch nets
+   (LATCH_RET_NETS). Measured (v4, 4 cycles, schematic tt / ss -40 C): with the whole Cp
+   the formula over-predicted by +14 / +18 % (+22 % extracted at ss -40 C), and with all
+   trim bits on (plates grounded, no floating plate left) by +19 / +24 %: the excess is
+   a charge (~3 fC a cycle), not a fraction of the bank, and it matches the latch input
+   gates' inversion charge (1.0 x 0.3 um: Cox.W.L.(VDi - Vth) ~ 2.5 fC a side).
+   E_formula = 2.Cp.VDD^2 - VDD.Cp.(VD1+VD2);
    energy_formula_err = (E_formula - E_measured)/E_measured; gate `formula_agrees`.
    The same run also gives VDD x charge from VDD (latch, inverters, clock inverter) and
    the clock pin's VDD x charge in (bench.py's definition), so the hand total is
@@ -454,6 +466,8 @@ def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int =
                     for t in o.terminals_on(plate):
                         cpl += terminal_cap(raw, f"l{level}_d{k}", t)
             c = cg * cpl / (cg + cpl) if cg + cpl > 0 else 0.0
+        out[net].setdefault("plates", {})[plate] = {
+            "cg_ff": cg * 1e15, "cpl_ff": None if _plate_on(plate, watched, code_p, code_n) else cpl * 1e15}
         out[net]["parts"][f"{plate}(series)"] = c * 1e15
         out[net]["total_ff"] += c * 1e15
     for j, d in enumerate(watched):
@@ -475,6 +489,12 @@ def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int =
             out[net]["parts"][f"{d.name}.{terms[0]}"] = c * 1e15
             out[net]["total_ff"] += c * 1e15
     return out
+
+
+def _gate_part(parts: dict, devs) -> float:
+    """Sum (fF) of the gate terminals of `devs` in a node_caps parts breakdown."""
+    names = {f"{d.name}.g" for d in devs}
+    return sum(v for k, v in parts.items() if k in names)
 
 
 def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf = BenchConf(),
@@ -530,13 +550,28 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
         "gm_latch_in_s": role_sum("latch_in", "gm"),
         "gm_latch_x_s": role_sum("latch_xn", "gm") + role_sum("latch_xp", "gm"),
         "parts": {n: nc[0][n]["parts"] for n in NODES},
+        # trim plates on each Di: gate C and the plate's own C to ground (None: switched on)
+        "plates": {n: nc[0][n].get("plates", {}) for n in DI},
+        # Di capacitance whose charge the latch returns in reset (the latch input gates):
+        # the formula's Cp leaves it out (part 3)
+        "c_ret_p_ff": _gate_part(nc[0]["dip"]["parts"], roles["latch_in"].get("dip", [])),
+        "c_ret_n_ff": _gate_part(nc[0]["din"]["parts"], roles["latch_in"].get("din", [])),
         "node_v": {n: raw.get(f"l0_v_{n}") for n in ("cs", "ln", "lp")},
     }
     res["cp_ff"] = (res["cp_p_ff"] + res["cp_n_ff"]) / 2
     return res
 
 
-def with_extracted(caps: dict, extracted_caps: dict) -> dict:
+# nets of the latch whose reset rise exceeds Di's (xn/xp/ln/lp to VDD, lt/ls follow):
+# Di's extracted coupling to them is returned by the latch in reset, like the latch input gates
+LATCH_RET_NETS = ("xn", "xp", "lt", "ls", "ln", "lp")
+
+
+def _series(a: float, b: float) -> float:
+    return a * b / (a + b) if a + b > 0 else 0.0
+
+
+def with_extracted(caps: dict, extracted_caps: dict, couplings: dict = None) -> dict:
     """Part 1b: add signoff.net_caps(pex) (fF per net) to the device part of op_caps run
     on the extracted netlist. Returns a copy with *_dev_ff (device part), *_wire_ff
     (extracted) and the totals in the usual keys; the Cp(V) curve is shifted by the
@@ -549,8 +584,29 @@ def with_extracted(caps: dict, extracted_caps: dict) -> dict:
         out[key.replace("_ff", "_wire_ff")] = w[net]
         out[key] = caps[key] + w[net]
     out["c_vcap_dev_ff"] = caps["c_vcap_dev_ff"] + w["vcap"]  # VCAP's parasitic part (no MIM)
+    if couplings is not None:
+        cc = {}
+        for (a, b), c in couplings.items():
+            a, b = a.lower(), b.lower()
+            cc[(a, b)] = cc.get((a, b), 0.0) + c
+            cc[(b, a)] = cc.get((b, a), 0.0) + c
+        tot = {k.lower(): float(v) for k, v in extracted_caps.items()}
+        for key, di in (("p", "dip"), ("n", "din")):
+            ret = sum(cc.get((di, n), 0.0) for n in LATCH_RET_NETS)
+            out[f"c_ret_{key}_ff"] = caps.get(f"c_ret_{key}_ff", 0.0) + ret
+            # a floating plate's wiring: Di's coupling to it is in series with the plate's C
+            # to ground (devices + its other wiring), like the capacitor's gate C
+            fix = 0.0
+            for plate, pc in caps.get("plates", {}).get(di, {}).items():
+                if pc["cpl_ff"] is None:
+                    continue
+                cw = cc.get((di, plate), 0.0)
+                cpw = tot.get(plate, 0.0) - cw
+                fix += _series(pc["cg_ff"] + cw, pc["cpl_ff"] + cpw) - _series(pc["cg_ff"], pc["cpl_ff"]) - cw
+            out[f"cp_{key}_plate_fix_ff"] = fix
+            out[f"cp_{key}_ff"] += fix
     out["cp_ff"] = (out["cp_p_ff"] + out["cp_n_ff"]) / 2
-    wdi = (w["dip"] + w["din"]) / 2
+    wdi = (w["dip"] + w["din"]) / 2 + (out.get("cp_p_plate_fix_ff", 0.0) + out.get("cp_n_plate_fix_ff", 0.0)) / 2
     out["cp_curve"] = {"v": caps["cp_curve"]["v"], "cp_ff": [c + wdi for c in caps["cp_curve"]["cp_ff"]]}
     out["extracted"] = True
     return out
@@ -929,7 +985,11 @@ def corner_figures(caps: dict, meas: dict, pairs: dict, corner: Corner, conf: Be
     """Parts 2-5 at one corner from op_caps (+with_extracted) and split_bench."""
     vdd = conf.vdd
     cp = caps["cp_ff"]
-    e_formula = energy_formula_fj(cp, vdd, meas["vd1_v"], meas["vd2_v"])
+    # the formula's Cp: Di's C less the part the latch returns in reset (latch input gates,
+    # extracted couplings to the latch nets; part 3)
+    c_ret = (caps.get("c_ret_p_ff", 0.0) + caps.get("c_ret_n_ff", 0.0)) / 2
+    cp_f = cp - c_ret
+    e_formula = energy_formula_fj(cp_f, vdd, meas["vd1_v"], meas["vd2_v"])
     err = formula_err(e_formula, meas["e_pre_meas_fj"])
     # hand delay: t_int + regeneration of ln-lp from 50 mV to VDD/2, tau = C_ln/(gm9+gm11)
     tau = caps["c_ln_ff"] * 1e-15 / caps["gm_latch_x_s"]
@@ -949,7 +1009,9 @@ def corner_figures(caps: dict, meas: dict, pairs: dict, corner: Corner, conf: Be
         # reset, so it takes little of Di's charge): about 1 when Ctail is what Di feeds
         "charge_balance": cp * (2 * vdd - meas["vd1_v"] - meas["vd2_v"]) / (caps["ctail_ff"] * meas["vq_v"])
         if math.isfinite(meas["vq_v"]) and meas["vq_v"] > 0 else float("nan"),
+        "c_ret_ff": c_ret, "cp_formula_ff": cp_f,
         "e_formula_fj": e_formula,
+        "e_formula_whole_cp_fj": energy_formula_fj(cp, vdd, meas["vd1_v"], meas["vd2_v"]),
         # reason for the formula's under-prediction: CLK's full swing through the precharge
         # PMOS' gate overlap kicks each Di by C_ov.VDD/Cp twice a cycle; VDDP pays C_ov.VDD per side
         "e_feedthrough_fj": vdd * 2 * caps["c_pre_ov_ff"] * vdd,
@@ -1072,7 +1134,8 @@ def _corners(corners):
 
 
 def analyse(netlist: Path, cell: str, corners, folder: Path, conf: BenchConf = BenchConf(cycles=4),
-            extracted_caps: dict = None, workers: int = None, mc_samples: int = 0, progress=print) -> dict:
+            extracted_caps: dict = None, workers: int = None, mc_samples: int = 0, progress=print,
+            couplings: dict = None) -> dict:
     """Run parts 1-6 at each corner (2 ngspice runs per corner: op_caps and split_bench,
     each in its own folder under `folder`) and return one JSON-able dict:
     {"cell", "netlist", "view", "conf", "corners": {name: corner_figures(...) plus
@@ -1099,7 +1162,7 @@ def analyse(netlist: Path, cell: str, corners, folder: Path, conf: BenchConf = B
     for c in cs:
         caps = res[("op", c.name)]
         if extracted_caps is not None:
-            caps = with_extracted(caps, extracted_caps)
+            caps = with_extracted(caps, extracted_caps, couplings)
         f = corner_figures(caps, res[("tran", c.name)], pairs, c, conf)
         f["caps"] = caps
         f["split"] = {k: v for k, v in res[("tran", c.name)].items()}
