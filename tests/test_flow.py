@@ -274,3 +274,28 @@ def test_summary_carries_uncaught_faults_and_disagreements(tmp_path):
     res = check_of(build)
     assert any("open_net" in f for f in res.gate_failures)
     assert "fault.open_net" in [p[0] for p in res.parts] and "fault.short_di" not in [p[0] for p in res.parts]
+
+
+def _noise_result(ones, sigma=0.64):
+    run = {"noise_mv": sigma, "noise_ci_mv": [0.0, 2.9], "ci_method": "lr", "mu_mv": 0.2, "decisions": 100,
+           "counts": {"dv_mv": [-3.75, -1.9, 0.0, 1.9, 3.75], "ones": ones, "n": [20] * 5}}
+    run["informative_points"] = sum(1 for o in ones if 0 < o < 20)
+    return {"inputs": {}, "corner_set": "x", "order": ["tt_27"], "plan": {"form": "short"},
+            "runs": {"schematic/tt_27": run}}
+
+
+def test_unresolved_noise_sweep_is_no_measurement(tmp_path):
+    """Broken case: the short sweep's points 5 mV apart around a ~1 mV noise leave one split
+    point (0, 0, 7, 20, 20 ones of 20): the fit's sigma is unbounded below, so the figure
+    must not reach the table; two split points make it a measurement."""
+    build = tmp_path / "b"
+    base_build(build)
+    put_result(build, "noise", _noise_result([0, 0, 7, 20, 20]))
+    s = flow.summary(build)
+    assert not [f for f in s["figures"] if f["row"] == "noise"]
+    assert [i for i in s["info"] if i["figure"] == "noise_unresolved_mv"]
+    assert "noise" in check_of(build).not_yet_met
+    put_result(build, "noise", _noise_result([0, 2, 9, 18, 20], sigma=1.4))
+    s = flow.summary(build)
+    got = [f for f in s["figures"] if f["row"] == "noise"]
+    assert len(got) == 1 and got[0]["value"] == 1.4

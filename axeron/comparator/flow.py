@@ -522,16 +522,26 @@ def noise_plan(ctx) -> dict:
     return dict(cond["short_sweep" if short else "sweep"], form="short" if short else "full")
 
 
+def noise_resolved(r: dict) -> bool:
+    """A noise result counts as a measurement only when its sweep resolved sigma (two or
+    more split points; noise.resolved), read from the counts the sweep recorded."""
+    from . import noise
+    return noise.resolved(r["counts"])
+
+
 def _noise_one(netlist, c, folder, conf, view, plan):
     from . import noise
     r = noise.run(netlist, CELL, c, folder, conf, decisions_per_point=plan["decisions_per_point"],
                   points=plan["points"], seed=plan["seed"], jobs=1, ts_ps=plan["ts_ps"],
+                  sigma_guess_mv=plan["sigma_guess_mv"],
                   window_ns=tuple(plan["window_ns"]), progress=lambda m: None)
     keep = ("noise_mv", "noise_ci_mv", "ci_method", "noise_se_mv", "mu_mv", "counts", "reset_noise",
             "ts_ps", "decisions", "runtime_s")
     out = {k: r[k] for k in keep if k in r}
     out["png"] = Path(r["png"]).name if r.get("png") else None
     out["decisions"] = int(sum(r["counts"]["n"]))
+    out["informative_points"] = noise.informative_points(r["counts"])
+    out["resolved"] = noise.resolved(r["counts"])
     return out
 
 
@@ -789,6 +799,13 @@ def summary(build: Path, ctx=None) -> dict:
             view, cn = key.split("/")
             r = nz["runs"][key]
             lo, hi = r["noise_ci_mv"]
+            if not noise_resolved(r):
+                # one split point or none: the fit does not bound sigma; the row stays unmeasured here
+                info.append({"figure": "noise_unresolved_mv", "corner": cn, "view": view, "value": r["noise_mv"],
+                             "unit": "mV", "note": f"NOT a measurement: {r['informative_points']} split sweep point(s) of "
+                                                   f"{len(r['counts']['n'])}, 95 % CI {lo:.3g}..{hi:.3g}; the sweep's "
+                                                   f"sigma_guess_mv in spec.yaml must come nearer the noise"})
+                continue
             figs.append({"row": "noise", "figure": "noise_mv", "corner": cn, "view": view, "value": r["noise_mv"],
                          "unit": "mV", "note": f"CDF fit of {r['decisions']} decisions, 95 % CI {lo:.3g}..{hi:.3g}"
                                                f" ({nz['plan']['form']} sweep)"})

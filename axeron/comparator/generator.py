@@ -64,8 +64,9 @@ class CompParams:
     dlyp = h.Param(dtype=Dev, desc="MDP, PMOS of the delay inverter clkb -> clkd: long L, a slow rise "
                    "that holds the latch tail off while the pre-amp builds gain", default=Dev(w=0.42, l=2.0))
     lstack = h.Param(dtype=Dev, desc="M8S latch tail switch (gate CLK) stacked on M8: off at once when "
-                     "CLK falls, so the latch never fights its reset", default=Dev(w=0.42, l=0.15))
-    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate clkd, the delayed clock)", default=Dev(w=0.42, l=0.15))
+                     "CLK falls, so the latch never fights its reset", default=Dev(w=0.84, l=0.15))
+    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate clkd, the delayed clock); 0.84 um: the "
+                    "extracted delay at ss 125 C (2.07 ns at 0.42 um)", default=Dev(w=0.84, l=0.15))
     lin = h.Param(dtype=Dev, desc="M6/M7 latch input NMOS (gates Di+/Di-)", default=Dev(w=1.0, l=0.3))
     lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.84, l=0.3))
     lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.84, l=0.3))

@@ -807,6 +807,18 @@ def plot_cdf(result: dict, png: Path, title: str) -> Path:
 
 
 # ------------------------------------------------------------------------------- run
+
+def informative_points(counts: dict) -> int:
+    """Sweep points whose decisions are split (0 < ones < n): only these bound sigma."""
+    return sum(1 for o, n in zip(counts["ones"], counts["n"]) if 0 < o < n)
+
+
+def resolved(counts: dict) -> bool:
+    """A CDF fit resolves sigma only when at least two points are split: with one, any
+    sigma below the points' spacing fits as well (the 95 % CI then reaches 0)."""
+    return informative_points(counts) >= 2
+
+
 def run(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf = BenchConf(),
         decisions_per_point: int = 100, points: int = 9, seed: int = 1, jobs: int = None, *,
         sigma_guess_mv: float = 4.0, span_sigmas: float = 2.5, ts_ps: float = TS_PS, groups=GROUPS,

@@ -106,6 +106,63 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
   per-cycle delays then differ by 0.03 ns). Tried and dropped: the lt bar in metal2
   (CLK-ln imbalance), metal4 for the axis CLK (same imbalance), tabs under the gate poly
   (+76 aF ln-lp), lengthening the ln tab as the trim (ln-xn coupling, worse).
+- 2026-12-17, release 1 sizing, first pass (issue 7; not yet met: energy, noise, the raw
+  offset's coverage, the extracted trim range at ss -40 C; see below). From the hand
+  analysis of issue 6: the latch decided ~100 ps after the edge at a pre-amp gain of ~1.3,
+  so its mismatch and noise reached the input nearly undivided (offset sigma 52 mV over 4
+  samples, 59 mV over 40; noise 3.0 mV; the pair alone 4.7 mV and 0.6 mV). Changes, each
+  with its reason:
+  - The latch waits: its tail is M8S (gate CLK) over M8 (gate clkd), clkd = CLK through
+    two inverters whose PMOS MDP is 0.42/2.0 um (a slow rise), so the pre-amp integrates
+    longer before the latch commits: CLK to the 50 mV latch split 0.33 -> ~0.8 ns. The
+    pre-amp gain at that split is 2.38 at tt (2.97 before: Cp doubled, 22 -> 41 fF, by
+    the trim bank's off capacitors and the MOS capacitor kept for the noise row), so the
+    offset fell mostly through the latch's own matching (next item).
+  - Latch devices at L 0.3 (M6/M7 1.0/0.3, M9..M12 0.84/0.3: Pelgrom x1.9 per pair), the
+    input pair 8/0.25 in 4 fingers. Offset sigma (4-sample short form, schematic tt)
+    52 -> 5.9 mV; the hand budget 24.4 -> 12.6 mV.
+  - Trim bank: 5 bits per side (TP0..4 on Di+, TN0..4 on Di-), bit k a MOS capacitor of
+    2^k unit fingers 0.42/0.5 and an nfet switch to VSS. N bits per side rather than sign +
+    magnitude: both Di nodes carry the same bank (the off bits load both alike, so code 0
+    has no offset of its own: -0.04 mV schematic, -0.12 mV extracted) and no sign logic
+    switches a capacitor from one side to the other inside the cell. Trim range (smaller
+    side, mV) schematic 25.9 / 20.9 / 33.4, extracted 23.5 / 19.1 / 30.7 at tt / ss -40 /
+    ff 125; the half-width input device gives 31.3 / 31.4 / 34.1 mV, outside the range at
+    each corner (the fault is caught). The range grows x1.6 from ss -40 C to ff 125 C while
+    the half-width offset grows x1.1: that squeezes the window from both sides, and the
+    spec's trim_range limit is revised once, 30 -> 20 mV (reason in spec.yaml).
+  - Latch tail M8 and M8S 0.42 -> 0.84 um: the extracted delay at ss 125 C was 2.07 ns
+    (over the held 2 ns row); now 1.92 ns (tt 1.59, ss -40 1.88, ff -40 1.34, ff 125
+    1.36), for +7 fJ at tt. Tried instead: MDP L 2.0 -> 1.5 (4 wrong decisions at ss
+    125 C extracted: less gain when the latch fires), L 1.75 (2.03 ns), the fixed MOS
+    capacitor 2/1 -> 1/1 (delay unchanged, 1.61 ns, and the trim range at ff 125 C grew
+    past the half-width offset: 39.1 > 33.4 mV).
+  - Tried and dropped (schematic, 4 cycles): MDP L 1 with an M8 of L 0.5 (noise and
+    offset worse), Ctail 4.5x5 (-5 fJ, offset worse), a larger latch (+20 fJ, window shut
+    at ff), an earlier latch (offset), minimum-L output inverters (no gain), MDP L 3 (noise
+    ~1.3 mV but the window shut at ff and 1.7 ns at ss 125 C), no MOS capacitor (window
+    shut at ff), and MDP as a short switch under a long always-on PMOS (gate VSS): -11 to
+    -15 fJ, but the long device's channel charge, kept at VDD, dumps into clkd at the edge
+    and the delay element is gone (delay 1.17 -> 0.98 ns whatever its length).
+  - Figures, energy with the clock pin (fJ, schematic / extracted): before (v3) tt 131 /
+    184, ss -40 119 / 174, ff 125 150 / 207; after tt 147 / 197, ss -40 135 / 186, ff 125
+    170 / 227. The clock pin's share fell (43 -> 20 fJ schematic, 75 -> 38 extracted: the
+    region A clock block), the latch and the delayed clock's share rose. Delay (ns) before
+    0.62 / 0.84 at tt, after 1.16 / 1.59.
+  - Hand analysis: with the trim bank and the 1.0 x 0.3 um latch inputs the energy
+    formula over-predicted by +11 to +22 % (over the 20 % gate at ss -40 C extracted); the
+    formula's Cp now leaves out the latch input gates (their inversion charge is handed
+    back to Di by the latch's reset) and counts Di's wiring to a floating trim plate in
+    series with the plate: +3.6 to +11.7 %.
+  What is not met, and what the next pass must change: energy (147-170 fJ schematic,
+  186-227 extracted, against 150): the delayed clock's long MDP gate (~7 fF on clkb,
+  ~20 fJ), the latch at L 0.3 (its reset, ~38 fJ) and the bank's Di load (~2 fJ per fF)
+  are the items; noise (1.37 mV schematic tt, clkd-gated latch sources, against 1 mV);
+  the Monte Carlo worst of 40 samples against the trim range at ss -40 C (sigma ~10 mV
+  schematic over 8-12 samples, so the worst of 40 is ~25 mV against 21); the extracted
+  trim range at ss -40 C (19.1 < 20 mV). A floating-plate bit is nonlinear (its C in
+  series with the plate's junctions); a bank whose plates are driven (VDD when off, VSS
+  when on, by long-L inverters to cut leakage) would make the range corner-stable.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
