@@ -299,3 +299,12 @@ def test_unresolved_noise_sweep_is_no_measurement(tmp_path):
     s = flow.summary(build)
     got = [f for f in s["figures"] if f["row"] == "noise"]
     assert len(got) == 1 and got[0]["value"] == 1.4
+
+
+def test_figure_of_merit_is_energy_times_noise_squared():
+    figs = [{"row": "energy", "figure": "energy_fj", "corner": "tt_27", "view": "extracted", "value": 200.0},
+            {"row": "noise", "figure": "noise_mv", "corner": "tt_27", "view": "extracted", "value": 2.0},
+            {"row": "energy", "figure": "energy_fj", "corner": "ss_-40", "view": "extracted", "value": 180.0}]
+    got = flow.figure_of_merit(figs)
+    # only where both were measured; a factor of 2 in noise would give 4x
+    assert [(g["corner"], g["value"]) for g in got] == [("tt_27", 800.0)]

@@ -912,10 +912,28 @@ def summary(build: Path, ctx=None) -> dict:
     if fl:
         out["faults"].update({k: {"caught": f["caught"], "by": f["by"], "detail": f["detail"]}
                               for k, f in fl["faults"].items()})
+    info.extend(figure_of_merit(figs))
     if not out["run"]["corners"]:
         out["run"] = {"corners": {}}
     if out["run"].get("bench") is None:
         out["run"].pop("bench", None)
+    return out
+
+
+def figure_of_merit(figs) -> list:
+    """E.sigma_n^2 (fJ.mV^2), the comparator's figure of merit, wherever the energy and
+    the (resolved) noise were measured at the same corner and view: the paper's silicon
+    reached about 6 fJ.mV^2 at 65 nm. Information, not a row."""
+    by = {}
+    for f in figs:
+        if f["row"] in ("energy", "noise") and f["figure"] in ("energy_fj", "noise_mv"):
+            by.setdefault((f["corner"], f["view"]), {})[f["figure"]] = f["value"]
+    out = []
+    for (cn, view), v in by.items():
+        if "energy_fj" in v and "noise_mv" in v:
+            out.append({"figure": "fom_fj_mv2", "corner": cn, "view": view,
+                        "value": v["energy_fj"] * v["noise_mv"] ** 2, "unit": "fJ.mV^2",
+                        "note": f"E.sigma_n^2: {v['energy_fj']:.3g} fJ x ({v['noise_mv']:.3g} mV)^2 (paper: ~6 at 65 nm)"})
     return out
 
 

@@ -157,7 +157,10 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
   What is not met, and what the next pass must change: energy (147-170 fJ schematic,
   186-227 extracted, against 150): the delayed clock's long MDP gate (~7 fF on clkb,
   ~20 fJ), the latch at L 0.3 (its reset, ~38 fJ) and the bank's Di load (~2 fJ per fF)
-  are the items; noise (1.37 mV schematic tt, clkd-gated latch sources, against 1 mV);
+  are the items; noise against 1 mV (short form, 5 x 20 decisions, 95 % CI about
+  x0.65..x1.5): schematic 0.96 / 0.90 / 1.12 mV, extracted 2.02 / 0.90 / 1.21 mV at tt /
+  ss -40 / ff 125 (before: 2.96 / 3.29 / 2.96 and 3.39 / 4.79 / 2.56); E.sigma_n^2 at tt
+  extracted 197 x 2.02^2 = 804 fJ.mV^2 (paper ~6);
   the Monte Carlo worst of 40 samples against the trim range at ss -40 C (sigma ~10 mV
   schematic over 8-12 samples, so the worst of 40 is ~25 mV against 21); the extracted
   trim range at ss -40 C (19.1 < 20 mV). A floating-plate bit is nonlinear (its C in
