@@ -159,10 +159,11 @@ def test_extracted_netlist_decides_right(tmp_path):
             assert abs(c - mc) <= COUPLING_ASYM_MAX, (a, b, c, mc)
     r = bench_run(pex, CELL, corner("tt_27"), tmp_path / "bench")
     assert r["wrong_decisions"] == 0, r["per_cycle"]
-    assert 0.3 < r["delay_max_ns"] < 1.2
+    # v4 (delayed latch clock): extracted 1.59 ns at tt; the delay row's 2 ns is the budget
+    assert 0.3 < r["delay_max_ns"] < 2.0
     # the layout's budgets: the comparator's own VDD energy, and the clock pin's load
-    # (extracted about 109 fJ and 75 fJ at tt; the sum is the energy row's figure)
-    assert 50 < r["e_vdd_fj"] < 125
+    # (v4 extracted about 159 fJ and 38 fJ at tt; the sum is the energy row's figure)
+    assert 50 < r["e_vdd_fj"] < 175
     assert 20 < r["e_clk_fj"] < 90
     assert r["energy_fj"] == r["e_vdd_fj"] + r["e_clk_fj"] or abs(r["energy_fj"] - r["e_vdd_fj"] - r["e_clk_fj"]) < 0.01
 

@@ -122,10 +122,10 @@ def netlists(tmp_path_factory):
     return {"schematic": sch, "extracted": ext}
 
 
-# noisy devices per group: schematic M1/M2, M4/M5, M3A, M6..M16; the extraction splits
-# each input device into 4 fingers and M3A into 2
-EXPECTED = {"schematic": {"pair": 2, "precharge": 2, "tail": 1, "latch": 11},
-            "extracted": {"pair": 8, "precharge": 2, "tail": 2, "latch": 11}}
+# noisy devices per group: schematic M1/M2, M4/M5, M3A, M6..M16 with the stacked tail
+# M8S; the extraction splits each input device into 4 fingers (M3A is one finger)
+EXPECTED = {"schematic": {"pair": 2, "precharge": 2, "tail": 1, "latch": 12},
+            "extracted": {"pair": 8, "precharge": 2, "tail": 1, "latch": 12}}
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
@@ -212,9 +212,10 @@ def test_sizing_from_noise_analysis(stage1):
     # in reset its density is the model's thermal noise of the on-resistance: near 4kT/R
     assert 0.7 < sz["pre_nyquist_ratio_dip"] < 1.05, sz
     assert 0.7 < sz["pre_nyquist_ratio_din"] < 1.05, sz
-    assert 10 < sz["cp_dip_ff"] < 40 and sz["cp_din_ff"] == pytest.approx(sz["cp_dip_ff"], rel=0.02)
+    # v4: the MOS capacitor and the trim bank's off capacitors, about 41 fF
+    assert 10 < sz["cp_dip_ff"] < 60 and sz["cp_din_ff"] == pytest.approx(sz["cp_dip_ff"], rel=0.02)
     assert 1e3 < sz["r_pre_dip_ohm"] < 2e4
-    assert 10 < sz["tau_reset_ps"] < 400
+    assert 10 < sz["tau_reset_ps"] < 800   # v4: Cp ~41 fF, ~435 ps at tt
     # the comparison-start point: the pair conducts, the holds carry its current
     assert 20e-6 < sz["op"]["cmp_ihn"] < 300e-6 and sz["op"]["rst_ihn"] < 1e-8
     # at Di the pair's noise is nearly all (the tail is common mode, the MOS caps shorted)
