@@ -716,6 +716,15 @@ def _order_key(order):
     return lambda name: order.index(name) if name in order else len(order)
 
 
+def view_corner_runs(res: dict):
+    """(view, corner, run) for a step result's {"<view>/<corner>": run}: the schematic
+    first, corners in the run's set order."""
+    key = lambda k: (k.split("/")[0] != "schematic", _order_key(res["order"])(k.split("/")[1]))  # noqa: E731
+    for k in sorted(res["runs"], key=key):
+        view, cn = k.split("/")
+        yield view, cn, res["runs"][k]
+
+
 def summary(build: Path, ctx=None) -> dict:
     """Collect every step's stored result into the summary the checker reads. Keys of
     evidence (the ledger's) are written only from parsed results."""
@@ -794,10 +803,7 @@ def summary(build: Path, ctx=None) -> dict:
         out["hand"] = hand_ev
     nz = result_or_none(build, "noise")
     if nz:
-        for key in sorted(nz["runs"], key=lambda k: (k.split("/")[0] != "schematic",
-                                                   _order_key(nz["order"])(k.split("/")[1]))):
-            view, cn = key.split("/")
-            r = nz["runs"][key]
+        for view, cn, r in view_corner_runs(nz):
             lo, hi = r["noise_ci_mv"]
             if not noise_resolved(r):
                 # one split point or none: the fit does not bound sigma; the row stays unmeasured here
@@ -820,11 +826,8 @@ def summary(build: Path, ctx=None) -> dict:
     if of:
         full = of["plan"]["samples"] >= (ctx["spec"].conditions["monte_carlo"]["samples"] if ctx else 40)
         ran = []
-        for key in sorted(of["runs"], key=lambda k: (k.split("/")[0] != "schematic",
-                                                   _order_key(of["order"])(k.split("/")[1]))):
-            view, cn = key.split("/")
-            r = of["runs"][key]
-            ran.append(key)
+        for view, cn, r in view_corner_runs(of):
+            ran.append(f"{view}/{cn}")
             note = f"{r['samples']} samples, seed {r['seed']}, raw (before trim)"
             info += [{"figure": "offset_mean_mv", "corner": cn, "view": view, "value": r["offset_mean_mv"],
                       "unit": "mV", "note": note},
@@ -845,10 +848,7 @@ def summary(build: Path, ctx=None) -> dict:
         out["benches"]["monte_carlo" if full else "monte_carlo_short"] = ev
     tm = result_or_none(build, "trim")
     if tm:
-        for key in sorted(tm["runs"], key=lambda k: (k.split("/")[0] != "schematic",
-                                                   _order_key(tm["order"])(k.split("/")[1]))):
-            view, cn = key.split("/")
-            r = tm["runs"][key]
+        for view, cn, r in view_corner_runs(tm):
             figs.append({"row": "trim_range", "figure": "trim_range_mv", "corner": cn, "view": view,
                          "value": r["trim_range_mv"], "unit": "mV",
                          "note": f"full code: TP {r['shift_p_mv']:+.3g}, TN {r['shift_n_mv']:+.3g} mV from code 0"})
@@ -868,10 +868,7 @@ def summary(build: Path, ctx=None) -> dict:
             "detail": "; ".join(f"{cn}: {h['shift_mv']:+.3g} mV vs +-{h['trim_range_mv']:.3g}" for cn, h in hw.items())}
     st = result_or_none(build, "stretch")
     if st:
-        for key in sorted(st["runs"], key=lambda k: (k.split("/")[0] != "schematic",
-                                                    _order_key(st["order"])(k.split("/")[1]))):
-            view, cn = key.split("/")
-            r = st["runs"][key]
+        for view, cn, r in view_corner_runs(st):
             figs += [{"row": "delay_slope", "figure": "delay_slope_ps_dec", "corner": cn, "view": view,
                       "value": r["slope"]["delay_slope_ps_dec"], "unit": "ps/dec",
                       "note": f"fit over {min(r['slope']['points_mv']):g}-{max(r['slope']['points_mv']):g} mV,"
