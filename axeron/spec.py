@@ -469,6 +469,31 @@ class Line:
 
 
 @dataclass
+class Margin:
+    row: str
+    view: str
+    worst: float       # the worst measured value over the corners (max for a max limit, min for min)
+    corner: str        # where the worst lies
+    limit: float
+    margin: float      # limit - worst (max) or worst - limit (min): negative is a miss
+    unit: str
+
+
+def margin_of(row: "Row", view: str, entries) -> "Margin | None":
+    """The row's margin in one view over its finite measured entries, or None."""
+    ev = [f for f in entries if f["view"] == view and _finite(f["value"])]
+    if row.limit is None or not ev:
+        return None
+    if row.side == "max":
+        w = max(ev, key=lambda f: f["value"])
+        m = row.limit - w["value"]
+    else:
+        w = min(ev, key=lambda f: f["value"])
+        m = w["value"] - row.limit
+    return Margin(row.id, view, w["value"], w["corner"] or "-", row.limit, m, row.unit)
+
+
+@dataclass
 class GateLine:
     gate: str
     measured: str
@@ -489,6 +514,7 @@ class Result:
     stretch_unmeasured: list = field(default_factory=list)   # (row id, why): printed, gate nothing
     run: dict = field(default_factory=dict)            # the run's conditions, for the report header
     holdable: list = field(default_factory=list)       # met everywhere, not yet held: record `held: true`
+    margins: list = field(default_factory=list)        # Margin per limited row and view measured
 
     @property
     def open_items(self) -> int:
@@ -726,8 +752,11 @@ def check(spec: Spec, summary: dict, ledger=_DEFAULT) -> Result:
             raise SummaryError(f"the ledger has no row entry for spec row(s) {lack}")
     parts = [(e.id, e.kind, e.brief, why) for e, why in ledger_mod.unbuilt(ledger_entries, summary, unmeasured)]
     holdable = [r.id for r in spec.rows if r.kind == "binding" and not r.held and r.id not in not_met]
+    margins = [m for r in spec.rows for v in r.views
+               for m in [margin_of(r, v, s["by_row"][r.id])] if m is not None]
     return Result(spec, lines, gates, not_met, reasons, failures, s["info"], parts=parts,
-                  stretch_unmeasured=stretch_missing, run=summary.get("run", {}), holdable=holdable)
+                  stretch_unmeasured=stretch_missing, run=summary.get("run", {}), holdable=holdable,
+                  margins=margins)
 
 
 def _coverage(spec: Spec, row: Row, counted) -> str:
@@ -914,6 +943,12 @@ def report(res: Result) -> str:
     out += _table(["row", "kind", "corner", "view", "measured", "limit", "brief's figure", "status", "note"],
                   [[l.row, l.kind, l.corner, l.view, l.measured, l.limit, l.brief, l.status, l.note]
                    for l in res.lines])
+    if res.margins:
+        out += ["", "margins (limit - worst over the corners run; negative: a miss):"]
+        out += _table(["row", "view", "worst", "at", "limit", "margin"],
+                      [[m.row, m.view, f"{_fmt(m.worst)} {m.unit}", m.corner, f"{_fmt(m.limit)} {m.unit}",
+                        f"{m.margin:+.3g} {m.unit} ({m.margin / abs(m.limit):+.0%})" if m.limit else f"{m.margin:+.3g}"]
+                       for m in res.margins])
     out += [""] + _table(["gate", "measured", "limit", "status"],
                          [[g.gate, g.measured, g.limit, g.status] for g in res.gates])
     if res.info:

@@ -691,3 +691,20 @@ def test_only_a_binding_row_can_be_held(spec):
     row["held"] = "yes"
     with pytest.raises(S.SpecError, match="held must be true or false"):
         S.from_dict(raw, "held-yes")
+
+
+def test_margins_are_limit_minus_the_worst_corner(spec):
+    """The margin of a max row is limit - the largest value, of a min row the smallest
+    value - limit; a miss is negative; min for max would pick the wrong corner."""
+    s = full_summary(spec)
+    s = set_value(s, "energy", 160.0, corner="ff_125", view="extracted")
+    s = set_value(s, "energy", 100.0, corner="tt_27", view="extracted")
+    s = set_value(s, "trim_range", 22.0, corner="ss_-40", view="extracted")
+    res = S.check(spec, s, ledger=[])
+    m = {(x.row, x.view): x for x in res.margins}
+    e = m[("energy", "extracted")]
+    assert (e.worst, e.corner) == (160.0, "ff_125") and e.margin == pytest.approx(-10.0)
+    t = m[("trim_range", "extracted")]
+    assert t.worst == min(f["value"] for f in s["figures"] if f["row"] == "trim_range" and f["view"] == "extracted")
+    assert t.margin == pytest.approx(t.worst - 20.0)
+    assert "margins (limit - worst" in S.report(res)
