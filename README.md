@@ -52,6 +52,10 @@ planted fault, and names the summary key that proves it built, written from an a
 flow parsed). The closing line says what holds, e.g. `result: 4 binding rows or gates and
 31 parts of the brief not yet met (release 0: listed, not fatal)`; it says `pass` only when
 the list is empty. Stretch rows are printed under their own heading and gate nothing.
+Under the table, each limited row's margin per view (limit minus the worst corner, where
+it lies; negative is a miss), and among the printed figures E·σn² (fJ·mV², energy times
+the squared noise: the comparator's figure of merit) wherever both were measured. A noise
+sweep whose fit has fewer than two split points does not count as a measurement.
 
 ### Results cannot go stale or get lost
 Each step writes into `build/comparator/<step>.new/` and replaces `<step>/` only when it
