@@ -533,6 +533,9 @@ def test_spec_agrees_with_the_corner_table(spec):
     assert spec.conditions["monte_carlo"] == {k: t["monte_carlo"][k] for k in ("samples", "seed")}
     # the short form's own count is smaller (CI), never the sign-off set's
     assert set(t["monte_carlo"]["samples_by_set"]) <= {spec.conditions["short_corner_set"]}
+    # so is its coarser bisection step (measured: 20 ps moves an offset by <= 0.16 mV)
+    assert set(t["monte_carlo"].get("tstep_ps_by_set", {})) <= {spec.conditions["short_corner_set"]}
+    assert all(10 <= v <= 20 for v in t["monte_carlo"].get("tstep_ps_by_set", {}).values())
     for name in (spec.conditions["corner_set"], spec.conditions["short_corner_set"]):
         names = [c.name for c in corners.corner_set(name)]
         assert "tt_27" in names

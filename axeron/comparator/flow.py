@@ -389,8 +389,18 @@ def mc_plan(ctx) -> dict:
     """Samples and seed of the offset Monte Carlo: the spec's (40, seed 1), or the corner
     set's own count from axeron/corners.yaml (CI's short form)."""
     mc = ctx["spec"].conditions["monte_carlo"]
-    by_set = corner_table()["monte_carlo"].get("samples_by_set", {})
-    return {"samples": int(by_set.get(ctx["corner_set"], mc["samples"])), "seed": int(mc["seed"])}
+    table = corner_table()["monte_carlo"]
+    by_set = table.get("samples_by_set", {})
+    ts = table.get("tstep_ps_by_set", {}).get(ctx["corner_set"])
+    return {"samples": int(by_set.get(ctx["corner_set"], mc["samples"])), "seed": int(mc["seed"]),
+            "tstep_ps": float(ts) if ts is not None else None}
+
+
+def bisect_conf(ctx):
+    """The offset and trim bisections' settings: 2 cycles a decision (2, 3 and 5 gave the
+    same offsets: offset.py's tests), the corner set's max step (mc_plan)."""
+    from . import offset
+    return offset.OffsetConf(cycles=2, tstep_ps=mc_plan(ctx)["tstep_ps"])
 
 
 def step_offset(build: Path, ctx, **_):
@@ -401,7 +411,7 @@ def step_offset(build: Path, ctx, **_):
     from . import offset
     cur = require_fresh(build, ctx, ["netlist", "pex"], "offset")
     plan = mc_plan(ctx)
-    oconf = offset.OffsetConf(cycles=2)   # 2, 3 and 5 cycles gave the same offsets (offset.py's tests)
+    oconf = bisect_conf(ctx)
     typ = ctx["spec"].conditions["typical_corner"]
     with step_folder(build, "offset") as d:
         out = {"inputs": dict({k: cur[k] for k in ("netlist", "pex_netlist", "conf", "offset_src")},
@@ -425,8 +435,10 @@ def step_offset(build: Path, ctx, **_):
                       f" ({r['samples']} samples, {r['runtime_mean_s']:.0f} s each)", flush=True)
                 if c.name == typ:
                     i = r["offset_worst_sample"]
+                    # the ramp at the bench's own step: it also checks a coarser short-form step
                     rc = offset.ramp_check(net, CELL, c, d / view / "ramp", ctx["conf"], seed=r["seeds"][i],
-                                           oconf=oconf, bisected={"status": "ok", "problems": [],
+                                           oconf=offset.OffsetConf(cycles=2),
+                                           bisected={"status": "ok", "problems": [],
                                                                   "offset_mv": r["offsets_mv"][i]})
                     out["ramp"][f"{view}/{c.name}"] = {k: rc[k] for k in (
                         "offset_bisect_mv", "offset_ramp_mv", "diff_mv", "tol_mv", "agree")}
@@ -453,18 +465,20 @@ def step_trim(build: Path, ctx, **_):
     typ = ctx["spec"].conditions["typical_corner"]
     short = ctx["corner_set"] == ctx["spec"].conditions.get("short_corner_set")
     seed0 = offset.sample_seed(mc_plan(ctx)["seed"], 0)
+    oconf = bisect_conf(ctx)
     with step_folder(build, "trim") as d:
         hw = write_netlist(d / "half_width" / f"{CELL}.spice", params, fault="half_width_m1")
         jobs = []
         for view, net in views(build):
             for c in ctx["corners"]:
-                jobs += trim.range_jobs(f"{view}/{c.name}", net, CELL, c, d / view / c.name, ctx["conf"], bits)
+                jobs += trim.range_jobs(f"{view}/{c.name}", net, CELL, c, d / view / c.name, ctx["conf"], bits,
+                                        oconf)
         for c in ctx["corners"]:
             jobs.append((f"hw/{c.name}", offset.bisect, hw, CELL, c, d / "half_width" / c.name, ctx["conf"], None,
-                         offset.OffsetConf(cycles=2), False))
+                         oconf, False))
         codes = trim.sweep_codes(bits, short)
         jobs += trim.sweep_jobs("sweep", netlist_path(build), CELL, corner(typ), d / "sweep", ctx["conf"], seed0,
-                                codes)
+                                codes, oconf)
         print(f"  {len(jobs)} bisections: code 0 and full code each way at {len(ctx['corners'])} corners x 2 views,"
               f" the half-width fault, a sweep of {len(codes)} codes", flush=True)
         res = run_many(jobs, progress=lambda m: print(m, flush=True) if "FAILED" in m else None)

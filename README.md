@@ -37,7 +37,7 @@ error, `make lvs` on a mismatch, `make sim`/`make pex` when the independent benc
 |---|---|---|
 | `sim`, `pex` | transient: energy (comparator VDD + clock pin), CLK-Q delay, decisions; the independent bench (xbench.py) at tt and one extreme | ~10 s a corner |
 | `hand` | hand analysis as code: Cp, Ctail, gain 2·Ctail/Cp vs the gain at the decision, the energy formula against the pre-amp's own supply (gate ±20 %), offset and noise budgets, whether each limit can hold | ~15 s a corner |
-| `offset` | raw offset: fixed-seed Monte Carlo of the kit's local mismatch (`<corner>_mm`), one process per sample bisecting a DC input to 0.1 mV; a slow-ramp cross-check | ~20-30 s a sample; 40 samples (`short`: 4) |
+| `offset` | raw offset: fixed-seed Monte Carlo of the kit's local mismatch (`<corner>_mm`), one process per sample bisecting a DC input to 0.1 mV; a slow-ramp cross-check | ~20-30 s a sample; 40 samples (`short`: 4, at a 20 ps max step instead of 10: 1.4-1.8x faster, offsets within 0.16 mV) |
 | `trim` | trim range: the bisected offset at code 0 and at the full code each way (TP, TN), the smaller side; the half-width input device's offset against it (the window); offset against code for one Monte Carlo sample (monotonic, step sizes, plot); a slow-ramp cross-check | ~20 s a bisection; `short`: 34 |
 | `noise` | the brief's method: trnoise sources sized from `.noise`, ΔVin sweep, ML Gaussian CDF fit | 9 x 100 decisions: ~20 min; `short`: 5 x 16 at a 40 ps noise step |
 | `stretch` | delay slope over 0.1-100 mV, kickback through 10 kΩ | ~45 s a corner |

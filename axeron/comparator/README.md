@@ -161,9 +161,15 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
   x0.65..x1.5): schematic 0.96 / 0.90 / 1.12 mV, extracted 2.02 / 0.90 / 1.21 mV at tt /
   ss -40 / ff 125 (before: 2.96 / 3.29 / 2.96 and 3.39 / 4.79 / 2.56); E.sigma_n^2 at tt
   extracted 197 x 2.02^2 = 804 fJ.mV^2 (paper ~6);
-  the Monte Carlo worst of 40 samples against the trim range at ss -40 C (sigma ~10 mV
-  schematic over 8-12 samples, so the worst of 40 is ~25 mV against 21); the extracted
-  trim range at ss -40 C (19.1 < 20 mV). A floating-plate bit is nonlinear (its C in
+  the raw offset: the sign-off Monte Carlo (40 samples, seed 1, schematic) gives sigma
+  13.2 / 14.1 / 16.0 / 11.6 / 13.4 mV and worst -34.3 / -35.7 / -41.2 / -30.5 / -36.1 mV
+  at tt / ss -40 / ss 125 / ff -40 / ff 125 (the hand budget said 12.6 mV at tt): the
+  worst sample lies outside the trim range (21-33 mV) AND beyond the half-width fault's
+  offset (30-34 mV), so the window (worst mismatch < trim range < half-width offset) is
+  inverted, not just narrow. It needs sigma near 5 mV: the latch's share divided by a
+  pre-amp gain at the decision of ~7 instead of ~2.4, i.e. Cp near 15 fF (today 41: the
+  MOS capacitor 16 fF and the bank's off capacitors 19 fF), or a larger half-width
+  offset (more pair overdrive); the extracted trim range at ss -40 C (19.1 < 20 mV). A floating-plate bit is nonlinear (its C in
   series with the plate's junctions); a bank whose plates are driven (VDD when off, VSS
   when on, by long-L inverters to cut leakage) would make the range corner-stable.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
