@@ -119,8 +119,9 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
     the trim bank's off capacitors and the MOS capacitor kept for the noise row), so the
     offset fell mostly through the latch's own matching (next item).
   - Latch devices at L 0.3 (M6/M7 1.0/0.3, M9..M12 0.84/0.3: Pelgrom x1.9 per pair), the
-    input pair 8/0.25 in 4 fingers. Offset sigma (4-sample short form, schematic tt)
-    52 -> 5.9 mV; the hand budget 24.4 -> 12.6 mV.
+    input pair 8/0.25 in 4 fingers. Offset sigma (40 samples, seed 1, schematic tt)
+    59 -> 13.2 mV, the hand budget 24.4 -> 12.6 mV (the 4-sample short form read 5.9:
+    four samples say little).
   - Trim bank: 5 bits per side (TP0..4 on Di+, TN0..4 on Di-), bit k a MOS capacitor of
     2^k unit fingers 0.42/0.5 and an nfet switch to VSS. N bits per side rather than sign +
     magnitude: both Di nodes carry the same bank (the off bits load both alike, so code 0
@@ -169,9 +170,10 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
   inverted, not just narrow. It needs sigma near 5 mV: the latch's share divided by a
   pre-amp gain at the decision of ~7 instead of ~2.4, i.e. Cp near 15 fF (today 41: the
   MOS capacitor 16 fF and the bank's off capacitors 19 fF), or a larger half-width
-  offset (more pair overdrive); the extracted trim range at ss -40 C (19.1 < 20 mV). A floating-plate bit is nonlinear (its C in
-  series with the plate's junctions); a bank whose plates are driven (VDD when off, VSS
-  when on, by long-L inverters to cut leakage) would make the range corner-stable.
+  offset (more pair overdrive); the extracted trim range at ss -40 C (19.1 < 20 mV). A
+  floating-plate bit is nonlinear (its C in series with the plate's junctions); a bank
+  whose plates are driven (VDD when off, VSS when on, by long-L inverters to cut leakage)
+  would make the range corner-stable.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
