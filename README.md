@@ -12,6 +12,10 @@ make run     # main job: the comparator through every sign-off step, then the sp
 make test    # the tests (pytest); .ci/run calls this
 ```
 
+`.ci/run` (what CI runs: `make run CORNERS=short`, then `make test`) took 41 min on a
+clean clone with an empty HOME on 2 cores (`taskset -c 0,1`): the main job 31 min (offset
+7, trim 7, noise 6, stretch 4.5), the tests 9.6 min.
+
 Both set up what they need on a fresh machine, idempotently (`scripts/setup.sh`): apt
 packages for a missing ngspice or netgen, and a venv of its own (`.venv`) with hdl21 and
 sky130-hdl21 (`requirements.txt`). The kit must be under `$PDK_ROOT` (`$PDK`, default
