@@ -15,6 +15,22 @@ def _plot(i, folder):
     return plots.save_png(fig, folder / f"p{i}.png", dpi=40)
 
 
+def _log_plot(i, folder):
+    """Log axes: tick labels are mathtext (10^{k}), whose shared parser broke in threads."""
+    fig, ax = plots.subplots(figsize=(4, 3))
+    ax.semilogx([10 ** (k / 10) for k in range(1, 40)], [k * i for k in range(1, 40)], "o-")
+    ax.set_xlabel(r"$\Delta V_{in}$ (mV)")
+    ax.set_title(f"log plot {i}")
+    return plots.save_png(fig, folder / f"log{i}.png", dpi=40)
+
+
+def test_log_axis_plots_from_threads(tmp_path):
+    with ThreadPoolExecutor(max_workers=8) as ex:
+        pngs = list(ex.map(lambda i: _log_plot(i, tmp_path), range(32)))
+    for p in pngs:
+        assert p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
 def test_plots_from_threads(tmp_path):
     with ThreadPoolExecutor(max_workers=8) as ex:
         pngs = list(ex.map(lambda i: _plot(i, tmp_path), range(16)))
