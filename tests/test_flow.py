@@ -279,7 +279,6 @@ def test_summary_carries_uncaught_faults_and_disagreements(tmp_path):
 def _noise_result(ones, sigma=0.64):
     run = {"noise_mv": sigma, "noise_ci_mv": [0.0, 2.9], "ci_method": "lr", "mu_mv": 0.2, "decisions": 100,
            "counts": {"dv_mv": [-3.75, -1.9, 0.0, 1.9, 3.75], "ones": ones, "n": [20] * 5}}
-    run["informative_points"] = sum(1 for o in ones if 0 < o < 20)
     return {"inputs": {}, "corner_set": "x", "order": ["tt_27"], "plan": {"form": "short"},
             "runs": {"schematic/tt_27": run}}
 

@@ -536,13 +536,6 @@ def noise_plan(ctx) -> dict:
     return dict(cond["short_sweep" if short else "sweep"], form="short" if short else "full")
 
 
-def noise_resolved(r: dict) -> bool:
-    """A noise result counts as a measurement only when its sweep resolved sigma (two or
-    more split points; noise.resolved), read from the counts the sweep recorded."""
-    from . import noise
-    return noise.resolved(r["counts"])
-
-
 def _noise_one(netlist, c, folder, conf, view, plan):
     from . import noise
     r = noise.run(netlist, CELL, c, folder, conf, decisions_per_point=plan["decisions_per_point"],
@@ -554,8 +547,6 @@ def _noise_one(netlist, c, folder, conf, view, plan):
     out = {k: r[k] for k in keep if k in r}
     out["png"] = Path(r["png"]).name if r.get("png") else None
     out["decisions"] = int(sum(r["counts"]["n"]))
-    out["informative_points"] = noise.informative_points(r["counts"])
-    out["resolved"] = noise.resolved(r["counts"])
     return out
 
 
@@ -817,12 +808,13 @@ def summary(build: Path, ctx=None) -> dict:
         out["hand"] = hand_ev
     nz = result_or_none(build, "noise")
     if nz:
+        from . import noise
         for view, cn, r in view_corner_runs(nz):
             lo, hi = r["noise_ci_mv"]
-            if not noise_resolved(r):
+            if not noise.resolved(r["counts"]):   # the recorded counts decide, not a stored flag
                 # one split point or none: the fit does not bound sigma; the row stays unmeasured here
                 info.append({"figure": "noise_unresolved_mv", "corner": cn, "view": view, "value": r["noise_mv"],
-                             "unit": "mV", "note": f"NOT a measurement: {r['informative_points']} split sweep point(s) of "
+                             "unit": "mV", "note": f"NOT a measurement: {noise.informative_points(r['counts'])} split sweep point(s) of "
                                                    f"{len(r['counts']['n'])}, 95 % CI {lo:.3g}..{hi:.3g}; the sweep's "
                                                    f"sigma_guess_mv in spec.yaml must come nearer the noise"})
                 continue
@@ -937,7 +929,7 @@ def figure_of_merit(figs) -> list:
     reached about 6 fJ.mV^2 at 65 nm. Information, not a row."""
     by = {}
     for f in figs:
-        if f["row"] in ("energy", "noise") and f["figure"] in ("energy_fj", "noise_mv"):
+        if f["figure"] in ("energy_fj", "noise_mv"):
             by.setdefault((f["corner"], f["view"]), {})[f["figure"]] = f["value"]
     out = []
     for (cn, view), v in by.items():
