@@ -294,7 +294,8 @@ def test_unresolved_noise_sweep_is_no_measurement(tmp_path):
     assert not [f for f in s["figures"] if f["row"] == "noise"]
     assert [i for i in s["info"] if i["figure"] == "noise_unresolved_mv"]
     assert "noise" in check_of(build).not_yet_met
-    put_result(build, "noise", _noise_result([0, 2, 9, 18, 20], sigma=1.4))
+    # just past the rule: exactly two split points (9 and 18 of 20) make it a measurement
+    put_result(build, "noise", _noise_result([0, 0, 9, 18, 20], sigma=1.4))
     s = flow.summary(build)
     got = [f for f in s["figures"] if f["row"] == "noise"]
     assert len(got) == 1 and got[0]["value"] == 1.4
