@@ -9,7 +9,7 @@ import pytest
 from axeron import spec as specmod
 from axeron import steps
 from axeron.comparator import flow
-from axeron.comparator.generator import CELL
+from axeron.comparator.generator import CELL, CompParams
 
 
 def run(build, *args, corners="short"):
@@ -98,7 +98,9 @@ def test_changed_parameter_makes_old_results_stale(laid_out, tmp_path, capsys):
 def test_edited_netlist_is_stale(laid_out, tmp_path, capsys):
     build = copy_build(laid_out, tmp_path / "b")
     net = build / "netlist" / f"{CELL}.spice"
-    net.write_text(net.read_text().replace("w='8'", "w='7'", 1))
+    w = CompParams().pair.w
+    assert f"w='{w:g}'" in net.read_text()
+    net.write_text(net.read_text().replace(f"w='{w:g}'", f"w='{w + 1:g}'", 1))
     assert run(build, "check") == 2
     assert "stale results: netlist" in capsys.readouterr().err
 

@@ -100,22 +100,23 @@ def test_split_refuses_a_netlist_without_precharge(sch, tmp_path):
 def test_cp_from_the_op_is_sane_and_agrees(sch_tt, pex_tt):
     s, x = sch_tt["corners"]["tt_27"], pex_tt["corners"]["tt_27"]
     for f in (s, x):
-        assert 10 < f["cp_ff"] < 80      # v4: MOS cap, latch inputs, the trim bank's off capacitors, wiring
+        assert 8 < f["cp_ff"] < 80       # v5: pair drains, precharge, latch inputs, the bank's off C, wiring
         assert f["cp_p_ff"] == pytest.approx(f["cp_n_ff"], rel=0.02)
         # the AC admittance of the Di node reads the same C (wiring included when extracted)
         assert f["cp_ac_ff"] == pytest.approx(f["cp_ff"], rel=0.03)
         # the charge-derived Cp (comparison only) is below the op's: the latch returns its
         # input gates' charge in reset, so the formula's Cp leaves them out and lies nearer
         assert 1 / CP_CHARGE_FACTOR <= f["cp_charge_ff"] / f["cp_ff"] < 1.0
-        assert f["cp_charge_ff"] < f["cp_formula_ff"] < f["cp_ff"]
+        assert f["cp_formula_ff"] < f["cp_ff"]
+        assert abs(f["cp_charge_ff"] - f["cp_formula_ff"]) < abs(f["cp_charge_ff"] - f["cp_ff"])
         assert f["cp_formula_ff"] == pytest.approx(f["cp_ff"] - f["c_ret_ff"])
-        assert 1.0 < f["c_ret_ff"] < 6.0      # two latch input gates' worth (1.0 x 0.3 um: ~2.7 fF)
+        assert 1.0 < f["c_ret_ff"] < 6.0      # two latch input gates' worth (1.0 x 0.2 um: ~1.8 fF)
         assert 40 < f["ctail_ff"] < 80 and f["mim_ff"] < f["ctail_ff"]
     # the extracted Cp is the device part plus the extracted wiring C of the Di nets
     cx = x["caps"]
-    # (less the series correction of Di's wiring to the floating trim plates: negative)
-    assert cx["cp_p_ff"] == pytest.approx(cx["cp_p_dev_ff"] + cx["cp_p_wire_ff"] + cx["cp_p_plate_fix_ff"])
-    assert -cx["cp_p_wire_ff"] < cx["cp_p_plate_fix_ff"] < 0
+    # (v5: the trim plates are code pins, so Di's wiring to them is plain Di capacitance)
+    assert cx["cp_p_ff"] == pytest.approx(cx["cp_p_dev_ff"] + cx["cp_p_wire_ff"])
+    assert "cp_p_plate_fix_ff" not in cx
     assert cx["cp_p_wire_ff"] > 0.5 and x["cp_ff"] > s["cp_ff"]
 
 
@@ -159,8 +160,8 @@ def test_planted_factor_2_in_the_formula_fails(sch_tt, monkeypatch):
 def test_gain_at_the_decision(view, sch_tt, pex_tt):
     f = (sch_tt if view == "schematic" else pex_tt)["corners"]["tt_27"]
     assert f["gain_formula"] == pytest.approx(2 * f["ctail_ff"] / f["cp_ff"])
-    # the formula's Cp is the small-signal C at the comparison start; the trim bank's
-    # floating plates follow Di in the transient, so the gain reached can exceed it: the
+    # the formula's Cp is the small-signal C at the comparison start; Cp grows as Di falls
+    # (junctions, the bank's off capacitors) and the pair quenches before the end: the
     # two agree within the factor of 2 the hand analysis claims
     assert 0.5 * f["gain_formula"] < f["gain_decision"] < 2 * f["gain_formula"]
     assert 0.05 < f["t_int_ns"] < f["delay_meas_ns"]
@@ -228,9 +229,12 @@ def test_ctail_short_raises_energy_past_the_limit(faults):
     r, nom = faults["ctail_short"], faults["nominal"]
     assert r["rises_past_limit"] and r["energy_fj"] > 150 > nom["energy_fj"]
     assert r["predicted_rises_past_limit"] and r["predicted_energy_fj"] > 150
-    # Di discharged fully: the pre-amp's own energy is near 2.Cp.VDD^2
+    # Di discharged fully: the pre-amp's own energy is near 2.VDD.Q(0..VDD), the charge of
+    # the Cp(V) curve over the whole swing (v5: Cp at VDD alone is ~20 % short of it, the
+    # junctions and the bank's off capacitors grow as Di falls)
     assert r["vd1_v"] < 0.1 and r["vd2_v"] < 0.1
-    assert r["e_pre_fj"] == pytest.approx(r["predicted_pre_fj"], rel=0.25)
+    assert r["e_pre_fj"] == pytest.approx(r["predicted_pre_cpv_fj"], rel=0.25)
+    assert r["predicted_pre_cpv_fj"] > r["predicted_pre_fj"]
     assert faults["confirmed_by"] == ["ctail_short"]
 
 

@@ -111,9 +111,10 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
     sch = schematic(tmp_path)
     text = sch.read_text()
     m = re.search(r"^xM1\n(?:\+.*\n)+", text, re.M)
-    assert m and "w='8'" in m.group(0)
+    w = CompParams().pair.w
+    assert m and f"w='{w:g}'" in m.group(0)
     half = tmp_path / "schematic" / "half_m1.spice"
-    half.write_text(text[:m.start()] + m.group(0).replace("w='8'", "w='4'", 1) + text[m.end():])
+    half.write_text(text[:m.start()] + m.group(0).replace(f"w='{w:g}'", f"w='{w / 2:g}'", 1) + text[m.end():])
     signoff.layout(CompParams(), tmp_path / "layout")
     v = signoff.lvs(tmp_path / "layout", half)
     assert v["match"] is False

@@ -123,9 +123,9 @@ def netlists(tmp_path_factory):
 
 
 # noisy devices per group: schematic M1/M2, M4/M5, M3A, M6..M16 with the stacked tail
-# M8S; the extraction splits each input device into 4 fingers (M3A is one finger)
+# M8S; the extraction splits each input device into its fingers (M3A is one finger)
 EXPECTED = {"schematic": {"pair": 2, "precharge": 2, "tail": 1, "latch": 12},
-            "extracted": {"pair": 8, "precharge": 2, "tail": 1, "latch": 12}}
+            "extracted": {"pair": 2 * CompParams().pair.nf, "precharge": 2, "tail": 1, "latch": 12}}
 
 
 @pytest.mark.parametrize("view", ["schematic", "extracted"])

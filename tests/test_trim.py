@@ -23,10 +23,11 @@ def test_pins_and_bank_in_the_netlist(net):
     assert ports_of(p) == BASE_PORTS + tuple(f"TP{k}" for k in range(p.trim_bits)) + \
         tuple(f"TN{k}" for k in range(p.trim_bits))
     bank = trim.bank_of(net, CELL)
-    for side, pin in (("dip", "tp"), ("din", "tn")):
+    for side, pin in (("dip", "TP"), ("din", "TN")):
         b = bank[side]
         assert b["caps"] == p.trim_bits and b["plates"] == p.trim_bits
-        assert b["switch_pins"] == [f"{pin}{k}" for k in range(p.trim_bits)]
+        # each capacitor's plate (drain = source) is its code pin
+        assert b["code_pins"] == [f"{pin}{k}" for k in range(p.trim_bits)]
         # binary: bit k has 2^k unit fingers, so the total is (2^bits - 1) units
         unit = p.trim_cap.w * p.trim_cap.l
         assert b["cap_area_um2"] == pytest.approx(unit * (2 ** p.trim_bits - 1))
@@ -38,7 +39,7 @@ def test_a_netlist_without_bank_has_empty_sides(tmp_path):
     n = write_netlist(tmp_path / "n.spice", p)
     assert trim.bank_of(n, CELL)["dip"]["caps"] == 1
     text = n.read_text()
-    # remove the bank's capacitors: the bank is gone, the switches alone are no bank
+    # remove the bank's capacitors: the bank is gone, the code pins alone are no bank
     lines = text.splitlines()
     out, skip = [], False
     for ln in lines:
@@ -54,14 +55,30 @@ def test_a_netlist_without_bank_has_empty_sides(tmp_path):
     assert b["dip"]["caps"] == 0 and b["din"]["caps"] == 0
 
 
+def test_a_floating_plate_is_no_code_pin(tmp_path):
+    """A capacitor whose plate is an internal net (a floating plate) is not a built bank
+    bit: flow.trim_bank_of's `built` turns false."""
+    from axeron.comparator.flow import trim_bank_of
+    n = write_netlist(tmp_path / f"{CELL}.spice")
+    assert trim_bank_of(n)["built"]
+    lines = n.read_text().splitlines()
+    i = next(j for j, ln in enumerate(lines) if ln.startswith("xMTPC0"))
+    assert lines[i + 1].split()[1:4] == ["TP0", "dip", "TP0"]
+    lines[i + 1] = lines[i + 1].replace("TP0", "bp0")
+    (tmp_path / "floating.spice").write_text("\n".join(lines) + "\n")
+    b = trim_bank_of(tmp_path / "floating.spice")
+    assert b["dip"]["code_pins"] == ["TP1", "TP2", "TP3", "TP4"] and not b["built"]
+
+
 def test_code_bits_and_bench_nodes():
     assert trim_code_bits("TP0", 5, 0) == 1 and trim_code_bits("TP1", 5, 0) == 0 and trim_code_bits("TP2", 5, 0) == 1
     assert trim_code_bits("TN4", 0, 16) == 1 and trim_code_bits("TN3", 0, 16) == 0
     assert trim_code_bits("INP") is None
     ports = list(BASE_PORTS) + list(trim_ports(2))
-    assert dut_nodes(ports, 2, 1) == ["vdd", "vss", "clk", "inp", "inn", "outp", "outn", "vss", "vdd", "vdd", "vss"]
+    # active low: a set bit ties its pin (the capacitor's plate) to VSS, a clear bit to VDD
+    assert dut_nodes(ports, 2, 1) == ["vdd", "vss", "clk", "inp", "inn", "outp", "outn", "vdd", "vss", "vss", "vdd"]
     other = {"VDD": "a", "VSS": "b", "CLK": "c", "INP": "d", "INN": "e", "OUTP": "f", "OUTN": "g"}
-    assert dut_nodes(ports, 3, 0, other)[-4:] == ["a", "a", "b", "b"]
+    assert dut_nodes(ports, 3, 0, other)[-4:] == ["b", "b", "a", "a"]
 
 
 def test_every_bench_deck_drives_the_code_pins():
@@ -69,7 +86,7 @@ def test_every_bench_deck_drives_the_code_pins():
     conf = BenchConf(trim_p=31, trim_n=0)
     text = bench.deck(Path("net.spice"), CELL, corner("tt_27"), conf, ports)
     x = [l for l in text.splitlines() if l.startswith("XDUT")][0].split()
-    assert x[8:13] == ["vdd"] * 5 and x[13:18] == ["vss"] * 5
+    assert x[8:13] == ["vss"] * 5 and x[13:18] == ["vdd"] * 5
     with pytest.raises(ValueError, match="trim codes"):
         BenchConf(trim_p=-1)
 

@@ -186,10 +186,10 @@ def step_netlist(build: Path, params: CompParams, ctx, **_):
 
 def trim_bank_of(netlist: Path) -> dict:
     """The trim bank parsed from a netlist (trim.bank_of), with `built` true when both Di
-    sides hold capacitors on as many plates as code pins switch them."""
+    sides hold capacitors and every plate is a code pin of the cell."""
     from . import trim
     bank = trim.bank_of(netlist, CELL)
-    bank["built"] = all(v["caps"] > 0 and v["plates"] == len(v["switch_pins"]) > 0 for v in bank.values())
+    bank["built"] = all(v["caps"] > 0 and v["plates"] == len(v["code_pins"]) > 0 for v in bank.values())
     return bank
 
 

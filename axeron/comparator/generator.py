@@ -46,17 +46,19 @@ class CompParams:
     """Sizes of the dynamic-bias comparator. Defaults are the signed-off design point;
     the reasons are in axeron/comparator/README.md and axeron/comparator/hand.py."""
 
-    pair = h.Param(dtype=Dev, desc="M1/M2 input pair (Pelgrom: 9.7 mV.um/sqrt(WL) per pair)",
-                   default=Dev(w=8.0, l=0.25, nf=4))
+    pair = h.Param(dtype=Dev, desc="M1/M2 input pair (Pelgrom: 9.7 mV.um/sqrt(WL) per pair); W/L 8: the "
+                   "overdrive that puts the half-width fault outside the trim range at every corner",
+                   default=Dev(w=4.0, l=0.5, nf=2))
     tail = h.Param(dtype=Dev, desc="M3a clocked tail switch CS->VCAP; narrow: it limits the pair's "
                    "starting current (lower start-point noise density, less clock load)",
                    default=Dev(w=0.42, l=0.15))
     tailrst = h.Param(dtype=Dev, desc="M3b Ctail discharge in reset (gate CLKB)", default=Dev(w=0.42, l=0.15))
-    ctail_w = h.Param(dtype=float, desc="Ctail MIM width, um", default=5.0)
-    ctail_l = h.Param(dtype=float, desc="Ctail MIM length, um", default=5.0)
+    ctail_w = h.Param(dtype=float, desc="Ctail MIM width, um", default=4.5)
+    ctail_l = h.Param(dtype=float, desc="Ctail MIM length, um", default=4.5)
     pre = h.Param(dtype=Dev, desc="M4/M5 Di precharge PMOS (gate CLK)", default=Dev(w=0.42, l=0.15))
-    cdi = h.Param(dtype=Dev, desc="MOS capacitor on each Di node (nfet, S/D/B at VSS) setting Cp",
-                  default=Dev(w=2.0, l=1.0))
+    cdi = h.Param(dtype=Dev, desc="MOS capacitor on each Di node (nfet, S/D/B at VSS); the smallest "
+                  "device: Cp is left to the pair, the latch inputs and the bank (v5)",
+                  default=Dev(w=0.42, l=0.15))
     ckn = h.Param(dtype=Dev, desc="MCKN, NMOS of the clock inverter CLK -> clkb", default=Dev(w=0.42, l=0.15))
     ckp = h.Param(dtype=Dev, desc="MCKP, PMOS of the clock inverter CLK -> clkb", default=Dev(w=0.42, l=0.15))
     dlyn = h.Param(dtype=Dev, desc="MDN, NMOS of the delay inverter clkb -> clkd (fast fall)",
@@ -64,20 +66,18 @@ class CompParams:
     dlyp = h.Param(dtype=Dev, desc="MDP, PMOS of the delay inverter clkb -> clkd: long L, a slow rise "
                    "that holds the latch tail off while the pre-amp builds gain", default=Dev(w=0.42, l=2.0))
     lstack = h.Param(dtype=Dev, desc="M8S latch tail switch (gate CLK) stacked on M8: off at once when "
-                     "CLK falls, so the latch never fights its reset", default=Dev(w=0.84, l=0.15))
-    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate clkd, the delayed clock); 0.84 um: the "
-                    "extracted delay at ss 125 C (2.07 ns at 0.42 um)", default=Dev(w=0.84, l=0.15))
-    lin = h.Param(dtype=Dev, desc="M6/M7 latch input NMOS (gates Di+/Di-)", default=Dev(w=1.0, l=0.3))
-    lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.84, l=0.3))
-    lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.84, l=0.3))
+                     "CLK falls, so the latch never fights its reset", default=Dev(w=0.42, l=0.15))
+    ltail = h.Param(dtype=Dev, desc="M8 latch tail NMOS (gate clkd, the delayed clock)",
+                    default=Dev(w=0.42, l=0.15))
+    lin = h.Param(dtype=Dev, desc="M6/M7 latch input NMOS (gates Di+/Di-)", default=Dev(w=1.0, l=0.2))
+    lxn = h.Param(dtype=Dev, desc="M9/M10 latch cross-coupled NMOS", default=Dev(w=0.64, l=0.2))
+    lxp = h.Param(dtype=Dev, desc="M11/M12 latch cross-coupled PMOS", default=Dev(w=0.64, l=0.2))
     lrst = h.Param(dtype=Dev, desc="M13..M16 latch reset PMOS (gate CLK)", default=Dev(w=0.42, l=0.15))
     invn = h.Param(dtype=Dev, desc="output inverters, NMOS (L 0.25: leakage)", default=Dev(w=0.42, l=0.25))
     invp = h.Param(dtype=Dev, desc="output inverters, PMOS (L 0.25: leakage)", default=Dev(w=0.55, l=0.25))
     trim_bits = h.Param(dtype=int, desc="trim bank bits per side (binary, code pins TP<k>/TN<k>)", default=5)
-    trim_cap = h.Param(dtype=Dev, desc="trim unit MOS capacitor (nfet, gate on Di); bit k has 2^k "
-                       "fingers of it", default=Dev(w=0.42, l=0.5))
-    trim_sw = h.Param(dtype=Dev, desc="trim switch NMOS of each bit (gate = code pin), one per bit",
-                      default=Dev(w=0.42, l=0.15))
+    trim_cap = h.Param(dtype=Dev, desc="trim unit MOS capacitor (nfet, gate on Di, drain = source = its "
+                       "code pin); bit k has 2^k fingers of it", default=Dev(w=0.42, l=0.15))
 
 
 def _mos(d: Dev) -> MosParams:
@@ -108,9 +108,13 @@ FAULTS = {
 
 def trim_ports(bits: int):
     """Code pins of the trim bank: TP0..TP<bits-1> (capacitance on Di+), then TN0.. (Di-).
-    A pin at VDD switches its bit's capacitor onto the Di node (bit k: 2^k units).
-    TP adds capacitance on Di+: Di+ falls slower, OUTP is favoured, so a TP code moves the
-    input-referred threshold negative (it cancels a positive offset); TN the other way."""
+    Each pin is the plate (drain = source) of its bit's MOS capacitor (bit k: 2^k units),
+    driven by the code's driver: ACTIVE LOW. A pin at VSS inverts the capacitor's channel
+    (gate on Di, 1.0..1.8 V): its whole gate C is on Di; a pin at VDD holds the channel
+    empty (Vgs = Di - VDD <= 0): only overlap and depletion C remain.
+    A set TP bit adds capacitance on Di+: Di+ falls slower, OUTP is favoured, so a TP code
+    moves the input-referred threshold negative (it cancels a positive offset); TN the
+    other way."""
     return tuple(f"TP{k}" for k in range(bits)) + tuple(f"TN{k}" for k in range(bits))
 
 
@@ -152,14 +156,13 @@ def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None
     add("M5", pmos(p.pre), d=dip, g=CLK, s=VDD, b=VDD)
     add("MCP", nmos(p.cdi), d=VSS, g=dip, s=VSS, b=VSS)
     add("MCN", nmos(p.cdi), d=VSS, g=din, s=VSS, b=VSS)
-    # trim bank: bit k = a MOS capacitor of 2^k unit fingers (gate on Di, S/D on node b<side><k>)
-    # and a switch from t to VSS whose gate is the code pin
+    # trim bank: bit k = a MOS capacitor of 2^k unit fingers, gate on Di, drain = source =
+    # its code pin (active low: the pin at VSS puts the capacitor on Di)
     for side, di in (("P", dip), ("N", din)):
         for k in range(p.trim_bits):
-            t = sig(f"b{side.lower()}{k}")  # bank plate node (SPICE names are case-blind: not tp<k>)
             u = p.trim_cap
-            add(f"MT{side}C{k}", nmos(Dev(w=u.w * 2 ** k, l=u.l, nf=u.nf * 2 ** k)), d=t, g=di, s=t, b=VSS)
-            add(f"MT{side}S{k}", nmos(p.trim_sw), d=t, g=P[f"T{side}{k}"], s=VSS, b=VSS)
+            pin = P[f"T{side}{k}"]
+            add(f"MT{side}C{k}", nmos(Dev(w=u.w * 2 ** k, l=u.l, nf=u.nf * 2 ** k)), d=pin, g=di, s=pin, b=VSS)
     # clocks: CLK -> clkb (M3B), clkb -> clkd (slow rise: the latch tail waits for the pre-amp)
     add("MCKN", nmos(p.ckn), d=clkb, g=CLK, s=VSS, b=VSS)
     add("MCKP", pmos(p.ckp), d=clkb, g=CLK, s=VDD, b=VDD)
@@ -206,8 +209,8 @@ def trim_code_bits(port: str, code_p: int = 0, code_n: int = 0):
 
 def dut_nodes(ports, code_p: int = 0, code_n: int = 0, node: dict = None):
     """Bench nodes for the DUT's pins in order: base pins through `node` (default
-    BENCH_NODE), trim code pins tied to the VDD node (bit set) or the VSS node (bit
-    clear): every code pin is driven in every bench."""
+    BENCH_NODE), trim code pins (active low) tied to the VSS node (bit set: capacitor on
+    Di) or the VDD node (bit clear): every code pin is driven in every bench."""
     node = node or BENCH_NODE
     out = []
     for p in ports:
@@ -215,7 +218,7 @@ def dut_nodes(ports, code_p: int = 0, code_n: int = 0, node: dict = None):
         if b is None:
             out.append(node[p.upper()])
         else:
-            out.append(node["VDD"] if b else node["VSS"])
+            out.append(node["VSS"] if b else node["VDD"])
     return out
 
 

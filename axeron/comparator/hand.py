@@ -38,9 +38,8 @@ What is measured, and where each reference point is:
       wiring C when the netlist is the extracted one).
    b. Extracted netlist: the op above on the extracted netlist gives the device part;
       `with_extracted` adds signoff.net_caps(pex)[net] (every extracted capacitor that
-      touches the net) for dip, din, vcap, cs, ln and lp. Di's extracted coupling to a
-      floating trim plate counts in series with that plate's C to ground (devices and its
-      other wiring), as the capacitor's gate C does (cp_*_plate_fix_ff).
+      touches the net) for dip, din, vcap, cs, ln and lp. The trim plates are code pins
+      (driven): Di's extracted coupling to them is part of Di's C like any other.
    c. From the transient (below): Cp_charge = charge drawn through the precharge devices
       per cycle / (VDD-VD1 + VDD-VD2). Printed for comparison ONLY: the formula is
       proven with the Cp of (a) or (a)+(b), never with Cp_charge (that would be circular).
@@ -167,7 +166,6 @@ BRIEF_ROWS = {"noise_mv": 1.0, "energy_fj": 150.0, "delay_ns": 2.0, "trim_range_
               "residual_offset_mv": 1.0, "area_um2": 800.0}
 DI = ("dip", "din")
 NODES = ("dip", "din", "vcap", "cs", "ln", "lp")   # nets whose device C is read
-TRIM_Q = ("cdg", "csg", "cds", "csd")   # a trim capacitor's plate-to-gate and plate self terms
 MOS_Q = ("cgg", "cdd", "css", "cgdo", "cgso", "cgbo", "capbd", "capbs", "gm", "vth", "id", "vds")
 NFET, PFET, MIM = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"
 PORT_NODE = {"VDD": "vdd", "VSS": "vss", "CLK": "clk", "INP": "inp", "INN": "inn",
@@ -267,7 +265,7 @@ def classify(devs) -> dict:
         elif d.kind == "nfet" and n["g"] in DI and n["d"] == n["s"] == n["b"] == "vss":
             role, side = "mos_cap", n["g"]
         elif d.kind == "nfet" and n["g"] in DI and n["d"] == n["s"]:
-            role, side = "trim_cap", n["g"]        # trim bank capacitor: S/D on its switch node
+            role, side = "trim_cap", n["g"]        # trim bank capacitor: S/D on its code pin (the plate)
         elif d.kind == "nfet" and n["g"] in DI:
             role, side = "latch_in", n["g"]
         elif d.kind in ("nfet", "pfet") and n["g"] in ("ln", "lp") and ch & {"ln", "lp"}:
@@ -376,8 +374,7 @@ def op_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports, de
                 lines += _keep(f"l{i}_v_{node}", f"v(xdut.{node})")
                 names.append(f"l{i}_v_{node}")
         for j, d in enumerate(watched):
-            qs = ("capacitance",) if d.kind == "mim" else MOS_Q + (TRIM_Q if d.nets.get("d") in plates
-                                                                  and d in plates[d.nets["d"]] else ())
+            qs = ("capacitance",) if d.kind == "mim" else MOS_Q
             if i > 0 and d.kind == "mim":
                 continue
             for q in qs:
@@ -418,8 +415,8 @@ def terminal_cap(raw: dict, key: str, term: str) -> float:
 
 def trim_plates(devs) -> dict:
     """{plate net: [trim capacitor Devices]} of the trim bank: nfets whose gate is on a Di
-    net and whose drain and source share a net other than VSS (the plate its switch
-    grounds); an extracted bit may be several devices (fingers) on one plate."""
+    net and whose drain and source share a net other than VSS (the plate: its code pin);
+    an extracted bit may be several devices (fingers) on one plate."""
     out = {}
     for d in devs:
         if d.kind == "nfet" and d.nets["g"] in DI and d.nets["d"] == d.nets["s"] and d.nets["d"] != "vss":
@@ -427,49 +424,33 @@ def trim_plates(devs) -> dict:
     return out
 
 
-def _plate_on(plate: str, watched, code_p: int, code_n: int) -> bool:
-    """True when a switch (nfet from the plate to VSS) has its gate on a code pin that is
-    set: the plate is then at VSS for AC."""
+def _plate_driven(plate: str) -> bool:
+    """True when a trim plate is a code pin of the cell (v5: the pin drives the plate, so
+    for AC it is ground whatever the code)."""
     from .generator import trim_code_bits
-    for d in watched:
-        if d.kind == "nfet" and d.nets["d"] == plate and d.nets["s"] == "vss":
-            if trim_code_bits(d.nets["g"], code_p, code_n):
-                return True
-    return False
+    return trim_code_bits(plate) is not None
 
 
 def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int = 0) -> dict:
     """{net: {"total_ff", "parts": {instance.terminal: fF}}} for NODES at one op level.
     A device with two channel terminals on one net is refused (its node C is not the sum
     of diagonal terms); the MIM counts on its top plate. A trim capacitor (gate on Di,
-    drain = source = its plate) counts on Di as its gate C in series with the plate's C
-    to ground (its own junctions and the switch's drain), or its whole gate C when the
-    code switches its plate to VSS."""
+    drain = source = its plate, a code pin) counts on Di as its gate C at the op: the code
+    pins' levels (set in the op deck from code_p/code_n) decide whether its channel is
+    inverted (pin at VSS) or empty (pin at VDD). A plate that is not a code pin (a
+    floating plate) is refused: its C would be in series with the plate's."""
     out = {n: {"total_ff": 0.0, "parts": {}} for n in NODES}
     plates = trim_plates(watched)
     idx = {id(d): j for j, d in enumerate(watched)}
     caps_of_plates = {id(d) for ds in plates.values() for d in ds}
     for plate, ds in plates.items():
+        if not _plate_driven(plate):
+            raise HandError(f"trim capacitor plate '{plate}' is not a code pin (floating plates are not modelled)")
         net = ds[0].nets["g"]
-        q = lambda d, n: raw[f"l{level}_d{idx[id(d)]}_{n}"]  # noqa: E731
         cg = sum(terminal_cap(raw, f"l{level}_d{idx[id(d)]}", "g") for d in ds)
-        if _plate_on(plate, watched, code_p, code_n):
-            c = cg
-        else:
-            # the plate (drain = source) to ground: the capacitors' junctions and their
-            # channel's own C to bulk (the plate's self C less its C to the gate: cdd + css
-            # + cds + csd + cdg + csg, the last two negative), and the switch's drain
-            cpl = sum(q(d, "capbd") + q(d, "capbs") + q(d, "cdd") + q(d, "css") + q(d, "cds") + q(d, "csd")
-                      + q(d, "cdg") + q(d, "csg") for d in ds)
-            for k, o in enumerate(watched):
-                if id(o) not in caps_of_plates and o.kind != "mim":
-                    for t in o.terminals_on(plate):
-                        cpl += terminal_cap(raw, f"l{level}_d{k}", t)
-            c = cg * cpl / (cg + cpl) if cg + cpl > 0 else 0.0
-        out[net].setdefault("plates", {})[plate] = {
-            "cg_ff": cg * 1e15, "cpl_ff": None if _plate_on(plate, watched, code_p, code_n) else cpl * 1e15}
-        out[net]["parts"][f"{plate}(series)"] = c * 1e15
-        out[net]["total_ff"] += c * 1e15
+        out[net].setdefault("plates", {})[plate] = {"cg_ff": cg * 1e15}
+        out[net]["parts"][f"{plate}.plate"] = cg * 1e15
+        out[net]["total_ff"] += cg * 1e15
     for j, d in enumerate(watched):
         key = f"l{level}_d{j}"
         if id(d) in caps_of_plates:
@@ -550,7 +531,7 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
         "gm_latch_in_s": role_sum("latch_in", "gm"),
         "gm_latch_x_s": role_sum("latch_xn", "gm") + role_sum("latch_xp", "gm"),
         "parts": {n: nc[0][n]["parts"] for n in NODES},
-        # trim plates on each Di: gate C and the plate's own C to ground (None: switched on)
+        # trim plates (code pins) on each Di: their capacitors' gate C at the op
         "plates": {n: nc[0][n].get("plates", {}) for n in DI},
         # Di capacitance whose charge the latch returns in reset (the latch input gates):
         # the formula's Cp leaves it out (part 3)
@@ -590,23 +571,11 @@ def with_extracted(caps: dict, extracted_caps: dict, couplings: dict = None) -> 
             a, b = a.lower(), b.lower()
             cc[(a, b)] = cc.get((a, b), 0.0) + c
             cc[(b, a)] = cc.get((b, a), 0.0) + c
-        tot = {k.lower(): float(v) for k, v in extracted_caps.items()}
         for key, di in (("p", "dip"), ("n", "din")):
             ret = sum(cc.get((di, n), 0.0) for n in LATCH_RET_NETS)
             out[f"c_ret_{key}_ff"] = caps.get(f"c_ret_{key}_ff", 0.0) + ret
-            # a floating plate's wiring: Di's coupling to it is in series with the plate's C
-            # to ground (devices + its other wiring), like the capacitor's gate C
-            fix = 0.0
-            for plate, pc in caps.get("plates", {}).get(di, {}).items():
-                if pc["cpl_ff"] is None:
-                    continue
-                cw = cc.get((di, plate), 0.0)
-                cpw = tot.get(plate, 0.0) - cw
-                fix += _series(pc["cg_ff"] + cw, pc["cpl_ff"] + cpw) - _series(pc["cg_ff"], pc["cpl_ff"]) - cw
-            out[f"cp_{key}_plate_fix_ff"] = fix
-            out[f"cp_{key}_ff"] += fix
     out["cp_ff"] = (out["cp_p_ff"] + out["cp_n_ff"]) / 2
-    wdi = (w["dip"] + w["din"]) / 2 + (out.get("cp_p_plate_fix_ff", 0.0) + out.get("cp_n_plate_fix_ff", 0.0)) / 2
+    wdi = (w["dip"] + w["din"]) / 2
     out["cp_curve"] = {"v": caps["cp_curve"]["v"], "cp_ff": [c + wdi for c in caps["cp_curve"]["cp_ff"]]}
     out["extracted"] = True
     return out
@@ -1110,7 +1079,7 @@ def limits(figs: dict, devs, conf: BenchConf, rows: dict = BRIEF_ROWS) -> dict:
     gate_um2 = sum(d.num("w") * d.num("l") * d.num("m", 1) for d in devs if d.kind in ("nfet", "pfet"))
     diff_um2 = sum(d.num("w") * (d.num("l") + 2 * 0.29) * d.num("m", 1) for d in devs if d.kind in ("nfet", "pfet"))
     mim_um2 = sum(d.num("w") * d.num("l") for d in devs if d.kind == "mim")
-    trim_um2 = 2 * c_trim / cox * 2          # switched MOS caps: gate area, x2 for their switches
+    trim_um2 = 2 * c_trim / cox              # switched MOS caps, both sides: gate area (the pins drive the plates)
     tot = diff_um2 + mim_um2 + trim_um2
     out["area"] = {
         "holds": tot * 3 <= rows["area_um2"],

@@ -26,8 +26,8 @@ centre column, the clock block and the balance trims named below):
                         row NK                  MCKN   M3A   M3B   MDN
                       then the VSS tap rail (0.35 um further down than the rules ask)
   row P (pre-amp)         MCP M2 | M1 MCN     (Di bars on top, the cs bar below)
-  trim bank           one row per capacitor part, biggest bit on top, right-aligned on
-                      the switches at the axis: MTPC<k> [MTPS<k>] | [MTNS<k>] MTNC<k>;
+  trim bank           one row per capacitor part, biggest bit on top, right-aligned near
+                      the axis: MTPC<k> | MTNC<k> (v5: no switches, the plate is the pin);
                       vcap (metal3) runs down the axis between the halves; the bank's
                       VSS rail under it
   bottom              MIM Ctail (drawn mirrored), vcap's via3 just under the bank's rail
@@ -78,10 +78,9 @@ Trim bank (per side, mirrored): Di leaves the Di bar at its outer end and runs d
 outer side in metal1, with a metal1 stub to each row's li1 bar over the capacitor's gate
 contacts (above, and below too where the kit alternates them, L < 0.26); a capacitor of
 more than BANK_MAX_NF fingers is drawn as parallel parts (netgen sums them), one row
-each. b<k> is a metal1 strap over the capacitor's strips to its switch's drain (parts of
-one bit joined at their inner strip); the switches stand at the inner end of the rows,
-BANK_AXIS_GAP from the axis, their sources on one metal1 VSS line down to the bank's
-rail, their gate contacts labelled as the code pins TP<k> / TN<k> (li1).
+each, BANK_AXIS_GAP (plus a pad) from the axis. The code pin TP<k> is a metal1 strap over
+the capacitor's strips (its drain = source, the plate; parts of one bit joined at their
+inner strip), labelled as the pin on its inner end.
 MIM (bottom plate metal3 = VSS, top plate metal4 = vcap) below everything, away from
 every latch node; vcap lands on a metal3 pad and via3 kept capm.11 clear; the bottom
 plate reaches the bank's rail through a via2 in its wide margin and metal2.
@@ -176,7 +175,7 @@ CROSS_TAB_W = 0.55    # the ln / lp tabs under row B: their outer ends this far 
                       # short of M9's / M10's gate poly (the other side's net: ln-lp coupling)
 BLOCK_RAIL_GAP = 0.35  # region A's rail this much further below the clock block's row NK than the
                       # rules ask: the Di bars under the rail see less of the block (mirror couplings)
-BANK_AXIS_GAP = 0.35  # the trim bank's switches' li1 this far from the axis
+BANK_AXIS_GAP = 0.35  # the trim bank's inner li1 (plus a metal1 pad) this far from the axis
 
 
 def nm(x_um: float) -> int:
@@ -224,9 +223,7 @@ MAX_BITS = 8   # generator.trim_bits is 1..8
 MIRROR_DEV = {"M1": "M2", "MCN": "MCP", "M7": "M6", "M10": "M9", "MONN": "MOPN", "M4": "M5",
               "M16": "M15", "M14": "M13", "M12": "M11", "MONP": "MOPP"}
 MIRROR_DEV.update({f"MTNC{k}": f"MTPC{k}" for k in range(MAX_BITS)})
-MIRROR_DEV.update({f"MTNS{k}": f"MTPS{k}" for k in range(MAX_BITS)})
 RIGHT_NETS = {"din": "dip", "INP": "INN", "lp": "ln", "xp": "xn", "OUTN": "OUTP"}
-RIGHT_NETS.update({f"bn{k}": f"bp{k}" for k in range(MAX_BITS)})
 RIGHT_NETS.update({f"TN{k}": f"TP{k}" for k in range(MAX_BITS)})
 MIRROR_NET = {**RIGHT_NETS, **{v: k for k, v in RIGHT_NETS.items()}}
 LEFT_DEV = {v: k for k, v in MIRROR_DEV.items()}   # left-half device -> right partner
@@ -253,7 +250,6 @@ GATE_SIDES = {
 for _k in range(MAX_BITS):
     for _s in "PN":
         GATE_SIDES[f"MT{_s}C{_k}"] = (1, 0)   # Di bar above (and below, where the kit alternates)
-        GATE_SIDES[f"MT{_s}S{_k}"] = (1, 0)   # code pin on the switch's upper contact
 ROTATED = {"M8": "90", "M8S": "90"}
 
 
@@ -519,7 +515,7 @@ class Builder:
             raise LayoutError(f"floorplan does not match the schematic: unplaced {sorted(set(self.devs) - known)}, "
                               f"unknown {sorted(known - set(self.devs))}")
         # trim capacitors wider than BANK_MAX_NF fingers: parallel parts (netgen sums them)
-        self.bank_parts = {}   # left-half cap name -> [part names], the first one carries the switch
+        self.bank_parts = {}   # left-half cap name -> [part names], the first one carries the pin label
         self.mirror_dev = {r: l for r, l in MIRROR_DEV.items() if r in self.devs}
         for k in range(self.bits):
             for side in "PN":
@@ -808,42 +804,36 @@ class Builder:
     def _place_bank(self):
         """Trim bank, left half (Di+): rows top to bottom, biggest bit first; each row a
         capacitor part (gate contacts on the Di li1 bar above, and below where the kit
-        alternates them), its switch at the inner end for the bit's first part. The rows
-        are right-aligned on the switches; Di comes down the outer side in metal1."""
+        alternates them), right-aligned BANK_AXIS_GAP from the axis, its strips strapped
+        in metal1 to the code pin at the inner end. Di comes down the outer side in metal1."""
         m = nm
         I = self.inst
         mcp, m2 = I["MCP"], I["M2"]
-        # inner limit: the two halves' switch pads (metal1) clear of each other and of the
-        # cs via on the axis; only vcap (metal3) runs down between them
+        # inner limit: the two halves' code-pin straps (metal1) clear of each other and of
+        # the cs via on the axis; only vcap (metal3) runs down between them
         x_lim = -m(BANK_AXIS_GAP)
-        self.bank_rows = []   # [(cap inst, switch inst or None, bit)]
+        self.bank_rows = []   # [(cap inst, first part of its bit, bit)]
         y_top = None
         # obstacles above the first row: the pair row and its wiring
         above = [mcp, m2]
         for k in reversed(range(self.bits)):
             for j, pn in enumerate(self.bank_parts[f"MTPC{k}"]):
-                sw = self.place(f"MTPS{k}", cx=0, top=0, store=j == 0)
-                sw = self.place(f"MTPS{k}", right=x_lim - (sw.li[2] - sw.diff[2]) - m(SLACK), top=0, store=j == 0)
-                cap = self.pack_left_of(sw, pn, top=0)
-                row = [cap] + ([sw] if j == 0 else [])
-                # the row's vertical extent relative to its diffusion top (0)
-                hi = max(max(i.li[3], i.poly[3], i.diff[3]) for i in row)
-                lo = min(min(i.li[1], i.poly[1], i.diff[1]) for i in row)
+                cap = self.place(pn, cx=0, top=0)
+                cap = self.place(pn, right=x_lim - (cap.li[2] - cap.diff[2]) - m(MCON_PAD_L) // 2 - m(SLACK), top=0)
+                hi = max(cap.li[3], cap.poly[3], cap.diff[3])
+                lo = min(cap.li[1], cap.poly[1], cap.diff[1])
                 if y_top is None:
                     lim = min(self.gatebar_bottom - m(LI_S) - m(0.06), self.y_cs - m(MET1_W) // 2 - m(MET1_S) - m(0.06),
                               min(min(i.poly[1], i.diff[1]) for i in above) - m(DIFF_S))
                     y0 = snap_dn(lim - hi)
                 else:
                     y0 = snap_dn(y_top - m(BANK_ROW_GAP) - hi)
-                for i in row:
-                    i.y += y0
+                cap.y += y0
                 y_top = y0 + lo
-                self.bank_rows.append((cap, sw if j == 0 else None, k))
+                self.bank_rows.append((cap, j == 0, k))
         self.bank_low = y_top
-        for cap, sw, k in self.bank_rows:
+        for cap, _, k in self.bank_rows:
             self.mirror_inst(cap)
-            if sw is not None:
-                self.mirror_inst(sw)
 
     def _place_mim(self):
         """MIM Ctail below the vcap stack, capm centred on the axis, capm.11 clear of the
@@ -1157,9 +1147,9 @@ class Builder:
 
     def _route_bank(self):
         """Trim bank wiring, left half (mirrored): Di metal1 down the outer side from the Di
-        bar, a metal1 stub to each row's gate contact bar (li1); b<k> a metal1 strap over the
-        capacitor's strips to its switch's drain (parts of one bit joined at their inner
-        strip); switch sources on a metal1 VSS line down to the bank's rail."""
+        bar, a metal1 stub to each row's gate contact bar (li1); TP<k> a metal1 strap over
+        the capacitor's strips (parts of one bit joined at their inner strip), the pin's
+        label on the strap's inner end."""
         m = nm
         I = self.inst
         L, W = m(LI_W), m(MET1_W)
@@ -1167,7 +1157,7 @@ class Builder:
         # Di down the outer side: clear of MCP's outer strip pad and the bank's rows
         xs0 = cx(mcp.strip(0))
         x_di = min(self.dibar[0] + L // 2, xs0 - m(MCON_PAD_W) // 2 - m(MET1_S) - m(MCON_PAD_L) // 2)
-        for cap, sw, k in self.bank_rows:
+        for cap, _, k in self.bank_rows:
             x_di = min(x_di, cap.li[0] - m(LI_S) - m(MCON_PAD_L) // 2, cap.diff[0] - m(MCON_PAD_L) // 2 - m(0.1))
         x_di = snap_dn(x_di)
         self.x_di = x_di
@@ -1176,13 +1166,13 @@ class Builder:
             self.add("li", (x_di - L // 2, self.dibar[1], self.dibar[0] + L, self.dibar[3]), "dip", True)
         self.mcon(x_di, yb, "dip", True, m1_dir="h")
         y_low = yb
-        self.bank_vss = []
+        self.bank_pins = {}
         prev_inner = None   # (x, y) of the last part's strap end for a bit
-        for cap, sw, k in self.bank_rows:
-            b = f"bp{k}"
+        for cap, first, k in self.bank_rows:
+            b = f"TP{k}"
             g = cap.dev.nets["g"]
             if g != "dip" or cap.dev.nets["d"] != b or cap.dev.nets["s"] != b:
-                raise LayoutError(f"{cap.name} is not a Di+ capacitor on {b}")
+                raise LayoutError(f"{cap.name} is not a Di+ capacitor on the code pin {b}")
             for st in cap.strips:
                 self.term(st, b)
             heads = cap.heads()
@@ -1201,40 +1191,22 @@ class Builder:
                 self.mcon(xh, yh, "dip", True, m1_dir="h")
                 self.hline("m1", x_di, xh, yh, W, "dip", True)
                 y_low = min(y_low, yh)
-            # b strap across the strips (and on to the switch's drain)
+            # the code pin's strap across the strips
             ym = cy(cap.diff)
             xs = [cx(st) for st in cap.strips]
             for x in xs:
                 self.mcon(x, ym, b, True, m1_dir="h")
-            x_end = max(xs)
-            if sw is not None:
-                if sw.dev.nets["d"] != b or sw.dev.nets["s"] != "VSS":
-                    raise LayoutError(f"{sw.name} is not the switch of {b}")
-                s_d, s_s = sw.strip(0), sw.strip(1)
-                self.term(s_d, b)
-                self.term(s_s, "VSS")
-                for h in sw.heads():
-                    self.term(h, sw.dev.nets["g"])
-                x_end = cx(s_d)
-                self.mcon(x_end, ym, b, True, m1_dir="h")
-                self.mcon(cx(s_s), ym, "VSS", True)
-                self.bank_vss.append((cx(s_s), ym))
-                self.bank_pins = getattr(self, "bank_pins", {})
-                self.bank_pins[sw.dev.nets["g"]] = sw.head("top")
-                self.add("li", sw.head("top"), sw.dev.nets["g"], True)   # parent li1 for the pin label
-            self.hline("m1", min(xs), x_end, ym, W, b, True)
+            self.hline("m1", min(xs), max(xs), ym, W, b, True)
             self.mark(b, "m1", min(xs), ym, True)
+            if first:
+                self.bank_pins[b] = (max(xs) - m(LABEL_HALF), ym - m(LABEL_HALF), max(xs) + m(LABEL_HALF),
+                                     ym + m(LABEL_HALF))
             if prev_inner is not None and prev_inner[2] == k:
                 self.vline("m1", max(xs), prev_inner[1], ym, W, b, True)
                 if max(xs) != prev_inner[0]:
                     raise LayoutError(f"{cap.name}: parts of bit {k} are not aligned")
             prev_inner = (max(xs), ym, k)
         self.vline("m1", x_di, yb, y_low, W, "dip", True)
-        # the switches' sources: one metal1 line down to the rail
-        xv = self.bank_vss[0][0]
-        if any(x != xv for x, _ in self.bank_vss):
-            raise LayoutError("trim switches' sources are not aligned")
-        self.vline("m1", xv, max(y for _, y in self.bank_vss), self.y_brail, W, "VSS", True)
 
     # ---------------------------------------------------------- clock
     def _route_clock(self):
@@ -1596,11 +1568,10 @@ class Builder:
             "OUTP": ("m1", self.outp_box),
             "OUTN": ("m1", mirror_box(self.outp_box)),
         }
-        # trim code pins: on the switches' gate contacts (li1)
-        for net, h in self.bank_pins.items():
-            box = (cx(h) - m(LABEL_HALF), cy(h) - m(LABEL_HALF), cx(h) + m(LABEL_HALF), cy(h) + m(LABEL_HALF))
-            lab[net] = ("li", box)
-            lab[mnet(net)] = ("li", mirror_box(box))
+        # trim code pins: on the inner end of each bit's metal1 strap
+        for net, box in self.bank_pins.items():
+            lab[net] = ("m1", box)
+            lab[mnet(net)] = ("m1", mirror_box(box))
         for i, p in enumerate(self.ports, start=1):
             layer, b = lab[p]
             self.labels.append((p, layer, b, i))

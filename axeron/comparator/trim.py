@@ -122,19 +122,20 @@ def ramp_xcheck(netlist: Path, cell: str, corner, folder: Path, conf: BenchConf,
 
 def bank_of(netlist: Path, cell: str = CELL) -> dict:
     """The trim bank as a netlist holds it (schematic or extracted): per Di side, the
-    capacitors (nfet, gate on the Di net, drain = source = a plate node) with their
-    total gate area, and the switches (nfet from a plate node to VSS) with the code pin
-    on each gate. Empty sides when there is no bank."""
+    capacitors (nfet, gate on the Di net, drain = source = a plate node) with their total
+    gate area, their plate nets, and `code_pins`: the plates that are trim code pins of
+    the cell (TP<k> on Di+, TN<k> on Di-: the pin drives the plate). Empty sides when
+    there is no bank."""
+    from .generator import subckt_ports, trim_code_bits
     from .hand import classify, subckt_devices
     devs = subckt_devices(netlist, cell)
     caps = classify(devs)["trim_cap"]
+    pins = {p.lower() for p in subckt_ports(netlist, cell) if trim_code_bits(p) is not None}
     out = {}
     for side in ("dip", "din"):
         ds = caps.get(side, [])
         plates = {d.nets["d"] for d in ds}
-        sw = [d for d in devs if d.kind == "nfet" and d.nets["d"] in plates and d.nets["s"] == "vss"
-              and d.nets["g"] != d.nets["d"]]
         out[side] = {"caps": len(ds), "plates": len(plates),
                      "cap_area_um2": sum(d.num("w") * d.num("l") * d.num("m", 1.0) for d in ds),
-                     "switch_pins": sorted({d.nets["g"] for d in sw})}
+                     "code_pins": sorted(p.upper() for p in plates & pins)}
     return out

@@ -2,9 +2,11 @@
 
 Cell name `axeron_dbcomp` everywhere: Hdl21 module, SPICE subcircuit, Magic cell, netgen cell.
 Pins: VDD VSS CLK INP INN OUTP OUTN, then the trim code pins TP0..TP4 (capacitance on Di+)
-and TN0..TN4 (on Di-). OUTP = 1 means INP > INN. A TP code moves the input-referred
-threshold negative (it cancels a positive offset), a TN code positive; every bench ties the
-code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
+and TN0..TN4 (on Di-). OUTP = 1 means INP > INN. The code pins are ACTIVE LOW (v5): each
+pin is the plate of its bit's MOS capacitor, so a set bit is the pin at VSS. A TP code
+moves the input-referred threshold negative (it cancels a positive offset), a TN code
+positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
+`BenchConf.trim_p` / `trim_n` (default 0: no trim, every pin at VDD).
 
 | file | what |
 |---|---|
@@ -15,15 +17,18 @@ code pins to VDD or VSS from `BenchConf.trim_p` / `trim_n` (default 0: no trim).
 | `spec.yaml` | the brief's table as data |
 | `flow.py` | the main job, step by step (`make help`) |
 
-## Circuit (paper's Fig. 2, with a delayed latch clock and a trim bank; v4, issue 7)
-- Pre-amp: M1/M2 input pair on node CS; M3a (gate CLK, minimum size: it also limits the
-  pair's starting current) connects CS to VCAP in comparison; M3b (gate CLKB) empties
-  Ctail in reset; Ctail is a cap_mim_m3_1 from VCAP to VSS; M4/M5 PMOS precharge Di-/Di+
-  to VDD while CLK is low. MCP/MCN, nfet MOS capacitors on Di+/Di- (S, D, B at VSS), set Cp.
-- Trim bank: per side and bit k (0..4) a MOS capacitor of 2^k unit fingers (nfet, gate on
-  Di, drain = source = a plate node) and a switch nfet from the plate to VSS whose gate is
-  the code pin: a set bit grounds the plate and puts the capacitor on Di; a clear bit
-  leaves the plate floating (the capacitor in series with the plate's junctions).
+## Circuit (paper's Fig. 2, with a delayed latch clock and a trim bank; v5, issue 7)
+- Pre-amp: M1/M2 input pair (4/0.5 um, 2 fingers) on node CS; M3a (gate CLK, minimum size:
+  it also limits the pair's starting current) connects CS to VCAP in comparison; M3b (gate
+  CLKB) empties Ctail in reset; Ctail is a 4.5 x 4.5 um cap_mim_m3_1 from VCAP to VSS;
+  M4/M5 PMOS precharge Di-/Di+ to VDD while CLK is low. MCP/MCN, nfet MOS capacitors on
+  Di+/Di- (S, D, B at VSS), are at the kit's smallest size (v5: Cp is left to the devices
+  and the bank).
+- Trim bank: per side and bit k (0..4) a MOS capacitor of 2^k unit fingers 0.42/0.15 (nfet,
+  gate on Di, drain = source = the code pin). The pin drives the plate: at VSS the channel
+  is inverted and the whole gate C loads Di; at VDD the channel stays empty (Vgs = Di -
+  VDD <= 0) and only overlap and depletion C remain. No switch transistor: the code's
+  driver is the switch.
 - Clocks: CLK -> clock inverter -> CLKB (M3b) -> delay inverter MDN/MDP -> CLKD. MDP is a
   long-channel PMOS: CLKD rises ~0.8-1.3 ns after CLK, falls fast.
 - Latch: StrongARM, NMOS input pair M6/M7 driven by Di+/Di-, cross-coupled M9..M12, reset
