@@ -122,15 +122,14 @@ def test_half_width_input_device_in_schematic_fails_lvs(tmp_path):
 
 
 # extracted C budgets (fF, sum of every capacitor touching the net) the layout is drawn to.
-# Measured on the region A clock block layout (tt extraction): CLK 4.99, clkd 0.97, clkb 1.71,
-# ln/lp 2.26/2.25, dip/din 11.78/11.76; each clock fF costs 3.24 fJ a comparison, clkd's also
+# Measured on the v5 layout (tt extraction): CLK 4.95, clkd 0.97, clkb 1.71, ln/lp 2.15/2.14,
+# dip/din 9.94/9.93 (v4: 4.99, 0.97, 1.71, 2.26/2.25, 11.78/11.76); each clock fF costs 3.24 fJ a comparison, clkd's also
 # delay (about 0.1 ns per fF). clkb stays over the 1.5 fF target: MDP's 2 um gate poly alone
 # (contact head and end caps over the n-well) is about 0.9 fF of it.
 NET_C_MAX = {"ln": 3.0, "lp": 3.0, "xn": 2.0, "xp": 2.0, "clkb": 2.0, "clkd": 1.5, "CLK": 7.0,
              "dip": 12.5, "din": 12.5}
 MIRROR = {"dip": "din", "INP": "INN", "ln": "lp", "xn": "xp", "OUTP": "OUTN"}
-MIRROR.update({f"bp{k}": f"bn{k}" for k in range(8)})     # trim bank nodes and code pins
-MIRROR.update({f"TP{k}": f"TN{k}" for k in range(8)})
+MIRROR.update({f"TP{k}": f"TN{k}" for k in range(8)})     # trim code pins (the bank's plates)
 MIRROR.update({b: a for a, b in MIRROR.items()})
 LATCH_SIDE = {"dip", "din", "ln", "lp", "xn", "xp", "OUTP", "OUTN"}
 SUPPLIES = {"VDD", "VSS"}
@@ -160,10 +159,10 @@ def test_extracted_netlist_decides_right(tmp_path):
             assert abs(c - mc) <= COUPLING_ASYM_MAX, (a, b, c, mc)
     r = bench_run(pex, CELL, corner("tt_27"), tmp_path / "bench")
     assert r["wrong_decisions"] == 0, r["per_cycle"]
-    # v4 (delayed latch clock): extracted 1.59 ns at tt; the delay row's 2 ns is the budget
+    # v5: extracted 1.38 ns at tt (v4 1.59); the delay row's 2 ns is the budget
     assert 0.3 < r["delay_max_ns"] < 2.0
     # the layout's budgets: the comparator's own VDD energy, and the clock pin's load
-    # (v4 extracted about 159 fJ and 38 fJ at tt; the sum is the energy row's figure)
+    # (v5 extracted 133 fJ and 36 fJ at tt, v4 159 and 38; the sum is the energy row's figure)
     assert 50 < r["e_vdd_fj"] < 175
     assert 20 < r["e_clk_fj"] < 90
     assert r["energy_fj"] == r["e_vdd_fj"] + r["e_clk_fj"] or abs(r["energy_fj"] - r["e_vdd_fj"] - r["e_clk_fj"]) < 0.01

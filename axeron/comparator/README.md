@@ -179,6 +179,59 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
   floating-plate bit is nonlinear (its C in series with the plate's junctions); a bank
   whose plates are driven (VDD when off, VSS when on, by long-L inverters to cut leakage)
   would make the range corner-stable.
+- 2026-12-17, release 1 sizing, second pass (v5, issue 7). The first pass left the trim
+  window inverted (raw offset sigma 13 mV, worst of 40 samples 30-41 mV, beyond both the
+  trim range and the half-width fault's offset). Measured in exploration runs (schematic,
+  4-cycle bench, 8-16 Monte Carlo samples at seed 1, one change at a time), then in the
+  flow. Changes, each with its reason:
+  - Cp 41 -> 14 fF (schematic; extracted 24): the gain at the latch's decision is the
+    lever for both the latch's offset and its noise, and it rose 2.38 -> 4.29 at tt
+    (the hand analysis' 2.Ctail/Cp 6.2). The 2/1 um MOS capacitor went to the kit's
+    smallest device, and the bank's off capacitors shrank: a floating plate kept its
+    capacitor on Di in series with the plate's junctions (19 fF of off C per side).
+    Offset sigma at tt (16 samples): 11.7 (v4) -> 6.4 mV (MOS capacitor out, floating
+    plates, unit 0.42/0.25) -> 4.6 mV (plates driven).
+  - The trim bank's plates are driven by the code pins (active low, no switch
+    transistor): at VSS the capacitor's channel is inverted, at VDD it is empty. The
+    off C falls to overlap and depletion, and the code's driver is the switch.
+  - Input pair 8/0.25 -> 4/0.5 um (same gate area, W/L 32 -> 8): the window needs the
+    half-width fault's offset above the trim range at every corner, and a capacitive
+    trim is referred to the input through the pair's Id/gm over the whole comparison
+    (it grows x1.43-1.48 from ss -40 C to ff 125 C with driven plates, x1.59 floating),
+    while the half-width offset followed the pair's overdrive. At 8/0.25 (driven plates)
+    the half-width offset was 24.4 mV at ss 125 C against a 29.8 mV range there; at
+    4/0.5 it is 29.8-48.8 mV over the five sign-off corners against 24.1-34.3 mV of
+    range (smallest ratio 1.18, ff -40 C). The trim unit went to the kit's minimum,
+    0.42/0.15 um, to bring the range down under the half-width offset.
+  - Energy: latch devices L 0.3 -> 0.2 um (M6/M7 1.0/0.2, M9..M12 0.64/0.2): the
+    latch's supply 47 -> 37 fJ at tt, offset sigma 4.8 -> 5.8 mV (12 samples); Ctail
+    5 x 5 -> 4.5 x 4.5 um: the pre-amp's supply 33 -> 28 fJ; latch tail M8/M8S 0.84 ->
+    0.42 um (clkd's load, and with it the delay element's speed: the latch decides
+    0.64 ns after the edge at tt). Schematic energy (fJ, tt / ss -40 / ss 125 / ff -40 /
+    ff 125): v4 146 / 134 / 162 / - / 169, v5 119 / 112 / 130 / 113 / 133; delay
+    1.17 / 1.36 / 1.42 / - / 1.00 -> 0.92 / 1.04 / 1.20 / 0.73 / 0.79 ns.
+  - Layout: the bank lost its ten switches; each code pin is a metal1 strap over its
+    capacitor's strips, labelled at the strap's inner end. 522 -> 362 um2, Magic full DRC
+    0, LVS unique match with sizes on the first run. Extracted C per net (fF, v4 -> v5):
+    dip/din 11.78 -> 9.94, CLK 4.99 -> 4.95, ln/lp 2.26 -> 2.15, clkb 1.71, clkd 0.97.
+  - Tried and dropped: no delay element (M8 on CLK, L 0.5/1/2 um: sigma 319/44/10.5 mV,
+    the latch decides before the pre-amp has gain); MDP split into a short switch (gate
+    clkb) and a long always-on PMOS (gate VSS) on clkd's side (clkb 20 -> 8 fJ, but the
+    long channel's charge costs 7 fJ: -4 fJ net); no M8S (sigma 4.6 -> 6.9 mV, the latch
+    +10 fJ: the reset fights a conducting tail); M3A at L 0.5 and 1.0 um to flatten the
+    pair's current (gain at the decision 4.4 and 2.9, noise 1.41 and 2.94 mV at tt); MDP
+    L 3 um (noise 1.34 against 1.40 mV, +8 to +14 fJ); latch at L 0.15 (W 0.84/0.55; 32 fJ but
+    sigma 8.2 mV); pair 8/0.5 um (half-width offset 22.1 mV at ff -40 C against a
+    19.5 mV range: too close).
+  - What got worse: noise, by the brief's method (sources sized at the comparison
+    start), 0.96 (v4, short form) -> 1.5 mV at tt schematic (8 x 100 decisions, 95 % CI
+    1.35-1.70). Split by device group (4/0.5 pair, Cp ~20 fF): the pair alone 1.14 mV,
+    the latch alone 0.41 mV. The method sizes each source with the pair's starting gm,
+    which in the transient falls as vcap rises: the pair's noise integrates at its peak
+    density for the whole comparison while its signal gain integrates the falling gm.
+    Lower Cp shortens the integration, so that excess weighs more. The next pass must
+    keep the pair's current flat (a larger Ctail, or a current-limited tail with the
+    latch delay matched to it) without giving back the energy.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
