@@ -15,7 +15,7 @@ from axeron import spec as specmod
 from axeron.comparator import layout as L
 from axeron.comparator import signoff
 from axeron.comparator.bench import run as bench_run
-from axeron.comparator.generator import CELL, PORTS, CompParams, Dev, subckt_ports, write_netlist
+from axeron.comparator.generator import CELL, PORTS, CompParams, Dev, ports_of, subckt_ports, write_netlist
 from axeron.corners import corner
 
 CASES = Path(__file__).parent / "cases" / "lvs"
@@ -255,6 +255,17 @@ def test_layout_follows_params():
     devs = L.devices_of(p)
     assert (devs["M1"].w, devs["M1"].l, devs["M1"].nf) == (6.0, 0.3, 3)
     assert devs["M2"].nets["d"] == "dip" and devs["M1"].nets["d"] == "din"
+
+
+def test_extraction_keeps_the_pins_of_the_params(tmp_path):
+    """A cell drawn from other parameters (a 2-bit bank) extracts with its own pins, and
+    the default cell's pin list is refused for it."""
+    p = CompParams(trim_bits=2)
+    signoff.layout(p, tmp_path / "layout")
+    pex = signoff.pex(tmp_path / "layout", ports_of(p))
+    assert sorted(subckt_ports(pex, CELL)) == sorted(ports_of(p))
+    with pytest.raises(signoff.SignoffError, match="has ports"):
+        signoff.pex(tmp_path / "layout")
 
 
 def test_extraction_is_repeatable(tmp_path):

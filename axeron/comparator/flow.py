@@ -32,7 +32,7 @@ from ..spice import run_many
 from ..steps import (FlowError, GateFailure, build_lock, load_result, result_or_none, save_json,
                      sha_files, sha_obj, stale_inputs, step_folder)
 from . import bench, xbench
-from .generator import CELL, CompParams, Dev, subckt_ports, write_netlist
+from .generator import CELL, CompParams, Dev, ports_of, subckt_ports, write_netlist
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -330,7 +330,7 @@ def step_pex(build: Path, ctx, **_):
     cur = require_fresh(build, ctx, ["layout"], "pex")
     with step_folder(build, "pex") as d:
         _copy_mags(build / "layout", d / "layout")
-        ext = Path(signoff.pex(d / "layout"))
+        ext = Path(signoff.pex(d / "layout", ports_of(ctx["params"])))
         bad = netcheck.ideal_elements(ext)
         print(f"  extracted: {ext.name} (C to substrate and coupling, cthresh 0); ideal elements {len(bad)}")
         out = sim_view(d / "sim", "extracted", ext, ctx["corners"], ctx["conf"], ctx["spec"])

@@ -77,7 +77,12 @@ class CompParams:
     invp = h.Param(dtype=Dev, desc="output inverters, PMOS (L 0.25: leakage)", default=Dev(w=0.55, l=0.25))
     trim_bits = h.Param(dtype=int, desc="trim bank bits per side (binary, code pins TP<k>/TN<k>)", default=5)
     trim_cap = h.Param(dtype=Dev, desc="trim unit MOS capacitor (nfet, gate on Di, drain = source = its "
-                       "code pin); bit k has 2^k fingers of it", default=Dev(w=0.42, l=0.15))
+                       "code pin); bit k is 2^k units wide. L 0.18: the extracted range at ss -40 C "
+                       "clears 20 mV while the schematic range at ff -40 C stays under the half-width "
+                       "fault's offset", default=Dev(w=0.42, l=0.18))
+    trim_finger_w = h.Param(dtype=float, desc="widest finger of a trim capacitor, um: bit k is 2^k unit "
+                            "widths in as few fingers as this allows (each finger's gate head and its "
+                            "share of the Di bar are wiring C on Di)", default=1.68)
 
 
 def _mos(d: Dev) -> MosParams:
@@ -104,6 +109,15 @@ FAULTS = {
                    "comparison, M3B and the MIM have both terminals on VSS; the pair never "
                    "quenches and Di discharges fully",
 }
+
+
+def trim_dev(unit: Dev, k: int, finger_w_max: float) -> Dev:
+    """Bit k's capacitor: 2^k unit widths (unit.w x unit.nf each) at the unit's length, in
+    the fewest fingers no wider than finger_w_max (and no narrower than the unit's)."""
+    w = unit.w * unit.nf * 2 ** k
+    wf = max(unit.w, finger_w_max)
+    nf = max(1, -(-round(w * 1000) // round(wf * 1000)))
+    return Dev(w=round(w, 6), l=unit.l, nf=nf)
 
 
 def trim_ports(bits: int):
@@ -162,7 +176,7 @@ def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None
         for k in range(p.trim_bits):
             u = p.trim_cap
             pin = P[f"T{side}{k}"]
-            add(f"MT{side}C{k}", nmos(Dev(w=u.w * 2 ** k, l=u.l, nf=u.nf * 2 ** k)), d=pin, g=di, s=pin, b=VSS)
+            add(f"MT{side}C{k}", nmos(trim_dev(u, k, p.trim_finger_w)), d=pin, g=di, s=pin, b=VSS)
     # clocks: CLK -> clkb (M3B), clkb -> clkd (slow rise: the latch tail waits for the pre-amp)
     add("MCKN", nmos(p.ckn), d=clkb, g=CLK, s=VSS, b=VSS)
     add("MCKP", pmos(p.ckp), d=clkb, g=CLK, s=VDD, b=VDD)

@@ -78,10 +78,11 @@ def lvs(folder: Path, schematic_netlist: Path) -> dict:
     return verdict
 
 
-def pex(folder: Path) -> Path:
+def pex(folder: Path, ports=PORTS) -> Path:
     """Parasitic (capacitance) extraction of a flattened copy, written as
-    <cell>_pex.spice with a subcircuit named <cell> and the cell's ports. Internal nets
-    keep their labels (dip, din), so a bench reaches them as xdut.dip / xdut.din."""
+    <cell>_pex.spice with a subcircuit named <cell> and the cell's ports (`ports`: those
+    of the parameters the layout was drawn from; default the signed-off cell's). Internal
+    nets keep their labels (dip, din), so a bench reaches them as xdut.dip / xdut.din."""
     folder = Path(folder)
     pdir = folder / "pex"
     pdir.mkdir(parents=True, exist_ok=True)
@@ -110,9 +111,9 @@ def pex(folder: Path) -> Path:
     log = magic.run(script, pdir, "pex", expect=[out])
     path = pdir / out
     canonical_caps(path)
-    ports = subckt_ports(path, CELL)
-    if sorted(ports) != sorted(PORTS):
-        raise SignoffError(f"extracted {path} has ports {ports}, expected {list(PORTS)}; "
+    got = subckt_ports(path, CELL)
+    if sorted(got) != sorted(ports):
+        raise SignoffError(f"extracted {path} has ports {got}, expected {list(ports)}; "
                            f"log tail:\n{magic.log_tail(log)}")
     return path
 

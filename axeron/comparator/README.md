@@ -24,8 +24,9 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
   M4/M5 PMOS precharge Di-/Di+ to VDD while CLK is low. MCP/MCN, nfet MOS capacitors on
   Di+/Di- (S, D, B at VSS), are at the kit's smallest size (v5: Cp is left to the devices
   and the bank).
-- Trim bank: per side and bit k (0..4) a MOS capacitor of 2^k unit fingers 0.42/0.15 (nfet,
-  gate on Di, drain = source = the code pin). The pin drives the plate: at VSS the channel
+- Trim bank: per side and bit k (0..4) a MOS capacitor 2^k units of 0.42/0.18 um wide, in
+  fingers up to 1.68 um (1, 1, 1, 2, 4 fingers), nfet, gate on Di, drain = source = the
+  code pin. The pin drives the plate: at VSS the channel
   is inverted and the whole gate C loads Di; at VDD the channel stays empty (Vgs = Di -
   VDD <= 0) and only overlap and depletion C remain. No switch transistor: the code's
   driver is the switch.
