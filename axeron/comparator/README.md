@@ -224,6 +224,16 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     L 3 um (noise 1.34 against 1.40 mV, +8 to +14 fJ); latch at L 0.15 (W 0.84/0.55; 32 fJ but
     sigma 8.2 mV); pair 8/0.5 um (half-width offset 22.1 mV at ff -40 C against a
     19.5 mV range: too close).
+  - The trim bank in wide fingers (v6): bit k is 2^k unit widths in fingers up to
+    1.68 um (1, 1, 1, 2, 4 fingers; 31 before). Each finger's gate head and its share of
+    the Di li1 bars are wiring C on Di: extracted Di C 9.94 -> 6.71 fF (with a 1-bit bank
+    3.43 fF, so the bank's own part went 6.5 -> 3.3 fF), extracted Cp 24 -> 21 fF. The
+    extracted trim range (unit 0.42/0.15, tt / ss -40 / ff 125) 19.5 / 16.2 / 23.7 ->
+    22.3 / 18.6 / 27.2 mV. Then the unit's L 0.15 -> 0.18 um, the one size that clears
+    both sides of the window: extracted 25.5 / 21.5 / 31.2 mV (the row's 20 mV met in
+    both views at every corner), schematic 32.3 / 27.3 / 38.9 mV, and at ff -40 C 28.5
+    against the half-width fault's 29.8 mV, at ss 125 C 37.1 against 48.8 mV. A wider
+    unit (0.46/0.15 um) moved the range by 1.7 % only. Area 362 -> 386 um2.
   - What got worse: noise, by the brief's method (sources sized at the comparison
     start), 0.96 (v4, short form) -> 1.5 mV at tt schematic (8 x 100 decisions, 95 % CI
     1.35-1.70). Split by device group (4/0.5 pair, Cp ~20 fF): the pair alone 1.14 mV,
