@@ -685,6 +685,16 @@ def test_held_row_miss_fails_before_release_1(spec, value, release, exit_code):
     assert res.exit_code == 0 and "energy" in res.not_yet_met and res.gate_failures == []
 
 
+@pytest.mark.parametrize("value,exit_code", [(19.99, 1), (20.0, 0), (20.01, 0)])
+def test_held_trim_range_miss_fails_at_release_0(spec, value, exit_code):
+    """trim_range is held (issue 7, v6: met in both views at every required corner): a
+    range just short of its min fails at release 0, at the limit or past it passes."""
+    assert spec.row("trim_range").held
+    res = S.check(at_release(spec, 0), set_value(full_summary(spec), "trim_range", value, "ss_-40", "extracted"))
+    assert res.exit_code == exit_code
+    assert any("held row 'trim_range' missed" in g for g in res.gate_failures) is (exit_code == 1)
+
+
 def test_only_a_binding_row_can_be_held(spec):
     raw = yaml.safe_load(SPEC.read_text())
     row = next(r for r in raw["rows"] if r["id"] == "kickback")
