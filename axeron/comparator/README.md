@@ -243,6 +243,31 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     Lower Cp shortens the integration, so that excess weighs more. The next pass must
     keep the pair's current flat (a larger Ctail, or a current-limited tail with the
     latch delay matched to it) without giving back the energy.
+  - Measured after v6 (sign-off Monte Carlo: 40 samples, seed 1, 2-cycle bisection at
+    10 ps, the flow's settings; trim range and half-width offset from the trim bench):
+
+    | corner | raw offset sigma / worst (mV) | trim range (mV) | half-width offset (mV) | window |
+    |---|---|---|---|---|
+    | schematic tt 27 | 7.46 / -23.95 | 32.3 | 38.1 | open |
+    | schematic ss -40 | 7.46 / -23.40 | 27.3 | 31.9 | open |
+    | schematic ss 125 | 7.66 / -24.34 | 37.1 | 49.0 | open |
+    | schematic ff -40 | 7.37 / -23.87 | 28.5 | 30.2 | open |
+    | schematic ff 125 | 8.38 / -27.70 | 38.9 | 47.0 | open |
+    | extracted tt 27 | 10.03 / -40.90 | 25.5 | (schematic fault) | inverted |
+    | extracted ss -40 | 9.83 / -39.80 | 21.5 | (schematic fault) | inverted |
+
+    The 40-sample worst lies at 3.2 sigma in the schematic (one sample, at every corner)
+    and 4 sigma extracted. The extracted view loses gain to wiring: Cp 14 -> 21 fF, the
+    gain at the decision 4.3 -> 3.3 at tt, so the latch's share of the offset grows;
+    that gap, not the schematic sizing, is what keeps the window shut after extraction.
+    Noise at tt, schematic, 8 x 100 decisions at 20 ps: 1.56 mV (95 % CI 1.40-1.77);
+    with Ctail 5 x 5 um 1.31 mV (1.17-1.47) for +5 fJ at tt and +8 fJ at ff 125 C (gain
+    at the decision 4.1 -> 4.6). Energy with the clock pin, extracted (tt / ss -40 /
+    ff 125): 168 / 161 / 189 fJ (v4 197 / 186 / 227); the clock pin 36-40 fJ of it (CLK's
+    wiring ~5 fF), the latch's and clocks' wiring most of the rest.
+    What the next pass must change: the extracted gain (Di wiring 6.7 fF a side: the pair's
+    Di bar and risers 3.4, the bank 3.3), then Ctail for noise, paid for by clock wiring
+    and the latch's reset energy.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
