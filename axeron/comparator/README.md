@@ -232,7 +232,7 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     22.3 / 18.6 / 27.2 mV. Then the unit's L 0.15 -> 0.18 um, the one size that clears
     both sides of the window: extracted 25.5 / 21.5 / 31.2 mV (the row's 20 mV met in
     both views at every corner), schematic 32.3 / 27.3 / 38.9 mV, and at ff -40 C 28.5
-    against the half-width fault's 29.8 mV, at ss 125 C 37.1 against 48.8 mV. A wider
+    against the half-width fault's 30.2 mV, at ss 125 C 37.1 against 49.0 mV. A wider
     unit (0.46/0.15 um) moved the range by 1.7 % only. Area 362 -> 386 um2.
   - What got worse: noise, by the brief's method (sources sized at the comparison
     start), 0.96 (v4, short form) -> 1.5 mV at tt schematic (8 x 100 decisions, 95 % CI
