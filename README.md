@@ -12,9 +12,10 @@ make run     # main job: the comparator through every sign-off step, then the sp
 make test    # the tests (pytest); .ci/run calls this
 ```
 
-`.ci/run` (what CI runs: `make run CORNERS=short`, then `make test`) took 41 min on a
-clean clone with an empty HOME on 2 cores (`taskset -c 0,1`): the main job 31 min (offset
-7, trim 7, noise 6, stretch 4.5), the tests 9.6 min.
+`.ci/run` (what CI runs: `make run CORNERS=short`, then `make test`) took 25.6 min on a
+clean clone with an empty HOME on 2 cores (`taskset -c 0,1`, v6 at 8325dcd): the main job
+about 19 min with its set-up (offset 3.9, trim 5.0, noise 3.0, stretch 2.4), the tests
+6.8 min (v4 took 41 min: the smaller v5/v6 cell simulates faster).
 
 Both set up what they need on a fresh machine, idempotently (`scripts/setup.sh`): apt
 packages for a missing ngspice or netgen, and a venv of its own (`.venv`) with hdl21 and

@@ -265,6 +265,16 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     at the decision 4.1 -> 4.6). Energy with the clock pin, extracted (tt / ss -40 /
     ff 125): 168 / 161 / 189 fJ (v4 197 / 186 / 227); the clock pin 36-40 fJ of it (CLK's
     wiring ~5 fF), the latch's and clocks' wiring most of the rest.
+    The noise figure's spread across seeds is wider than its confidence interval says:
+    the same sweep (tt, schematic, 5 points x 100 decisions, 40 ps, sigma_guess 1.5 mV)
+    reads 1.10 mV (95 % CI 0.93-1.31) with base seed 1, 1.66 (1.44-1.93) with seed 11 and
+    1.66 (1.44-1.92) with seed 21; at +1.87 mV the share of ones is 0.98, 0.87 and 0.85
+    (binomial SD 0.03). Successive decisions show no memory (the share of repeats equals
+    p^2 + (1-p)^2 at every point). Something common to a sweep point's decisions is not
+    in the binomial model; until it is found, a noise figure from one seed is good to
+    about +-25 %, not to its printed CI. The CI short form (5 x 20, seed 1) left tt and
+    ss -40 C unresolved (one split point): its decisions are the first 20 of that seed-1
+    sweep.
     What the next pass must change: the extracted gain (Di wiring 6.7 fF a side: the pair's
     Di bar and risers 3.4, the bank 3.3), then Ctail for noise, paid for by clock wiring
     and the latch's reset energy.
