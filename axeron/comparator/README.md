@@ -17,7 +17,7 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
 | `spec.yaml` | the brief's table as data |
 | `flow.py` | the main job, step by step (`make help`) |
 
-## Circuit (paper's Fig. 2, with a delayed latch clock and a trim bank; v5, issue 7)
+## Circuit (paper's Fig. 2, with a delayed latch clock and a trim bank; v6, issue 7)
 - Pre-amp: M1/M2 input pair (4/0.5 um, 2 fingers) on node CS; M3a (gate CLK, minimum size:
   it also limits the pair's starting current) connects CS to VCAP in comparison; M3b (gate
   CLKB) empties Ctail in reset; Ctail is a 4.5 x 4.5 um cap_mim_m3_1 from VCAP to VSS;
@@ -26,12 +26,12 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
   and the bank).
 - Trim bank: per side and bit k (0..4) a MOS capacitor 2^k units of 0.42/0.18 um wide, in
   fingers up to 1.68 um (1, 1, 1, 2, 4 fingers), nfet, gate on Di, drain = source = the
-  code pin. The pin drives the plate: at VSS the channel
-  is inverted and the whole gate C loads Di; at VDD the channel stays empty (Vgs = Di -
-  VDD <= 0) and only overlap and depletion C remain. No switch transistor: the code's
-  driver is the switch.
+  code pin. The pin drives the plate: at VSS the channel is inverted and the whole gate C
+  loads Di; at VDD the channel stays empty (Vgs = Di - VDD <= 0) and only overlap and
+  depletion C remain. No switch transistor: the code's driver is the switch.
 - Clocks: CLK -> clock inverter -> CLKB (M3b) -> delay inverter MDN/MDP -> CLKD. MDP is a
-  long-channel PMOS: CLKD rises ~0.8-1.3 ns after CLK, falls fast.
+  long-channel PMOS (0.42/2.0 um): CLKD rises through VDD/2 0.40 ns after CLK at tt
+  (schematic, into the 0.42 um latch tail M8) and falls fast.
 - Latch: StrongARM, NMOS input pair M6/M7 driven by Di+/Di-, cross-coupled M9..M12, reset
   PMOS M13..M16 (gate CLK) on the outputs and the internal nodes, tail = M8S (gate CLK)
   stacked on M8 (gate CLKD): the latch waits for CLKD while the pre-amp builds gain, and
@@ -275,6 +275,10 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     about +-25 %, not to its printed CI. The CI short form (5 x 20, seed 1) left tt and
     ss -40 C unresolved (one split point): its decisions are the first 20 of that seed-1
     sweep.
+    Ctail 5 x 5 um (v6 otherwise) lifts the trim range by ~4 %: schematic ff -40 C 30.0
+    mV against the half-width fault's 30.16 mV (extracted ss -40 C 22.2 mV); energy 125 /
+    117 / 142 fJ schematic, 174 / 166 / 198 extracted. Not adopted: the bank must shrink
+    with it, and the extracted range has no room for that until the extracted Cp falls.
     What the next pass must change: the extracted gain (Di wiring 6.7 fF a side: the pair's
     Di bar and risers 3.4, the bank 3.3), then Ctail for noise, paid for by clock wiring
     and the latch's reset energy.
