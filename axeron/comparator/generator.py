@@ -170,7 +170,7 @@ def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None
     add("M5", pmos(p.pre), d=dip, g=CLK, s=VDD, b=VDD)
     add("MCP", nmos(p.cdi), d=VSS, g=dip, s=VSS, b=VSS)
     add("MCN", nmos(p.cdi), d=VSS, g=din, s=VSS, b=VSS)
-    # trim bank: bit k = a MOS capacitor of 2^k unit fingers, gate on Di, drain = source =
+    # trim bank: bit k = a MOS capacitor of 2^k unit widths (trim_dev), gate on Di, drain = source =
     # its code pin (active low: the pin at VSS puts the capacitor on Di)
     for side, di in (("P", dip), ("N", din)):
         for k in range(p.trim_bits):

@@ -431,12 +431,12 @@ def _plate_driven(plate: str) -> bool:
     return trim_code_bits(plate) is not None
 
 
-def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int = 0) -> dict:
+def node_caps(raw: dict, watched, level: int = 0) -> dict:
     """{net: {"total_ff", "parts": {instance.terminal: fF}}} for NODES at one op level.
     A device with two channel terminals on one net is refused (its node C is not the sum
     of diagonal terms); the MIM counts on its top plate. A trim capacitor (gate on Di,
     drain = source = its plate, a code pin) counts on Di as its gate C at the op: the code
-    pins' levels (set in the op deck from code_p/code_n) decide whether its channel is
+    pins' levels (set in the op deck from the bench's trim codes) decide whether its channel is
     inverted (pin at VSS) or empty (pin at VDD). A plate that is not a code pin (a
     floating plate) is refused: its C would be in series with the plate's."""
     out = {n: {"total_ff": 0.0, "parts": {}} for n in NODES}
@@ -448,7 +448,6 @@ def node_caps(raw: dict, watched, level: int = 0, code_p: int = 0, code_n: int =
             raise HandError(f"trim capacitor plate '{plate}' is not a code pin (floating plates are not modelled)")
         net = ds[0].nets["g"]
         cg = sum(terminal_cap(raw, f"l{level}_d{idx[id(d)]}", "g") for d in ds)
-        out[net].setdefault("plates", {})[plate] = {"cg_ff": cg * 1e15}
         out[net]["parts"][f"{plate}.plate"] = cg * 1e15
         out[net]["total_ff"] += cg * 1e15
     for j, d in enumerate(watched):
@@ -493,7 +492,7 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
     ports = subckt_ports(netlist, cell)
     text, names, watched = op_deck(netlist, cell, corner, conf, ports, devs, levels)
     raw = run_deck(text, folder, "op", expect=names)
-    nc = [node_caps(raw, watched, i, conf.trim_p, conf.trim_n) for i in range(len(levels))]
+    nc = [node_caps(raw, watched, i) for i in range(len(levels))]
     roles = classify(devs)
     idx = {d.name: j for j, d in enumerate(watched)}
 
@@ -531,8 +530,6 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
         "gm_latch_in_s": role_sum("latch_in", "gm"),
         "gm_latch_x_s": role_sum("latch_xn", "gm") + role_sum("latch_xp", "gm"),
         "parts": {n: nc[0][n]["parts"] for n in NODES},
-        # trim plates (code pins) on each Di: their capacitors' gate C at the op
-        "plates": {n: nc[0][n].get("plates", {}) for n in DI},
         # Di capacitance whose charge the latch returns in reset (the latch input gates):
         # the formula's Cp leaves it out (part 3)
         "c_ret_p_ff": _gate_part(nc[0]["dip"]["parts"], roles["latch_in"].get("dip", [])),
@@ -546,10 +543,6 @@ def op_caps(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchC
 # nets of the latch whose reset rise exceeds Di's (xn/xp/ln/lp to VDD, lt/ls follow):
 # Di's extracted coupling to them is returned by the latch in reset, like the latch input gates
 LATCH_RET_NETS = ("xn", "xp", "lt", "ls", "ln", "lp")
-
-
-def _series(a: float, b: float) -> float:
-    return a * b / (a + b) if a + b > 0 else 0.0
 
 
 def with_extracted(caps: dict, extracted_caps: dict, couplings: dict = None) -> dict:
