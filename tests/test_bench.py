@@ -60,8 +60,9 @@ def test_short_form_decides_right_at_every_corner(short_runs):
         assert r["per_cycle"]["sign"] == [1, -1, 1, -1]
         assert 0.05 < r["delay_max_ns"] < 20, name   # decided within the comparison half period
         assert 10 < r["energy_fj"] < 1000, name
-        # the pre-amp only partly discharges Di (dynamic bias): VD stays well above VSS
-        assert 0.6 < r["vd1_v"] < 1.8 and 0.6 < r["vd2_v"] < 1.8, name
+        # the pre-amp only partly discharges Di (dynamic bias): VD stays above VSS (v7,
+        # Ctail ~9 x Cp: 0.35-0.62 V schematic; Ctail shorted discharges it to ~0 V)
+        assert 0.2 < r["vd1_v"] < 1.8 and 0.2 < r["vd2_v"] < 1.8, name
         assert r["dec_pos_v"] >= CONF.vdd / 2 and r["dec_neg_v"] <= -CONF.vdd / 2, name
 
 

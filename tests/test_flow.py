@@ -310,3 +310,18 @@ def test_figure_of_merit_is_energy_times_noise_squared():
     got = flow.figure_of_merit(figs)
     # only where both were measured; a factor of 2 in noise would give 4x
     assert [(g["corner"], g["value"]) for g in got] == [("tt_27", 800.0)]
+
+
+# ----------------------------------------------------------------------------- revisions
+@pytest.mark.parametrize("row,lim,ok", [
+    ("energy", {"holds": False, "needed_fj": 299.9}, True),     # the revised 300 fJ holds the need
+    ("energy", {"holds": False, "needed_fj": 300.0}, True),
+    ("energy", {"holds": False, "needed_fj": 300.1}, False),    # just past the revised limit
+    ("energy", {"holds": False}, False),                         # no need computed: not settled
+    ("noise", {"holds": False}, False),                          # not revised: only holding confirms it
+    ("delay", {"holds": False, "needed_fj": 1.0}, False),
+])
+def test_a_revision_settles_only_what_its_limit_holds(row, lim, ok):
+    sp = specmod.load(flow.SPEC)
+    assert sp.row("energy").max == 300 and sp.row("energy").brief_value == 150
+    assert flow.revision_fits(sp, row, lim) is ok

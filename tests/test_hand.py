@@ -10,12 +10,15 @@ from pathlib import Path
 
 import pytest
 
+from axeron import spec as S
 from axeron.comparator import hand, signoff
 from axeron.comparator.bench import BenchConf
 from axeron.comparator.generator import CELL, CompParams, subckt_ports, write_netlist
 from axeron.corners import corner
 
 CONF = BenchConf(cycles=4)           # short form: steady state from cycle 2
+SPEC = S.load(Path(__file__).resolve().parents[1] / "axeron/comparator/spec.yaml")
+LIMIT_FJ = SPEC.row("energy").max    # the energy row as revised (issue 7: 300 fJ, the brief's 150)
 TT = corner("tt_27")
 WORKERS = 2
 BUILD_PEX = Path(__file__).resolve().parents[1] / "build/comparator/pex/layout/pex/axeron_dbcomp_pex.spice"
@@ -62,7 +65,7 @@ def pex_tt(pex, top):
 
 @pytest.fixture(scope="module")
 def faults(sch_tt, top):
-    return hand.ctail_faults(top / "faults", TT, CONF, CompParams(), workers=WORKERS,
+    return hand.ctail_faults(top / "faults", TT, CONF, CompParams(), limit_fj=LIMIT_FJ, workers=WORKERS,
                              progress=lambda s: None, nominal=sch_tt["corners"]["tt_27"])
 
 
@@ -106,12 +109,17 @@ def test_cp_from_the_op_is_sane_and_agrees(sch_tt, pex_tt):
         assert f["cp_ac_ff"] == pytest.approx(f["cp_ff"], rel=0.03)
         # the charge-derived Cp (comparison only) is below the op's: the latch returns its
         # input gates' charge in reset, so the formula's Cp leaves them out and lies nearer
-        assert 1 / CP_CHARGE_FACTOR <= f["cp_charge_ff"] / f["cp_ff"] < 1.0
+        # (v7: Di swings ~1.4 V, and SKY130's junctions grow as Di falls: the charge over the
+        # swing then reads the swing-averaged Cp(V) within 10 %, a little above Cp at VDD)
+        assert 1 / CP_CHARGE_FACTOR <= f["cp_charge_ff"] / f["cp_ff"] < CP_CHARGE_FACTOR
+        assert f["cp_charge_ff"] == pytest.approx(f["cp_swing_avg_ff"], rel=0.10)
         assert f["cp_formula_ff"] < f["cp_ff"]
-        assert abs(f["cp_charge_ff"] - f["cp_formula_ff"]) < abs(f["cp_charge_ff"] - f["cp_ff"])
         assert f["cp_formula_ff"] == pytest.approx(f["cp_ff"] - f["c_ret_ff"])
         assert 1.0 < f["c_ret_ff"] < 6.0      # two latch input gates' worth (1.0 x 0.2 um: ~1.8 fF)
-        assert 40 < f["ctail_ff"] < 80 and f["mim_ff"] < f["ctail_ff"]
+        # the MIM (~2 fF/um2 with its edge) plus the devices on vcap
+        p = CompParams()
+        assert 1.8 * p.ctail_w * p.ctail_l < f["ctail_ff"] < 2.6 * p.ctail_w * p.ctail_l
+        assert f["mim_ff"] < f["ctail_ff"]
     # the extracted Cp is the device part plus the extracted wiring C of the Di nets
     cx = x["caps"]
     # (v5: the trim plates are code pins, so Di's wiring to them is plain Di capacitance)
@@ -130,8 +138,9 @@ def test_energy_formula_agrees_with_the_precharge_supply(view, sch_tt, pex_tt):
     # with the whole Cp (the latch's returned charge counted) it over-predicts by more
     assert f["e_formula_whole_cp_fj"] > f["e_formula_fj"]
     assert hand.formula_agrees(f["energy_formula_err"]) and f["formula_agrees"]
-    # VD1/VD2 from the same transient: Di only partly discharged (dynamic bias)
-    assert 0.9 < f["vd1_v"] < 1.7 and 0.9 < f["vd2_v"] < 1.7
+    # VD1/VD2 from the same transient: Di only partly discharged (dynamic bias; v7 with
+    # Ctail ~9 x Cp: 0.37 V schematic, 0.71 V extracted at tt; Ctail shorted: ~0 V)
+    assert 0.2 < f["vd1_v"] < 1.7 and 0.2 < f["vd2_v"] < 1.7
     # the hand total and the measured total use the same rest: they differ by the formula's error
     assert f["energy_meas_fj"] - f["energy_hand_fj"] == pytest.approx(f["e_pre_meas_fj"] - f["e_formula_fj"])
 
@@ -160,10 +169,11 @@ def test_planted_factor_2_in_the_formula_fails(sch_tt, monkeypatch):
 def test_gain_at_the_decision(view, sch_tt, pex_tt):
     f = (sch_tt if view == "schematic" else pex_tt)["corners"]["tt_27"]
     assert f["gain_formula"] == pytest.approx(2 * f["ctail_ff"] / f["cp_ff"])
-    # the formula's Cp is the small-signal C at the comparison start; Cp grows as Di falls
-    # (junctions, the bank's off capacitors) and the pair quenches before the end: the
-    # two agree within the factor of 2 the hand analysis claims
-    assert 0.5 * f["gain_formula"] < f["gain_decision"] < 2 * f["gain_formula"]
+    # 2.Ctail/Cp is the gain of a finished quench; v7's Ctail (~9 x Cp) keeps the pair's
+    # current flat and the latch decides long before the quench ends: the gain at the
+    # decision lies under the formula's ceiling (6.85 against 18.1 at tt), and the
+    # extracted Cp lowers the formula more than the decision's gain (13.3 against 6.75)
+    assert 0.25 * f["gain_formula"] < f["gain_decision"] < f["gain_formula"]
     assert 0.05 < f["t_int_ns"] < f["delay_meas_ns"]
     # each steady-state cycle's Di split at the decision has the input's sign
     pc = f["split"]["per_cycle"]
@@ -213,29 +223,55 @@ def test_limits_rows_and_a_planted_energy_miss(sch_tt):
         assert isinstance(v["holds"], bool) and v["basis"] and v["cost"], row
     figs = sch_tt["corners"]
     f = figs["tt_27"]
-    assert lim["energy"]["holds"] == (f["energy_hand_fj"] <= 150)
+    brief = hand.BRIEF_ROWS["energy_fj"]
+    assert brief == SPEC.row("energy").brief_value      # the hand holds the brief's figures
+    need = lim["energy"]["needed_fj"]
+    assert lim["energy"]["holds"] == (f["energy_hand_fj"] <= brief and need <= brief)
+    assert need >= f["energy_hand_fj"] and lim["energy"]["floor_fj"] < f["energy_hand_fj"]
     devs = hand.subckt_devices(sch_tt["netlist"], CELL)
+
+    def at(total, delay, method_mv=None):
+        # the hand energy set to `total` through its VDD rest (the sum the analysis adds up)
+        g = dict(f, energy_hand_fj=total, delay_hand_ns=delay,
+                 e_vdd_rest_fj=total - f["e_formula_fj"] - f["e_clk_fj"])
+        if method_mv is not None:
+            g["noise"] = dict(f["noise"], preamp_method_mv=method_mv)
+        return {"tt_27": g}
     # planted: the hand energy just past the row, and the delay just past 2 ns: both fail
-    over = {"tt_27": dict(f, energy_hand_fj=150.01, delay_hand_ns=2.001)}
-    lim2 = hand.limits(over, devs, CONF)
+    lim2 = hand.limits(at(brief + 0.01, 2.001, 0.1), devs, CONF)
     assert not lim2["energy"]["holds"] and not lim2["delay"]["holds"]
-    under = {"tt_27": dict(f, energy_hand_fj=149.99, delay_hand_ns=1.999)}
-    lim3 = hand.limits(under, devs, CONF)
-    assert lim3["energy"]["holds"] and lim3["delay"]["holds"]
+    assert lim2["energy"]["proposal_fj"] <= hand.REVISION_MAX * brief
+    lim3 = hand.limits(at(brief - 0.01, 1.999, 0.1), devs, CONF)
+    assert lim3["energy"]["holds"] and lim3["delay"]["holds"] and lim3["energy"]["proposal_fj"] is None
+    # the noise row's share: a pre-amp noisier than its share by the method needs more
+    # pre-amp energy, (x / share)^2 of it, and the row fails on that alone
+    share = hand.PREAMP_NOISE_SHARE * hand.BRIEF_ROWS["noise_mv"]
+    lim4 = hand.limits(at(brief - 0.01, 1.999, 1.2 * share), devs, CONF)
+    assert not lim4["noise"]["holds"] and not lim4["energy"]["holds"]
+    assert lim4["energy"]["needed_fj"] == pytest.approx(brief - 0.01 + f["e_formula_fj"] * (1.44 - 1), rel=1e-6)
+    lim5 = hand.limits(at(brief - 0.01, 1.999, 0.99 * share), devs, CONF)
+    assert lim5["noise"]["holds"] and lim5["energy"]["holds"]
 
 
 # ------------------------------------------------------------------ Ctail faults
-def test_ctail_short_raises_energy_past_the_limit(faults):
-    r, nom = faults["ctail_short"], faults["nominal"]
-    assert r["rises_past_limit"] and r["energy_fj"] > 150 > nom["energy_fj"]
-    assert r["predicted_rises_past_limit"] and r["predicted_energy_fj"] > 150
-    # Di discharged fully: the pre-amp's own energy is near 2.VDD.Q(0..VDD), the charge of
-    # the Cp(V) curve over the whole swing (v5: Cp at VDD alone is ~20 % short of it, the
-    # junctions and the bank's off capacitors grow as Di falls)
-    assert r["vd1_v"] < 0.1 and r["vd2_v"] < 0.1
-    assert r["e_pre_fj"] == pytest.approx(r["predicted_pre_cpv_fj"], rel=0.25)
-    assert r["predicted_pre_cpv_fj"] > r["predicted_pre_fj"]
-    assert faults["confirmed_by"] == ["ctail_short"]
+def test_the_picked_energy_fault_rises_past_the_limit(faults):
+    """v7: with Ctail ~9 x Cp the pre-amp already discharges Di to ~0.4 V, so Ctail shorted
+    adds only the rest of the swing and stays under the revised row; the hand analysis
+    picks the clock net short (MCKN's gate on VDD: a static path through the whole reset
+    half), predicted from its static current and confirmed by the bench."""
+    sh, ck, nom = faults["ctail_short"], faults["ckn_gate_vdd"], faults["nominal"]
+    assert faults["limit_fj"] == LIMIT_FJ
+    # Ctail shorted: Di discharged fully, the pre-amp near 2.VDD.Q(0..VDD) of the Cp(V) curve
+    assert sh["vd1_v"] < 0.1 and sh["vd2_v"] < 0.1
+    assert sh["e_pre_fj"] == pytest.approx(sh["predicted_pre_cpv_fj"], rel=0.25)
+    assert nom["energy_fj"] < sh["energy_fj"] < LIMIT_FJ and not sh["rises_past_limit"]
+    assert not sh["predicted_rises_past_limit"]
+    # the clock short: tens of uA for the whole reset half, far past the row, hand and bench
+    assert 10 < ck["static_current_ua"] < 500
+    assert ck["rises_past_limit"] and ck["predicted_rises_past_limit"]
+    assert ck["energy_fj"] > 2 * LIMIT_FJ > 2 * nom["energy_fj"]
+    assert ck["predicted_energy_fj"] == pytest.approx(ck["energy_fj"], rel=0.3)
+    assert faults["confirmed_by"] == ["ckn_gate_vdd"]
 
 
 def test_ctail_open_lowers_the_preamp_part(faults):

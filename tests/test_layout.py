@@ -162,8 +162,9 @@ def test_extracted_netlist_decides_right(tmp_path):
     # v5: extracted 1.38 ns at tt (v4 1.59); the delay row's 2 ns is the budget
     assert 0.3 < r["delay_max_ns"] < 2.0
     # the layout's budgets: the comparator's own VDD energy, and the clock pin's load
-    # (v5 extracted 133 fJ and 36 fJ at tt, v4 159 and 38; the sum is the energy row's figure)
-    assert 50 < r["e_vdd_fj"] < 175
+    # (v7 extracted 178 fJ and 37 fJ at tt, v5 133 and 36, v4 159 and 38; the sum is the
+    # energy row's figure, 300 fJ as revised: the VDD part keeps 70 fJ for the pin and margin)
+    assert 50 < r["e_vdd_fj"] < 230
     assert 20 < r["e_clk_fj"] < 90
     assert r["energy_fj"] == r["e_vdd_fj"] + r["e_clk_fj"] or abs(r["energy_fj"] - r["e_vdd_fj"] - r["e_clk_fj"]) < 0.01
 

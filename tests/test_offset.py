@@ -217,7 +217,9 @@ def test_same_seed_same_offset_in_two_processes(runs):
 def test_two_seeds_differ(runs):
     a, b = runs["a"]["bisect"], runs["b"]
     assert b["status"] == "ok"
-    assert abs(a["offset_mv"] - b["offset_mv"]) > FAST.resolution_mv + COARSE.resolution_mv
+    # each offset lies within half its resolution of its own threshold: a difference past
+    # the two half-resolutions proves two different thresholds (v7's raw sigma is ~5 mV)
+    assert abs(a["offset_mv"] - b["offset_mv"]) > (FAST.resolution_mv + COARSE.resolution_mv) / 2
 
 
 def test_rerun_in_one_process_does_not_redraw_the_mismatch(runs):

@@ -119,7 +119,7 @@ def test_full_summary_passes_at_release_1(spec):
 
 
 @pytest.mark.parametrize("row_id,value,ok", [
-    ("energy", 150.1, False), ("energy", 149.9, True), ("energy", 150.0, True),   # max row (inclusive)
+    ("energy", 300.1, False), ("energy", 299.9, True), ("energy", 300.0, True),   # max row (inclusive; revised 150 -> 300)
     ("delay", 2.001, False), ("delay", 1.999, True),
     ("noise", 1.01, False), ("residual_offset", 1.01, False), ("residual_offset", 0.99, True),
     ("trim_range", 19.9, False), ("trim_range", 20.1, True), ("trim_range", 20.0, True),  # min row (revised 30 -> 20)
@@ -151,14 +151,15 @@ def test_area_edges_release_1(spec, value, ok):
 
 
 def test_release_0_lists_misses_and_unmeasured_but_exits_0(spec):
-    s = drop(set_value(full_summary(spec), "energy", 150.1), "noise")
+    # (residual_offset: an unheld row; a held row's miss fails at release 0, see below)
+    s = drop(set_value(full_summary(spec), "residual_offset", 1.01), "noise")
     res = S.check(at_release(spec, 0), s)
-    assert res.not_yet_met == ["noise", "energy"]
+    assert res.not_yet_met == ["noise", "residual_offset"]
     assert "not measured in schematic" in res.reasons["noise"]
-    assert "FAIL at tt_27/schematic" in res.reasons["energy"]
+    assert "FAIL at tt_27/schematic" in res.reasons["residual_offset"]
     assert res.exit_code == 0
     res1 = S.check(at_release(spec, 1), s)
-    assert res1.not_yet_met == ["noise", "energy"]
+    assert res1.not_yet_met == ["noise", "residual_offset"]
     assert res1.exit_code == 1
 
 
@@ -435,7 +436,8 @@ def test_min_row_checks_the_min_side(spec):
     r = spec.row("trim_range")
     assert r.within(20.0) and not r.within(19.999) and r.within(1e6)
     e = spec.row("energy")
-    assert e.within(150.0) and not e.within(150.001) and e.within(0.0)
+    assert e.max == 300 and e.brief_value == 150 and e.revision["reason"]   # revised once (issue 7)
+    assert e.within(300.0) and not e.within(300.001) and e.within(0.0)
     assert not e.within(math.nan) and not r.within(math.nan)
 
 
@@ -613,21 +615,21 @@ def not_yet_met_block(out):
 
 
 def test_cli_release_0_and_1(spec, tmp_path, capsys):
-    s = drop(set_value(full_summary(spec), "energy", 150.1, "ff_125", "extracted"), "kickback")
+    s = drop(set_value(full_summary(spec), "residual_offset", 1.01, "ff_125", "extracted"), "kickback")
     s = drop(s, "noise")
     assert run_cli(SPEC, s, tmp_path) == 0          # the committed spec is at release 0
     out = capsys.readouterr().out
     # dropping a row in the extracted view also leaves "extracted re-simulation of every row" unbuilt
-    assert not_yet_met_block(out) == ["noise", "energy", "layout.extracted_every_row"]
-    row = next(l for l in out.splitlines() if l.startswith("energy") and "ff_125" in l and "extracted" in l)
-    assert "150.1 fJ" in row and "<= 150 fJ" in row and row.split()[-1] == "FAIL"
+    assert not_yet_met_block(out) == ["noise", "residual_offset", "layout.extracted_every_row"]
+    row = next(l for l in out.splitlines() if l.startswith("residual_offset") and "ff_125" in l and "extracted" in l)
+    assert "1.01 mV" in row and "<= 1 mV" in row and row.split()[-1] == "FAIL"
     assert "brief's figure" in out
     rel1 = tmp_path / "spec_release1.yaml"
     text = SPEC.read_text()
     assert text.count("\nrelease: 0") == 1
     rel1.write_text(text.replace("\nrelease: 0", "\nrelease: 1"))
     assert run_cli(rel1, s, tmp_path) == 1
-    assert not_yet_met_block(capsys.readouterr().out) == ["noise", "energy", "layout.extracted_every_row"]
+    assert not_yet_met_block(capsys.readouterr().out) == ["noise", "residual_offset", "layout.extracted_every_row"]
     assert run_cli(rel1, full_summary(spec), tmp_path) == 0
     out = capsys.readouterr().out
     assert out.rstrip().endswith("not yet met: none")
@@ -674,15 +676,25 @@ def test_energy_formula_gate_each_side(spec, err, ok):
 
 @pytest.mark.parametrize("value,release,exit_code", [(2.0, 0, 0), (2.001, 0, 1), (1.999, 0, 0), (2.001, 1, 1)])
 def test_held_row_miss_fails_before_release_1(spec, value, release, exit_code):
-    """The ratchet: delay and area are held (met once at every required corner and view);
-    from then on a measured miss fails even at release 0, just past the limit; an unheld
-    row's miss at release 0 is only listed."""
-    assert spec.row("delay").held and spec.row("area").held and not spec.row("energy").held
+    """The ratchet: delay, area and (v7) energy are held (met once at every required corner
+    and view); from then on a measured miss fails even at release 0, just past the limit;
+    an unheld row's miss (noise) at release 0 is only listed."""
+    assert spec.row("delay").held and spec.row("area").held and not spec.row("noise").held
     res = S.check(at_release(spec, release), set_value(full_summary(spec), "delay", value, "ss_-40", "extracted"))
     assert res.exit_code == exit_code
     assert ("delay" in res.not_yet_met) is (value > 2.0)
-    res = S.check(at_release(spec, 0), set_value(full_summary(spec), "energy", 150.1, "ss_-40", "extracted"))
-    assert res.exit_code == 0 and "energy" in res.not_yet_met and res.gate_failures == []
+    res = S.check(at_release(spec, 0), set_value(full_summary(spec), "noise", 1.01, "ss_-40", "extracted"))
+    assert res.exit_code == 0 and "noise" in res.not_yet_met and res.gate_failures == []
+
+
+@pytest.mark.parametrize("value,exit_code", [(300.01, 1), (300.0, 0), (299.99, 0)])
+def test_held_energy_miss_fails_at_release_0(spec, value, exit_code):
+    """energy is held (issue 7, v7: met at the revised 300 fJ at every sign-off corner in
+    both views): just past the max fails at release 0, at it or under passes."""
+    assert spec.row("energy").held
+    res = S.check(at_release(spec, 0), set_value(full_summary(spec), "energy", value, "ff_125", "extracted"))
+    assert res.exit_code == exit_code
+    assert any("held row 'energy' missed" in g for g in res.gate_failures) is (exit_code == 1)
 
 
 @pytest.mark.parametrize("value,exit_code", [(19.99, 1), (20.0, 0), (20.01, 0)])
@@ -710,13 +722,13 @@ def test_margins_are_limit_minus_the_worst_corner(spec):
     """The margin of a max row is limit - the largest value, of a min row the smallest
     value - limit; a miss is negative; min for max would pick the wrong corner."""
     s = full_summary(spec)
-    s = set_value(s, "energy", 160.0, corner="ff_125", view="extracted")
+    s = set_value(s, "energy", 310.0, corner="ff_125", view="extracted")
     s = set_value(s, "energy", 100.0, corner="tt_27", view="extracted")
     s = set_value(s, "trim_range", 22.0, corner="ss_-40", view="extracted")
     res = S.check(spec, s, ledger=[])
     m = {(x.row, x.view): x for x in res.margins}
     e = m[("energy", "extracted")]
-    assert (e.worst, e.corner) == (160.0, "ff_125") and e.margin == pytest.approx(-10.0)
+    assert (e.worst, e.corner) == (310.0, "ff_125") and e.margin == pytest.approx(-10.0)
     t = m[("trim_range", "extracted")]
     assert t.worst == min(f["value"] for f in s["figures"] if f["row"] == "trim_range" and f["view"] == "extracted")
     assert t.margin == pytest.approx(t.worst - 20.0)

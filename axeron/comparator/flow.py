@@ -665,23 +665,29 @@ FAULTS = {
     "open_net": "a net opened in the layout (a cut wire): LVS",
     "cut_spacing": "a cut MIM spacing (metal3 inside capm.11): DRC",
     "mis_sized": "a key device mis-sized (M1 at half width in the schematic): LVS property error",
-    "ctail": "Ctail shorted to VSS (the fault the hand analysis picks: energy rises past its limit): energy row",
+    "energy_fault": "the fault the hand analysis picks whose energy rises past the energy row: MCKN's gate "
+                    "shorted to VDD (v7; Ctail shorted no longer does with Ctail ~9 x Cp): energy row",
     "ctail_open": "Ctail disconnected (the brief's words: energy FALLS; caught by the gate that sees it)",
 }
 
 
 def _fault_ctail(folder, corner_, conf, params, limit_fj):
-    """Both Ctail faults through ngspice (hand.ctail_faults runs the main bench on them):
-    the brief's fault is the one whose energy rises past the energy row; the open Ctail
-    lowers energy, and is caught by the gate that sees it (wrong decisions or delay)."""
+    """The energy faults through ngspice (hand.ctail_faults runs the main bench on them):
+    the fault the hand analysis picks (energy_fault: the first of hand.ENERGY_FAULTS whose
+    measured and predicted energy both rise past the row) and Ctail disconnected, which
+    lowers energy and is caught by the gate that sees it (wrong decisions or delay)."""
     from . import hand
     r = hand.jsonable(hand.ctail_faults(folder, corner_, conf, params, limit_fj=limit_fj, workers=1,
                                         progress=lambda m: None))
-    sh, op = r["ctail_short"], r["ctail_open"]
-    short = {"caught": bool(sh["energy_fj"] > limit_fj), "by": "spec energy row",
-             "detail": f"Ctail shorted (vcap at VSS) at {corner_.name}: energy {sh['energy_fj']:.3g} fJ "
-                       f"(hand {sh['predicted_energy_fj']:.3g}) vs limit {limit_fj:g} fJ; nominal "
-                       f"{r['nominal']['energy_fj']:.3g} fJ; {sh['wrong_decisions']} wrong decisions"}
+    op, sh = r["ctail_open"], r["ctail_short"]
+    picked = r["confirmed_by"][0] if r["confirmed_by"] else "ckn_gate_vdd"
+    pk = r[picked]
+    energy = {"caught": bool(pk["energy_fj"] > limit_fj and pk["predicted_energy_fj"] > limit_fj),
+              "by": "spec energy row", "fault": picked,
+              "detail": f"{picked} at {corner_.name}: energy {pk['energy_fj']:.3g} fJ (hand {pk['predicted_energy_fj']:.3g})"
+                        f" vs limit {limit_fj:g} fJ; nominal {r['nominal']['energy_fj']:.3g} fJ; Ctail shorted"
+                        f" {sh['energy_fj']:.3g} fJ (hand {sh['predicted_energy_fj']:.3g}): "
+                        f"{'past' if sh['energy_fj'] > limit_fj else 'not past'} the row"}
     by = [b for b, hit in (("spec energy row", op["energy_fj"] > limit_fj),
                            ("wrong_decisions gate", op["wrong_decisions"] > 0),
                            ("spec delay row", not (op["delay_max_ns"] <= 2.0))) if hit]
@@ -689,7 +695,7 @@ def _fault_ctail(folder, corner_, conf, params, limit_fj):
               "detail": f"Ctail open (top plate floating) at {corner_.name}: energy {op['energy_fj']:.3g} fJ "
                         f"(hand {op['predicted_energy_fj']:.3g}, FALLS from {r['nominal']['energy_fj']:.3g}), "
                         f"delay {op['delay_max_ns']:.3g} ns, {op['wrong_decisions']} wrong decisions"}
-    return {"ctail": short, "ctail_open": opened}
+    return {"energy_fault": energy, "ctail_open": opened, "hand": r}
 
 
 def step_faults(build: Path, params: CompParams, ctx, **_):
@@ -704,10 +710,13 @@ def step_faults(build: Path, params: CompParams, ctx, **_):
                 ("ctail", _fault_ctail, d / "ctail", corner(ctx["spec"].conditions["typical_corner"]),
                  dataclasses.replace(ctx["conf"], cycles=4), params, ctx["spec"].row("energy").max)]
         res = run_many(jobs)
-        res.update(res.pop("ctail"))
+        ct = res.pop("ctail")
+        hand_faults = ct.pop("hand")
+        res.update(ct)
         out = {"inputs": {k: cur[k] for k in ("params", "generator", "layout_src", "netlist", "layout",
                                                "bench", "hand_src", "conf")},
-               "faults": {k: dict(res[k], planted=FAULTS[k]) for k in FAULTS}}
+               "faults": {k: dict(res[k], planted=FAULTS[k]) for k in FAULTS},
+               "energy_faults": hand_faults}
         save_json(d / "result.json", out)
     for k, f in out["faults"].items():
         print(f"  fault {k:12s} {'caught by ' + f['by'] if f['caught'] else 'NOT CAUGHT'}: {f['detail'][:110]}")
@@ -777,6 +786,7 @@ def summary(build: Path, ctx=None) -> dict:
         out["benches"]["transient"] = {"corners": tran}
     hd = result_or_none(build, "hand")
     if hd:
+        sp = ctx["spec"] if ctx else specmod.load(SPEC)
         hand_ev = {"gain": {}, "energy": {}, "energy_formula_err": {}, "limits": {}}
         holds = True
         for view in ("schematic", "extracted"):
@@ -802,8 +812,9 @@ def summary(build: Path, ctx=None) -> dict:
                         ("noise_budget_mv", f["noise"]["preamp_mv"], "mV", "pre-amp kT/C + pair channel noise")):
                     info.append({"figure": fig, "corner": cn, "view": view, "value": val, "unit": unit, "note": note})
             hand_ev["limits"][view] = r["limits"]
-            holds = holds and all(l["holds"] for l in r["limits"].values())
-        # the table is confirmed (or revised) when every binding limit holds in the hand analysis
+            holds = holds and all(l["holds"] or revision_fits(sp, row, l) for row, l in r["limits"].items())
+        # the table is confirmed (or revised) when every binding limit holds in the hand
+        # analysis at the brief's figure, or is revised in spec.yaml to a limit that holds
         hand_ev["limits_confirmed"] = bool(holds and len(hand_ev["limits"]) == 2)
         out["hand"] = hand_ev
     nz = result_or_none(build, "noise")
@@ -921,6 +932,21 @@ def summary(build: Path, ctx=None) -> dict:
     if out["run"].get("bench") is None:
         out["run"].pop("bench", None)
     return out
+
+
+def revision_fits(sp, row: str, lim: dict) -> bool:
+    """A hand-analysis row that does not hold at the brief's figure is settled when
+    spec.yaml revises that row (with its reason) to a limit the hand's own need meets:
+    energy's needed_fj (the noise row's pre-amp plus the rest) at or under the revised max."""
+    try:
+        r = sp.row(row)
+    except KeyError:
+        return False
+    if not r.revision or r.limit == r.brief_value:
+        return False
+    if row == "energy" and lim.get("needed_fj") is not None and r.max is not None:
+        return lim["needed_fj"] <= r.max
+    return False
 
 
 def figure_of_merit(figs) -> list:

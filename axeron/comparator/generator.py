@@ -53,8 +53,10 @@ class CompParams:
                    "starting current (lower start-point noise density, less clock load)",
                    default=Dev(w=0.42, l=0.15))
     tailrst = h.Param(dtype=Dev, desc="M3b Ctail discharge in reset (gate CLKB)", default=Dev(w=0.42, l=0.15))
-    ctail_w = h.Param(dtype=float, desc="Ctail MIM width, um", default=4.5)
-    ctail_l = h.Param(dtype=float, desc="Ctail MIM length, um", default=4.5)
+    ctail_w = h.Param(dtype=float, desc="Ctail MIM width, um; 8 (v7): Ctail ~9 x Cp keeps the pair's current "
+                      "flat until the latch decides (noise by the brief's method, gain for the offset window)",
+                      default=8.0)
+    ctail_l = h.Param(dtype=float, desc="Ctail MIM length, um", default=8.0)
     pre = h.Param(dtype=Dev, desc="M4/M5 Di precharge PMOS (gate CLK)", default=Dev(w=0.42, l=0.15))
     cdi = h.Param(dtype=Dev, desc="MOS capacitor on each Di node (nfet, S/D/B at VSS); the smallest "
                   "device: Cp is left to the pair, the latch inputs and the bank (v5)",
@@ -108,6 +110,10 @@ FAULTS = {
     "ctail_short": "VCAP merged into VSS (a net merge, no added element): M3A ties CS to VSS in "
                    "comparison, M3B and the MIM have both terminals on VSS; the pair never "
                    "quenches and Di discharges fully",
+    # the energy fault the hand analysis picks (v7, hand.py energy_faults): a net short
+    "ckn_gate_vdd": "MCKN's gate shorted to VDD (a net merge: the clock inverter's NMOS gate on VDD): "
+                    "while CLK is low, MCKP and MCKN both conduct, a static path from VDD to VSS "
+                    "for the whole reset half period",
 }
 
 
@@ -178,7 +184,7 @@ def comparator(p: CompParams = CompParams(), name: str = CELL, fault: str = None
             pin = P[f"T{side}{k}"]
             add(f"MT{side}C{k}", nmos(trim_dev(u, k, p.trim_finger_w)), d=pin, g=di, s=pin, b=VSS)
     # clocks: CLK -> clkb (M3B), clkb -> clkd (slow rise: the latch tail waits for the pre-amp)
-    add("MCKN", nmos(p.ckn), d=clkb, g=CLK, s=VSS, b=VSS)
+    add("MCKN", nmos(p.ckn), d=clkb, g=VDD if fault == "ckn_gate_vdd" else CLK, s=VSS, b=VSS)
     add("MCKP", pmos(p.ckp), d=clkb, g=CLK, s=VDD, b=VDD)
     add("MDN", nmos(p.dlyn), d=clkd, g=clkb, s=VSS, b=VSS)
     add("MDP", pmos(p.dlyp), d=clkd, g=clkb, s=VDD, b=VDD)

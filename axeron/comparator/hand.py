@@ -104,24 +104,36 @@ What is measured, and where each reference point is:
    nothing about its noise while it decides): the noise bench measures it. Printed
    beside the noise bench later.
 6. `limits`: for each binding row of the brief, whether the hand numbers say the limit
-   can hold on SKY130 at 1.8 V and at what cost. No limit is changed here.
-7. `ctail_faults`: the two Ctail faults planted in the generator, predicted and run.
-   Hand prediction with the nominal run's rest (e_vdd_rest + e_clk) plus the pre-amp:
+   can hold on SKY130 at 1.8 V and at what cost. Noise by the brief's method: each
+   source sized at the comparison-start gm and kept for the whole integration t_int,
+   sqrt(4kT.gamma.gm0.t_int)/(G.Cp) for the pair (it falls as 1/sqrt(pre-amp energy)),
+   held against PREAMP_NOISE_SHARE of the row. Energy: the latch, clocks, inverters and
+   clock pin as measured plus the pre-amp scaled to what that noise share needs; where it
+   exceeds the row, a revision is proposed (needed x 1.2, at most x2 the brief). No limit
+   is changed here: spec.yaml carries a revision with its reason.
+7. `ctail_faults`: the energy faults planted in the generator (ENERGY_FAULTS), predicted
+   and run. Hand prediction with the nominal run's rest (e_vdd_rest + e_clk) plus the
+   pre-amp:
    - ctail_open: VCAP keeps only its parasitic C_par (the device terminals on VCAP);
-     the charge Di gives up is C_par.Vq instead of Ctail.Vq (the nominal run's
-     charge_balance, Cp.(2VDD-VD1-VD2)/(Ctail.Vq), is 0.8-0.9: CS is left near VCM - Vth
-     by the pair in reset and takes little), Vq the quench voltage measured on VCAP at
-     the end of the nominal comparison, so E_pre = VDD.C_par.Vq: energy FALLS.
+     the charge Di gives up is C_par.Vq instead of Ctail.Vq, Vq the quench voltage
+     measured on VCAP at the end of the nominal comparison, so E_pre = VDD.C_par.Vq:
+     energy FALLS (and the gain with it: delay, decisions).
    - ctail_short: VCAP is VSS, the pair never quenches and Di discharges to 0:
      E_pre = 2.Cp.VDD^2 (the formula with VD1 = VD2 = 0; the charge through Cp(V) from 0
-     to VDD is printed beside it): energy RISES past the 150 fJ row.
-   The brief's planted fault "Ctail disconnected, so energy rises past its limit" is
-   confirmed by ctail_short (Ctail shorted: VCAP tied to VSS), not by ctail_open: an open
-   Ctail lowers the energy (the pair quenches on VCAP's few fF at once) and instead costs
-   gain (delay, decisions). Both faults run in bench.run (energy, delay, decisions; when
-   a fault leaves a delay unmeasured, e.g. ctail_short's Di both fall to 0 and the latch
-   never splits, the same run's energy lines are read from its log) and in the
-   split-supply bench (the pre-amp's own energy, e_pre_fj).
+     to VDD is printed beside it).
+   - ckn_gate_vdd: MCKN's gate on VDD (a net short): in reset MCKP and MCKN both conduct;
+     E = the nominal pre-amp + VDD.I_static.(T/2 - edge), I_static from a DC operating
+     point of the fault netlist with CLK low.
+   The brief's planted fault "Ctail disconnected, so energy rises past its limit ...
+   or picks another fault that does": Ctail disconnected (ctail_open) lowers the energy
+   and is caught by the gates that see its lost gain. Up to v6 (Ctail ~3 x Cp, Di left
+   near 1.2 V) ctail_short rose past the 150 fJ row; from v7 (Ctail ~9 x Cp, Di already
+   near 0.4 V at the end of a comparison, the row revised to 300 fJ) it adds only the
+   last ~0.4 V of Di's swing and stays under the row, so the hand analysis picks
+   ckn_gate_vdd (`confirmed_by`: predicted and measured past the row). All three run in
+   bench.run (energy, delay, decisions; when a fault leaves a delay unmeasured, the same
+   run's energy lines are read from its log) and in the split-supply bench (the pre-amp's
+   own energy, e_pre_fj).
    The MIM's floating top plate in ctail_open makes ngspice's DC operating point
    singular ("singular matrix: check node xdut.ctail_float"); ngspice then takes its
    transient operating point and the run completes with every figure printed.
@@ -162,6 +174,12 @@ MC_SAMPLES = 60            # instances per size in mismatch_mc (tests, --mc)
 # a factor of 2 (+100 % / -50 %) fails
 MC_TOL = 0.35
 LIMIT_FJ = 150.0            # the brief's energy row (ctail_faults' default)
+# noise row's share for the pre-amp by the brief's method (limits): measured on v6 the
+# bench's noise was ~1.4 x this hand form's pre-amp figure; 0.7 of the row leaves
+# sqrt(1 - 0.7^2) = 0.71 of it (rss) for the latch and that excess
+PREAMP_NOISE_SHARE = 0.7
+ENERGY_MARGIN = 0.2         # a proposed energy limit: needed x (1 + margin), rounded up to 10 fJ
+REVISION_MAX = 2.0          # brief: a limit is revised by a factor of 2 at most
 BRIEF_ROWS = {"noise_mv": 1.0, "energy_fj": 150.0, "delay_ns": 2.0, "trim_range_mv": 30.0,
               "residual_offset_mv": 1.0, "area_um2": 800.0}
 DI = ("dip", "din")
@@ -935,11 +953,16 @@ def noise_budget(caps: dict, meas: dict, temp_c: float, gamma: float = GAMMA) ->
     ktc = math.sqrt(2 * kT / cp) / G
     pair = math.sqrt(4 * kT * gamma / (G * cp))
     pair_op = math.sqrt(4 * kT * gamma / (caps["gm_pair_s"] * tint))
+    # the brief's method: each source sized at the comparison-start gm and kept for the
+    # whole integration, against the signal the falling gm really builds (G.Cp)
+    pair_method = math.sqrt(4 * kT * gamma * caps["gm_pair_s"] * tint) / (G * cp)
     return {"ktc_mv": ktc * 1e3, "pair_mv": pair * 1e3, "pair_gm_op_mv": pair_op * 1e3,
             "preamp_mv": math.hypot(ktc, pair) * 1e3,
+            "pair_method_mv": pair_method * 1e3, "preamp_method_mv": math.hypot(ktc, pair_method) * 1e3,
             "gm_eff_s": G * cp / tint, "gm_op_s": caps["gm_pair_s"], "gamma": gamma,
             "formula": "ktc sqrt(2kT/Cp)/G; pair sqrt(4kT.gamma/(G.Cp)) = sqrt(4kT.gamma/(gm_eff.t_int)), "
-                       "gm_eff = G.Cp/t_int; gm-at-op form sqrt(4kT.gamma/(gm.t_int))"}
+                       "gm_eff = G.Cp/t_int; gm-at-op form sqrt(4kT.gamma/(gm.t_int)); the brief's method "
+                       "(sources sized at the start gm for all of t_int) sqrt(4kT.gamma.gm.t_int)/(G.Cp)"}
 
 
 # ------------------------------------------------------------------ one corner
@@ -995,41 +1018,53 @@ def corner_figures(caps: dict, meas: dict, pairs: dict, corner: Corner, conf: Be
 # ------------------------------------------------------------------ 6: limits
 def limits(figs: dict, devs, conf: BenchConf, rows: dict = BRIEF_ROWS) -> dict:
     """Part 6: {row: {"holds", "basis", "cost"}} from the per-corner figures (worst corner
-    of those analysed). No limit is changed."""
+    of those analysed); energy also {"needed_fj", "floor_fj", "proposal_fj"}. No limit is
+    changed here."""
     vdd = conf.vdd
     fs = list(figs.values())
     worst = lambda key: max(fs, key=lambda f: f[key])
     out = {}
-    # noise: the pre-amp's share (kT/C + pair), worst corner; it scales as 1/sqrt(Cp)
-    fn = max(fs, key=lambda f: f["noise"]["preamp_mv"])
+    # noise: the pre-amp's share (kT/C + pair) by the brief's method, worst corner; the
+    # method's pair term falls as 1/sqrt(pre-amp charge), i.e. as 1/sqrt(its energy)
+    share_mv = PREAMP_NOISE_SHARE * rows["noise_mv"]
+    fn = max(fs, key=lambda f: f["noise"]["preamp_method_mv"])
     nz = fn["noise"]
-    dv = vdd - (fn["vd1_v"] + fn["vd2_v"]) / 2
-    per_ff = 2 * vdd * dv                                   # fJ per fF of Cp (both sides)
-    left = math.sqrt(max(rows["noise_mv"] ** 2 - nz["preamp_mv"] ** 2, 0.0))
-    cp_1mv = fn["cp_ff"] * (nz["preamp_mv"] / rows["noise_mv"]) ** 2   # pre-amp alone at the row
+    left = math.sqrt(max(rows["noise_mv"] ** 2 - nz["preamp_method_mv"] ** 2, 0.0))
     out["noise"] = {
-        "holds": nz["preamp_mv"] <= rows["noise_mv"],
-        "basis": f"{fn['corner']}: pre-amp kT/C {nz['ktc_mv']:.2f} + pair {nz['pair_mv']:.2f} mV rss = "
-                 f"{nz['preamp_mv']:.2f} mV (G {fn['gain_decision']:.2f}, Cp {fn['cp_ff']:.1f} fF) vs "
-                 f"{rows['noise_mv']:g} mV, leaving {left:.2f} mV rss for the latch (not in this analysis)",
-        "cost": f"pre-amp share ~1/sqrt(Cp): it alone reaches {rows['noise_mv']:g} mV at Cp {cp_1mv:.1f} fF; "
-                f"halving it needs Cp x4 = {4 * fn['cp_ff']:.0f} fF, {3 * fn['cp_ff'] * per_ff:+.0f} fJ at "
-                f"{per_ff:.2f} fJ per fF of Cp (2.VDD.dV)",
+        "holds": nz["preamp_method_mv"] <= share_mv,
+        "basis": f"{fn['corner']}: by the brief's method (start gm {nz['gm_op_s'] * 1e6:.0f} uS for t_int "
+                 f"{fn['t_int_ns']:.2f} ns) pair {nz['pair_method_mv']:.2f} + kT/C {nz['ktc_mv']:.2f} mV rss = "
+                 f"{nz['preamp_method_mv']:.2f} mV (G {fn['gain_decision']:.2f}, Cp {fn['cp_ff']:.1f} fF; with the "
+                 f"falling gm {nz['preamp_mv']:.2f}) vs the pre-amp's share {share_mv:.2f} of {rows['noise_mv']:g} mV, "
+                 f"leaving {left:.2f} mV rss for the latch",
+        "cost": f"the method's pre-amp noise goes as 1/sqrt(pre-amp energy): {share_mv:.2f} mV needs "
+                f"x{(nz['preamp_method_mv'] / share_mv) ** 2:.2f} of today's pre-amp energy "
+                f"({fn['e_formula_fj']:.0f} fJ by the formula at {fn['corner']}): a larger Ctail",
     }
-    fe = worst("energy_hand_fj")
+    # energy: what the noise row leaves for the rest. Per corner: the latch, clocks and
+    # inverters (VDD rest) and the clock pin as measured, plus the pre-amp scaled to the
+    # energy its noise share needs (never below today's)
+    def need(f):
+        x = max(1.0, (f["noise"]["preamp_method_mv"] / share_mv) ** 2)
+        return f["e_vdd_rest_fj"] + f["e_clk_fj"] + f["e_formula_fj"] * x
+    fe = max(fs, key=need)
+    needed = need(fe)
+    floor = max(f["e_vdd_rest_fj"] + f["e_clk_fj"] for f in fs)
+    holds = fe["energy_hand_fj"] <= rows["energy_fj"] and needed <= rows["energy_fj"]
+    proposal = None if holds else min(REVISION_MAX * rows["energy_fj"],
+                                      10 * math.ceil(needed * (1 + ENERGY_MARGIN) / 10))
     out["energy"] = {
-        "holds": fe["energy_hand_fj"] <= rows["energy_fj"],
+        "holds": holds,
+        "needed_fj": needed, "floor_fj": floor, "proposal_fj": proposal,
         "basis": f"{fe['corner']}: pre-amp (formula) {fe['e_formula_fj']:.1f} + VDD rest "
                  f"{fe['e_vdd_rest_fj']:.1f} + clock pin {fe['e_clk_fj']:.1f} = {fe['energy_hand_fj']:.1f} fJ "
-                 f"(measured {fe['energy_meas_fj']:.1f}) vs {rows['energy_fj']:g} fJ",
-        "cost": f"pre-amp {fe['e_formula_fj']:.0f} fJ of {fe['energy_hand_fj']:.0f} ({fe['e_formula_fj'] / fe['energy_hand_fj']:.0%}); "
-                f"each fF on Di costs {vdd * (vdd - (fe['vd1_v'] + fe['vd2_v']) / 2):.2f} fJ per side (VDD.dV); "
-                f"headroom {rows['energy_fj'] - fe['energy_hand_fj']:+.1f} fJ"
-                + ("" if fe["energy_hand_fj"] <= rows["energy_fj"] else
-                   f": even Cp = 0 leaves {fe['energy_hand_fj'] - fe['e_formula_fj']:.0f} fJ (clock pin "
-                   f"{fe['e_clk_fj']:.0f}, latch and inverters {fe['e_vdd_rest_fj']:.0f}): the clock load and "
-                   f"latch wiring must shrink" if fe["energy_hand_fj"] - fe["e_formula_fj"] > rows["energy_fj"] else
-                   f": Cp must fall by {(fe['energy_hand_fj'] - rows['energy_fj']) / (2 * vdd * (vdd - (fe['vd1_v'] + fe['vd2_v']) / 2)):.1f} fF per side"),
+                 f"(measured {fe['energy_meas_fj']:.1f}); with the pre-amp the noise row needs: {needed:.1f} fJ; "
+                 f"vs {rows['energy_fj']:g} fJ",
+        "cost": f"the pre-amp is {fe['e_formula_fj'] / fe['energy_hand_fj']:.0%} of it; without any pre-amp "
+                f"(Cp = 0) the latch, clocks, inverters and clock pin alone cost {floor:.0f} fJ at the worst corner"
+                + ("" if holds else
+                   f"; the hand analysis proposes {proposal:g} fJ (needed x{1 + ENERGY_MARGIN:g}, at most "
+                   f"x{REVISION_MAX:g} the brief's figure)"),
     }
     fd = worst("delay_hand_ns")
     out["delay"] = {
@@ -1173,26 +1208,56 @@ def _bench_run(netlist, cell, corner, folder, conf):
                 "bench_error": str(e).splitlines()[0]}
 
 
+def static_current_deck(netlist: Path, cell: str, corner: Corner, conf: BenchConf, ports) -> str:
+    """DC operating point with CLK low (the reset half), inputs at VCM, trim pins at VDD,
+    the output loads: prints the current drawn from VDD (A, positive when sourced)."""
+    return "\n".join([
+        f"* {cell} static supply current in reset, corner {corner.name}",
+        f'.lib "{kit.spice_lib()}" {corner.section}',
+        f'.include "{Path(netlist).resolve()}"',
+        f".temp {corner.temp:g}",
+        f"VDD vdd 0 {conf.vdd:g}", "VSS vss 0 0", "VCLK clk 0 0",
+        f"VINP inp 0 {conf.vcm:g}", f"VINN inn 0 {conf.vcm:g}",
+        f"XDUT {conf.dut_pins(ports)} {cell}",
+        f"CLP outp 0 {conf.cload_ff:g}f", f"CLN outn 0 {conf.cload_ff:g}f",
+        ".control", "op", "let i_static = -i(vdd)", "echo i_static = $&i_static", "quit", ".endc", ".end", ""])
+
+
+def static_current(netlist: Path, cell: str, corner: Corner, folder: Path, conf: BenchConf) -> float:
+    """The supply current (A) of `netlist` at its reset DC point (static_current_deck)."""
+    raw = run_deck(static_current_deck(netlist, cell, corner, conf, subckt_ports(netlist, cell)),
+                   Path(folder), "static", expect=["i_static"])
+    return raw["i_static"]
+
+
+# the faults energy_faults plants: the two Ctail faults (the brief's words) and the net
+# short the hand analysis picks when Ctail cannot raise energy past the row (v7)
+ENERGY_FAULTS = ("ctail_open", "ctail_short", "ckn_gate_vdd")
+
+
 def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), params: CompParams = CompParams(),
                  limit_fj: float = LIMIT_FJ, workers: int = None, progress=print, nominal: dict = None) -> dict:
-    """Write the nominal and both Ctail fault netlists with the generator, run bench.run
+    """Write the nominal and the ENERGY_FAULTS netlists with the generator, run bench.run
     (the main bench) and split_bench on each fault, op_caps and split_bench on the
-    nominal, and return {fault: {"predicted_energy_fj", "predicted_pre_fj",
-    "energy_fj", "e_pre_fj" (measured on VDDP), "delay_max_ns", "wrong_decisions",
-    "rises_past_limit"}, "nominal": {...}}. The brief's "Ctail disconnected, so energy
-    rises past its limit" is confirmed by ctail_short (see the module docstring).
+    nominal (and the clock short's static current), and return {fault:
+    {"predicted_energy_fj", "predicted_pre_fj", "energy_fj", "e_pre_fj" (measured on
+    VDDP), "delay_max_ns", "wrong_decisions", "rises_past_limit"}, "nominal": {...},
+    "confirmed_by": [faults past limit_fj, predicted and measured]} (module docstring, 7).
     `nominal`: an analyse() corner entry of the same params, corner and conf (its "caps"
     and "split") to reuse instead of running the nominal op and split bench again."""
     c = corner if isinstance(corner, Corner) else corner_by_name(corner)
     folder = Path(folder)
     nets = {f: write_netlist(folder / f / f"{CELL}.spice", params, CELL, None if f == "nominal" else f)
-            for f in ("nominal", "ctail_open", "ctail_short")}
+            for f in ("nominal",) + ENERGY_FAULTS}
     jobs = [] if nominal else [
         (("op", "nominal"), op_caps, nets["nominal"], CELL, c, folder / "nominal" / "op", conf),
         (("split", "nominal"), split_bench, nets["nominal"], CELL, c, folder / "nominal" / "split", conf)]
-    for f in ("ctail_open", "ctail_short"):
+    for f in ENERGY_FAULTS:
         jobs.append((("bench", f), _bench_run, nets[f], CELL, c, folder / f / "bench", conf))
         jobs.append((("split", f), split_bench, nets[f], CELL, c, folder / f / "split", conf, False))
+    # the clock short's static current in reset (its hand prediction)
+    jobs.append((("static", "ckn_gate_vdd"), static_current, nets["ckn_gate_vdd"], CELL, c,
+                 folder / "ckn_gate_vdd" / "static", conf))
     progress(f"ctail_faults: {len(jobs)} ngspice runs at {c.name}")
     res = run_many(jobs, workers=workers, progress=progress)
     if nominal:
@@ -1210,13 +1275,17 @@ def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), pa
         "ctail_open": vdd * c_par * nom["vq_v"],
         # short: Di discharges to 0: the formula with VD1 = VD2 = 0
         "ctail_short": energy_formula_fj(caps["cp_ff"], vdd, 0.0, 0.0),
+        # clock short: the nominal pre-amp plus VDD x the static reset current for the
+        # reset half period (T/2 - one edge), per comparison
+        "ckn_gate_vdd": e_pre_nom + vdd * res[("static", "ckn_gate_vdd")]
+        * (conf.period_ns / 2 - conf.clk_edge_ps / 1000.0) * 1e-9 * 1e15,
     }
     out = {"corner": c.name, "limit_fj": limit_fj,
            "nominal": {"energy_fj": nom["energy_fj"], "e_pre_fj": nom["e_pre_meas_fj"],
                        "e_pre_formula_fj": e_pre_nom, "rest_fj": rest, "vq_v": nom["vq_v"],
                        "cp_ff": caps["cp_ff"], "ctail_ff": caps["ctail_ff"], "c_par_ff": c_par,
                        "delay_max_ns": nom["delay_max_ns"]}}
-    for f in ("ctail_open", "ctail_short"):
+    for f in ENERGY_FAULTS:
         b, s = res[("bench", f)], res[("split", f)]
         out[f] = {
             "predicted_pre_fj": pre[f],
@@ -1231,7 +1300,8 @@ def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), pa
             "bench_note": b.get("bench_error"),
             "predicted_rises_past_limit": rest + pre[f] > limit_fj,
         }
-    out["confirmed_by"] = [f for f in ("ctail_open", "ctail_short")
+    out["ckn_gate_vdd"]["static_current_ua"] = res[("static", "ckn_gate_vdd")] * 1e6
+    out["confirmed_by"] = [f for f in ENERGY_FAULTS
                            if out[f]["rises_past_limit"] and out[f]["predicted_rises_past_limit"]]
     return out
 

@@ -46,7 +46,7 @@ error, `make lvs` on a mismatch, `make sim`/`make pex` when the independent benc
 | `trim` | trim range: the bisected offset at code 0 and at the full code each way (TP, TN), the smaller side; the half-width input device's offset against it (the window); offset against code for one Monte Carlo sample (monotonic, step sizes, plot); a slow-ramp cross-check | ~20 s a bisection; `short`: 34 |
 | `noise` | the brief's method: trnoise sources sized from `.noise`, ΔVin sweep, ML Gaussian CDF fit | 9 x 100 decisions: ~20 min; `short`: 5 x 16 at a 40 ps noise step |
 | `stretch` | delay slope over 0.1-100 mV, kickback through 10 kΩ | ~45 s a corner |
-| `faults` | the brief's planted faults through Magic, netgen and ngspice (Di short, open net, cut MIM spacing, mis-sized device, Ctail shorted and open) | ~1 min |
+| `faults` | the brief's planted faults through Magic, netgen and ngspice (Di short, open net, cut MIM spacing, mis-sized device, Ctail disconnected, and the energy fault the hand analysis picks: a clock net short) | ~1 min |
 
 ### What the table says, and what it does not yet
 `make check` prints the spec table (schematic and extracted side by side), the gates and
