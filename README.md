@@ -12,10 +12,12 @@ make run     # main job: the comparator through every sign-off step, then the sp
 make test    # the tests (pytest); .ci/run calls this
 ```
 
-`.ci/run` (what CI runs: `make run CORNERS=short`, then `make test`) took 25.6 min on a
-clean clone with an empty HOME on 2 cores (`taskset -c 0,1`, v6 at 8325dcd): the main job
-about 19 min with its set-up (offset 3.9, trim 5.0, noise 3.0, stretch 2.4), the tests
-6.8 min (v4 took 41 min: the smaller v5/v6 cell simulates faster).
+`.ci/run` (what CI runs: `make run CORNERS=short`, then `make test`) took 33.9 min on a
+clean clone with an empty HOME on 2 cores (`taskset -c 0,1`, v7 at 72e015e): the main job
+about 26 min with its set-up (offset 4.7, trim 6.7, noise 5.8, stretch 3.2, faults 1.4),
+the tests 8.1 min; on 8 cores 20.6 min. That is over the 30 min we aim for (the limit is
+60): v7's short noise form samples at 20 ps instead of 40 (at 40 ps the schematic read
+half its noise), which doubled the noise step (v6: 25.6 min, noise 3.0).
 
 Both set up what they need on a fresh machine, idempotently (`scripts/setup.sh`): apt
 packages for a missing ngspice or netgen, and a venv of its own (`.venv`) with hdl21 and

@@ -361,11 +361,16 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     points +-2.5 mV apart left one split point in the schematic (v6's short-form 0.96 mV
     of v4 was this artefact). The short form now samples at 20 ps with points +-1.25 mV
     apart: 0.75 / 0.62 / 1.08 mV at tt / ss -40 / ff 125 (full form 0.88 / 0.70 / 1.04).
-  - Measured lever for the hot schematic corners: the tail switch M3A at 0.84 um (more
-    starting current) gives 0.98 / 0.93 mV at ff 125 / ss 125 (two seeds of 7 x 80
-    decisions; 8 x 8 at 0.42 um: ~1.03): -5 %, not enough to adopt without its own
-    sign-off run. The pair is ~0.92 mV of the 1.04 at ff 125 C (pair-only noise sources),
-    the latch the rest.
+  - Measured lever for the hot schematic corners, not adopted: the tail switch M3A at
+    0.84 um (more starting current). With the flow's own sweep (9 x 100 decisions, 20 ps,
+    seed 1) it reads 0.924 mV (95 % CI 0.83-1.03) at ss 125 C and 0.927 (0.83-1.04) at
+    ff 125 C against v7's 1.04 / 1.04; at tt it costs +3 fJ and +0.03 ns and moves the
+    trim range and the half-width offset up together (+10 %, ratio unchanged). Two seeds
+    of 7 x 80 decisions read 0.98 / 0.93. It waits for its own sign-off run, and for a
+    bisection fix: its perfectly symmetric schematic decides metastably at exactly 0 mV
+    at ff 125 C, where the trim bench's first midpoint lands (unresolved, 0.02 V split).
+    The pair is ~0.92 mV of v7's 1.04 at ff 125 C (pair-only noise sources), the latch
+    the rest.
 - Bench: the clock edges start on round times; a start at T/2 - tr/2 aborted ngspice
   with "Timestep too small" at the third edge (floating-point breakpoints).
 
