@@ -323,8 +323,8 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
     static path through the reset half, 66 uA at tt), predicted 2536 fJ from its DC
     current, measured 2470 fJ. Ctail disconnected (the brief's words) lowers energy and is
     still caught by the wrong-decision gate.
-  - The noise sweeps centre on a 1.0 mV guess (v6's 1.5 mV left the short form one split
-    point at tt).
+  - The full noise sweep's points span +-2.5 x 1.0 mV (v6: x 1.5 mV), the short form's
+    +-2.5 x 0.5 mV (below).
   - Measured after v7, the sign-off set in both views (`flow --corners signoff all`, 40
     Monte Carlo samples at seed 1 per corner and view; trim bench; 8-cycle benches):
 
@@ -358,8 +358,8 @@ positive; every bench ties the code pins to VSS (bit set) or VDD (clear) from
   - CI's short noise form was biased: at a 40 ps noise sample the schematic read about half
     its noise (tt 0.41 mV against 0.88 full form; the reset noise on Di 0.80 of
     sqrt(2kT/Cp) against 0.92 at 20 ps; the extracted view, slower, read right), and its
-    points +-2.5 mV apart left one split point in the schematic (v6's short-form 0.96 mV
-    of v4 was this artefact). The short form now samples at 20 ps with points +-1.25 mV
+    points +-2.5 mV apart left one split point in the schematic (v4's short-form 0.96 mV
+    was this artefact). The short form now samples at 20 ps with points +-1.25 mV
     apart: 0.75 / 0.62 / 1.08 mV at tt / ss -40 / ff 125 (full form 0.88 / 0.70 / 1.04).
   - Measured lever for the hot schematic corners, not adopted: the tail switch M3A at
     0.84 um (more starting current). With the flow's own sweep (9 x 100 decisions, 20 ps,
