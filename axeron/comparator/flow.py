@@ -682,7 +682,7 @@ def _fault_ctail(folder, corner_, conf, params, limit_fj):
     op, sh = r["ctail_open"], r["ctail_short"]
     picked = r["confirmed_by"][0] if r["confirmed_by"] else "ckn_gate_vdd"
     pk = r[picked]
-    energy = {"caught": bool(pk["energy_fj"] > limit_fj and pk["predicted_energy_fj"] > limit_fj),
+    energy = {"caught": picked in r["confirmed_by"],     # measured and predicted past the row
               "by": "spec energy row", "fault": picked,
               "detail": f"{picked} at {corner_.name}: energy {pk['energy_fj']:.3g} fJ (hand {pk['predicted_energy_fj']:.3g})"
                         f" vs limit {limit_fj:g} fJ; nominal {r['nominal']['energy_fj']:.3g} fJ; Ctail shorted"

@@ -132,8 +132,8 @@ What is measured, and where each reference point is:
    last ~0.4 V of Di's swing and stays under the row, so the hand analysis picks
    ckn_gate_vdd (`confirmed_by`: predicted and measured past the row). All three run in
    bench.run (energy, delay, decisions; when a fault leaves a delay unmeasured, the same
-   run's energy lines are read from its log) and in the split-supply bench (the pre-amp's
-   own energy, e_pre_fj).
+   run's energy lines are read from its log); the two Ctail faults also in the
+   split-supply bench (the pre-amp's own energy, e_pre_fj; SPLIT_FAULTS).
    The MIM's floating top plate in ctail_open makes ngspice's DC operating point
    singular ("singular matrix: check node xdut.ctail_float"); ngspice then takes its
    transient operating point and the run completes with every figure printed.
@@ -1050,7 +1050,7 @@ def limits(figs: dict, devs, conf: BenchConf, rows: dict = BRIEF_ROWS) -> dict:
     fe = max(fs, key=need)
     needed = need(fe)
     floor = max(f["e_vdd_rest_fj"] + f["e_clk_fj"] for f in fs)
-    holds = fe["energy_hand_fj"] <= rows["energy_fj"] and needed <= rows["energy_fj"]
+    holds = needed <= rows["energy_fj"]          # need >= the hand energy at every corner
     proposal = None if holds else min(REVISION_MAX * rows["energy_fj"],
                                       10 * math.ceil(needed * (1 + ENERGY_MARGIN) / 10))
     out["energy"] = {
@@ -1233,6 +1233,9 @@ def static_current(netlist: Path, cell: str, corner: Corner, folder: Path, conf:
 # the faults energy_faults plants: the two Ctail faults (the brief's words) and the net
 # short the hand analysis picks when Ctail cannot raise energy past the row (v7)
 ENERGY_FAULTS = ("ctail_open", "ctail_short", "ckn_gate_vdd")
+# the faults whose pre-amp part (split-supply bench) the prediction is about; the clock
+# short's excess is in the clock inverter, its prediction the static current
+SPLIT_FAULTS = ("ctail_open", "ctail_short")
 
 
 def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), params: CompParams = CompParams(),
@@ -1254,7 +1257,8 @@ def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), pa
         (("split", "nominal"), split_bench, nets["nominal"], CELL, c, folder / "nominal" / "split", conf)]
     for f in ENERGY_FAULTS:
         jobs.append((("bench", f), _bench_run, nets[f], CELL, c, folder / f / "bench", conf))
-        jobs.append((("split", f), split_bench, nets[f], CELL, c, folder / f / "split", conf, False))
+        if f in SPLIT_FAULTS:
+            jobs.append((("split", f), split_bench, nets[f], CELL, c, folder / f / "split", conf, False))
     # the clock short's static current in reset (its hand prediction)
     jobs.append((("static", "ckn_gate_vdd"), static_current, nets["ckn_gate_vdd"], CELL, c,
                  folder / "ckn_gate_vdd" / "static", conf))
@@ -1286,13 +1290,13 @@ def ctail_faults(folder: Path, corner, conf: BenchConf = BenchConf(cycles=4), pa
                        "cp_ff": caps["cp_ff"], "ctail_ff": caps["ctail_ff"], "c_par_ff": c_par,
                        "delay_max_ns": nom["delay_max_ns"]}}
     for f in ENERGY_FAULTS:
-        b, s = res[("bench", f)], res[("split", f)]
+        b, s = res[("bench", f)], res.get(("split", f), {})
         out[f] = {
             "predicted_pre_fj": pre[f],
             "predicted_energy_fj": rest + pre[f],
             "predicted_pre_cpv_fj": (2 * vdd * cp_charge_avg(caps, 0.0, vdd) * vdd if f == "ctail_short" else None),
             "energy_fj": b["energy_fj"],
-            "e_pre_fj": s["e_pre_meas_fj"],
+            "e_pre_fj": s.get("e_pre_meas_fj"),        # None: not split (SPLIT_FAULTS)
             "vd1_v": b["vd1_v"], "vd2_v": b["vd2_v"],
             "delay_max_ns": b["delay_max_ns"],
             "wrong_decisions": b["wrong_decisions"],
